@@ -1,0 +1,84 @@
+# ============================================================================
+# post.py  figures from the files that benches write
+# ============================================================================
+"""Run after a bench as `python3 -m model.post BENCH`.
+
+Reads the files that the deck wrote in $SIGNOFF_DIR and prints figures as
+`name = number`.  Any missing or unreadable file ends it with an error.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from model.curves import SweepError
+from model.pattern import SEQUENCES
+from model.snm import snm_from_files
+from model.trip import trip_from_file
+from model.waves import disturbed_cells, far_column_figures, read_cells, read_results, read_waves
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SweepError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise SweepError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def butterfly(bench):
+    folder = run_folder()
+    margin = snm_from_files(folder / f"{bench}_a.txt", folder / f"{bench}_b.txt", supply())
+    return {"snm_mv": 1000.0 * margin}
+
+
+def write_trip(bench):
+    return {"margin_mv": 1000.0 * trip_from_file(run_folder() / "write_trip.txt", supply())}
+
+
+def macro(bench):
+    folder, vdd = run_folder(), supply()
+    cycles, image = SEQUENCES[bench]()
+    waves = read_waves(folder / f"{bench}_waves.txt")
+    errors, access = read_results(waves, cycles, image, vdd)
+    if access is None:
+        raise SweepError("no output toggled, so no access time was measured")
+    figures = {"bit_errors": errors, "access_ns": 1e9 * access}
+    cells = folder / "cells.txt"
+    figures["disturbed_bits"] = disturbed_cells(read_cells(cells), cycles, image)
+    if bench == "far_corner":
+        figures.update(far_column_figures(waves, cycles, vdd))
+    return figures
+
+
+BENCHES = {
+    "far_corner": macro,
+    "checkerboard": macro,
+    "read_snm": butterfly,
+    "hold_snm": butterfly,
+    "write_trip": write_trip,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m model.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](argv[1])
+    except SweepError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

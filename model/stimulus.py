@@ -1,0 +1,18 @@
+#!/usr/bin/env python3
+# ============================================================================
+# stimulus.py  writes the macro benches' input files
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+from model.pattern import SEQUENCES, final_cells, standby_cells, stimulus
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+
+if __name__ == "__main__":
+    names = sys.argv[1:] or list(SEQUENCES)
+    for name in names:
+        (CASES / f"{name}.stim.spice").write_text(stimulus(name))
+    (CASES / "cells_final.spice").write_text(final_cells())
+    (CASES / "leakage.ic.spice").write_text(standby_cells())

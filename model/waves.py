@@ -1,0 +1,192 @@
+# ============================================================================
+# waves.py  edges, samples and read data from macro waveforms
+# ============================================================================
+"""Figures of the macro benches from the tables that their decks write.
+
+A wave table is the output of ngspice `wrdata` with `wr_singlescale` and
+`wr_vecnames` set: one header line of names, then one row per time point.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+from model.curves import SweepError
+from model.pattern import COLUMNS, PERIOD, SAMPLE_BEFORE_RISE, expected, rise_time
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.exists():
+        raise SweepError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SweepError(f"{path}: no data")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise SweepError(f"{path}: the first column is not time")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise SweepError(f"{path}: holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SweepError(f"{path}: rows do not match the {len(names)} names of the header")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SweepError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def wave(waves, node):
+    key = f"v({node})".lower()
+    if key not in waves:
+        raise SweepError(f"no wave for {node}")
+    return waves[key]
+
+
+def crossing(time, values, level, rising, start, stop):
+    """First time in [start, stop) at which values cross level in one direction."""
+    above = values >= level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    for index in edges:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= when < stop:
+            return float(when)
+    return None
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise SweepError(f"no sample at {when * 1e9:.3f} ns")
+    return float(np.interp(when, time, values))
+
+
+def clock_rise(waves, index, vdd):
+    """The clk 50% rise of a cycle, searched near its planned time."""
+    time, clock = waves["time"], wave(waves, "clk")
+    planned = rise_time(index)
+    when = crossing(time, clock, vdd / 2, True, planned - 1e-9, planned + 1e-9)
+    if when is None:
+        raise SweepError(f"no clk rise near {planned * 1e9:.2f} ns")
+    return when
+
+
+# ---------------------------------------------------------------- read data
+def read_results(waves, cycles, image, vdd):
+    """Bit errors and the slowest access over the read cycles.
+
+    A bit is sampled just before the next rise.  Access is taken on every bit
+    whose expected value differs from the one the same output held before.
+    """
+    reads, _ = expected(cycles, image)
+    time = waves["time"]
+    errors = 0
+    access = []
+    previous = {}
+    for index, word in reads.items():
+        start = clock_rise(waves, index, vdd)
+        sample = rise_time(index + 1) - SAMPLE_BEFORE_RISE
+        for bit in range(COLUMNS):
+            dout = wave(waves, f"dout{bit}")
+            want = (word >> bit) & 1
+            got = int(value_at(time, dout, sample) > vdd / 2)
+            errors += got != want
+            if bit in previous and previous[bit] != want:
+                edge = crossing(time, dout, vdd / 2, bool(want), start, start + PERIOD)
+                access.append(PERIOD if edge is None else edge - start)
+            previous[bit] = want
+    return errors, (max(access) if access else None)
+
+
+def read_cells(path):
+    """Final cell voltages written as lines `cell ROW COLUMN Q QB`."""
+    path = Path(path)
+    if not path.exists():
+        raise SweepError(f"{path}: no such file")
+    cells = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 5 or fields[0] != "cell":
+            raise SweepError(f"{path}:{number}: expected 'cell ROW COLUMN Q QB'")
+        try:
+            row, column = int(fields[1]), int(fields[2])
+            cells[row, column] = (float(fields[3]), float(fields[4]))
+        except ValueError:
+            raise SweepError(f"{path}:{number}: not a number") from None
+    return cells
+
+
+def disturbed_cells(cells, cycles, image, rows=16):
+    """Cells whose final state is not the one the sequence leaves."""
+    _, memory = expected(cycles, image)
+    wrong = 0
+    for row in range(rows):
+        for column in range(COLUMNS):
+            if (row, column) not in cells:
+                raise SweepError(f"cell {row} {column} missing")
+            q, qb = cells[row, column]
+            wrong += int(q > qb) != (memory[row] >> column) & 1
+    return wrong
+
+
+# ---------------------------------------------------------------- far column timing
+def edge_after(waves, node, level, rising, start, stop):
+    when = crossing(waves["time"], wave(waves, node), level, rising, start, stop)
+    if when is None:
+        raise SweepError(f"{node} has no {'rise' if rising else 'fall'} through {level:.3f} V "
+                         f"between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return when
+
+
+def far_column_figures(waves, cycles, vdd, column=15):
+    """Assist, flip and bitline timing of the far column, worst over cycles."""
+    time = waves["time"]
+    half = vdd / 2
+    bl, blb = wave(waves, f"xsram.bl{column}"), wave(waves, f"xsram.blb{column}")
+    vddc = wave(waves, f"xsram.vddc{column}")
+    settle, at_wordline, restore, flips, gaps, bitline, to_90 = [], [], [], [], [], [], []
+    for index, cycle in enumerate(cycles):
+        start = clock_rise(waves, index, vdd)
+        stop = start + PERIOD
+        wordline = f"xsram.xarray.wl{cycle.row}_{column}"
+        wl_rise = edge_after(waves, wordline, half, True, start, stop)
+        wl_fall = edge_after(waves, wordline, half, False, wl_rise, stop)
+        if cycle.write:
+            level = value_at(time, vddc, wl_fall)
+            at_wl = value_at(time, vddc, wl_rise)
+            at_wordline.append(at_wl)
+            settle.append(at_wl - level)
+            restore.append(vdd - value_at(time, vddc, rise_time(index + 1) - 0.1e-9))
+            wen_fall = edge_after(waves, "xsram.wen", half, False, start, stop)
+            pch_fall = edge_after(waves, "xsram.pch_n", half, False, start, stop)
+            gaps.append(pch_fall - wen_fall)
+            cell = f"xsram.xarray.xc{cycle.row}_{column}"
+            split = wave(waves, f"{cell}.q") - wave(waves, f"{cell}.qb")
+            want = (cycle.word >> column) & 1
+            before = value_at(time, split, wl_rise)
+            if (before > 0) != bool(want):
+                flip = crossing(time, split, 0.0, bool(want), wl_rise, stop)
+                flips.append(PERIOD if flip is None else flip - wl_rise)
+        else:
+            sense = edge_after(waves, "xsram.sae_i", half, True, start, stop)
+            split = np.abs(bl - blb)
+            bitline.append(value_at(time, split, sense))
+            reached = crossing(time, split, 0.09, True, wl_rise, stop)
+            to_90.append(PERIOD if reached is None else reached - wl_rise)
+    if not (settle and bitline and flips and gaps):
+        raise SweepError("the sequence lacks a write that flips the far cell or a read")
+    return {
+        "vddc_at_wl_mv": 1000 * max(at_wordline),
+        "vddc_settle_mv": 1000 * max(settle),
+        "vddc_restore_mv": 1000 * max(restore),
+        "flip_ns": 1e9 * max(flips),
+        "wen_pch_gap_ns": 1e9 * min(gaps),
+        "bitline_mv": 1000 * min(bitline),
+        "t90_ns": 1e9 * max(to_90),
+    }

@@ -1,0 +1,61 @@
+# ============================================================================
+# test_pattern.py  bench sequences and their generated inputs
+# ============================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+from model.pattern import (SEQUENCES, checkerboard_word, expected, far_corner, final_cells,
+                           rise_time, standby_cells, stimulus, stop_time)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_checkerboard_words():
+    assert checkerboard_word(0) == 0xAAAA
+    assert checkerboard_word(15) == 0x5555
+    assert checkerboard_word(15, inverse=True) == 0xAAAA
+
+
+def test_far_corner_reads_toggle_every_output():
+    cycles, image = far_corner()
+    reads, final = expected(cycles, image)
+    assert reads[2] ^ reads[3] == 0xFFFF
+    assert reads[6] ^ reads[7] == 0xFFFF
+    assert final[15] == checkerboard_word(15, inverse=True)
+    assert final[0] == image[0]
+
+
+def test_out_of_range_cycle_fails():
+    cycles, image = far_corner()
+    bad = [type(cycles[0])(True, 16, 0)]
+    with pytest.raises(ValueError):
+        expected(bad, image)
+
+
+@pytest.mark.parametrize("name", sorted(SEQUENCES))
+def test_committed_stimulus_is_current(name):
+    committed = (ROOT / "tests" / "cases" / f"{name}.stim.spice").read_text()
+    assert committed == stimulus(name)
+
+
+def test_committed_cell_files_are_current():
+    assert (ROOT / "tests/cases/cells_final.spice").read_text() == final_cells()
+    assert (ROOT / "tests/cases/leakage.ic.spice").read_text() == standby_cells()
+
+
+@pytest.mark.parametrize("name", sorted(SEQUENCES))
+def test_deck_runs_to_the_end_of_its_sequence(name):
+    deck = (ROOT / "benches" / f"{name}.sp").read_text()
+    match = re.search(r"^tran\s+\S+\s+([0-9.]+)n", deck, re.M)
+    cycles, _ = SEQUENCES[name]()
+    assert match and float(match.group(1)) * 1e-9 == pytest.approx(stop_time(cycles))
+
+
+def test_inputs_change_at_the_hold_limit():
+    text = stimulus("far_corner")
+    line = next(line for line in text.splitlines() if line.startswith("vin_addr0 "))
+    first_change = float(re.findall(r"([0-9.]+)n", line)[1]) * 1e-9
+    assert first_change == pytest.approx(rise_time(0) + 0.3e-9)

@@ -1,0 +1,70 @@
+# ============================================================================
+# test_trip.py  write trip level extraction
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from model.curves import SweepError
+from model.trip import trip_from_file, trip_level
+
+VDD = 1.8
+
+
+def trials(levels, trip, vdd=VDD):
+    """Settled cells: flipped (q = 0) at or below `trip`, held above it."""
+    rows = []
+    for level in levels:
+        flipped = level <= trip + 1e-9
+        rows.append([level, 0.0 if flipped else vdd, vdd if flipped else 0.0])
+    return np.array(rows)
+
+
+LEVELS = np.round(np.arange(0.0, 0.801, 0.01), 4)
+
+
+def test_known_trip_level():
+    assert trip_level(trials(LEVELS, 0.37), VDD) == pytest.approx(0.37, abs=1e-9)
+
+
+def test_swapped_sweep_direction_gives_the_same_level():
+    rows = trials(LEVELS, 0.37)
+    assert trip_level(rows[::-1], VDD) == pytest.approx(0.37, abs=1e-9)
+
+
+def test_coarse_then_fine_trials_in_any_order():
+    levels = np.concatenate([np.arange(0.0, 0.9, 0.1), np.arange(0.305, 0.4, 0.01)])
+    rows = trials(np.round(levels, 4), 0.345)
+    np.random.default_rng(7).shuffle(rows)
+    assert trip_level(rows, VDD) == pytest.approx(0.345, abs=1e-9)
+
+
+def test_non_monotonic_trials_fail():
+    rows = trials(LEVELS, 0.37)
+    rows[10, 1:] = [VDD, 0.0]
+    with pytest.raises(SweepError, match="not monotonic"):
+        trip_level(rows, VDD)
+
+
+def test_unsettled_cell_fails():
+    rows = trials(LEVELS, 0.37)
+    rows[20, 1:] = [0.9, 0.95]
+    with pytest.raises(SweepError, match="did not settle"):
+        trip_level(rows, VDD)
+
+
+def test_no_flip_fails():
+    with pytest.raises(SweepError, match="no trial flipped"):
+        trip_level(trials(LEVELS, -1.0), VDD)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "write_trip.txt"
+    path.write_text("0.10 0.0 1.8\n0.20 0.0\n")
+    with pytest.raises(SweepError, match="expected 3 columns"):
+        trip_from_file(path, VDD)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SweepError, match="no such file"):
+        trip_from_file(tmp_path / "write_trip.txt", VDD)

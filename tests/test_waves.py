@@ -1,0 +1,124 @@
+# ============================================================================
+# test_waves.py  read data, access time and cell checks from waveforms
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from model.curves import SweepError
+from model.pattern import COLUMNS, PERIOD, checkerboard_image, expected, far_corner, rise_time, stop_time
+from model.waves import crossing, disturbed_cells, read_cells, read_results, read_waves
+
+VDD = 1.8
+STEP = 10e-12
+
+
+def ramp(time, when, before, after, edge=100e-12):
+    """A straight edge whose 50% point is at `when`."""
+    share = np.clip((time - when) / edge + 0.5, 0.0, 1.0)
+    return before + (after - before) * share
+
+
+def macro_waves(delays, wrong=()):
+    """Clock and outputs of the far_corner sequence with chosen access times.
+
+    delays: {(cycle, bit): seconds}, default 2 ns; wrong: (cycle, bit) pairs
+    whose output moves to the other value.
+    """
+    cycles, image = far_corner()
+    reads, _ = expected(cycles, image)
+    time = np.arange(0.0, stop_time(cycles), STEP)
+    clock = np.zeros_like(time)
+    for index in range(len(cycles)):
+        clock = np.maximum(clock, ramp(time, rise_time(index), 0.0, VDD)
+                           * (1 - ramp(time, rise_time(index) + PERIOD / 2, 0.0, 1.0)))
+    waves = {"time": time, "v(clk)": clock}
+    for bit in range(COLUMNS):
+        dout = np.zeros_like(time)
+        level = 0.0
+        for index, word in reads.items():
+            want = VDD * ((word >> bit) & 1)
+            if (index, bit) in wrong:
+                want = VDD - want
+            when = rise_time(index) + delays.get((index, bit), 2e-9)
+            dout = np.where(time >= when - 50e-12, ramp(time, when, level, want), dout)
+            level = want
+        waves[f"v(dout{bit})"] = dout
+    return waves, cycles, image
+
+
+def test_known_access_time():
+    waves, cycles, image = macro_waves({})
+    errors, access = read_results(waves, cycles, image, VDD)
+    assert errors == 0
+    assert access == pytest.approx(2e-9, abs=20e-12)
+
+
+def test_slowest_bit_is_found_in_either_cycle():
+    for slow in [((3, 4), (7, 9)), ((7, 9), (3, 4))]:
+        waves, cycles, image = macro_waves({slow[0]: 3.1e-9, slow[1]: 2.4e-9})
+        _, access = read_results(waves, cycles, image, VDD)
+        assert access == pytest.approx(3.1e-9, abs=20e-12)
+
+
+def test_wrong_bit_is_an_error_and_its_access_is_a_whole_cycle():
+    waves, cycles, image = macro_waves({}, wrong={(3, 5)})
+    errors, access = read_results(waves, cycles, image, VDD)
+    assert errors >= 1
+    assert access == pytest.approx(PERIOD)
+
+
+def test_crossing_direction_matters():
+    time = np.arange(0.0, 10e-9, STEP)
+    falling = ramp(time, 4e-9, VDD, 0.0)
+    assert crossing(time, falling, VDD / 2, False, 0.0, 10e-9) == pytest.approx(4e-9, abs=1e-12)
+    assert crossing(time, falling, VDD / 2, True, 0.0, 10e-9) is None
+
+
+def test_missing_and_garbled_wave_files_fail(tmp_path):
+    with pytest.raises(SweepError, match="no such file"):
+        read_waves(tmp_path / "waves.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" time v(clk)\n 0 0\n 1e-9 oops\n 2e-9 1.8\n")
+    with pytest.raises(SweepError, match="not numbers"):
+        read_waves(bad)
+    headless = tmp_path / "headless.txt"
+    headless.write_text(" 0 0\n 1e-9 1\n 2e-9 1.8\n")
+    with pytest.raises(SweepError, match="not time"):
+        read_waves(headless)
+
+
+def test_wave_file_round_trip(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(clk) v(dout0)\n 0 0 0\n 1e-9 0.9 0.1\n 2e-9 1.8 0.2\n")
+    waves = read_waves(path)
+    assert waves["v(dout0)"][2] == pytest.approx(0.2)
+
+
+def cell_lines(image, flip=()):
+    lines = []
+    for row in range(16):
+        for column in range(16):
+            bit = (image[row] >> column) & 1
+            if (row, column) in flip:
+                bit ^= 1
+            lines.append(f"cell {row} {column} {VDD * bit} {VDD * (1 - bit)}")
+    return "\n".join(lines)
+
+
+def test_disturbed_cells_are_counted(tmp_path):
+    cycles, image = far_corner()
+    _, final = expected(cycles, image)
+    path = tmp_path / "cells.txt"
+    path.write_text(cell_lines(final))
+    assert disturbed_cells(read_cells(path), cycles, image) == 0
+    path.write_text(cell_lines(final, flip={(0, 0), (13, 15)}))
+    assert disturbed_cells(read_cells(path), cycles, image) == 2
+
+
+def test_missing_cell_fails(tmp_path):
+    cycles, image = far_corner()
+    path = tmp_path / "cells.txt"
+    path.write_text("\n".join(cell_lines(checkerboard_image()).splitlines()[:-1]))
+    with pytest.raises(SweepError, match="missing"):
+        disturbed_cells(read_cells(path), cycles, image)

@@ -122,3 +122,83 @@ def test_missing_cell_fails(tmp_path):
     path.write_text("\n".join(cell_lines(checkerboard_image()).splitlines()[:-1]))
     with pytest.raises(SweepError, match="missing"):
         disturbed_cells(read_cells(path), cycles, image)
+
+
+# ---------------------------------------------------------------- far column timing
+def far_column_waves(settle=0.03, gap=0.3e-9, flip=0.4e-9, slope=0.1e9, late_write=None):
+    """Known edges of the far column over the far_corner sequence."""
+    from model.pattern import far_corner as sequence
+    cycles, image = sequence()
+    time = np.arange(0.0, stop_time(cycles), STEP)
+    level = 1.2
+    waves = {"time": time, "v(clk)": np.zeros_like(time)}
+    for row in (14, 15):
+        waves[f"v(xsram.xarray.wl{row}_15)"] = np.zeros_like(time)
+    for name in ("sae_i", "wen", "pch_n", "bl15", "blb15"):
+        waves[f"v(xsram.{name})"] = np.zeros_like(time)
+    waves["v(xsram.vddc15)"] = np.full_like(time, VDD)
+    split = {14: np.where((image[14] >> 15) & 1, 1.0, -1.0) * np.ones_like(time),
+             15: np.where((image[15] >> 15) & 1, 1.0, -1.0) * np.ones_like(time)}
+    bl = np.full_like(time, VDD)
+    blb = np.full_like(time, VDD)
+    for index, cycle in enumerate(cycles):
+        rise = rise_time(index)
+        window = (time >= rise) & (time < rise + PERIOD)
+        waves["v(clk)"] += ramp(time, rise, 0.0, VDD) * (1 - ramp(time, rise + PERIOD / 2, 0.0, 1.0))
+        wl_rise, wl_fall = rise + 1.5e-9, rise + 10.5e-9
+        wl = f"v(xsram.xarray.wl{cycle.row}_15)"
+        waves[wl] += ramp(time, wl_rise, 0.0, VDD) * (1 - ramp(time, wl_fall, 0.0, 1.0))
+        waves["v(xsram.pch_n)"] += window * ramp(time, rise + 10.6e-9 + gap, VDD, 0.0) * (time >= rise + 0.2e-9)
+        if cycle.write:
+            extra = settle if late_write != index else 2 * settle
+            dip = np.interp(time, [rise, rise + 0.5e-9, wl_rise, wl_fall, wl_fall + 1e-9],
+                            [VDD, level + 3 * extra, level + extra, level, VDD])
+            waves["v(xsram.vddc15)"] = np.where(window, dip, waves["v(xsram.vddc15)"])
+            waves["v(xsram.wen)"] += window * ramp(time, rise + 10.6e-9, VDD, 0.0) * (time >= rise + 0.7e-9)
+            want = 1.0 if (cycle.word >> 15) & 1 else -1.0
+            now = split[cycle.row]
+            flipped = np.where(time >= wl_rise + flip, want, now)
+            split[cycle.row] = np.where(time >= rise, flipped, now)
+        else:
+            waves["v(xsram.sae_i)"] += ramp(time, rise + 2.5e-9, 0.0, VDD) * (1 - ramp(time, rise + 10e-9, 0.0, 1.0))
+            drop = np.clip((time - wl_rise) * slope, 0.0, 0.3) * window * (time < wl_fall)
+            bl = np.where(window, VDD - drop, bl)
+    waves["v(xsram.bl15)"], waves["v(xsram.blb15)"] = bl, blb
+    for row in (14, 15):
+        waves[f"v(xsram.xarray.xc{row}_15.q)"] = 0.9 + 0.9 * split[row]
+        waves[f"v(xsram.xarray.xc{row}_15.qb)"] = 0.9 - 0.9 * split[row]
+    return waves, cycles
+
+
+def test_far_column_known_figures():
+    from model.waves import far_column_figures
+    waves, cycles = far_column_waves()
+    figures = far_column_figures(waves, cycles, VDD)
+    assert figures["vddc_settle_mv"] == pytest.approx(30, abs=1)
+    assert figures["vddc_at_wl_mv"] == pytest.approx(1230, abs=1)
+    assert figures["vddc_restore_mv"] == pytest.approx(0, abs=1)
+    assert figures["wen_pch_gap_ns"] == pytest.approx(0.3, abs=0.02)
+    assert figures["flip_ns"] == pytest.approx(0.4, abs=0.02)
+    assert figures["t90_ns"] == pytest.approx(0.9, abs=0.02)
+    assert figures["bitline_mv"] == pytest.approx(100, abs=2)
+
+
+def test_far_column_worst_write_in_either_order():
+    from model.waves import far_column_figures
+    for late in (0, 4):
+        waves, cycles = far_column_waves(late_write=late)
+        assert far_column_figures(waves, cycles, VDD)["vddc_settle_mv"] == pytest.approx(60, abs=1)
+
+
+def test_far_column_swapped_precharge_order_is_negative():
+    from model.waves import far_column_figures
+    waves, cycles = far_column_waves(gap=-0.2e-9)
+    assert far_column_figures(waves, cycles, VDD)["wen_pch_gap_ns"] == pytest.approx(-0.2, abs=0.02)
+
+
+def test_far_column_missing_wave_fails():
+    from model.waves import far_column_figures
+    waves, cycles = far_column_waves()
+    del waves["v(xsram.wen)"]
+    with pytest.raises(SweepError, match="no wave"):
+        far_column_figures(waves, cycles, VDD)

@@ -5,7 +5,7 @@ power  alternating write and read of sram16x16 at 50 MHz
 
 .param period     = 20n
 .param first_rise = 5n
-.param sae_delay  = 2.5n
+.param sae_delay  = 2.0n
 .param code       = 1
 .param assist_dis = 0
 
@@ -20,7 +20,7 @@ power  alternating write and read of sram16x16 at 50 MHz
 
 * The first two cycles leave the initial state and are not counted.
 .control
-tran 20p 247n
+tran 20p 247n 0 100p
 meas tran supply avg i(vdd) from=45n to=245n
 if supply < 0
   let power_mw = -supply * v(vdd)[0] * 1e3

@@ -1,0 +1,185 @@
+write_trip: transient write trip search of one assisted column
+* ============================================================================
+* write_trip.sp  write trip search at one assist code
+* ============================================================================
+
+* assist code, 0 to 3 (trim1 trim0)
+.param code      = 1
+.param trim_code = {code}
+.param trim1_v   = {vdd * floor(trim_code / 2)}
+.param trim0_v   = {vdd * (trim_code - 2 * floor(trim_code / 2))}
+
+* ----------------------------------------------------------------------------
+* supplies and static inputs
+* ----------------------------------------------------------------------------
+vvdd      vdd      0    {vdd}
+vtrim1    trim1_s  0    {trim1_v}
+vtrim0    trim0_s  0    {trim0_v}
+vdis      dis_s    0    0
+rtrim1    trim1_s  trim1      1k
+rtrim0    trim0_s  trim0      1k
+rdis      dis_s    assist_dis 1k
+
+* ----------------------------------------------------------------------------
+* write timing
+* ----------------------------------------------------------------------------
+* wa rises at 1.0 ns, the wordline 0.5 ns later for 9 ns, and wa falls
+* 0.5 ns after the wordline.
+
+* wa driver, standing for the ctrl buffer
+vwa_n     wa_s     0    pulse({vdd} 0 1.0n 100p 100p 10.0n 100n)
+rwa       wa_s     wa_in      1k
+xwa_p     wa  wa_in vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58
+xwa_n     wa  wa_in 0   0   sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* wa wire across the 16 headers
+cwa       wa  0    20f
+
+* wordline
+vwl       wl_s     0    pulse(0 {vdd} 1.5n 150p 150p 9.0n 100n)
+rwl       wl_s     wl_sel     1k
+* the other 15 cells of the row and the wordline wire
+cwl       wl_sel   0    25f
+vwl_off   wl_off   0    0
+
+* ----------------------------------------------------------------------------
+* bitlines
+* ----------------------------------------------------------------------------
+* bl takes the level of each trial, blb stays at vdd
+vbl       bl_s     0    0
+vblb      blb_s    0    {vdd}
+rbl       bl_s     bl   10
+rblb      blb_s    blb  10
+* bitline wire
+cbl       bl       0    10f
+cblb      blb      0    10f
+
+* ----------------------------------------------------------------------------
+* reference, header and column
+* ----------------------------------------------------------------------------
+xref      trim1 trim0 assist_dis vtap vdd 0 assist_ref
+xhead     vddc  wa    vtap vdd 0 colhead
+* vtap wire across the columns
+cvtap     vtap  0     50f
+* n-well and supply wire of the column
+cvddc     vddc  0     15f
+
+xc0       bl   blb  wl_sel vddc 0 bitcell
+xc1       bl   blb  wl_off vddc 0 bitcell
+xc2       bl   blb  wl_off vddc 0 bitcell
+xc3       bl   blb  wl_off vddc 0 bitcell
+xc4       bl   blb  wl_off vddc 0 bitcell
+xc5       bl   blb  wl_off vddc 0 bitcell
+xc6       bl   blb  wl_off vddc 0 bitcell
+xc7       bl   blb  wl_off vddc 0 bitcell
+xc8       bl   blb  wl_off vddc 0 bitcell
+xc9       bl   blb  wl_off vddc 0 bitcell
+xc10      bl   blb  wl_off vddc 0 bitcell
+xc11      bl   blb  wl_off vddc 0 bitcell
+xc12      bl   blb  wl_off vddc 0 bitcell
+xc13      bl   blb  wl_off vddc 0 bitcell
+xc14      bl   blb  wl_off vddc 0 bitcell
+xc15      bl   blb  wl_off vddc 0 bitcell
+
+* the other 15 columns, which collapse with this one and share vtap
+xhead1    vddc1  wa   vtap vdd 0 colhead
+cvddc1    vddc1  0    40f
+xhead2    vddc2  wa   vtap vdd 0 colhead
+cvddc2    vddc2  0    40f
+xhead3    vddc3  wa   vtap vdd 0 colhead
+cvddc3    vddc3  0    40f
+xhead4    vddc4  wa   vtap vdd 0 colhead
+cvddc4    vddc4  0    40f
+xhead5    vddc5  wa   vtap vdd 0 colhead
+cvddc5    vddc5  0    40f
+xhead6    vddc6  wa   vtap vdd 0 colhead
+cvddc6    vddc6  0    40f
+xhead7    vddc7  wa   vtap vdd 0 colhead
+cvddc7    vddc7  0    40f
+xhead8    vddc8  wa   vtap vdd 0 colhead
+cvddc8    vddc8  0    40f
+xhead9    vddc9  wa   vtap vdd 0 colhead
+cvddc9    vddc9  0    40f
+xhead10   vddc10 wa   vtap vdd 0 colhead
+cvddc10   vddc10 0    40f
+xhead11   vddc11 wa   vtap vdd 0 colhead
+cvddc11   vddc11 0    40f
+xhead12   vddc12 wa   vtap vdd 0 colhead
+cvddc12   vddc12 0    40f
+xhead13   vddc13 wa   vtap vdd 0 colhead
+cvddc13   vddc13 0    40f
+xhead14   vddc14 wa   vtap vdd 0 colhead
+cvddc14   vddc14 0    40f
+xhead15   vddc15 wa   vtap vdd 0 colhead
+cvddc15   vddc15 0    40f
+
+* selected cell holds 1, the rest alternate
+.ic v(xc0.q)={vdd} v(xc0.qb)={0}
++ v(xc1.q)={0} v(xc1.qb)={vdd}
++ v(xc2.q)={vdd} v(xc2.qb)={0}
++ v(xc3.q)={0} v(xc3.qb)={vdd}
++ v(xc4.q)={vdd} v(xc4.qb)={0}
++ v(xc5.q)={0} v(xc5.qb)={vdd}
++ v(xc6.q)={vdd} v(xc6.qb)={0}
++ v(xc7.q)={0} v(xc7.qb)={vdd}
++ v(xc8.q)={vdd} v(xc8.qb)={0}
++ v(xc9.q)={0} v(xc9.qb)={vdd}
++ v(xc10.q)={vdd} v(xc10.qb)={0}
++ v(xc11.q)={0} v(xc11.qb)={vdd}
++ v(xc12.q)={vdd} v(xc12.qb)={0}
++ v(xc13.q)={0} v(xc13.qb)={vdd}
++ v(xc14.q)={vdd} v(xc14.qb)={0}
++ v(xc15.q)={0} v(xc15.qb)={vdd}
+
+.csparam supply = {vdd}
+
+.control
+* state kept in the const plot, created before the first analysis
+let best   = -1
+let level  = 0
+let qend   = 0
+let qbend  = 0
+let k      = 0
+let coarse = 0
+let start  = 0
+
+echo "* level_v q_v qb_v" > write_trip.txt
+
+* Each trial writes 0 into a cell holding 1 with bl held at one level, then
+* records both storage nodes 5 ns after the header is back on.
+
+* coarse pass, 100 mV steps
+let coarse = floor(supply * 10)
+let k = 0
+while k <= coarse
+  let level = 0.1 * k
+  alter vbl dc = $&level
+  tran 10p 16n
+  let qend  = v(xc0.q)[length(v(xc0.q)) - 1]
+  let qbend = v(xc0.qb)[length(v(xc0.qb)) - 1]
+  echo "$&level $&qend $&qbend" >> write_trip.txt
+  if qbend > qend
+    let best = level
+  end
+  let k = k + 1
+end
+
+* fine pass, 10 mV steps above the highest coarse level that flipped
+let start = max(best, 0)
+let k = 1
+while k <= 9
+  let level = start + 0.01 * k
+  alter vbl dc = $&level
+  tran 10p 16n
+  let qend  = v(xc0.q)[length(v(xc0.q)) - 1]
+  let qbend = v(xc0.qb)[length(v(xc0.qb)) - 1]
+  echo "$&level $&qend $&qbend" >> write_trip.txt
+  if qbend > qend
+    let best = level
+  end
+  let k = k + 1
+end
+
+let margin = best * 1000
+echo "rough_margin_mv = $&margin"
+.endc
+.end

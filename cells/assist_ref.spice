@@ -1,0 +1,94 @@
+* ============================================================================
+* assist_ref.spice  trimmed tap ladder for the column clamps
+* ============================================================================
+
+.subckt assist_ref trim1 trim0 assist_dis vtap vdd vss
+
+* ----------------------------------------------------------------------------
+* control inverters
+* ----------------------------------------------------------------------------
+* minimum size, the inputs are static
+xinv_t1p  trim1_b trim1      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_t1n  trim1_b trim1      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_t0p  trim0_b trim0      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_t0n  trim0_b trim0      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_dp   enable  assist_dis vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_dn   enable  assist_dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* ladder
+* ----------------------------------------------------------------------------
+* Eighteen equal units of about 13.4 kohm put the taps at 3/18, 2/18, 1/18
+* and 0 of vdd, so the string draws 7.5 uA at tt and 9.0 uA at ff_hot. The
+* deepest tap is the footer drain, a few millivolts above vss.
+xr00      vdd     top1       vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr01      top1    top2       vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr02      top2    top3       vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr03      top3    top4       vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr04      top4    top5       vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr05      top5    top6       vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr06      top6    top7       vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr07      top7    top8       vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr08      top8    top9       vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr09      top9    top10      vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr10      top10   top11      vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr11      top11   top12      vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr12      top12   top13      vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr13      top13   top14      vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr14      top14   tap00      vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr15      tap00   tap01      vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr16      tap01   tap10      vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr17      tap10   tap11      vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+
+* footer, off while assist_dis is high
+* W = 2 keeps its drop near 3 mV, which is the whole of the deepest tap
+xfoot     tap11   enable     vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* 4-to-1 selector
+* ----------------------------------------------------------------------------
+* minimum transmission gates, since vtap draws no DC current
+
+* first level on trim0
+xsa0n     tap00   trim0_b    pair0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa0p     tap00   trim0      pair0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa1n     tap01   trim0      pair0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa1p     tap01   trim0_b    pair0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsb0n     tap10   trim0_b    pair1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsb0p     tap10   trim0      pair1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsb1n     tap11   trim0      pair1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsb1p     tap11   trim0_b    pair1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* second level on trim1
+xsc0n     pair0   trim1_b    vtap  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsc0p     pair0   trim1      vtap  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsc1n     pair1   trim1      vtap  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsc1p     pair1   trim1_b    vtap  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* disable pull-up
+* ----------------------------------------------------------------------------
+* holds vtap at vdd with the ladder off, so no clamp can conduct
+xpullup   vtap    enable     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* vtap decoupling
+* ----------------------------------------------------------------------------
+* The 16 clamp gates couple to their falling vddc when the headers open.
+* Without decoupling that pulled the tap (20 to 40 kohm) down by 0.38 V and
+* vddc with it. About 2 pF of inverted PMOS gate holds the kick to 25 to
+* 60 mV, which then recovers over some 50 ns.
+xdecap    vdd     vtap       vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=1.0  ad=1.45   as=1.45   pd=10.58 ps=10.58 m=48
+
+* ----------------------------------------------------------------------------
+* wire estimates
+* ----------------------------------------------------------------------------
+* tap nets run along the ladder, about 40 um each
+ctap00    tap00   vss 4f
+ctap01    tap01   vss 4f
+ctap10    tap10   vss 4f
+ctap11    tap11   vss 4f
+cpair0    pair0   vss 2f
+cpair1    pair1   vss 2f
+
+.ends assist_ref

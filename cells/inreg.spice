@@ -1,0 +1,82 @@
+* ============================================================================
+* inreg.spice  input flip-flops with local clock buffer
+* ============================================================================
+
+* ---------------------------------------------------------------- flip-flop
+* static master-slave, rising edge
+.subckt dff d clk q vdd vss
+
+* The register clock is the true phase. The slave starts to open as clk
+* rises, and the master is fully shut one stage later when ckn falls.
+* At the clk fall both PMOS sides conduct for that one stage, which is safe
+* because d is held through the high phase.
+xcknp    ckn      clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xcknn    ckn      clk      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* master, transparent while clk is low
+* d drives the pass gate directly. That saves a stage of clock to output
+* and costs about 40 ps of hold time.
+xtmn     d        ckn      m        vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xtmp     d        clk      m        vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmip     mb       m        vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xmin     mb       m        vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmfp1    mfp      mb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.063  as=0.1218 pd=1.14  ps=1.42
+xmfp2    m        ckn      mfp      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.063  pd=1.42  ps=1.14
+xmfn2    m        clk      mfn      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.063  pd=1.42  ps=1.14
+xmfn1    mfn      mb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.063  as=0.1218 pd=1.14  ps=1.42
+
+* slave, transparent while clk is high
+xtsn     mb       clk      s        vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtsp     mb       ckn      s        vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xsip     sb       s        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xsin     sb       s        vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsfp1    sfp      sb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.063  as=0.1218 pd=1.14  ps=1.42
+xsfp2    s        clk      sfp      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.063  pd=1.42  ps=1.14
+xsfn2    s        ckn      sfn      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.063  pd=1.42  ps=1.14
+xsfn1    sfn      sb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.063  as=0.1218 pd=1.14  ps=1.42
+
+* output, 3x for 15 fF of column wire, straight off the slave node
+xqp      q        s        vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+.ends dff
+
+* ---------------------------------------------------------------- register
+.subckt inreg clk we addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11
++ din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 we_q addr_q3 addr_q2
++ addr_q1 addr_q0 din_q15 din_q14 din_q13 din_q12 din_q11 din_q10 din_q9
++ din_q8 din_q7 din_q6 din_q5 din_q4 din_q3 din_q2 din_q1 din_q0 vdd vss
+
+* local clock buffer
+* The pin sees one 3x inverter. The 12x stage drives 21 flip-flops of
+* about 4.4 fF each and the wire along the register.
+xcb1p    clkb     clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xcb1n    clkb     clk      vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xcb2p    clki     clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+xcb2n    clki     clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+cclki    clki   vss    15f   $ wire along 21 flip-flops
+
+* write enable and address
+xwe      we       clki   we_q     vdd vss dff
+xaddr3   addr3    clki   addr_q3  vdd vss dff
+xaddr2   addr2    clki   addr_q2  vdd vss dff
+xaddr1   addr1    clki   addr_q1  vdd vss dff
+xaddr0   addr0    clki   addr_q0  vdd vss dff
+
+* data
+xdin15   din15    clki   din_q15  vdd vss dff
+xdin14   din14    clki   din_q14  vdd vss dff
+xdin13   din13    clki   din_q13  vdd vss dff
+xdin12   din12    clki   din_q12  vdd vss dff
+xdin11   din11    clki   din_q11  vdd vss dff
+xdin10   din10    clki   din_q10  vdd vss dff
+xdin9    din9     clki   din_q9   vdd vss dff
+xdin8    din8     clki   din_q8   vdd vss dff
+xdin7    din7     clki   din_q7   vdd vss dff
+xdin6    din6     clki   din_q6   vdd vss dff
+xdin5    din5     clki   din_q5   vdd vss dff
+xdin4    din4     clki   din_q4   vdd vss dff
+xdin3    din3     clki   din_q3   vdd vss dff
+xdin2    din2     clki   din_q2   vdd vss dff
+xdin1    din1     clki   din_q1   vdd vss dff
+xdin0    din0     clki   din_q0   vdd vss dff
+.ends inreg

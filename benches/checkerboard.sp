@@ -15,7 +15,6 @@ checkerboard  whole-array checkerboard and inverse of sram16x16
 .include benches/macro_pins.spice
 .include tests/cases/checkerboard.stim.spice
 
-.option interp
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
@@ -23,7 +22,9 @@ checkerboard  whole-array checkerboard and inverse of sram16x16
 tran 50p 1287n 0 200p
 set wr_singlescale
 set wr_vecnames
+linearize v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 wrdata checkerboard_waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+setplot tran1
 .endc
 
 .include tests/cases/cells_final.spice

@@ -15,8 +15,7 @@ power  alternating write and read of sram16x16 at 50 MHz
 .include benches/macro_pins.spice
 .include tests/cases/power.stim.spice
 
-.option interp
-.save v(clk) v(dout0) i(vdd)
+.save v(clk) v(dout0) v(vdd) i(vdd)
 
 * The first two cycles leave the initial state and are not counted.
 .control

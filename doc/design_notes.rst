@@ -1,0 +1,132 @@
+.. ===========================================================================
+.. design_notes.rst  design failures met and their fixes
+.. ===========================================================================
+
+=======================
+sram16x16 design notes
+=======================
+
+Each note below is a failure met while building the macro, with its cause
+and the fix now in the design. Figures name the run that showed them.
+
+1. Corner naming in the kit's combined models
+=============================================
+
+The first sizing assumed that ``sf`` means a slow NMOS and a fast PMOS, as
+the header of the kit's model library says. The device tables
+(``tables/devices.csv``, ``make tables``, schematic) show the opposite at
+1.62 V and 100 C: the NMOS gives 377 uA/um at ``sf_hot`` against 310 uA/um
+at ``fs_hot``, and the PMOS 134 uA/um against 172 uA/um. The corners where
+hold and read are weakest (fast NMOS, slow PMOS) are therefore ``sf_hot``,
+and the hardest write is at ``fs_hot``. Every bench runs at all five
+corners, so no row depends on the name.
+
+2. Tap kick from the clamp gates
+================================
+
+The 16 clamp gates couple to their falling ``vddc`` when the headers turn
+off, because the clamp body sits on ``vddc``. Through the ladder's 20 to
+40 kohm tap this pulled ``vtap`` down by 0.38 V, and ``vddc`` followed it to
+about 30 mV below its level for 7 ns (``unit_colhead``, tt, schematic). A
+2 pF inverted PMOS decoupling capacitor on ``vtap`` in ``assist_ref`` holds
+the kick to 25 to 60 mV over the corners. The column benches carry the
+other 15 clamps on ``vtap`` so that the kick is seen.
+
+3. Slow assist settling with a 2 uA keeper
+==========================================
+
+With a keeper of about 2 uA the clamp meets it in moderate inversion, and
+the last 100 mV of the collapse took 2.3 to 3.1 ns at tt (``unit_colhead``,
+schematic), against the 1.1 ns between ``wa`` and the far wordline. The
+column's ``vddc`` is also nearer 70 fF than 40 fF (55 fF of devices from an
+AC run plus an estimated 15 fF of well and wire). The keeper is now a
+0.42/0.8 um PMOS with its gate on ``vss`` (12.6 uA at tt, 6 uA at ss_cold,
+21 uA at ff_hot, only while the header is off) and the clamp is 4/0.25 um,
+which settles in 0.74 to 1.08 ns over the five corners.
+
+4. Metastable cells in the assist level table
+=============================================
+
+At sf_hot and code 11 the operating point put all 16 cells of the column on
+their metastable point, and their crowbar current pulled ``vddc`` 9.3 mV
+low. The levels in ``tables/vddc.csv`` now come from 300 ns transients that
+start the cells with alternating data, and ``hold_snm`` takes its DC level
+the same way.
+
+5. Assist lead over the wordline
+================================
+
+The decoder came out faster than its budget, so ``wa`` led the far wordline
+by only 0.32 ns at tt and 0.49 ns at ss_cold (``unit_ctrl``, schematic),
+while ``vddc`` needs 0.74 to 1.08 ns. An inverter chain could not fix this
+at every corner, because it runs twice as fast at ff_hot as at ss_cold
+while the collapse is nearly flat and slowest at 1.62 V and 100 C. In a
+write the ``wlen`` rise now also waits for a long NMOS (0.42/2.0 um)
+discharging a MOS capacitor, which tracks the collapse within a ratio of
+1.3 to 1.9. Reads keep the early wordline.
+
+6. Write driver and precharge overlap
+=====================================
+
+The first ``ctrl`` gave only 0.065 ns at tt and 0.094 ns at ss_cold between
+the ``wen`` fall and the ``pch_n`` fall, because the ``pch_n`` path had two
+gate stages fewer. The taps of the timing chain were moved (the late tap
+from stage 20 to 16 and the precharge tap from 26 to 28), which gives 0.23
+and 0.35 ns (``unit_ctrl``).
+
+7. Flip-flop clock to output
+============================
+
+The first flip-flop had 0.39 ns from clock to output at tt, from four clock
+stages and two stages after the slave node. The register clock now serves
+as the true phase, the input inverter is gone and ``q`` is taken from the
+slave node, which gives 0.305 ns at tt and 0.449 ns at ss_cold
+(``unit_inreg``). Hold rose by about 40 ps and stays at 154 ps or less.
+
+8. Sense amplifier offset
+=========================
+
+The first sense amplifier (2/0.2 um inputs, 1/0.15 um latch) had an offset
+sigma of 40 mV, because the kit's NMOS threshold mismatch at short length
+and small area is 1.4 to 2.4 times what an Avt of 3.4 mV um predicts, and
+the latch pair reaches the input almost one to one. The inputs are now
+3/0.4 um and the NMOS latch pair 6/0.2 um, for 10.45 mV over 40 samples at
+ss_cold (``sense_offset``, schematic).
+
+9. Sense amplifier memory
+=========================
+
+Two faults made the amplifier repeat its previous decision. With the latch
+outputs on the top devices of the SR latch's NAND stacks, their load
+depended on the stored state and gave 17 mV of hysteresis at tt. With no
+equalizer, the latch pair kept about 2 mV of the last decision through the
+reset and gave 11 mV at ss_cold. The latch outputs now drive the bottom
+devices, and a PMOS across the two outputs equalizes them in reset, which
+leaves 0.1 mV (``unit_sense``).
+
+10. PMOS leakage at minimum length
+==================================
+
+A 0.15 um PMOS leaks about 90 nA/um at ff_hot against 0.3 nA/um at 0.20 um
+(``tables/devices.csv``). The bitcell pull-ups are 0.20 um long, and the
+static PMOS of the sense amplifier's latch and buffer, the ``din`` inverter
+and the last wordline driver stage are 0.18 um long.
+
+11. Interpolated transient output
+=================================
+
+With ``.option interp`` and a largest step above the print step, ngspice
+wrote values of hundreds of volts on the clock pin of ``far_corner``, and
+the measurements found no clock edge. The macro benches now save only the
+nodes that they measure and resample them with ``linearize`` before
+``wrdata``.
+
+12. Expansion time of the macro netlist
+=======================================
+
+Each kit transistor is a subcircuit that carries its own model cards, so
+ngspice expands a private copy of every bin for each of the macro's
+devices. The whole macro spends about 150 s in subcircuit and parameter
+expansion before the transient starts (``far_corner``, tt), against
+10 s for 3 ns of transient. Whole-macro benches are therefore few and
+short, and the block benches carry the sweeps.

@@ -177,7 +177,8 @@ def far_column_figures(waves, cycles, vdd, column=15):
             sense = edge_after(waves, "xsram.sae_i", half, True, start, stop)
             split = np.abs(bl - blb)
             bitline.append(value_at(time, split, sense))
-            reached = crossing(time, split, 0.09, True, wl_rise, stop)
+            # A fast corner can pass 90 mV before the far wordline is at 50%.
+            reached = crossing(time, split, 0.09, True, start, stop)
             to_90.append(PERIOD if reached is None else reached - wl_rise)
     if not (settle and bitline and flips and gaps):
         raise SweepError("the sequence lacks a write that flips the far cell or a read")

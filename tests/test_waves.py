@@ -202,3 +202,13 @@ def test_far_column_missing_wave_fails():
     del waves["v(xsram.wen)"]
     with pytest.raises(SweepError, match="no wave"):
         far_column_figures(waves, cycles, VDD)
+
+
+def test_far_column_early_bitline_gives_a_negative_time():
+    from model.waves import far_column_figures
+    waves, cycles = far_column_waves(slope=2e9)
+    # 90 mV is reached 45 ps after the far wordline's 50% point here, so
+    # shifting the bitline 100 ps earlier must give -55 ps, not a miss.
+    time = waves["time"]
+    waves["v(xsram.bl15)"] = np.interp(time + 100e-12, time, waves["v(xsram.bl15)"])
+    assert far_column_figures(waves, cycles, VDD)["t90_ns"] == pytest.approx(-0.055, abs=0.015)

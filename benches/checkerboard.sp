@@ -19,7 +19,7 @@ checkerboard  whole-array checkerboard and inverse of sram16x16
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 .control
-tran 50p 1287n 0 200p
+tran 50p 1287n 0 500p
 set wr_singlescale
 set wr_vecnames
 linearize v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

@@ -19,7 +19,7 @@ power  alternating write and read of sram16x16 at 50 MHz
 
 * The first two cycles leave the initial state and are not counted.
 .control
-tran 20p 247n 0 100p
+tran 20p 247n 0 500p
 meas tran supply avg i(vdd) from=45n to=245n
 if supply < 0
   let power_mw = -supply * v(vdd)[0] * 1e3

@@ -29,6 +29,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@mkdir -p build
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }
 

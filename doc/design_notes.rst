@@ -130,3 +130,28 @@ devices. The whole macro spends about 150 s in subcircuit and parameter
 expansion before the transient starts (``far_corner``, tt), against
 10 s for 3 ns of transient. Whole-macro benches are therefore few and
 short, and the block benches carry the sweeps.
+
+13. Sense enable delay
+======================
+
+The sense enable is one fixed delay after the ``clk`` rise at every corner.
+At ss_cold the far wordline reaches 50% 1.42 ns after the ``clk`` rise in a
+read (``unit_ctrl``), and the far bitline pair passes 90 mV 23 ps later
+(``far_corner``, ss_cold). The first setting of 2.0 ns left a 1638 mV
+differential at ss_cold, far above six sigma of the sense offset (63 mV),
+so the delay was moved to 1.7 ns, which still gives 1335 mV at ss_cold and
+cuts the access time there from 2.81 to 2.51 ns (``far_corner``, ss_cold,
+schematic). The 0.28 ns left after the slowest far wordline covers the
+wordline at ss and 100 C (1.37 ns).
+
+14. Writability without the assist
+==================================
+
+With ``assist_dis`` high the write trip margin is still
+800 mV at tt and 580 mV at ss_cold, against 990 and 680 mV with the assist
+(``write_trip``, schematic, runs by hand with ``assist_dis`` set). The
+first-cut cell, with a beta ratio of 2 and 0.20 um pull-ups, therefore
+writes without help, and the assist adds margin rather than making the
+write possible. The read SNM (238 mV at sf_hot, 40 samples) leaves room to
+move the cell further towards read stability, which the assist would then
+pay for.

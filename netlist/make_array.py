@@ -23,6 +23,18 @@ BL_FF = 0.3
 VDDC_FF = 1.0     # column n-well junction and metal 1 strap
 
 
+def wire(net, cells, ohm, ff):
+    """One R and C per cell pitch, from the driven end `net` to `net`_(cells-1)."""
+    lines = []
+    previous = net
+    for index in range(cells):
+        node = f"{net}_{index}"
+        lines.append(f"r{node} {previous} {node} {ohm:g}")
+        lines.append(f"c{node} {node} vss {ff:g}f")
+        previous = node
+    return lines
+
+
 def netlist():
     ports = ([f"bl{c}" for c in range(COLUMNS)] + [f"blb{c}" for c in range(COLUMNS)]
              + [f"wl{r}" for r in range(ROWS)] + [f"vddc{c}" for c in range(COLUMNS)] + ["vss"])
@@ -39,24 +51,14 @@ def netlist():
 
     for r in range(ROWS):
         lines += ["", f"* row {r}"]
-        previous = f"wl{r}"
-        for c in range(COLUMNS):
-            node = f"wl{r}_{c}"
-            lines.append(f"rwl{r}_{c} {previous} {node} {WL_OHM:g}")
-            lines.append(f"cwl{r}_{c} {node} vss {WL_FF:g}f")
-            previous = node
+        lines += wire(f"wl{r}", COLUMNS, WL_OHM, WL_FF)
         for c in range(COLUMNS):
             lines.append(f"xc{r}_{c} bl{c}_{r} blb{c}_{r} wl{r}_{c} vddc{c} vss bitcell")
 
     for c in range(COLUMNS):
         lines += ["", f"* column {c}"]
         for side in ("bl", "blb"):
-            previous = f"{side}{c}"
-            for r in range(ROWS):
-                node = f"{side}{c}_{r}"
-                lines.append(f"r{side}{c}_{r} {previous} {node} {BL_OHM:g}")
-                lines.append(f"c{side}{c}_{r} {node} vss {BL_FF:g}f")
-                previous = node
+            lines += wire(f"{side}{c}", ROWS, BL_OHM, BL_FF)
         lines.append(f"cvddc{c} vddc{c} vss {ROWS * VDDC_FF:g}f")
 
     lines += ["", ".ends array16x16", ""]

@@ -52,23 +52,37 @@ Setup and hold of `we`, `addr` and `din` are 0.3 ns or less at every corner, so 
 
 ## 3. Results
 
-Every figure below is from the schematic (no layout exists yet) with estimated wire loads, and names the run that made it. The corners are `tt` (1.8 V, 25 C), `ss_cold` (1.62 V, -40 C), `ff_hot` (1.98 V, 100 C), `sf_hot` and `fs_hot` (1.62 V, 100 C). Runs named `sim` are `signoff sim signoff/sram16x16.toml BENCH --corner CORNER`; the full sign-off over all corners is `make test`.
+Every figure below is from the schematic (no layout exists yet), with junction areas and estimated wire loads, and comes from one run of `.ci/run` on a clean clone (`signoff run signoff/sram16x16.toml`, verdict SIGNOFF OPEN with every built row met), unless another run is named. The corners are `tt` (1.8 V, 25 C), `ss_cold` (1.62 V, -40 C), `ff_hot` (1.98 V, 100 C), `sf_hot` and `fs_hot` (1.62 V, 100 C). In this kit's models `sf` has the faster NMOS and `fs` the faster PMOS.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| Read access, clk 50% to dout 50% | at most 5 ns | 2.55 ns; 2.81 ns | tt; ss_cold | sim far_corner, sae at 2.0 ns |
-| Read access, ss at 100 C | at most 5 ns | 2.82 ns | ss_cold at 100 C | sim far_corner, sae at 2.0 ns |
-| Checkerboard far row and column, bit errors | 0 | 0 at tt and ss_cold, both at codes 01 and 11 | tt, ss_cold | sim far_corner |
-| Checkerboard whole array, bit errors | 0 | see section 4 | tt | sim checkerboard |
-| Read SNM, mean minus 3 sigma | at least 50 mV | 238 mV (worst), 302 mV, 352 mV | sf_hot, ff_hot, fs_hot (40 samples each) | sim read_snm |
-| Write trip margin, code 01 | at least 250 mV | 680 mV (worst) to 1200 mV | ss_cold to ff_hot | sim write_trip |
-| Hold SNM, code 11, at the lowest `vddc` of a write | at least 150 mV | 263 mV (worst) to 466 mV | fs_hot to ss_cold | sim hold_snm |
-| Standby leakage per bit | at most 10 nA | 0.63 nA | ff_hot | sim leakage |
-| Sense offset, one sigma, 40 samples | (sets `sae`) | 10.45 mV | ss_cold | sim sense_offset |
-| Bitline differential at `sae` | at least 6 sigma (63 mV) | 1638 mV | ss_cold | sim far_corner, sae at 2.0 ns |
-| Power at 50 MHz, alternating read and write | at most 0.5 mW | see section 4 | tt | sim power |
+The binding and stretch rows of the specification are in the table below.
 
-The assist levels per code come from `make vddc-table` (bench `vddc_table`, transient to DC, schematic) and are in `tables/vddc.csv`. The smallest step between adjacent codes is 78 mV, at ss_cold.
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| Read access, far row and column (ns) | at most 5 (stretch 3.5) | 2.25 | 2.51 | 2.13 | 2.37 | 2.42 |
+| Read access at ss and 100 C (ns) | at most 5 | | 2.52 | | | |
+| Checkerboard far row and column, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Checkerboard whole array, bit errors | 0 | 0 | | | | |
+| Read SNM, mean minus 3 sigma of 40 samples (mV) | at least 50 | 347 | 356 | 302 | 238 | 352 |
+| Write trip margin, code 01 (mV) | at least 250 | 990 | 680 | 1200 | 1070 | 810 |
+| Hold SNM, code 11, at the lowest `vddc` of a write (mV) | at least 150 | 425 | 466 | 374 | 334 | 263 |
+| Standby leakage per bit (nA) | at most 10 | | | 0.63 | | |
+| Power at 50 MHz, alternating read and write (mW) | at most 0.5 | 0.373 | | | | |
+| Bitline differential at `sae` (mV) | stretch, no limit | | 1339 | | | |
+| Sense offset, one sigma of 40 samples (mV) | stretch, no limit | | 10.4 | | | |
+| Bitline differential over offset sigma | at least 6 | | 128 | | | |
+
+The project's own rows hold the edge order and the assist rules at every corner. They are listed below.
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| `vddc` within its level at the far wordline's 50% point | at most 50 mV | 19.8 mV | ff_hot |
+| `vddc` back at `vdd` before the next access | at most 50 mV | 0.04 mV | fs_hot |
+| `wen` fall ahead of the `pch_n` fall | at least 0 ns | 0.17 ns | ff_hot |
+| Cells that lost their data in the far_corner run, code 01 | 0 | 0 | every corner |
+| Checkerboard far row and column, code 11 | 0 | 0 | every corner |
+| Cells that lost their data in the far_corner run, code 11 | 0 | 0 | every corner |
+
+The assist levels per code come from `make vddc-table` (bench `vddc_table`, transient to a settled level, schematic) and are in `tables/vddc.csv`. The smallest step between adjacent codes is 78 mV, at ss_cold, and the ladder draws 6.3 to 9.0 uA, which is periphery current and not array leakage.
 
 | Corner | code 00 | code 01 | code 10 | code 11 |
 |---|---|---|---|---|
@@ -78,7 +92,7 @@ The assist levels per code come from `make vddc-table` (bench `vddc_table`, tran
 | sf_hot | 1167 mV | 1086 mV | 1002 mV | 917 mV |
 | fs_hot | 1075 mV | 994 mV | 910 mV | 825 mV |
 
-Rows that are not met or not built are listed, each with its reason, in `signoff/pending`, which CI prints. The bitline model, the trim bench, the March C- sequencer, the drawn core and the planned faults are not built yet.
+The rows of the bitline model, the trim procedure and the March C- sequencer are not built yet, nor is the drawn core or any planned fault. Each stands in `signoff/pending` with its reason, and CI prints that list. The whole `.ci/run` took 1079 s (18 minutes) on this machine's 8 cores, of which the whole-array checkerboard, one ngspice run of about 17 minutes, is the longest part.
 
 ## 4. Running
 

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/sram16x16.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all deps run test pytest signoff tables vddc-table generated clean
+.PHONY: all deps run test pytest signoff tables vddc-table plots generated clean
 
 all: run
 
@@ -43,6 +43,11 @@ tables: deps
 
 vddc-table: deps
 	$(PYTHON) tables/make_tables.py vddc_table
+
+# Needs the run folders of a whole sign-off run (make test).
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

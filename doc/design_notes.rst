@@ -155,3 +155,18 @@ writes without help, and the assist adds margin rather than making the
 write possible. The read SNM (238 mV at sf_hot, 40 samples) leaves room to
 move the cell further towards read stability, which the assist would then
 pay for.
+
+15. Sense amplifier kickback on the high bitline
+================================================
+
+In the reads of ``far_corner`` at ss_cold the bitline that should stay
+high falls from 1.62 V to about 1.25 V just as the sense amplifier fires,
+and stays there while the wordline is on (``doc/far_corner_read.png``,
+from the CI run). The cause is the kickback of the StrongARM input pair
+(3/0.4 um) through its gate capacitance as the internal nodes fall, on a
+bitline of about 25 fF. The decision is already made, every read and every
+cell of the array is correct at every corner, and the precharge restores
+the bitline in the low phase. The held cell does, however, see its bitline
+0.37 V below its 1 node for the rest of the high phase, and that margin is
+not measured yet. Isolating the amplifier inputs once it fires, or ending
+the wordline at the sense enable, would remove it.

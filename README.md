@@ -108,7 +108,7 @@ The project needs these tools, as installed on this machine:
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT` (sky130A).
 - Python 3.11 with numpy and pytest, which `make` installs from `requirements.txt`.
 
-Other targets regenerate the committed generated files: `make tables` (device and gate tables, `tables/devices.csv` and `tables/gates.csv`), `make vddc-table` (`tables/vddc.csv`) and `make generated` (the array netlist and the bench stimulus in `tests/cases/`).
+`make plots` draws the datasheet curves in `doc/` from the run folders of the last `make test`: the read butterflies of the 40 samples at sf_hot (`doc/read_butterfly.png`), the far-column reads at ss_cold (`doc/far_corner_read.png`) and the collapse of `vddc` at codes 01 and 11 at ss_cold (`doc/assist_collapse.png`). Other targets regenerate the committed generated files: `make tables` (device and gate tables, `tables/devices.csv` and `tables/gates.csv`), `make vddc-table` (`tables/vddc.csv`) and `make generated` (the array netlist and the bench stimulus in `tests/cases/`).
 
 ## 5. Layout of the repository
 

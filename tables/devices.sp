@@ -30,6 +30,23 @@ xn100on dn100on gon 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 vn100of dn100of 0 {vdd}
 xn100of dn100of gof 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+vn0p2on dn0p2on 0 {vdd}
+xn0p2on dn0p2on gon 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vn0p2of dn0p2of 0 {vdd}
+xn0p2of dn0p2of gof 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vn0p4on dn0p4on 0 {vdd}
+xn0p4on dn0p4on gon 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vn0p4of dn0p4of 0 {vdd}
+xn0p4of dn0p4of gof 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vn0p8on dn0p8on 0 {vdd}
+xn0p8on dn0p8on gon 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vn0p8of dn0p8of 0 {vdd}
+xn0p8of dn0p8of gof 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vn2on dn2on 0 {vdd}
+xn2on dn2on gon 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vn2of dn2of 0 {vdd}
+xn2of dn2of gof 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---------------------------------------------------------------- pfet, 1 um wide
 * Source and body on vdd, drain at 0, gate at 0 (on) or vdd (off).
 vp015on dp015on 0 0
@@ -52,6 +69,22 @@ vp100on dp100on 0 0
 xp100on dp100on gof vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vp100of dp100of 0 0
 xp100of dp100of gon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vp0p2on dp0p2on 0 0
+xp0p2on dp0p2on gof vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vp0p2of dp0p2of 0 0
+xp0p2of dp0p2of gon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vp0p4on dp0p4on 0 0
+xp0p4on dp0p4on gof vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vp0p4of dp0p4of 0 0
+xp0p4of dp0p4of gon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vp0p8on dp0p8on 0 0
+xp0p8on dp0p8on gof vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vp0p8of dp0p8of 0 0
+xp0p8of dp0p8of gon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vp2on dp2on 0 0
+xp2on dp2on gof vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vp2of dp2of 0 0
+xp2of dp2of gon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- FO4 chain
 .subckt fo4inv a y vdd vss
@@ -85,7 +118,6 @@ xcin cin cout vdd 0 fo4inv
 
 .control
 op
-let wn = 1e-6
 let n015on = -i(vn015on)*1e6
 let n015of = -i(vn015of)*1e9
 let n018on = -i(vn018on)*1e6
@@ -106,6 +138,22 @@ let p050on = i(vp050on)*1e6
 let p050of = i(vp050of)*1e9
 let p100on = i(vp100on)*1e6
 let p100of = i(vp100of)*1e9
+let n0p2on = -i(vn0p2on)*1e6
+let n0p2of = -i(vn0p2of)*1e9
+let p0p2on = i(vp0p2on)*1e6
+let p0p2of = i(vp0p2of)*1e9
+let n0p4on = -i(vn0p4on)*1e6
+let n0p4of = -i(vn0p4of)*1e9
+let p0p4on = i(vp0p4on)*1e6
+let p0p4of = i(vp0p4of)*1e9
+let n0p8on = -i(vn0p8on)*1e6
+let n0p8of = -i(vn0p8of)*1e9
+let p0p8on = i(vp0p8on)*1e6
+let p0p8of = i(vp0p8of)*1e9
+let n2on = -i(vn2on)*1e6
+let n2of = -i(vn2of)*1e9
+let p2on = i(vp2on)*1e6
+let p2of = i(vp2of)*1e9
 echo "nfet_l0p15_ion_ua = $&n015on"
 echo "nfet_l0p15_ioff_na = $&n015of"
 echo "nfet_l0p18_ion_ua = $&n018on"
@@ -126,6 +174,23 @@ echo "pfet_l0p5_ion_ua = $&p050on"
 echo "pfet_l0p5_ioff_na = $&p050of"
 echo "pfet_l1_ion_ua = $&p100on"
 echo "pfet_l1_ioff_na = $&p100of"
+
+echo "nfet_l0p2_ion_ua = $&n0p2on"
+echo "nfet_l0p2_ioff_na = $&n0p2of"
+echo "pfet_l0p2_ion_ua = $&p0p2on"
+echo "pfet_l0p2_ioff_na = $&p0p2of"
+echo "nfet_l0p4_ion_ua = $&n0p4on"
+echo "nfet_l0p4_ioff_na = $&n0p4of"
+echo "pfet_l0p4_ion_ua = $&p0p4on"
+echo "pfet_l0p4_ioff_na = $&p0p4of"
+echo "nfet_l0p8_ion_ua = $&n0p8on"
+echo "nfet_l0p8_ioff_na = $&n0p8of"
+echo "pfet_l0p8_ion_ua = $&p0p8on"
+echo "pfet_l0p8_ioff_na = $&p0p8of"
+echo "nfet_l2_ion_ua = $&n2on"
+echo "nfet_l2_ioff_na = $&n2of"
+echo "pfet_l2_ion_ua = $&p2on"
+echo "pfet_l2_ioff_na = $&p2of"
 
 tran 2p 4n
 let half = v(vdd)[0]/2

@@ -60,7 +60,8 @@ def need(figures, name, corner):
 
 def devices():
     device_rows, gate_rows = [], []
-    lengths = {"0p15": 0.15, "0p18": 0.18, "0p25": 0.25, "0p5": 0.5, "1": 1.0}
+    lengths = {"0p15": 0.15, "0p18": 0.18, "0p2": 0.2, "0p25": 0.25, "0p4": 0.4,
+               "0p5": 0.5, "0p8": 0.8, "1": 1.0, "2": 2.0}
     for corner in corners():
         figures = run_bench("devices", corner)
         for device in ("nfet_01v8", "pfet_01v8"):

@@ -5,9 +5,16 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/sram16x16.toml
-JOBS    ?= $(shell nproc)
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps run test pytest signoff tables vddc-table plots generated clean
+# An extracted whole-macro run peaks near RUN_MB of memory, so the
+# parallelism is held to what the machine's memory can carry.
+RUN_MB  := 3500
+MEM_MB  := $(shell awk '/MemAvailable/ {print int($$2 / 1024)}' /proc/meminfo)
+JOBS    ?= $(shell n=$$(nproc); m=$$(( $(MEM_MB) / $(RUN_MB) )); [ $$m -lt 1 ] && m=1; [ $$m -lt $$n ] && n=$$m; echo $$n)
+
+.PHONY: all deps layout run test pytest signoff tables vddc-table plots generated crossings clean
 
 all: run
 
@@ -17,9 +24,13 @@ deps:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not installed"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# ---------------------------------------------------------------- layout
+layout: deps
+	$(PYTHON) layout/core.py
+
 # ---------------------------------------------------------------- main job
 # Far row and column written and read at the typical corner.
-run: deps
+run: deps layout
 	$(SIGNOFF) sim $(CONFIG) far_corner --corner tt --out build/run -j 1
 
 # ---------------------------------------------------------------- tests
@@ -28,10 +39,25 @@ test: deps pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Every configuration in turn, with its wall and CPU time and the total
+signoff: layout
 	@mkdir -p build
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }
+	@echo "signoff: $(JOBS) parallel runs ($(MEM_MB) MB available)"
+	@rm -f build/signoff.times; status=0; \
+	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	    name=$$(basename $$config .toml); \
+	    /usr/bin/time -f "%e %U %S" -o build/signoff.$$name.time \
+	        $(SIGNOFF) run $$config -j $(JOBS) > build/signoff.$$name.log 2>&1; \
+	    cat build/signoff.$$name.log; \
+	    read wall user system < build/signoff.$$name.time; \
+	    echo "$$name $$wall $$user $$system" >> build/signoff.times; \
+	    awk -v name=$$name -v wall=$$wall -v cpu=$$user -v sys=$$system \
+	        'BEGIN { printf "time of %s: %.0f s wall, %.1f CPU-minutes\n", name, wall, (cpu + sys) / 60 }'; \
+	    tail -n 1 build/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
+	        { echo "sign-off of $$name did not end in PASS or OPEN"; status=1; }; \
+	done; \
+	awk '{ wall += $$2; cpu += $$3 + $$4 } END { printf "sign-off total: %.0f s wall, %.1f CPU-minutes\n", wall, cpu / 60 }' build/signoff.times; \
+	exit $$status
 
 # ---------------------------------------------------------------- generated files
 generated:
@@ -48,6 +74,14 @@ vddc-table: deps
 plots: deps
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# Block benches at the crossings of the ranges beyond the locked corners;
+# the results go by hand into doc/crossings.rst.
+CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ff_rc_high,ss_rc_low
+crossings: deps layout
+	$(SIGNOFF) sim benches/crossings/crossings.toml read_snm write_trip hold_snm vddc_table \
+	    unit_colhead unit_colio unit_sense unit_inreg unit_ctrl unit_rowdec slice_far \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS)
 
 clean:
 	rm -rf build

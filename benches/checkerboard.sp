@@ -5,7 +5,7 @@ checkerboard  whole-array checkerboard and inverse of sram16x16
 
 .param period     = 20n
 .param first_rise = 5n
-.param sae_delay  = 1.7n
+.param sae_delay  = 2.0n
 .param code       = 1
 .param assist_dis = 0
 

@@ -36,6 +36,7 @@ xarray
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
++ wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7 wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15
 + vddc0 vddc1 vddc2 vddc3 vddc4 vddc5 vddc6 vddc7
 + vddc8 vddc9 vddc10 vddc11 vddc12 vddc13 vddc14 vddc15
 + 0 array16x16

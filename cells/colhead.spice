@@ -21,7 +21,4 @@ xswitch  drain wa    vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   a
 * 100 mV. With 2 uA, vddc took over 2 ns to come within 50 mV of its level.
 xkeeper  vddc  vss   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clamp drain wire
-cdrain   drain vss   0.5f
-
 .ends colhead

@@ -2,7 +2,7 @@
 * ctrl.spice  clock buffers, timing chain and access enables
 * ============================================================================
 
-.subckt ctrl clk we_q sae assist_dis wlen pch_n wen wa sae_i vdd vss
+.subckt ctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd vss
 
 * ---------------------------------------------------------------- clock input
 * 2x at the pin, 4x into the chain and the wlen and pch_n gates
@@ -153,15 +153,19 @@ xpcp     pch_n    pch_pre  vdd      vdd  sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 
 xpcn     pch_n    pch_pre  vss      vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 
 * ---------------------------------------------------------------- sense enable
-* sae is blocked in a write and outside the window. sae arrives last, so it
-* sits next to the output. 100 fF of sense amplifier tails, last stage
+* sae is blocked in a write, outside the window and until wl_ok reports a
+* far wordline end. sae arrives last, so it sits next to the output, and
+* wl_ok next to it. 100 fF of sense amplifier tails, last stage
 * 3.36/10.08 um.
 xsap1    sae_n    sae      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xsap2    sae_n    win      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xsap3    sae_n    we_qn    vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xsan1    sae_n    sae      sa_1     vss  sky130_fd_pr__nfet_01v8 w=3.78  l=0.15 ad=1.0962 as=0.567  pd=8.14  ps=7.86
-xsan2    sa_1     win      sa_2     vss  sky130_fd_pr__nfet_01v8 w=3.78  l=0.15 ad=0.567  as=0.567  pd=7.86  ps=7.86
-xsan3    sa_2     we_qn    vss      vss  sky130_fd_pr__nfet_01v8 w=3.78  l=0.15 ad=0.567  as=1.0962 pd=7.86  ps=8.14
+xsap2    sae_n    wl_ok    vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xsap3    sae_n    win      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xsap4    sae_n    we_qn    vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+* four in series, so 5.04 um against 3.78 um in the earlier three-input gate
+xsan1    sae_n    sae      sa_1     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=0.756  pd=10.66 ps=10.38
+xsan2    sa_1     wl_ok    sa_2     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=0.756  pd=10.38 ps=10.38
+xsan3    sa_2     win      sa_3     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=0.756  pd=10.38 ps=10.38
+xsan4    sa_3     we_qn    vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=1.4616 pd=10.38 ps=10.66
 xsap     sae_i    sae_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
 xsan     sae_i    sae_n    vss      vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 

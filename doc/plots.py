@@ -47,7 +47,7 @@ def far_corner_read(spec):
     time = waves["time"] * 1e9
     window = (time > rise_time(2) * 1e9 - 1) & (time < rise_time(4) * 1e9)
     figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=90)
-    for name, label in [("clk", "clk"), ("xsram.xarray.wl14_15", "wl14 far end"),
+    for name, label in [("clk", "clk"), ("xsram.wlf14", "wl14 far end"),
                         ("xsram.bl15", "bl15"), ("xsram.blb15", "blb15"),
                         ("xsram.sae_i", "sae_i"), ("dout15", "dout15")]:
         axis.plot(time[window], waves[f"v({name})"][window], lw=1, label=label)
@@ -67,7 +67,7 @@ def assist_collapse(spec):
         time = waves["time"] * 1e9
         window = (time > rise_time(0) * 1e9 - 1) & (time < rise_time(1) * 1e9)
         axis.plot(time[window], waves["v(xsram.vddc15)"][window], lw=1, label=f"vddc15, {label}")
-    axis.plot(time[window], waves["v(xsram.xarray.wl15_15)"][window], lw=1, color="gray", label="wl15 far end")
+    axis.plot(time[window], waves["v(xsram.wlf15)"][window], lw=1, color="gray", label="wl15 far end")
     axis.plot(time[window], waves["v(xsram.wa)"][window], lw=1, ls="--", color="black", label="wa")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")

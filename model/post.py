@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from model.curves import SweepError
-from model.pattern import SEQUENCES
+from model.pattern import SEQUENCES, bench_columns
 from model.snm import snm_from_files
 from model.trip import trip_from_file
 from model.waves import disturbed_cells, far_column_figures, read_cells, read_results, read_waves
@@ -45,20 +45,22 @@ def write_trip(bench):
 def macro(bench):
     folder, vdd = run_folder(), supply()
     cycles, image = SEQUENCES[bench]()
+    columns = bench_columns(bench)
     waves = read_waves(folder / f"{bench}_waves.txt")
-    errors, access = read_results(waves, cycles, image, vdd)
+    errors, access = read_results(waves, cycles, image, vdd, columns)
     if access is None:
         raise SweepError("no output toggled, so no access time was measured")
     figures = {"bit_errors": errors, "access_ns": 1e9 * access}
     cells = folder / "cells.txt"
-    figures["disturbed_bits"] = disturbed_cells(read_cells(cells), cycles, image)
-    if bench == "far_corner":
+    figures["disturbed_bits"] = disturbed_cells(read_cells(cells), cycles, image, columns=columns)
+    if bench in ("far_corner", "slice_far"):
         figures.update(far_column_figures(waves, cycles, vdd))
     return figures
 
 
 BENCHES = {
     "far_corner": macro,
+    "slice_far": macro,
     "checkerboard": macro,
     "read_snm": butterfly,
     "hold_snm": butterfly,

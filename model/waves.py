@@ -76,7 +76,7 @@ def clock_rise(waves, index, vdd):
 
 
 # ---------------------------------------------------------------- read data
-def read_results(waves, cycles, image, vdd):
+def read_results(waves, cycles, image, vdd, bits=range(COLUMNS)):
     """Bit errors and the slowest access over the read cycles.
 
     A bit is sampled just before the next rise.  Access is taken on every bit
@@ -90,7 +90,7 @@ def read_results(waves, cycles, image, vdd):
     for index, word in reads.items():
         start = clock_rise(waves, index, vdd)
         sample = rise_time(index + 1) - SAMPLE_BEFORE_RISE
-        for bit in range(COLUMNS):
+        for bit in bits:
             dout = wave(waves, f"dout{bit}")
             want = (word >> bit) & 1
             got = int(value_at(time, dout, sample) > vdd / 2)
@@ -122,12 +122,12 @@ def read_cells(path):
     return cells
 
 
-def disturbed_cells(cells, cycles, image, rows=16):
+def disturbed_cells(cells, cycles, image, rows=16, columns=range(COLUMNS)):
     """Cells whose final state is not the one the sequence leaves."""
     _, memory = expected(cycles, image)
     wrong = 0
     for row in range(rows):
-        for column in range(COLUMNS):
+        for column in columns:
             if (row, column) not in cells:
                 raise SweepError(f"cell {row} {column} missing")
             q, qb = cells[row, column]
@@ -151,10 +151,11 @@ def far_column_figures(waves, cycles, vdd, column=15):
     bl, blb = wave(waves, f"xsram.bl{column}"), wave(waves, f"xsram.blb{column}")
     vddc = wave(waves, f"xsram.vddc{column}")
     settle, at_wordline, restore, flips, gaps, bitline, to_90 = [], [], [], [], [], [], []
+    slack, lag = [], []
     for index, cycle in enumerate(cycles):
         start = clock_rise(waves, index, vdd)
         stop = start + PERIOD
-        wordline = f"xsram.xarray.wl{cycle.row}_{column}"
+        wordline = f"xsram.wlf{cycle.row}"
         wl_rise = edge_after(waves, wordline, half, True, start, stop)
         wl_fall = edge_after(waves, wordline, half, False, wl_rise, stop)
         if cycle.write:
@@ -175,12 +176,16 @@ def far_column_figures(waves, cycles, vdd, column=15):
                 flips.append(PERIOD if flip is None else flip - wl_rise)
         else:
             sense = edge_after(waves, "xsram.sae_i", half, True, start, stop)
+            enable = edge_after(waves, "sae", half, True, start, stop)
+            far = edge_after(waves, "xsram.wl_ok", half, True, start, stop)
+            slack.append(enable - far)
+            lag.append(sense - enable)
             split = np.abs(bl - blb)
             bitline.append(value_at(time, split, sense))
             # A fast corner can pass 90 mV before the far wordline is at 50%.
             reached = crossing(time, split, 0.09, True, start, stop)
             to_90.append(PERIOD if reached is None else reached - wl_rise)
-    if not (settle and bitline and flips and gaps):
+    if not (settle and bitline and flips and gaps and slack):
         raise SweepError("the sequence lacks a write that flips the far cell or a read")
     return {
         "vddc_at_wl_mv": 1000 * max(at_wordline),
@@ -190,4 +195,6 @@ def far_column_figures(waves, cycles, vdd, column=15):
         "wen_pch_gap_ns": 1e9 * min(gaps),
         "bitline_mv": 1000 * min(bitline),
         "t90_ns": 1e9 * max(to_90),
+        "interlock_slack_ns": 1e9 * min(slack),
+        "sae_lag_ns": 1e9 * max(lag),
     }

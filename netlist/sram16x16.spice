@@ -17,7 +17,7 @@ xinreg clk we addr3 addr2 addr1 addr0
 + vdd vss inreg
 
 * ---------------------------------------------------------------- control
-xctrl clk we_q sae assist_dis wlen pch_n wen wa sae_i vdd vss ctrl
+xctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd vss ctrl
 
 * ---------------------------------------------------------------- row decoder
 xrowdec addr_q3 addr_q2 addr_q1 addr_q0 wlen
@@ -32,9 +32,14 @@ xarray
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7 wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15
 + vddc0 vddc1 vddc2 vddc3 vddc4 vddc5 vddc6 vddc7
 + vddc8 vddc9 vddc10 vddc11 vddc12 vddc13 vddc14 vddc15
 + vss array16x16
+
+* ---------------------------------------------------------------- sense interlock
+xwlsense wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
++ wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 pch_n wl_ok vdd vss wlsense
 
 * ---------------------------------------------------------------- column headers
 xhead0  vddc0  wa vtap vdd vss colhead
@@ -98,6 +103,7 @@ cwa    wa    vss 8f
 csae   sae_i vss 8f
 cvtap  vtap  vss 50f
 cwlen  wlen  vss 4f
+cwlok  wl_ok vss 8f
 
 * Data from the input register to each column (up to 50 um)
 cdin0  din_q0  vss 4f

@@ -59,3 +59,16 @@ def test_inputs_change_at_the_hold_limit():
     line = next(line for line in text.splitlines() if line.startswith("vin_addr0 "))
     first_change = float(re.findall(r"([0-9.]+)n", line)[1]) * 1e-9
     assert first_change == pytest.approx(rise_time(0) + 0.3e-9)
+
+
+def test_slice_stimulus_drives_and_starts_column_15_alone():
+    text = stimulus("slice_far")
+    assert "vin_din15 " in text and "vin_din14 " not in text
+    assert ".ic v(xsram.xarray.xc15_15.q)" in text
+    assert "xc15_14" not in text
+    assert len(re.findall(r"^\.ic ", text, flags=re.M)) == 16
+
+
+def test_slice_final_cells_cover_column_15_alone():
+    text = final_cells([15], "cells_final_slice")
+    assert "xsram.xarray.xc0_15.q" in text and "xc0_14" not in text

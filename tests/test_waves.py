@@ -125,7 +125,8 @@ def test_missing_cell_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- far column timing
-def far_column_waves(settle=0.03, gap=0.3e-9, flip=0.4e-9, slope=0.1e9, late_write=None):
+def far_column_waves(settle=0.03, gap=0.3e-9, flip=0.4e-9, slope=0.1e9, late_write=None,
+                     late_far=None):
     """Known edges of the far column over the far_corner sequence."""
     from model.pattern import far_corner as sequence
     cycles, image = sequence()
@@ -133,9 +134,10 @@ def far_column_waves(settle=0.03, gap=0.3e-9, flip=0.4e-9, slope=0.1e9, late_wri
     level = 1.2
     waves = {"time": time, "v(clk)": np.zeros_like(time)}
     for row in (14, 15):
-        waves[f"v(xsram.xarray.wl{row}_15)"] = np.zeros_like(time)
-    for name in ("sae_i", "wen", "pch_n", "bl15", "blb15"):
+        waves[f"v(xsram.wlf{row})"] = np.zeros_like(time)
+    for name in ("sae_i", "wl_ok", "wen", "pch_n", "bl15", "blb15"):
         waves[f"v(xsram.{name})"] = np.zeros_like(time)
+    waves["v(sae)"] = np.zeros_like(time)
     waves["v(xsram.vddc15)"] = np.full_like(time, VDD)
     split = {14: np.where((image[14] >> 15) & 1, 1.0, -1.0) * np.ones_like(time),
              15: np.where((image[15] >> 15) & 1, 1.0, -1.0) * np.ones_like(time)}
@@ -146,7 +148,7 @@ def far_column_waves(settle=0.03, gap=0.3e-9, flip=0.4e-9, slope=0.1e9, late_wri
         window = (time >= rise) & (time < rise + PERIOD)
         waves["v(clk)"] += ramp(time, rise, 0.0, VDD) * (1 - ramp(time, rise + PERIOD / 2, 0.0, 1.0))
         wl_rise, wl_fall = rise + 1.5e-9, rise + 10.5e-9
-        wl = f"v(xsram.xarray.wl{cycle.row}_15)"
+        wl = f"v(xsram.wlf{cycle.row})"
         waves[wl] += ramp(time, wl_rise, 0.0, VDD) * (1 - ramp(time, wl_fall, 0.0, 1.0))
         waves["v(xsram.pch_n)"] += window * ramp(time, rise + 10.6e-9 + gap, VDD, 0.0) * (time >= rise + 0.2e-9)
         if cycle.write:
@@ -161,6 +163,9 @@ def far_column_waves(settle=0.03, gap=0.3e-9, flip=0.4e-9, slope=0.1e9, late_wri
             split[cycle.row] = np.where(time >= rise, flipped, now)
         else:
             waves["v(xsram.sae_i)"] += ramp(time, rise + 2.5e-9, 0.0, VDD) * (1 - ramp(time, rise + 10e-9, 0.0, 1.0))
+            waves["v(sae)"] += ramp(time, rise + 2.3e-9, 0.0, VDD) * (1 - ramp(time, rise + 10e-9, 0.0, 1.0))
+            far = rise + (2.6e-9 if late_far == index else 1.9e-9)
+            waves["v(xsram.wl_ok)"] += ramp(time, far, 0.0, VDD) * (1 - ramp(time, rise + 10.7e-9, 0.0, 1.0))
             drop = np.clip((time - wl_rise) * slope, 0.0, 0.3) * window * (time < wl_fall)
             bl = np.where(window, VDD - drop, bl)
     waves["v(xsram.bl15)"], waves["v(xsram.blb15)"] = bl, blb
@@ -181,6 +186,24 @@ def test_far_column_known_figures():
     assert figures["flip_ns"] == pytest.approx(0.4, abs=0.02)
     assert figures["t90_ns"] == pytest.approx(0.9, abs=0.02)
     assert figures["bitline_mv"] == pytest.approx(100, abs=2)
+    assert figures["interlock_slack_ns"] == pytest.approx(0.4, abs=0.02)
+    assert figures["sae_lag_ns"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_late_far_wordline_in_either_read_gives_negative_slack():
+    from model.waves import far_column_figures
+    for late in (2, 7):
+        waves, cycles = far_column_waves(late_far=late)
+        figures = far_column_figures(waves, cycles, VDD)
+        assert figures["interlock_slack_ns"] == pytest.approx(-0.3, abs=0.02)
+
+
+def test_missing_far_wordline_detector_fails():
+    from model.waves import far_column_figures
+    waves, cycles = far_column_waves()
+    waves["v(xsram.wl_ok)"] = np.zeros_like(waves["time"])
+    with pytest.raises(SweepError, match="wl_ok has no rise"):
+        far_column_figures(waves, cycles, VDD)
 
 
 def test_far_column_worst_write_in_either_order():

@@ -17,7 +17,7 @@ far_corner  far row and column write and read of sram16x16
 
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(sae) v(xsram.wl_ok) v(xsram.sae_i) v(xsram.wen) v(xsram.pch_n) v(xsram.wa) v(xsram.vddc15)
++ v(sae) v(xsram.wl_ok) v(xsram.sae_i) v(xsram.wen) v(xsram.pch_n) v(xsram.wa) v(xsram.vddc15) v(xsram.vtap)
 + v(xsram.bl15) v(xsram.blb15) v(xsram.wlf14) v(xsram.wlf15)
 + v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb)
 + v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb)
@@ -26,8 +26,8 @@ far_corner  far row and column write and read of sram16x16
 tran 20p 207n 0 250p
 set wr_singlescale
 set wr_vecnames
-linearize v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sae) v(xsram.wl_ok) v(xsram.sae_i) v(xsram.wen) v(xsram.pch_n) v(xsram.wa) v(xsram.vddc15) v(xsram.bl15) v(xsram.blb15) v(xsram.wlf14) v(xsram.wlf15) v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb) v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb)
-wrdata far_corner_waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sae) v(xsram.wl_ok) v(xsram.sae_i) v(xsram.wen) v(xsram.pch_n) v(xsram.wa) v(xsram.vddc15) v(xsram.bl15) v(xsram.blb15) v(xsram.wlf14) v(xsram.wlf15) v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb) v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb)
+linearize v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sae) v(xsram.wl_ok) v(xsram.sae_i) v(xsram.wen) v(xsram.pch_n) v(xsram.wa) v(xsram.vddc15) v(xsram.vtap) v(xsram.bl15) v(xsram.blb15) v(xsram.wlf14) v(xsram.wlf15) v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb) v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb)
+wrdata far_corner_waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sae) v(xsram.wl_ok) v(xsram.sae_i) v(xsram.wen) v(xsram.pch_n) v(xsram.wa) v(xsram.vddc15) v(xsram.vtap) v(xsram.bl15) v(xsram.blb15) v(xsram.wlf14) v(xsram.wlf15) v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb) v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb)
 setplot tran1
 .endc
 

@@ -120,9 +120,10 @@ xwenn    wen      wen_b    vss      vss  sky130_fd_pr__nfet_01v8 w=2.94  l=0.15 
 * discharges a MOS capacitor, which gives a delay that is nearly flat across
 * corners and longest at 1.62 V and 100 C, as the collapse is. An inverter
 * chain would be twice as fast at ff_hot as at ss_cold. The PMOS resets wd1
-* in the low phase.
+* in the low phase. L = 3.0 because the drawn column's n-well junction
+* slows the collapse, which L = 2.0 no longer covered at fs_hot and ff_hot.
 xwd1p    wd1      tap_set  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwd1n    wd1      tap_set  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwd1n    wd1      tap_set  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=3.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xwdc     vss      wd1      vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=1.6  ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ MOS capacitor
 xwd2p    wd2      wd1      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xwd2n    wd2      wd1      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# core.py  6T bitcell and 16 x 16 array layout
+# core.py  bitcell, array, column header and core layout
 # ============================================================================
 
 import math
@@ -12,6 +12,7 @@ import gdstk
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS_DIR = os.path.join(ROOT, "build", "gds")
 NETLIST = os.path.join(ROOT, "netlist", "array16x16_cells.spice")
+CORE_NETLIST = os.path.join(ROOT, "netlist", "core16x16_cells.spice")
 
 # ---------------------------------------------------------------- layers
 NWELL = (64, 20)
@@ -180,6 +181,161 @@ def bitcell():
     return cell
 
 
+# ---------------------------------------------------------------- column header
+# Drawn for an even column and mirrored with the column above it. The vddc
+# well has exactly the x span of the column's well, so the two merge at the
+# top edge, and the vdd well stops 1.27 um below it.
+HEAD_HEIGHT = 7.03
+CUT = 0.17
+
+RAILS = {
+    "vdd":  (0.160, 0.450),
+    "wa":   (1.360, 1.650),
+    "vss":  (1.840, 2.130),
+    "vtap": (2.385, 2.675),
+}
+
+HEAD = {
+    NWELL: [
+        (0.000, 0.000, WIDTH, 1.400),                  # vdd
+        (1.530, 2.670, 3.390, HEAD_HEIGHT),            # vddc, as the column well
+    ],
+    NSDM: [
+        (0.000, 0.000, WIDTH, 0.480),
+        (0.345, 2.275, 1.315, 3.525),
+        (2.665, 2.725, 3.335, HEAD_HEIGHT),
+    ],
+    PSDM: [
+        (0.000, 0.480, WIDTH, 1.400),
+        (3.300, 1.400, WIDTH, 2.315),
+        (1.585, 2.725, 2.665, HEAD_HEIGHT),
+    ],
+    TAP: [
+        (1.000, 0.180, 3.000, 0.480),                  # vdd, butted on the header source
+        (3.650, 1.820, 4.780, 2.190),                  # vss
+        (2.800, 2.850, 3.210, 6.850),                  # vddc
+    ],
+    DIFF: [
+        (1.000, 0.480, 3.000, 1.220),                  # header 2/0.15
+        (3.300, 0.760, 4.670, 1.180),                  # keeper 0.42/0.8
+        (0.470, 2.400, 1.190, 3.400),                  # switch 1/0.15
+        (1.710, 2.850, 2.530, 6.850),                  # clamp 4/0.25
+    ],
+    POLY: [
+        (0.425, 0.695, 0.905, 1.025),                  # wa contact pad
+        (0.425, 0.785, 3.130, 0.935),                  # header gate
+        (0.755, 0.785, 0.905, 3.530),                  # switch gate
+        (3.585, 0.630, 4.385, 1.310),                  # keeper gate
+        (3.900, 1.310, 4.170, 1.665),
+        (1.995, 2.695, 2.245, 6.980),                  # clamp gate
+        (1.985, 2.365, 2.255, 2.695),
+    ],
+    NPC: [
+        (0.375, 0.675, 0.745, 1.045),
+        (3.850, 1.315, 4.220, 1.685),
+        (1.935, 2.345, 2.305, 2.715),
+    ],
+    LI: [
+        (0.985, 0.220, 3.015, 0.730),                  # vdd, tap and header source
+        (0.985, 0.990, 3.015, 1.160),                  # vddc, header drain
+        (0.475, 0.695, 0.645, 1.670),                  # wa
+        (3.360, 0.140, 3.530, 1.135),                  # vdd, keeper source
+        (4.440, 0.805, 4.610, 1.135),                  # vddc, keeper drain
+        (3.950, 1.335, 4.120, 2.070),                  # keeper gate to vss
+        (3.690, 1.900, 4.740, 2.070),                  # vss tap
+        (0.530, 1.880, 0.700, 3.405),                  # vss, switch source
+        (0.960, 2.395, 1.130, 3.405),                  # switch drain
+        (0.960, 3.000, 1.940, 3.300),                  # switch drain to clamp drain
+        (1.770, 3.005, 1.940, 6.735),                  # clamp drain
+        (2.300, 3.005, 2.470, 6.735),                  # vddc, clamp source
+        (2.920, 3.005, 3.090, 6.735),                  # vddc tap
+        (2.035, 2.365, 2.205, 2.695),                  # vtap
+    ],
+    MET1: [
+        (1.030, 0.850, 4.670, 1.220),                  # vddc, header and keeper drains
+        (2.270, 2.820, 3.120, HEAD_HEIGHT),            # vddc, clamp source to the column
+    ],
+    MET2: [
+        (0.210, 1.825, 0.470, HEAD_HEIGHT),            # vss, meets the array's met2 strip
+        (2.155, 0.875, 2.735, 1.195),                  # vddc strap
+        (2.330, 0.875, 2.590, 3.635),
+    ],
+    VIA: [
+        (0.265, 1.910, 0.415, 2.060),
+        (2.210, 0.960, 2.360, 1.110),
+        (2.530, 0.960, 2.680, 1.110),
+        (2.385, 3.000, 2.535, 3.150),
+        (2.385, 3.400, 2.535, 3.550),
+    ],
+}
+
+
+def cuts(start, stop, pitch):
+    """Bottoms of the contacts that fit between start and stop, centred."""
+    count = int(math.floor((stop - start - CUT) / pitch + 1e-6)) + 1
+    first = (start + stop) / 2 - ((count - 1) * pitch + CUT) / 2
+    return [round(first + i * pitch, 3) for i in range(count)]
+
+
+def head_contacts():
+    """Licon and mcon boxes of the header, as (layer, box)."""
+    boxes = []
+
+    # contact rows, along x
+    for layer, y, x0, x1, pitch in [
+        (LICON, 0.220, 1.120, 2.880, 0.340),           # vdd tap
+        (MCON,  0.220, 1.000, 3.000, 0.360),
+        (LICON, 0.560, 1.060, 2.940, 0.340),           # header source
+        (LICON, 0.990, 1.060, 2.940, 0.340),           # header drain
+        (MCON,  0.990, 1.060, 2.940, 0.360),
+        (LICON, 1.900, 3.770, 4.660, 0.360),           # vss tap
+        (MCON,  1.900, 3.770, 4.660, 0.360),
+    ]:
+        boxes += [(layer, (x, y, x + CUT, y + CUT)) for x in cuts(x0, x1, pitch)]
+
+    # contact columns, along y
+    for layer, x, y0, y1, pitch in [
+        (LICON, 0.530, 2.460, 3.340, 0.340),           # switch source
+        (LICON, 0.960, 2.460, 3.340, 0.340),           # switch drain
+        (LICON, 1.770, 3.085, 6.655, 0.340),           # clamp drain
+        (LICON, 2.300, 3.085, 6.655, 0.340),           # clamp source
+        (MCON,  2.300, 3.085, 6.655, 0.360),
+        (LICON, 2.920, 3.085, 6.655, 0.340),           # vddc tap
+        (MCON,  2.920, 3.085, 6.655, 0.360),
+    ]:
+        boxes += [(layer, (x, y, x + CUT, y + CUT)) for y in cuts(y0, y1, pitch)]
+
+    # single contacts
+    for layer, x, y in [
+        (LICON, 0.475, 0.775), (MCON, 0.475, 1.420),   # wa, header gate
+        (LICON, 3.360, 0.885), (MCON, 3.360, 0.220),   # keeper source
+        (LICON, 4.440, 0.885), (MCON, 4.440, 0.885),   # keeper drain
+        (LICON, 3.950, 1.415),                         # keeper gate
+        (MCON,  0.530, 1.900),                         # switch source
+        (LICON, 2.035, 2.445), (MCON, 2.035, 2.445),   # vtap, clamp gate
+    ]:
+        boxes.append((layer, (x, y, x + CUT, y + CUT)))
+    return boxes
+
+
+def draw_colhead():
+    cell = gdstk.Cell("colhead")
+    for layer, boxes in HEAD.items():
+        for box in boxes:
+            add_box(cell, layer, box)
+    for layer, box in head_contacts():
+        add_box(cell, layer, box)
+
+    # rails and their pins
+    for name, (bottom, top) in RAILS.items():
+        add_box(cell, MET1, (0.0, bottom, WIDTH, top))
+        add_box(cell, PIN[MET1], (0.0, bottom, WIDTH, top))
+        cell.add(gdstk.Label(name, (WIDTH / 2, (bottom + top) / 2),
+                             layer=PIN[MET1][0], texttype=PIN[MET1][1]))
+    add_label(cell, "vddc", MET1, WIDTH / 2, HEAD_HEIGHT - 0.20)
+    return cell
+
+
 # ---------------------------------------------------------------- array
 def placement(row, column):
     """Origin, rotation and reflection of cell (row, column), mirrored between neighbours."""
@@ -219,6 +375,53 @@ def array(leaf):
     return cell
 
 
+# ---------------------------------------------------------------- core
+def column_box(column, box):
+    """Column-local box to core coordinates, mirrored in odd columns."""
+    x0, y0, x1, y1 = box
+    if column % 2 == 1:
+        x0, x1 = WIDTH - x1, WIDTH - x0
+    return (column * WIDTH + x0, y0, column * WIDTH + x1, y1)
+
+
+# Bitlines drop from the array's met1 to met2 at the top of the header row and
+# run on met2 to its bottom edge. The met2 stops 0.14 um short of the array,
+# because the bottom cells carry their vss strip on met2 along that edge.
+BITLINE_DROP = {
+    MET1: (0.755, HEAD_HEIGHT - 0.460, 1.015, HEAD_HEIGHT),
+    VIA:  (0.810, HEAD_HEIGHT - 0.375, 0.960, HEAD_HEIGHT - 0.225),
+    MET2: (0.755, 0.000, 1.015, HEAD_HEIGHT - 0.140),
+}
+
+
+def core(block, header):
+    cell = gdstk.Cell("core16x16")
+    cell.add(gdstk.Reference(block, (0, HEAD_HEIGHT)))
+    for column in range(COLUMNS):
+        if column % 2 == 1:
+            cell.add(gdstk.Reference(header, ((column + 1) * WIDTH, 0),
+                                     rotation=math.pi, x_reflection=True))
+        else:
+            cell.add(gdstk.Reference(header, (column * WIDTH, 0)))
+
+    # bitline feedthroughs
+    for column in range(COLUMNS):
+        for layer, (x0, y0, x1, y1) in BITLINE_DROP.items():
+            add_box(cell, layer, column_box(column, (x0, y0, x1, y1)))
+            add_box(cell, layer, column_box(column, (WIDTH - x1, y0, WIDTH - x0, y1)))
+
+    # ports
+    for column in range(COLUMNS):
+        add_label(cell, f"bl{column}", MET2, bitline_x(column, "bl"), 0.300)
+        add_label(cell, f"blb{column}", MET2, bitline_x(column, "blb"), 0.300)
+        add_label(cell, f"vddc{column}", MET1, column * WIDTH + WIDTH / 2, HEAD_HEIGHT - 0.200)
+    for row in range(ROWS):
+        add_label(cell, f"wl{row}", MET2, 0.200, HEAD_HEIGHT + row * HEIGHT + HEIGHT / 2)
+    for name, (bottom, top) in RAILS.items():
+        add_label(cell, name, MET1, 1.500, (bottom + top) / 2)
+    return cell
+
+
 def write(cell, name):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
@@ -242,12 +445,36 @@ def array_netlist():
         handle.write("\n".join(lines))
 
 
+def core_netlist():
+    ports = ([f"bl{c}" for c in range(COLUMNS)] + [f"blb{c}" for c in range(COLUMNS)]
+             + [f"wl{r}" for r in range(ROWS)] + [f"vddc{c}" for c in range(COLUMNS)]
+             + ["wa", "vtap", "vdd", "vss"])
+    block_ports = ports[:-4] + ["vss"]
+    rule = "* " + "=" * 76
+    lines = [rule, "* core16x16_cells.spice  array and column headers for LVS", rule,
+             "* Generated by layout/core.py with the layout; do not edit.", "",
+             ".subckt core16x16"]
+    lines += ["+ " + " ".join(ports[i:i + 8]) for i in range(0, len(ports), 8)]
+    lines += ["", "* array", "xarray"]
+    lines += ["+ " + " ".join(block_ports[i:i + 8]) for i in range(0, len(block_ports), 8)]
+    lines += ["+ array16x16", "", "* column headers"]
+    lines += [f"xhead{c} vddc{c} wa vtap vdd vss colhead" for c in range(COLUMNS)]
+    lines += ["", ".ends core16x16", ""]
+    with open(CORE_NETLIST, "w") as handle:
+        handle.write("\n".join(lines))
+
+
 def main():
     os.makedirs(GDS_DIR, exist_ok=True)
     leaf = bitcell()
+    block = array(leaf)
+    header = draw_colhead()
     write(leaf, "bitcell")
-    write(array(leaf), "array16x16")
+    write(block, "array16x16")
+    write(header, "colhead")
+    write(core(block, header), "core16x16")
     array_netlist()
+    core_netlist()
 
 
 if __name__ == "__main__":

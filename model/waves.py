@@ -150,8 +150,9 @@ def far_column_figures(waves, cycles, vdd, column=15):
     half = vdd / 2
     bl, blb = wave(waves, f"xsram.bl{column}"), wave(waves, f"xsram.blb{column}")
     vddc = wave(waves, f"xsram.vddc{column}")
+    vtap = wave(waves, "xsram.vtap")
     settle, at_wordline, restore, flips, gaps, bitline, to_90 = [], [], [], [], [], [], []
-    slack, lag = [], []
+    slack, lag, tap = [], [], []
     for index, cycle in enumerate(cycles):
         start = clock_rise(waves, index, vdd)
         stop = start + PERIOD
@@ -162,6 +163,8 @@ def far_column_figures(waves, cycles, vdd, column=15):
             level = value_at(time, vddc, wl_fall)
             at_wl = value_at(time, vddc, wl_rise)
             at_wordline.append(at_wl)
+            inside = (time >= start) & (time <= wl_fall)
+            tap.append(float(np.min(vtap[inside])))
             settle.append(abs(at_wl - level))
             restore.append(abs(vdd - value_at(time, vddc, rise_time(index + 1) - 0.1e-9)))
             wen_fall = edge_after(waves, "xsram.wen", half, False, start, stop)
@@ -170,18 +173,22 @@ def far_column_figures(waves, cycles, vdd, column=15):
             cell = f"xsram.xarray.xc{cycle.row}_{column}"
             split = wave(waves, f"{cell}.q") - wave(waves, f"{cell}.qb")
             want = (cycle.word >> column) & 1
-            before = value_at(time, split, wl_rise)
+            # At a fast corner and a deep code the cell can flip before the far
+            # wordline reaches 50%, which gives a negative flip time.
+            before = value_at(time, split, start)
             if (before > 0) != bool(want):
-                flip = crossing(time, split, 0.0, bool(want), wl_rise, stop)
+                flip = crossing(time, split, 0.0, bool(want), start, stop)
                 flips.append(PERIOD if flip is None else flip - wl_rise)
         else:
-            sense = edge_after(waves, "xsram.sae_i", half, True, start, stop)
+            # A read whose interlock or sense enable never fires counts as the
+            # worst case of each figure, as a missing output edge does.
             enable = edge_after(waves, "sae", half, True, start, stop)
-            far = edge_after(waves, "xsram.wl_ok", half, True, start, stop)
-            slack.append(enable - far)
-            lag.append(sense - enable)
+            far = crossing(time, wave(waves, "xsram.wl_ok"), half, True, start, stop)
+            sense = crossing(time, wave(waves, "xsram.sae_i"), half, True, start, stop)
+            slack.append(-PERIOD if far is None else enable - far)
+            lag.append(PERIOD if sense is None else sense - enable)
             split = np.abs(bl - blb)
-            bitline.append(value_at(time, split, sense))
+            bitline.append(0.0 if sense is None else value_at(time, split, sense))
             # A fast corner can pass 90 mV before the far wordline is at 50%.
             reached = crossing(time, split, 0.09, True, start, stop)
             to_90.append(PERIOD if reached is None else reached - wl_rise)
@@ -189,6 +196,7 @@ def far_column_figures(waves, cycles, vdd, column=15):
         raise SweepError("the sequence lacks a write that flips the far cell or a read")
     return {
         "vddc_at_wl_mv": 1000 * max(at_wordline),
+        "vtap_low_mv": 1000 * min(tap),
         "vddc_settle_mv": 1000 * max(settle),
         "vddc_restore_mv": 1000 * max(restore),
         "flip_ns": 1e9 * max(flips),

@@ -6,9 +6,12 @@
 
 Row 0 sits next to the column periphery and column 0 next to the row
 drivers, so cell (15, 15) is the far corner on both the bitline and the
-wordline.  Each cell adds its share of wire as one R and one C per net.
-The slice keeps the cells of column 15 and stands the other columns' two
-access gates on each wordline as a capacitor.
+wordline.  The cells are the drawn ones, extracted with capacitance only,
+so their wire capacitance comes with them.  What that extraction cannot
+see is added here from the drawn shapes: one R per cell pitch on the
+wordline strap and the bitlines, and each column's n-well junction as the
+kit's well diode.  The slice keeps the cells of column 15 and stands each
+other cell on a wordline as a capacitor.
 """
 
 from pathlib import Path
@@ -16,28 +19,35 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire loads of one cell pitch (about 3.0 um along the wordline,
-# 2.2 um along the bitline).
-WL_OHM = 20.0     # poly strapped in metal 1
-WL_FF = 0.5
-BL_OHM = 2.0      # metal 2
-BL_FF = 0.3
-VDDC_FF = 1.0     # column n-well junction and metal 1 strap
-ACCESS_GATES_FF = 1.1   # two access gates, matched to the whole array's far wordline at ss_cold
+# Drawn wire of one cell pitch (4.92 um along the wordline, 2.30 um along
+# the bitline), at the kit's nominal sheet resistance of 0.125 ohm/sq
+WL_OHM = 2.05           # met2 strap, 0.30 um wide
+BL_OHM = 1.25           # met1, 0.23 um wide
+
+# One column's n-well as drawn (1.86 x 36.80 um)
+WELL_AREA_UM2 = 68.448
+WELL_PERIM_UM = 77.32
+WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+
+# Wordline load of one other cell in the slice: its extracted strap
+# (22.8 fF over 16 cells) and two access gates
+SLICE_CELL_WL_FF = 2.5
 
 
-def wire(net, cells, ohm, ff):
-    """One R and C per cell pitch, from the driven end `net` to `net`_(cells-1).
+def wire(net, cells, ohm, ff=None):
+    """One R per cell pitch, from the driven end `net` to `net`_(cells-1).
 
-    ff is one value for every pitch, or a list with one value a pitch.
+    ff gives a capacitor at each pitch that has one: a list, one value a
+    pitch, where 0 leaves the capacitor out.
     """
-    loads = ff if isinstance(ff, list) else [ff] * cells
+    loads = ff or [0] * cells
     lines = []
     previous = net
     for index in range(cells):
         node = f"{net}_{index}"
         lines.append(f"r{node} {previous} {node} {ohm:g}")
-        lines.append(f"c{node} {node} vss {loads[index]:g}f")
+        if loads[index]:
+            lines.append(f"c{node} {node} vss {loads[index]:g}f")
         previous = node
     return lines
 
@@ -59,8 +69,8 @@ def header(name, title, ports):
 def column_lines(c):
     lines = ["", f"* column {c}"]
     for side in ("bl", "blb"):
-        lines += wire(f"{side}{c}", ROWS, BL_OHM, BL_FF)
-    lines.append(f"cvddc{c} vddc{c} vss {ROWS * VDDC_FF:g}f")
+        lines += wire(f"{side}{c}", ROWS, BL_OHM)
+    lines.append(f"xwell{c} vss vddc{c} {WELL_DIODE} area={WELL_AREA_UM2:g} perim={WELL_PERIM_UM:g}")
     return lines
 
 
@@ -69,11 +79,11 @@ def netlist():
     ports = ([f"bl{c}" for c in range(COLUMNS)] + [f"blb{c}" for c in range(COLUMNS)]
              + [f"wl{r}" for r in range(ROWS)] + [f"wl{r}_{COLUMNS - 1}" for r in range(ROWS)]
              + [f"vddc{c}" for c in range(COLUMNS)] + ["vss"])
-    lines = header("array16x16", "16 x 16 bitcell array with wire loads", ports)
+    lines = header("array16x16", "16 x 16 bitcell array with drawn wire loads", ports)
 
     for r in range(ROWS):
         lines += ["", f"* row {r}"]
-        lines += wire(f"wl{r}", COLUMNS, WL_OHM, WL_FF)
+        lines += wire(f"wl{r}", COLUMNS, WL_OHM)
         for c in range(COLUMNS):
             lines.append(f"xc{r}_{c} bl{c}_{r} blb{c}_{r} wl{r}_{c} vddc{c} vss bitcell")
 
@@ -89,7 +99,7 @@ def slice_netlist():
     ports = ([f"bl{far}", f"blb{far}"] + [f"wl{r}" for r in range(ROWS)]
              + [f"wl{r}_{far}" for r in range(ROWS)] + [f"vddc{far}", "vss"])
     lines = header("array_slice", "far column of the array with the other wordline loads", ports)
-    loads = [WL_FF + ACCESS_GATES_FF] * far + [WL_FF]
+    loads = [SLICE_CELL_WL_FF] * far + [0]
 
     for r in range(ROWS):
         lines += ["", f"* row {r}"]

@@ -139,6 +139,7 @@ def far_column_waves(settle=0.03, gap=0.3e-9, flip=0.4e-9, slope=0.1e9, late_wri
         waves[f"v(xsram.{name})"] = np.zeros_like(time)
     waves["v(sae)"] = np.zeros_like(time)
     waves["v(xsram.vddc15)"] = np.full_like(time, VDD)
+    waves["v(xsram.vtap)"] = np.full_like(time, 0.3)
     split = {14: np.where((image[14] >> 15) & 1, 1.0, -1.0) * np.ones_like(time),
              15: np.where((image[15] >> 15) & 1, 1.0, -1.0) * np.ones_like(time)}
     bl = np.full_like(time, VDD)
@@ -188,6 +189,7 @@ def test_far_column_known_figures():
     assert figures["bitline_mv"] == pytest.approx(100, abs=2)
     assert figures["interlock_slack_ns"] == pytest.approx(0.4, abs=0.02)
     assert figures["sae_lag_ns"] == pytest.approx(0.2, abs=0.02)
+    assert figures["vtap_low_mv"] == pytest.approx(300, abs=1)
 
 
 def test_late_far_wordline_in_either_read_gives_negative_slack():
@@ -198,12 +200,34 @@ def test_late_far_wordline_in_either_read_gives_negative_slack():
         assert figures["interlock_slack_ns"] == pytest.approx(-0.3, abs=0.02)
 
 
-def test_missing_far_wordline_detector_fails():
+def test_silent_interlock_gives_the_worst_figures():
     from model.waves import far_column_figures
     waves, cycles = far_column_waves()
     waves["v(xsram.wl_ok)"] = np.zeros_like(waves["time"])
-    with pytest.raises(SweepError, match="wl_ok has no rise"):
+    waves["v(xsram.sae_i)"] = np.zeros_like(waves["time"])
+    figures = far_column_figures(waves, cycles, VDD)
+    assert figures["interlock_slack_ns"] == pytest.approx(-1e9 * PERIOD)
+    assert figures["sae_lag_ns"] == pytest.approx(1e9 * PERIOD)
+    assert figures["bitline_mv"] == 0.0
+
+
+def test_missing_interlock_wave_fails():
+    from model.waves import far_column_figures
+    waves, cycles = far_column_waves()
+    del waves["v(xsram.wl_ok)"]
+    with pytest.raises(SweepError, match="no wave"):
         far_column_figures(waves, cycles, VDD)
+
+
+def test_lowest_tap_is_found_in_either_write():
+    from model.waves import far_column_figures
+    for write in (0, 5):
+        waves, cycles = far_column_waves()
+        time = waves["time"]
+        start = rise_time(write)
+        dip = np.where((time > start + 1e-9) & (time < start + 1.2e-9), 0.2, 0.0)
+        waves["v(xsram.vtap)"] = waves["v(xsram.vtap)"] - dip
+        assert far_column_figures(waves, cycles, VDD)["vtap_low_mv"] == pytest.approx(100, abs=1)
 
 
 def test_far_column_worst_write_in_either_order():
@@ -211,6 +235,12 @@ def test_far_column_worst_write_in_either_order():
     for late in (0, 4):
         waves, cycles = far_column_waves(late_write=late)
         assert far_column_figures(waves, cycles, VDD)["vddc_settle_mv"] == pytest.approx(60, abs=1)
+
+
+def test_flip_ahead_of_the_far_wordline_is_negative():
+    from model.waves import far_column_figures
+    waves, cycles = far_column_waves(flip=-0.2e-9)
+    assert far_column_figures(waves, cycles, VDD)["flip_ns"] == pytest.approx(-0.2, abs=0.02)
 
 
 def test_far_column_swapped_precharge_order_is_negative():

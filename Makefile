@@ -75,13 +75,21 @@ plots: deps
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
-# Block benches at the crossings of the ranges beyond the locked corners;
-# the results go by hand into doc/crossings.rst.
+# Block benches at the crossings of the ranges beyond the locked corners,
+# and at the nearest locked corners for comparison; the results go by hand
+# into doc/crossings.rst. The slice is run apart at code 01, because its only
+# rows without samples are at code 11, and --at would move hold_snm off its
+# own code 11 as well.
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ff_rc_high,ss_rc_low
+NEAREST   := tt,ss_cold,ff_hot
 crossings: deps layout
+	status=0; \
 	$(SIGNOFF) sim benches/crossings/crossings.toml read_snm write_trip hold_snm vddc_table \
-	    unit_colhead unit_colio unit_sense unit_inreg unit_ctrl unit_rowdec slice_far \
-	    --corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS)
+	    unit_colhead unit_colio unit_sense unit_inreg unit_ctrl unit_rowdec \
+	    --corner $(CROSSINGS),$(NEAREST) --samples 0 --out build/crossings/blocks -j $(JOBS) || status=1; \
+	$(SIGNOFF) sim benches/crossings/crossings.toml slice_far --at code=1 \
+	    --corner $(CROSSINGS),$(NEAREST) --samples 0 --out build/crossings/slice_far -j $(JOBS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

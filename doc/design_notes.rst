@@ -170,3 +170,56 @@ the bitline in the low phase. The held cell does, however, see its bitline
 0.37 V below its 1 node for the rest of the high phase, and that margin is
 not measured yet. Isolating the amplifier inputs once it fires, or ending
 the wordline at the sense enable, would remove it.
+
+16. Sense enable ahead of the far wordline
+==========================================
+
+At ss and 100 C with 1.4 V the internal sense enable ``sae_i`` rose 0.02
+to 0.08 ns before the far wordline reached 50%, because ``sae_i`` followed
+the external ``sae`` whenever the wordline was late. Only the latch's
+zero offset in simulation saved the read, and at 1.2 V 80 bits failed.
+The cause was that nothing in the macro waited for a real wordline. A
+detector at the array's far edge (``wlsense``) now discharges one of two
+precharged NOR8 nodes from the far end of any wordline, and its output
+``wl_ok`` is the fourth input of the sense enable gate in ``ctrl``. The
+detector fires 0.17 to 0.21 ns after the far wordline's 50% point at
+ss_cold (``slice_far``, ss_cold). With ``sae`` at 1.7 ns it was then 0.06
+to 0.12 ns late at ss_cold (``far_corner`` and ``slice_far``, schematic),
+so the interlock, not the fixed delay, would have set the sensing time.
+``sae`` was therefore moved to 2.0 ns after the ``clk`` rise, the plan's
+budget, and the two project rows ``interlock_ahead_of_sense_enable`` and
+``sense_enable_lag`` now hold the order at every corner.
+
+17. Column well junction and the collapse
+=========================================
+
+Capacitance-only extraction gives no n-well junction, so each column's
+drawn well (68.4 um2, 77.3 um) is added to the array netlist as the kit's
+well diode, 34.6 fF at 1.8 V reverse bias against the 16 fF estimate it
+replaces. With it the collapse no longer settled within 50 mV of its level
+by the far wordline's 50% point: 57 mV at fs_hot (``slice_far`` and
+``far_corner``, extracted cells, schematic periphery) and 54 mV at ff_hot
+once fs_hot was mended. The assisted write delay in ``ctrl`` lengthens from
+a 0.42/2.0 um to a 0.42/3.0 um discharge NMOS, which gives 20 to 30 mV at
+the five corners (``slice_far``). Reads are not affected.
+
+18. Wordline load of the slice
+==============================
+
+The slice keeps the cells of column 15 alone and carries the other cells'
+load on each wordline as a capacitor. With 1.7 fF of access gates and
+0.5 fF of wire a cell, the slice's far wordline came 40 to 80 ps later than
+the whole macro's at ss_cold (schematic), and the access time 4% longer.
+The schematic value was set to 1.1 fF of gates. With the drawn cell the
+capacitor is 2.5 fF a cell, the extracted strap (22.8 fF over 16 cells)
+and the gates, and the slice then matches the macro within 1.4% on access
+(``doc/slice_check.rst``).
+
+19. A write that flips before the wordline's 50% point
+======================================================
+
+At ff_hot and code 11 the drawn cell flips while the far wordline is still
+below 50%, so the flip search, which started at the wordline's 50% point,
+found no flip and the run failed (``slice_far``, ff_hot, code 11). The
+search now starts at the ``clk`` rise, and such a write gives a negative
+flip time.

@@ -1,5 +1,5 @@
 # ============================================================================
-# plot.py  PNG views of the drawn bitcell and array
+# plot.py  PNG views of the drawn cells and core
 # ============================================================================
 # Run from the project root: klayout -zz -r layout/plot.py
 
@@ -17,6 +17,8 @@ SHOWN = {"64/20", "65/20", "65/44", "66/20", "66/44", "67/20", "67/44",
 VIEWS = [
     ("build/gds/bitcell.gds", "doc/layout_bitcell.png", 800, 400),
     ("build/gds/array16x16.gds", "doc/layout_array.png", 1000, 480),
+    ("build/gds/colhead.gds", "doc/layout_colhead.png", 600, 860),
+    ("build/gds/core16x16.gds", "doc/layout_core.png", 1100, 620),
 ]
 
 

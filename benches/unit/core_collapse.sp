@@ -11,11 +11,11 @@ vvdd      vdd      0    {vdd}
 * ----------------------------------------------------------------------------
 * tap at code 01 (2/18 of vdd)
 * ----------------------------------------------------------------------------
-* The selected ladder tap is a source behind the ladder's Thevenin resistance
-* (2 of 18 units of 11.4 kohm against the other 16), with the 2 pF decoupling
-* of assist_ref to vdd.
+* The tap is a source behind 40 kohm, the highest source resistance of the
+* ladder's taps, with the 2 pF decoupling of assist_ref to vdd, so that the
+* kick of the 16 clamp gates is at its largest.
 vtap_s    tap_s    0    {2 * vdd / 18}
-rtap      tap_s    vtap 20.3k
+rtap      tap_s    vtap 40k
 ctap      vtap     vdd  2p
 
 * ----------------------------------------------------------------------------

@@ -8,13 +8,14 @@ CONFIG  := signoff/sram16x16.toml
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-# An extracted whole-macro run peaks near RUN_MB of memory, so the
-# parallelism is held to what the machine's memory can carry.
-RUN_MB  := 3500
+# The largest extracted run, the whole-array checkerboard, peaks at 2.4 GB,
+# so the parallelism is held to what the machine's memory can carry at
+# RUN_MB a run.
+RUN_MB  := 3000
 MEM_MB  := $(shell awk '/MemAvailable/ {print int($$2 / 1024)}' /proc/meminfo)
 JOBS    ?= $(shell n=$$(nproc); m=$$(( $(MEM_MB) / $(RUN_MB) )); [ $$m -lt 1 ] && m=1; [ $$m -lt $$n ] && n=$$m; echo $$n)
 
-.PHONY: all deps layout run test pytest signoff tables vddc-table plots generated crossings clean
+.PHONY: all deps layout run test pytest signoff tables vddc-table plots generated crossings slice-mismatch low-supply clean
 
 all: run
 
@@ -75,11 +76,10 @@ plots: deps
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
-# Block benches at the crossings of the ranges beyond the locked corners,
-# and at the nearest locked corners for comparison; the results go by hand
-# into doc/crossings.rst. The slice is run apart at code 01, because its only
-# rows without samples are at code 11, and --at would move hold_snm off its
-# own code 11 as well.
+# Block benches once at the crossings of the ranges and at the nearest locked
+# corners, without mismatch. The results go by hand into doc/crossings.rst.
+# The slice runs apart with --at code=1, because its only rows without
+# samples are at code 11 and a shared --at would move hold_snm off code 11.
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ff_rc_high,ss_rc_low
 NEAREST   := tt,ss_cold,ff_hot
 crossings: deps layout
@@ -90,6 +90,18 @@ crossings: deps layout
 	$(SIGNOFF) sim benches/crossings/crossings.toml slice_far --at code=1 \
 	    --corner $(CROSSINGS),$(NEAREST) --samples 0 --out build/crossings/slice_far -j $(JOBS) || status=1; \
 	exit $$status
+
+# The slice's mismatch rows with 20 fixed-seed samples a corner; the
+# result goes by hand into the README.
+slice-mismatch: deps layout
+	$(SIGNOFF) sim $(CONFIG) slice_far --samples 20 \
+	    --out build/slice_mismatch -j $(JOBS)
+
+# The far column at ss and 100 C from 1.62 V down, at code 01; the result
+# goes by hand into doc/low_supply_sensing.rst.
+low-supply: deps layout
+	$(SIGNOFF) sim $(CONFIG) slice_far --corner ss_cold --samples 0 --at temp=100 \
+	    --at vdd=1.62,1.5,1.4,1.3,1.2,1.1,1.0 --at code=1 --out build/low_supply -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -9,13 +9,16 @@ write_trip: transient write trip search of one assisted column
 .param trim1_v   = {vdd * floor(trim_code / 2)}
 .param trim0_v   = {vdd * (trim_code - 2 * floor(trim_code / 2))}
 
+* 1 keeps the header on, as ctrl does with assist_dis high
+.param assist_dis = 0
+
 * ----------------------------------------------------------------------------
 * supplies and static inputs
 * ----------------------------------------------------------------------------
 vvdd      vdd      0    {vdd}
 vtrim1    trim1_s  0    {trim1_v}
 vtrim0    trim0_s  0    {trim0_v}
-vdis      dis_s    0    0
+vdis      dis_s    0    {assist_dis * vdd}
 rtrim1    trim1_s  trim1      1k
 rtrim0    trim0_s  trim0      1k
 rdis      dis_s    assist_dis 1k
@@ -27,7 +30,7 @@ rdis      dis_s    assist_dis 1k
 * 0.5 ns after the wordline.
 
 * wa driver, standing for the ctrl buffer
-vwa_n     wa_s     0    pulse({vdd} 0 1.0n 100p 100p 10.0n 100n)
+vwa_n     wa_s     0    pulse({vdd} {assist_dis * vdd} 1.0n 100p 100p 10.0n 100n)
 rwa       wa_s     wa_in      1k
 xwa_p     wa  wa_in vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58
 xwa_n     wa  wa_in 0   0   sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58

@@ -212,7 +212,7 @@ load on each wordline as a capacitor. With 1.7 fF of access gates and
 the whole macro's at ss_cold (schematic), and the access time 4% longer.
 The schematic value was set to 1.1 fF of gates. With the drawn cell the
 capacitor is 2.5 fF a cell, the extracted strap (22.8 fF over 16 cells)
-and the gates, and the slice then matches the macro within 1.4% on access
+and the gates, and the slice then matches the macro within 1.6% on access
 (``doc/slice_check.rst``).
 
 19. A write that flips before the wordline's 50% point

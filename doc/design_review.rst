@@ -166,3 +166,142 @@ holds them, with what the design does about each.
      - Project row ``vddc_settled_at_wordline`` at every corner (worst
        19.8 mV at ff_hot); ``power_50mhz`` includes the keeper (0.373 mW
        at tt).
+
+4. Review of the first cut
+==========================
+
+The landed first cut was reviewed against its own runs. Each finding below
+was seen in a run of that design on the schematic, and each now has a fix
+and a run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 3.1
+     - serious
+     - At ss, 100 C and 1.4 V ``sae_i`` rose 1.90 ns after the ``clk``
+       rise and the far wordline reached 50% 0.02 to 0.08 ns later, so
+       the bitline differential at ``sae_i`` was 0.01 to 1.8 mV. Only the
+       latch's zero offset in simulation saved the read; at 1.2 V 80 bits
+       failed. Nothing kept the amplifier off until the wordline was up.
+     - A far-end wordline detector (``wlsense``, two precharged NOR8
+       nodes on the 16 far ends) gives ``wl_ok``, the fourth input of the
+       ``sae_i`` gate in ``ctrl``. No development delay is added. ``sae``
+       moved from 1.7 to 2.0 ns after the ``clk`` rise, because the
+       detector fires 0.17 to 0.21 ns after the far wordline's 50% point
+       at ss_cold (design note 16).
+     - Project rows ``interlock_ahead_of_sense_enable`` (``wl_ok`` ahead
+       of ``sae``), ``sense_enable_lag`` (``sae_i`` at most 0.25 ns after
+       ``sae``) and ``sense_margin`` (differential at ``sae_i`` at least
+       63 mV, six sigma of the 10.4 mV offset) on ``far_corner`` at every
+       corner, extracted cells. The record from 1.62 V down to the lowest
+       passing supply is in ``doc/low_supply_sensing.rst``.
+   * - 3.2
+     - serious
+     - No run covered the whole function under mismatch. Only single
+       cells and the sense amplifier were sampled.
+     - A far-column slice (``netlist/slice15.spice``): column 15 with the
+       whole ``inreg``, ``ctrl``, ``rowdec``, ``assist_ref``,
+       ``wlsense``, its own ``colhead``, ``colio`` and ``sense``, the
+       other 15 headers as real ``colhead`` instances on their columns'
+       supply capacitance and well, and the other columns' wordline,
+       ``pch_n``, ``wen`` and ``sae_i`` loads. It matches the whole macro
+       within 1.6% on access, 0.9% on the differential at ``sae_i``,
+       2 mV on the collapse depth and 5 mV on the lowest ``vtap`` at
+       ss_cold, sf_hot and fs_hot (``doc/slice_check.rst``).
+     - Project rows ``slice_checkerboard_mismatch`` and
+       ``slice_cells_kept_mismatch`` (5 fixed-seed samples at ss_cold,
+       sf_hot and fs_hot, code 01) and their ``_deep`` twins (5 samples
+       at fs_hot, code 11); ``write_trip_margin_mismatch`` (20 samples,
+       ss_cold) and ``hold_snm_mismatch`` (20 samples, fs_hot); ``make
+       slice-mismatch`` for 20 samples a corner.
+   * - 3.3
+     - moderate
+     - The README said that the assist makes writes possible. With
+       ``assist_dis`` high the write trip margin at ss_cold over 10
+       samples is 480 to 640 mV (sigma 55 mV), and at code 01 550 to
+       740 mV (sigma 59 mV), so the assist adds about 70 to 100 mV inside
+       the range, and its collapse is shallowest at ss_cold.
+     - The README says what the assist does, with these figures. The
+       cell is not resized.
+     - ``write_trip`` with ``assist_dis`` set, 10 samples at ss_cold
+       (figures of the review run); ``write_trip_margin`` and
+       ``write_trip_margin_mismatch``.
+   * - 3.4
+     - moderate
+     - One whole-macro run holds about 2.3 GB, and eight at once fill
+       18 of the machine's 23 GB before extraction adds nodes.
+     - The peak memory of the largest extracted run was measured, and the
+       Makefile holds the parallelism to the available memory divided by
+       3.5 GB.
+     - ``make test`` prints the parallelism it chose; the README gives
+       the measured peak.
+
+5. Review of the plan changes
+=============================
+
+The sense interlock, the slice and the drawn core were reviewed as plan
+changes before they were built. The table below gives what the design
+does about each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 4.1
+     - serious
+     - An interlock that adds a bitline development time releases
+       ``sae_i`` after ``sae`` at ss_cold, so the interlock and not the
+       fixed delay sets the sensing time, and no row notices.
+     - ``wl_ok`` is the real far wordline with no added delay, and
+       ``sae`` is placed so that ``wl_ok`` leads it at every corner.
+     - ``interlock_ahead_of_sense_enable`` and ``sense_enable_lag``,
+       every corner.
+   * - 4.2
+     - serious
+     - Dropping the estimated loads for a capacitance-only extraction
+       loses the wordline and bitline resistance and the 16 fF of n-well
+       junction a column, so the settling rows turn optimistic.
+     - ``netlist/make_array.py`` adds one R a cell pitch from the drawn
+       met2 wordline strap (2.05 ohm) and met1 bitlines (1.25 ohm), and
+       each column's drawn n-well (68.4 um2, 77.3 um) as the kit's well
+       diode, 34.6 fF at 1.8 V. The column benches carry the same well.
+     - ``vddc_settled_at_wordline``, ``vddc_restored`` and the read
+       access rows on the extracted cells (design note 17).
+   * - 4.3
+     - serious
+     - Taps only in a header row and a far-edge strap leave the leaf cell
+       untapped, and 16 rows of 2.2 um put the middle rows past 15 um.
+     - Every bitcell carries its own n-tap on ``vddc`` and p-tap on
+       ``vss`` with whole contacts, so the leaf is clean alone and no
+       strap row is needed. The cost is a 4.92 x 2.30 um cell.
+     - DRC and LVS of ``signoff/bitcell.toml``,
+       ``signoff/array16x16.toml`` and ``signoff/core16x16.toml``.
+   * - 4.4
+     - serious
+     - A slice whose other clamps are plain capacitors passes a 5% check
+       on ``vddc`` while it is shallower than the macro, so the trim
+       would pick one code too deep.
+     - The other 15 headers are real ``colhead`` instances. The slice is
+       held to 10 mV of the macro on the collapse depth and the lowest
+       ``vtap``.
+     - ``doc/slice_check.rst``: 2 mV and 5 mV at worst.
+   * - 4.5
+     - serious
+     - Slice runs of the 64-cycle pattern at three corners, two codes and
+       five samples cost 120 to 150 CPU-minutes.
+     - The slice rows use the 10-cycle far-row sequence, about 0.8
+       CPU-minutes a run, and the 20-sample set is a make target.
+     - ``make test`` prints the wall and CPU time of every configuration
+       and the total.

@@ -58,8 +58,11 @@ xref      trim1 trim0 assist_dis vtap vdd 0 assist_ref
 xhead     vddc  wa    vtap vdd 0 colhead
 * vtap wire across the columns
 cvtap     vtap  0     50f
-* n-well junction of the column as drawn; the strap is in the extracted cells
-xwell     0     vddc  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+* n-well junction of the column as drawn, which the kit's well diode puts
+* at 35 to 40 fF over 0.8 to 1.8 V. A capacitor stands in for the diode,
+* whose model sends every DC point of a mismatch sample into gmin stepping.
+* The strap is in the extracted cells.
+cwell     vddc  0     38f
 
 xc0       bl   blb  wl_sel vddc 0 bitcell
 xc1       bl   blb  wl_off vddc 0 bitcell
@@ -79,52 +82,37 @@ xc14      bl   blb  wl_off vddc 0 bitcell
 xc15      bl   blb  wl_off vddc 0 bitcell
 
 * the other 15 columns, which collapse with this one and share vtap, each
-* with 55 fF of cell devices, 24 fF of extracted strap and its drawn well
+* with 55 fF of cell devices, 24 fF of extracted strap and 38 fF of well
 xhead1    vddc1  wa   vtap vdd 0 colhead
-cvddc1   vddc1  0    79f
-xwell1   0    vddc1  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc1   vddc1  0    117f
 xhead2    vddc2  wa   vtap vdd 0 colhead
-cvddc2   vddc2  0    79f
-xwell2   0    vddc2  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc2   vddc2  0    117f
 xhead3    vddc3  wa   vtap vdd 0 colhead
-cvddc3   vddc3  0    79f
-xwell3   0    vddc3  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc3   vddc3  0    117f
 xhead4    vddc4  wa   vtap vdd 0 colhead
-cvddc4   vddc4  0    79f
-xwell4   0    vddc4  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc4   vddc4  0    117f
 xhead5    vddc5  wa   vtap vdd 0 colhead
-cvddc5   vddc5  0    79f
-xwell5   0    vddc5  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc5   vddc5  0    117f
 xhead6    vddc6  wa   vtap vdd 0 colhead
-cvddc6   vddc6  0    79f
-xwell6   0    vddc6  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc6   vddc6  0    117f
 xhead7    vddc7  wa   vtap vdd 0 colhead
-cvddc7   vddc7  0    79f
-xwell7   0    vddc7  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc7   vddc7  0    117f
 xhead8    vddc8  wa   vtap vdd 0 colhead
-cvddc8   vddc8  0    79f
-xwell8   0    vddc8  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc8   vddc8  0    117f
 xhead9    vddc9  wa   vtap vdd 0 colhead
-cvddc9   vddc9  0    79f
-xwell9   0    vddc9  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc9   vddc9  0    117f
 xhead10   vddc10 wa   vtap vdd 0 colhead
-cvddc10  vddc10 0    79f
-xwell10  0    vddc10 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc10  vddc10 0    117f
 xhead11   vddc11 wa   vtap vdd 0 colhead
-cvddc11  vddc11 0    79f
-xwell11  0    vddc11 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc11  vddc11 0    117f
 xhead12   vddc12 wa   vtap vdd 0 colhead
-cvddc12  vddc12 0    79f
-xwell12  0    vddc12 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc12  vddc12 0    117f
 xhead13   vddc13 wa   vtap vdd 0 colhead
-cvddc13  vddc13 0    79f
-xwell13  0    vddc13 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc13  vddc13 0    117f
 xhead14   vddc14 wa   vtap vdd 0 colhead
-cvddc14  vddc14 0    79f
-xwell14  0    vddc14 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc14  vddc14 0    117f
 xhead15   vddc15 wa   vtap vdd 0 colhead
-cvddc15  vddc15 0    79f
-xwell15  0    vddc15 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+cvddc15  vddc15 0    117f
 
 * selected cell holds 1, the rest alternate
 .ic v(xc0.q)={vdd} v(xc0.qb)={0}

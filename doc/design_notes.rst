@@ -201,7 +201,11 @@ by the far wordline's 50% point: 57 mV at fs_hot (``slice_far`` and
 ``far_corner``, extracted cells, schematic periphery) and 54 mV at ff_hot
 once fs_hot was mended. The assisted write delay in ``ctrl`` lengthens from
 a 0.42/2.0 um to a 0.42/3.0 um discharge NMOS, which gives 20 to 30 mV at
-the five corners (``slice_far``). Reads are not affected.
+the five corners (``slice_far``). Reads are not affected. The column
+benches ``write_trip`` and ``hold_snm`` carry the well as a 38 fF capacitor
+instead, the diode's value over 0.8 to 1.8 V, because with the diode every
+DC point of a mismatch sample went into gmin stepping and one ``hold_snm``
+sample took 2 CPU-minutes instead of 10 s.
 
 18. Wordline load of the slice
 ==============================

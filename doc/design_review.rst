@@ -276,7 +276,7 @@ does about each finding.
      - ``netlist/make_array.py`` adds one R a cell pitch from the drawn
        met2 wordline strap (2.05 ohm) and met1 bitlines (1.25 ohm), and
        each column's drawn n-well (68.4 um2, 77.3 um) as the kit's well
-       diode, 34.6 fF at 1.8 V. The column benches carry the same well.
+       diode, 34.6 fF at 1.8 V. The column benches carry it as 38 fF.
      - ``vddc_settled_at_wordline``, ``vddc_restored`` and the read
        access rows on the extracted cells (design note 17).
    * - 4.3

@@ -62,8 +62,10 @@ def far_corner_read(spec):
 
 def assist_collapse(spec):
     figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=90)
-    for folder, label in [("ss_cold", "code 01"), ("ss_cold_code_3", "code 11")]:
-        waves = read_waves(spec / "far_corner" / folder / "far_corner_waves.txt")
+    # Code 11 runs on the far-column slice, whose nodes carry the macro's names.
+    runs = [("far_corner", "ss_cold", "code 01"), ("slice_far", "ss_cold_code_3", "code 11, slice")]
+    for bench, folder, label in runs:
+        waves = read_waves(spec / bench / folder / f"{bench}_waves.txt")
         time = waves["time"] * 1e9
         window = (time > rise_time(0) * 1e9 - 1) & (time < rise_time(1) * 1e9)
         axis.plot(time[window], waves["v(xsram.vddc15)"][window], lw=1, label=f"vddc15, {label}")

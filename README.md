@@ -1,6 +1,6 @@
 # obelus-sram
 
-obelus-sram is a 256-bit (16 words of 16 bits) single-port 6T SRAM macro on SKY130, for the flow and counter state of a network switch's packet classifier. Its bitcell is sized for read stability, and writes are made possible by a column-based write assist: during the high phase of a write each column's PMOS header turns off and a PMOS clamp pulls the column's cell supply `vddc` down to a level one threshold above a trimmed tap of a poly resistor ladder (four codes, 2 bits). Reads and idle cycles always see the full supply. Inputs are captured on the rising edge of `clk`, the selected row is read or written while `clk` is high, and the bitlines are precharged while it is low. The macro runs from 1.62 to 1.98 V and -40 to 100 C. This release is a first cut on the schematic: every block is hand-written SPICE on nfet_01v8, pfet_01v8 and res_high_po, and nothing is drawn yet.
+obelus-sram is a 256-bit (16 words of 16 bits) single-port 6T SRAM macro on SKY130, for the flow and counter state of a network switch's packet classifier. Its bitcell is sized for read stability, and a column-based write assist adds write margin: during the high phase of a write each column's PMOS header turns off and a PMOS clamp pulls the column's cell supply `vddc` down to one threshold above a trimmed tap of a poly resistor ladder (four codes, 2 bits). Reads and idle cycles always see the full supply. Inputs are captured on the rising edge of `clk`, the selected row is read or written while `clk` is high, and the bitlines are precharged while it is low. The sense amplifiers fire on the external sense enable `sae`, but never before a detector at the array's far edge has seen the selected wordline arrive. The macro runs from 1.62 to 1.98 V and -40 to 100 C. The bitcell, the 16 x 16 array and the 16 column headers are drawn by one gdstk script and pass DRC and LVS, and every macro bench simulates the extracted cells. The periphery (input register, control, decoder, sense amplifiers, column I/O, tap ladder and wordline detector) is hand-written SPICE on the schematic.
 
 ## 1. Block diagram
 
@@ -9,30 +9,98 @@ obelus-sram is a 256-bit (16 words of 16 bits) single-port 6T SRAM macro on SKY1
                      │ addr_q            │ we_q            │ din_q[15:0]
                      ▼                   ▼                 ▼
  clk ──► ctrl ──► wlen, pch_n, wen, wa, sae_i           colio x16 ◄── pch_n, wen
-           ▲                                              │ precharge-equalize, write driver
- sae, assist_dis                                          │
+           ▲  ▲                                           │ precharge-equalize, write driver
+ sae, assist_dis  wl_ok ◄── wlsense ◄── far ends of wl[15:0]
  addr_q ──► rowdec: predecode NAND, row NOR, drivers ──► wl[15:0]
  trim[1:0], assist_dis ──► assist_ref ──► vtap          │ bl[j], blb[j]
  vtap, wa ──► colhead x16 ──► vddc[j] ──► array 16 x 16 bitcell
  sae_i ──► sense x16: StrongARM and SR latch ──► dout[15:0]
 ```
 
-The blocks are listed below.
+## 2. Results
 
-| Cell | File | Count | Circuit |
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 328a287 with an empty HOME on 2026-12-25 (`signoff run signoff/sram16x16.toml`, verdict SIGNOFF OPEN with every built row met and only the rows of the model, the trim and the March C- sequencer open), unless another run is named. The bitcell and the column header are the drawn cells, extracted with capacitance only, with the drawn wire resistance and well junction added; the periphery is schematic with estimated wire loads. `signoff` calls such a run "on the schematic", because the periphery has no layout. The corners are `tt` (1.8 V, 25 C), `ss_cold` (1.62 V, -40 C, high R and C), `ff_hot` (1.98 V, 100 C, low R and C), `sf_hot` and `fs_hot` (1.62 V, 100 C). In this kit's models `sf` has the faster NMOS and `fs` the faster PMOS.
+
+The binding and stretch rows of the specification are in the table below.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| Read access, far row and column (ns) | at most 5 (stretch 3.5) | 2.54 | 2.81 | 2.43 | 2.67 | 2.71 |
+| Read access at ss and 100 C (ns) | at most 5 | | 2.82 | | | |
+| Checkerboard far row and column, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Checkerboard whole array, bit errors | 0 | 0 | | | | |
+| Read SNM, mean minus 3 sigma of 40 samples (mV) | at least 50 | 335 | 341 | 292 | 226 | 337 |
+| Write trip margin, code 01 (mV) | at least 250 | 990 | 670 | 1200 | 1040 | 800 |
+| Hold SNM, code 11, at the lowest `vddc` of a write (mV) | at least 150 | 426 | 467 | 375 | 335 | 264 |
+| Standby leakage per bit (nA) | at most 10 | | | 0.63 | | |
+| Power at 50 MHz, alternating read and write (mW) | at most 0.5 | 0.416 | | | | |
+| Bitline differential at `sae_i` (mV) | stretch, no limit | | 1561 | | | |
+| Sense offset, one sigma of 40 samples (mV) | stretch, no limit | | 10.4 | | | |
+| Bitline differential over offset sigma | at least 6 | | 149 | | | |
+
+The project's own rows hold the edge order, the assist rules, the sense interlock and the mismatch runs. They are listed below.
+
+| Row | Limit | Worst | Corner |
 |---|---|---|---|
-| bitcell | `cells/bitcell.spice` | 256 | 6T, pull-downs 0.84/0.15, access 0.42/0.15, pull-ups 0.42/0.20 |
-| colhead | `cells/colhead.spice` | 16 | header 2/0.15, clamp 4/0.25 on `vtap` in series with an NMOS switch on `wa`, keeper 0.42/0.8 |
-| assist_ref | `cells/assist_ref.spice` | 1 | 18-unit res_high_po ladder, taps at 3, 2, 1 and 0 eighteenths of vdd, 4-to-1 selector, 2 pF tap decoupling |
-| colio | `cells/colio.spice` | 16 | three precharge-equalize PMOS, two-high NMOS write drivers |
-| sense | `cells/sense.spice` | 16 | StrongARM latch (inputs 3/0.4), NAND SR latch, output buffer |
-| inreg | `cells/inreg.spice` | 1 | 21 transmission-gate master-slave flip-flops |
-| ctrl | `cells/ctrl.spice` | 1 | clock buffers, timing chain and gates for `wlen`, `pch_n`, `wen`, `wa`, `sae_i` |
-| rowdec | `cells/rowdec.spice` | 1 | NAND2 and NAND3 predecode, NOR2 per row, two-stage wordline drivers |
-| array16x16 | `netlist/array16x16.spice` | 1 | generated by `netlist/make_array.py`, with wire R and C per cell |
-| sram16x16 | `netlist/sram16x16.spice` | 1 | hand-written top level with long-line wire loads |
+| `vddc` within its level at the far wordline's 50% point | at most 50 mV | 29.1 mV | fs_hot |
+| `vddc` back at `vdd` before the next access | at most 50 mV | 0.04 mV | fs_hot |
+| `wen` fall ahead of the `pch_n` fall | at least 0 ns | 0.19 ns | ff_hot |
+| `wl_ok` ahead of the external `sae` rise | at least 0 ns | 0.15 ns | ss_cold |
+| `sae_i` rise after the external `sae` rise | at most 0.25 ns | 0.16 ns | ss_cold |
+| Bitline differential at `sae_i` | at least 63 mV | 1561 mV | ss_cold |
+| Cells that lost their data in the far_corner run, code 01 | 0 | 0 | every corner |
+| Checkerboard far row and column, code 11, slice | 0 | 0 | every corner |
+| Far-column cells that lost their data, code 11, slice | 0 | 0 | every corner |
+| Slice checkerboard, 5 samples, code 01 | 0 in every sample | 0 | ss_cold, sf_hot, fs_hot |
+| Slice checkerboard, 5 samples, code 11 | 0 in every sample | 0 | fs_hot |
+| Write trip margin, code 01, mean minus 3 sigma of 20 samples | at least 250 mV | 481 mV (mean 653, sigma 57) | ss_cold |
+| Hold SNM, code 11, mean minus 3 sigma of 20 samples | at least 150 mV | 225 mV (mean 259, sigma 11) | fs_hot |
 
-## 2. Ports
+The analog configurations of the drawn blocks all end SIGNOFF PASS in the same run, with zero DRC errors in KLayout and Magic and an LVS match, and their rows are in section 8. The planted faults are both caught: a copy slip in `wlsense` (`tests/faults/wlsense_input_slip.patch`) fails `checkerboard_far_deep`, and a via left out of the bitcell's wordline strap (`tests/faults/array_layout_slip.patch`) fails the array's LVS.
+
+The assist levels per code come from `make vddc-table` (bench `vddc_table`, transient to a settled level, schematic, first cut) and are in `tables/vddc.csv`. They were not rerun on the drawn header.
+
+## 3. Running
+
+Two commands do all the set-up and the work on a fresh machine. `make run` draws the core, then writes and reads the far row and column at the typical corner and prints the bit errors and the access time. `make test` runs the unit tests of the measurement code and then `signoff run` over every configuration in `signoff/`, with the wall and CPU time of each.
+
+```
+make run
+make test
+```
+
+The project needs these tools, as installed on this machine:
+- `signoff`, the sign-off command. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- ngspice 45, Magic, netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT` (sky130A).
+- Python 3.11 with numpy, pytest and gdstk, which `make` installs from `requirements.txt`, and GNU `time`, which `.ci/run` installs.
+
+Other targets, each outside CI:
+- `make plots` draws the datasheet curves in `doc/` from the run folders of the last `make test`: the read butterflies of the 40 samples at sf_hot (`doc/read_butterfly.png`), the far-column reads at ss_cold (`doc/far_corner_read.png`) and the collapse of `vddc` at codes 01 and 11 at ss_cold (`doc/assist_collapse.png`). Those committed were drawn from the run of section 2.
+- `make crossings` runs each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`).
+- `make low-supply` runs the far column at ss and 100 C from 1.62 V down (`doc/low_supply_sensing.rst`).
+- `make slice-mismatch` runs the slice's mismatch rows with 20 samples a corner.
+- `make tables`, `make vddc-table` and `make generated` regenerate the committed device, gate and assist tables, the array and slice netlists and the bench stimulus.
+
+## 4. Blocks
+
+The blocks are listed below. The drawn ones are extracted with capacitance only, and the wordline and bitline resistance and each column's n-well junction, which such an extraction cannot see, are computed from the drawn shapes by `netlist/make_array.py`.
+
+| Cell | File | Count | Circuit | View |
+|---|---|---|---|---|
+| bitcell | `cells/bitcell.spice` | 256 | 6T, pull-downs 0.84/0.15, access 0.42/0.15, pull-ups 0.42/0.20, n-tap and p-tap in every cell | drawn |
+| colhead | `cells/colhead.spice` | 16 | header 2/0.15, clamp 4/0.25 on `vtap` in series with an NMOS switch on `wa`, keeper 0.42/0.8 | drawn |
+| assist_ref | `cells/assist_ref.spice` | 1 | 18-unit res_high_po ladder, taps at 3, 2, 1 and 0 eighteenths of vdd, 4-to-1 selector, 2 pF tap decoupling | schematic |
+| colio | `cells/colio.spice` | 16 | three precharge-equalize PMOS, two-high NMOS write drivers | schematic |
+| sense | `cells/sense.spice` | 16 | StrongARM latch (inputs 3/0.4), NAND SR latch, output buffer | schematic |
+| wlsense | `cells/wlsense.spice` | 1 | two precharged NOR8 nodes on the far wordline ends, NAND2 output `wl_ok` | schematic |
+| inreg | `cells/inreg.spice` | 1 | 21 transmission-gate master-slave flip-flops | schematic |
+| ctrl | `cells/ctrl.spice` | 1 | clock buffers, timing chain and gates for `wlen`, `pch_n`, `wen`, `wa`, `sae_i` | schematic |
+| rowdec | `cells/rowdec.spice` | 1 | NAND2 and NAND3 predecode, NOR2 per row, two-stage wordline drivers | schematic |
+| array16x16 | `netlist/array16x16.spice` | 1 | generated by `netlist/make_array.py`, drawn R and well per cell and column | drawn |
+| sram16x16 | `netlist/sram16x16.spice` | 1 | hand-written top level with long-line wire loads | |
+| slice15 | `netlist/slice15.spice` | | far-column slice for the mismatch runs, section 8 | |
+
+## 5. Ports
 
 The macro subcircuit `sram16x16` has the ports below, in this order. Buses are listed from the most significant bit.
 
@@ -42,83 +110,91 @@ The macro subcircuit `sram16x16` has the ports below, in this order. Buses are l
 | we | in | 1 writes `din`, 0 reads |
 | addr3 ... addr0 | in | row address |
 | din15 ... din0 | in | write data, bit j to column j |
-| sae | in | sense enable, one fixed delay after the `clk` rise (1.7 ns), falls with `clk` |
+| sae | in | sense enable, one fixed delay after the `clk` rise (2.0 ns), falls with `clk` |
 | trim1, trim0 | in | static assist code, 00 shallowest, 11 deepest, default 01 |
 | assist_dis | in | static, 1 keeps every header on during writes |
 | dout15 ... dout0 | out | read data, held from one read to the next |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-Setup and hold of `we`, `addr` and `din` are 0.3 ns or less at every corner, so a register-launched driver may change them just after the `clk` rise. `sae` is gated inside with the captured read enable, so a write never disturbs `dout`.
+Setup and hold of `we`, `addr` and `din` are 0.3 ns or less at every corner, so a register-launched driver may change them just after the `clk` rise. `sae` is gated inside with the captured read enable and with `wl_ok`, so a write never disturbs `dout` and a late wordline makes a read slower, never wrong.
 
-## 3. Results
+## 6. Write assist
 
-Every figure below is from the schematic (no layout exists yet), with junction areas and estimated wire loads, and comes from one run of `.ci/run` on a clean clone (`signoff run signoff/sram16x16.toml`, verdict SIGNOFF OPEN with every built row met), unless another run is named. The corners are `tt` (1.8 V, 25 C), `ss_cold` (1.62 V, -40 C), `ff_hot` (1.98 V, 100 C), `sf_hot` and `fs_hot` (1.62 V, 100 C). In this kit's models `sf` has the faster NMOS and `fs` the faster PMOS.
+During a write the headers of all 16 columns turn off as soon as the captured `we_q` has settled, and each column's clamp pulls `vddc` to one PMOS threshold above the selected tap. The wordline waits for the collapse behind a long-channel delay in `ctrl`, and `vddc` returns to `vdd` after the wordline is off. The assist levels per code come from `make vddc-table` (bench `vddc_table`, schematic) and are in `tables/vddc.csv`.
 
-The binding and stretch rows of the specification are in the table below.
+The assist adds write margin; it does not make the write possible. On the drawn cell at ss_cold, over 10 fixed-seed samples, the write trip margin is 570 to 750 mV (mean 655 mV, sigma 49 mV) at code 01 and 420 to 600 mV (mean 505 mV, sigma 49 mV) with `assist_dis` high, so the assist adds about 150 mV there (`signoff sim signoff/sram16x16.toml write_trip --corner ss_cold --samples 10 --at assist_dis=0,1`, extracted bitcell and header, run on 2026-12-25). The review of the first cut found 550 to 740 mV and 480 to 640 mV on the schematic cell, about 70 to 100 mV of assist, with the collapse shallowest at ss_cold, where writes are weakest, and both near 300 mV at 1.2 V. The cell is sized for read stability, and the assist is what lets it stay so.
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
-|---|---|---|---|---|---|---|
-| Read access, far row and column (ns) | at most 5 (stretch 3.5) | 2.25 | 2.51 | 2.13 | 2.37 | 2.42 |
-| Read access at ss and 100 C (ns) | at most 5 | | 2.52 | | | |
-| Checkerboard far row and column, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Checkerboard whole array, bit errors | 0 | 0 | | | | |
-| Read SNM, mean minus 3 sigma of 40 samples (mV) | at least 50 | 347 | 356 | 302 | 238 | 352 |
-| Write trip margin, code 01 (mV) | at least 250 | 990 | 680 | 1200 | 1070 | 810 |
-| Hold SNM, code 11, at the lowest `vddc` of a write (mV) | at least 150 | 425 | 466 | 374 | 334 | 263 |
-| Standby leakage per bit (nA) | at most 10 | | | 0.63 | | |
-| Power at 50 MHz, alternating read and write (mW) | at most 0.5 | 0.373 | | | | |
-| Bitline differential at `sae` (mV) | stretch, no limit | | 1339 | | | |
-| Sense offset, one sigma of 40 samples (mV) | stretch, no limit | | 10.4 | | | |
-| Bitline differential over offset sigma | at least 6 | | 128 | | | |
+## 7. Sense interlock
 
-The project's own rows hold the edge order and the assist rules at every corner. They are listed below.
+The external `sae` sets the sensing time inside the range, one fixed delay of 2.0 ns after the `clk` rise. A detector at the far edge of the array (`wlsense`) discharges one of two precharged NOR8 nodes when the far end of any wordline rises, and its output `wl_ok` is an input of the `sae_i` gate in `ctrl`. A late wordline at low supply therefore delays `sae_i` instead of letting the amplifier resolve an empty bitline pair. No bitline development delay is added. The project rows `interlock_ahead_of_sense_enable` and `sense_enable_lag` hold `wl_ok` ahead of `sae` and `sae_i` within 0.25 ns of `sae` at every corner, and `sense_margin` holds the differential at `sae_i` at six sigma of the sense offset or more. Below the range the interlock takes over (`doc/low_supply_sensing.rst`).
 
-| Row | Limit | Worst | Corner |
-|---|---|---|---|
-| `vddc` within its level at the far wordline's 50% point | at most 50 mV | 19.8 mV | ff_hot |
-| `vddc` back at `vdd` before the next access | at most 50 mV | 0.04 mV | fs_hot |
-| `wen` fall ahead of the `pch_n` fall | at least 0 ns | 0.17 ns | ff_hot |
-| Cells that lost their data in the far_corner run, code 01 | 0 | 0 | every corner |
-| Checkerboard far row and column, code 11 | 0 | 0 | every corner |
-| Cells that lost their data in the far_corner run, code 11 | 0 | 0 | every corner |
+## 8. Drawn core
 
-The assist levels per code come from `make vddc-table` (bench `vddc_table`, transient to a settled level, schematic) and are in `tables/vddc.csv`. The smallest step between adjacent codes is 78 mV, at ss_cold, and the ladder draws 6.3 to 9.0 uA, which is periphery current and not array leakage.
+`layout/core.py` draws the bitcell, the 16 x 16 array of mirrored cells, the column header at the column pitch and the core (`core16x16`, the array over the row of 16 headers) under the kit's ordinary logic rules, with no router and no generator library. `make layout` writes the GDS into `build/gds/`; no GDS is committed. The plots are `doc/layout_bitcell.png`, `doc/layout_array.png`, `doc/layout_colhead.png` and `doc/layout_core.png`.
 
-| Corner | code 00 | code 01 | code 10 | code 11 |
-|---|---|---|---|---|
-| tt | 1307 mV | 1216 mV | 1124 mV | 1029 mV |
-| ss_cold | 1364 mV | 1286 mV | 1204 mV | 1119 mV |
-| ff_hot | 1232 mV | 1131 mV | 1029 mV | 924 mV |
-| sf_hot | 1167 mV | 1086 mV | 1002 mV | 917 mV |
-| fs_hot | 1075 mV | 994 mV | 910 mV | 825 mV |
+The bitcell is a thin cell, 4.92 x 2.30 um: an n-well strip along the column in the middle holds the two pull-ups, with an NMOS strip on each side. Its two halves are alike, the right half being the left one turned by 180 degrees, because a mirror would cross the two cross-couple wires on one layer. The wordline is a met2 strap through the row, contacted to each access gate, and runs out to the far edge, where `wlsense` takes the far ends. The bitlines and `vddc` are met1 along the column. Every cell carries its own n-tap on `vddc` and p-tap on `vss`, so the leaf is clean on its own and no strap row is needed, at the cost of area. Each column's n-well is one strip on its `vddc`, 3.06 um from its neighbours'. The header is 4.92 x 7.03 um, with its own `vdd` well for the header and keeper devices and the column's `vddc` well for the clamp.
 
-The rows of the bitline model, the trim procedure and the March C- sequencer are not built yet, nor is the drawn core or any planned fault. Each stands in `signoff/pending` with its reason, and CI prints that list. The whole `.ci/run` took 1079 s (18 minutes) on this machine's 8 cores, of which the whole-array checkerboard, one ngspice run of about 17 minutes, is the longest part.
+Each drawn block has a configuration of kind `analog`, which passes the kit's KLayout deck and Magic's full rules with zero errors and an LVS match in netgen, with one short row on the block alone.
 
-## 4. Running
+| Configuration | Cells | Row |
+|---|---|---|
+| `signoff/bitcell.toml` | bitcell | read current of the extracted cell, at least 15 uA |
+| `signoff/colhead.toml` | colhead | collapse settling of one column, at most 1.1 ns |
+| `signoff/array16x16.toml` | array16x16, bitcell | read current of the far corner cell, at least 15 uA; area |
+| `signoff/core16x16.toml` | core16x16 and its children | collapse settling of column 15 with all 16 columns collapsing, at most 1.1 ns |
 
-Two commands do all the set-up and the work on a fresh machine. `make run` writes and reads the far row and column at the typical corner and prints the bit errors and the access time. `make test` runs the unit tests of the measurement code and then `signoff run` over every configuration in `signoff/`.
+The area per bit is compared below with the foundry's SRAM cell and two published SKY130 macros, whose sizes come from their LEF views. No kit cell is copied or used.
 
-```
-make run
-make test
-```
+| Design | Size | Area per bit |
+|---|---|---|
+| obelus-sram bitcell (logic rules, tapped) | 4.92 x 2.30 um | 11.3 um2 |
+| obelus-sram array, 16 x 16 | 78.72 x 36.80 um | 11.3 um2 |
+| obelus-sram core, array and header row | 78.72 x 43.83 um | 13.5 um2 |
+| foundry SRAM cell (special rules) | 1.31 x 1.58 um | 2.07 um2 |
+| OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8 (8192 bits, dual port) | 479.78 x 397.50 um | 23.3 um2 |
+| SRAM22 macro sram22_64x32m4w8 (2048 bits) | 274.79 x 205.29 um | 27.5 um2 |
 
-The project needs these tools, as installed on this machine:
-- `signoff`, the sign-off command. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
-- ngspice 45 and the SKY130 PDK under `$PDK_ROOT` (sky130A).
-- Python 3.11 with numpy and pytest, which `make` installs from `requirements.txt`.
+The cell is 5.5 times the foundry cell, the price of logic rules and a tap in every cell. The two macros include their periphery, which this table leaves out for obelus-sram.
 
-`make plots` draws the datasheet curves in `doc/` from the run folders of the last `make test`: the read butterflies of the 40 samples at sf_hot (`doc/read_butterfly.png`), the far-column reads at ss_cold (`doc/far_corner_read.png`) and the collapse of `vddc` at codes 01 and 11 at ss_cold (`doc/assist_collapse.png`). Other targets regenerate the committed generated files: `make tables` (device and gate tables, `tables/devices.csv` and `tables/gates.csv`), `make vddc-table` (`tables/vddc.csv`) and `make generated` (the array netlist and the bench stimulus in `tests/cases/`).
+## 9. Far-column slice
 
-## 5. Layout of the repository
+The mismatch runs of the whole function use a slice of the macro (`netlist/slice15.spice`): column 15 with every block that acts on it, the other 15 column headers as real instances on their columns' supply, and the other columns' loads on the shared lines. It matches the whole macro within 1.6% on access and 0.9% on the bitline differential at `sae_i`, and within 2 mV on the collapse depth and 5 mV on the lowest `vtap`, at ss_cold, sf_hot and fs_hot (`doc/slice_check.rst`). One slice run costs about 0.8 CPU-minutes against about 4 for the macro.
+
+The slice's mismatch rows run 5 fixed-seed samples a corner in CI. The larger set, `make slice-mismatch` (20 samples at each of ss_cold, sf_hot and fs_hot at code 01, and 20 at fs_hot at code 11, extracted cells, schematic periphery), was run once on 2026-12-25. All 80 samples read and wrote with zero bit errors and left every cell of the column intact. Over them the worst access was 2.88 ns (ss_cold), the worst `vddc` settling 36.7 mV (fs_hot), the smallest lead of `wl_ok` over `sae` 0.089 ns (ss_cold) and the smallest differential at `sae_i` 1425 mV (ss_cold). No sample failed.
+
+## 10. Sign-off cost
+
+The whole `.ci/run` of the results above took 1410 s on this machine's 8 cores, and the sign-off 102.7 CPU-minutes. `make test` prints the time of each configuration.
+
+| Configuration | Wall (s) | CPU-minutes |
+|---|---|---|
+| array16x16 | 22 | 1.0 |
+| bitcell | 3 | 0.1 |
+| colhead | 7 | 0.4 |
+| core16x16 | 25 | 1.2 |
+| sram16x16 | 1349 | 100.0 |
+
+The longest single run is the whole-array checkerboard, about 22 minutes, which the configuration lists first so that it starts first. On a 2-core machine the sign-off is estimated at about 55 minutes. The largest extracted run, the whole-array checkerboard, peaks at 2.38 GB of memory (`/usr/bin/time` on `signoff sim signoff/sram16x16.toml checkerboard --corner tt`, 2026-12-25), and a whole-macro far_corner run holds about 2.34 GB. The Makefile runs as many simulations at once as the available memory allows at 3 GB each, at most one a core, which gave 7 on this machine.
+
+## 11. Open items
+
+The model of bitline differential and cell failure, the trim procedure and its bench, the March C- sequencer with its bench and flow, and the two faults that belong to them are not built yet. Each stands in `signoff/pending` with its reason, and CI prints that list. Other limits of this release:
+- The periphery is schematic, with estimated wire loads, and only the bitcell and the column header are drawn and extracted.
+- The extraction is capacitance only. The wordline and bitline resistance and the column well junction are computed from the drawn shapes, and the resistance from the strap to each access gate (about 0.3 kohm through its contacts) is left out.
+- The 90 fF of the other sense amplifiers and the 20 fF bitlines of the other columns in the slice are estimates.
+- The computed wire resistance is at the kit's nominal sheet resistance, and the extracted capacitance is nominal, so the corners' res and cap settings reach only the tap ladder (`doc/crossings.rst`).
+- When `sae_i` rises, the high bitline of a read sits 9 to 80 mV above `vdd` for a moment (`doc/far_corner_read.png`, `make crossings`), and after the decision the amplifier's kickback pulls it down to about 1.25 V at ss_cold (design note 15). The cause of the overshoot was not looked for, and its effect on the held cell is not measured.
+
+## 12. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells, one hand-written SPICE subcircuit a file |
-| `netlist/` | generated array, its generator, and the hand-written top level |
-| `benches/` | ngspice testbenches of the sign-off rows, and `benches/unit/` for single blocks |
+| `layout/` | the gdstk script of the drawn core and its plot script |
+| `netlist/` | generated array, slice array and LVS netlists, their generator, the hand-written top level and slice |
+| `benches/` | ngspice testbenches of the sign-off rows, `benches/unit/` for single blocks, `benches/crossings/` for the crossing corners |
 | `model/` | measurement code (SNM, write trip, waveforms) and the bench sequences |
 | `tables/` | device, gate and assist level tables with their decks and generator |
-| `tests/` | unit tests; `tests/cases/` holds the generated bench inputs |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `tests/` | unit tests; `tests/cases/` holds the generated bench inputs, `tests/faults/` the planted faults |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes, records and plots |

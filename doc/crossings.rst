@@ -77,6 +77,10 @@ more", "Schematic of inreg, ctrl, rowdec, assist_ref, wlsense and 2
 more"). The runs are in ``build/crossings/blocks/spec`` and
 ``build/crossings/slice_far/spec``, one folder per bench and corner.
 
+In this run ``write_trip`` and ``hold_snm`` still carried each column's
+n-well as the kit's well diode. They now carry it as a 38 fF capacitor
+(design note 17), and the crossings were not run again with that change.
+
 The settings of the runs differ from the rows in three ways.
 
 - ``--samples 0`` leaves out every row that has samples, and signoff

@@ -50,7 +50,7 @@ signoff: layout
 	    /usr/bin/time -f "%e %U %S" -o build/signoff.$$name.time \
 	        $(SIGNOFF) run $$config -j $(JOBS) > build/signoff.$$name.log 2>&1; \
 	    cat build/signoff.$$name.log; \
-	    read wall user system < build/signoff.$$name.time; \
+	    set -- $$(tail -n 1 build/signoff.$$name.time); wall=$$1; user=$$2; system=$$3; \
 	    echo "$$name $$wall $$user $$system" >> build/signoff.times; \
 	    awk -v name=$$name -v wall=$$wall -v cpu=$$user -v sys=$$system \
 	        'BEGIN { printf "time of %s: %.0f s wall, %.1f CPU-minutes\n", name, wall, (cpu + sys) / 60 }'; \

@@ -180,6 +180,7 @@ The longest single run is the whole-array checkerboard, about 22 minutes, which 
 
 The model of bitline differential and cell failure, the trim procedure and its bench, the March C- sequencer with its bench and flow, and the two faults that belong to them are not built yet. Each stands in `signoff/pending` with its reason, and CI prints that list. Other limits of this release:
 - The periphery is schematic, with estimated wire loads, and only the bitcell and the column header are drawn and extracted.
+- Antenna and density rules were not run on the drawn core; the DRC of `signoff` leaves antennas out.
 - The extraction is capacitance only. The wordline and bitline resistance and the column well junction are computed from the drawn shapes, and the resistance from the strap to each access gate (about 0.3 kohm through its contacts) is left out.
 - The 90 fF of the other sense amplifiers and the 20 fF bitlines of the other columns in the slice are estimates.
 - The computed wire resistance is at the kit's nominal sheet resistance, and the extracted capacitance is nominal, so the corners' res and cap settings reach only the tap ladder (`doc/crossings.rst`).

@@ -19,7 +19,7 @@ obelus-sram is a 256-bit (16 words of 16 bits) single-port 6T SRAM macro on SKY1
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 328a287 with an empty HOME on 2026-12-25 (`signoff run signoff/sram16x16.toml`, verdict SIGNOFF OPEN with every built row met and only the rows of the model, the trim and the March C- sequencer open), unless another run is named. The bitcell and the column header are the drawn cells, extracted with capacitance only, with the drawn wire resistance and well junction added; the periphery is schematic with estimated wire loads. `signoff` calls such a run "on the schematic", because the periphery has no layout. The corners are `tt` (1.8 V, 25 C), `ss_cold` (1.62 V, -40 C, high R and C), `ff_hot` (1.98 V, 100 C, low R and C), `sf_hot` and `fs_hot` (1.62 V, 100 C). In this kit's models `sf` has the faster NMOS and `fs` the faster PMOS.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8b14648 with an empty HOME on 2026-12-25 (`signoff run signoff/sram16x16.toml`, verdict SIGNOFF OPEN with every built row met and only the rows of the model, the trim and the March C- sequencer open), unless another run is named. The bitcell and the column header are the drawn cells, extracted with capacitance only, with the drawn wire resistance and well junction added; the periphery is schematic with estimated wire loads. `signoff` calls such a run "on the schematic", because the periphery has no layout. The corners are `tt` (1.8 V, 25 C), `ss_cold` (1.62 V, -40 C, high R and C), `ff_hot` (1.98 V, 100 C, low R and C), `sf_hot` and `fs_hot` (1.62 V, 100 C). In this kit's models `sf` has the faster NMOS and `fs` the faster PMOS.
 
 The binding and stretch rows of the specification are in the table below.
 
@@ -164,17 +164,17 @@ The slice's mismatch rows run 5 fixed-seed samples a corner in CI. The larger se
 
 ## 10. Sign-off cost
 
-The whole `.ci/run` of the results above took 1410 s on this machine's 8 cores, and the sign-off 102.7 CPU-minutes. `make test` prints the time of each configuration.
+The whole `.ci/run` of the results above took 1366 s on this machine's 8 cores, and the sign-off 99.5 CPU-minutes. `make test` prints the time of each configuration. An earlier clean-clone run of commit 328a287 gave the same figures in 1410 s and 102.7 CPU-minutes.
 
 | Configuration | Wall (s) | CPU-minutes |
 |---|---|---|
-| array16x16 | 22 | 1.0 |
+| array16x16 | 19 | 0.9 |
 | bitcell | 3 | 0.1 |
-| colhead | 7 | 0.4 |
-| core16x16 | 25 | 1.2 |
-| sram16x16 | 1349 | 100.0 |
+| colhead | 8 | 0.4 |
+| core16x16 | 22 | 1.1 |
+| sram16x16 | 1310 | 97.0 |
 
-The longest single run is the whole-array checkerboard, about 22 minutes, which the configuration lists first so that it starts first. On a 2-core machine the sign-off is estimated at about 55 minutes. The largest extracted run, the whole-array checkerboard, peaks at 2.38 GB of memory (`/usr/bin/time` on `signoff sim signoff/sram16x16.toml checkerboard --corner tt`, 2026-12-25), and a whole-macro far_corner run holds about 2.34 GB. The Makefile runs as many simulations at once as the available memory allows at 3 GB each, at most one a core, which gave 7 on this machine.
+The longest single run is the whole-array checkerboard, about 22 minutes, which the configuration lists first so that it starts first. On a 2-core machine the sign-off is estimated at about 55 minutes (99.5 CPU-minutes over two cores, with the checkerboard alone about 22). The largest extracted run, the whole-array checkerboard, peaks at 2.38 GB of memory (`/usr/bin/time` on `signoff sim signoff/sram16x16.toml checkerboard --corner tt`, 2026-12-25), and a whole-macro far_corner run holds about 2.34 GB. The Makefile runs as many simulations at once as the available memory allows at 3 GB each, at most one a core, which gave 7 on this machine.
 
 ## 11. Open items
 

@@ -162,7 +162,7 @@ xsap1    sae_n    sae      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 
 xsap2    sae_n    wl_ok    vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xsap3    sae_n    win      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xsap4    sae_n    we_qn    vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-* four in series, so 5.04 um against 3.78 um in the earlier three-input gate
+* four in series, so 5.04 um
 xsan1    sae_n    sae      sa_1     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=0.756  pd=10.66 ps=10.38
 xsan2    sa_1     wl_ok    sa_2     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=0.756  pd=10.38 ps=10.38
 xsan3    sa_2     win      sa_3     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=0.756  pd=10.38 ps=10.38

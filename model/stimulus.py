@@ -6,7 +6,7 @@
 import sys
 from pathlib import Path
 
-from model.pattern import COLUMNS, SEQUENCES, final_cells, standby_cells, stimulus
+from model.pattern import SEQUENCES, bench_columns, final_cells, standby_cells, stimulus
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
@@ -15,5 +15,5 @@ if __name__ == "__main__":
     for name in names:
         (CASES / f"{name}.stim.spice").write_text(stimulus(name))
     (CASES / "cells_final.spice").write_text(final_cells())
-    (CASES / "cells_final_slice.spice").write_text(final_cells([COLUMNS - 1], "cells_final_slice"))
+    (CASES / "cells_final_slice.spice").write_text(final_cells(bench_columns("slice_far"), "cells_final_slice"))
     (CASES / "leakage.ic.spice").write_text(standby_cells())

@@ -54,7 +54,7 @@ cblb      blb      0    10f
 * ----------------------------------------------------------------------------
 * reference, header and column
 * ----------------------------------------------------------------------------
-xref      trim1 trim0 assist_dis vtap vdd 0 assist_ref
+xref      trim1 trim0 assist_dis 0 vtap vdd 0 assist_ref
 xhead     vddc  wa    vtap vdd 0 colhead
 * vtap wire across the columns
 cvtap     vtap  0     50f

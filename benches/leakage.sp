@@ -42,7 +42,7 @@ xarray
 + 0 array16x16
 
 * ---------------------------------------------------------------- assist reference
-xassist trim1 trim0 assist_dis vtap vddp 0 assist_ref
+xassist trim1 trim0 assist_dis 0 vtap vddp 0 assist_ref
 
 * ---------------------------------------------------------------- headers
 xhead0  vddc0  wa vtap vdda 0 colhead

@@ -23,7 +23,7 @@ radis src_adis assist_dis 1k
 * ---------------------------------------------------------------- macro
 xsram clk we addr3 addr2 addr1 addr0
 + din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
-+ sae trim1 trim0 assist_dis
++ sae trim1 trim0 assist_dis sleep
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + vdd 0 sram16x16
 

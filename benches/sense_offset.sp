@@ -47,7 +47,7 @@ vsae    saes 0   pwl(0 0
 rsae    saes sae 1k
 
 * ---------------------------------------------------------------- device
-xsense  bl blb sae dout vdd vss sense
+xsense  bl blb sae vss dout vdd vss sense
 
 * flip-flop input and routing
 xldp    ldo  dout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -21,5 +21,5 @@ vadis src_adis 0 {assist_dis * vdd}
 radis src_adis assist_dis 1k
 
 * ---------------------------------------------------------------- slice and output load
-xsram clk we addr3 addr2 addr1 addr0 din15 sae trim1 trim0 assist_dis dout15 vdd 0 slice15
+xsram clk we addr3 addr2 addr1 addr0 din15 sae trim1 trim0 assist_dis sleep dout15 vdd 0 slice15
 xload15 dout15 vdd 0 doutload

@@ -2,7 +2,7 @@
 * assist_ref.spice  trimmed tap ladder for the column clamps
 * ============================================================================
 
-.subckt assist_ref trim1 trim0 assist_dis vtap vdd vss
+.subckt assist_ref trim1 trim0 assist_dis slp vtap vdd vss
 
 * ----------------------------------------------------------------------------
 * control inverters
@@ -12,8 +12,11 @@ xinv_t1p  trim1_b trim1      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 xinv_t1n  trim1_b trim1      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_t0p  trim0_b trim0      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv_t0n  trim0_b trim0      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv_dp   enable  assist_dis vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinv_dn   enable  assist_dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enable = nor(assist_dis, slp), so the ladder is off in sleep
+xen_p1    en_1    assist_dis vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.126  pd=2.26 ps=1.98
+xen_p2    enable  slp        en_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.126  as=0.2436 pd=1.98 ps=2.26
+xen_n1    enable  assist_dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_n2    enable  slp        vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * ladder

@@ -2,7 +2,7 @@
 * sense.spice  StrongARM sense amplifier, SR latch and output buffer
 * ============================================================================
 
-.subckt sense bl blb sae dout vdd vss
+.subckt sense bl blb sae slp dout vdd vss
 
 * ---------------------------------------------------------------- strongarm
 * tail, kept small for the kickback and the sae load
@@ -52,6 +52,11 @@ xsbn2  sqb  lb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063  as=0.1
 * 3 x minimum inverter (gates.csv) into a flip-flop input and 20 fF of routing
 xbfp   dout qb   vdd  vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xbfn   dout qb   vss  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+
+* ---------------------------------------------------------------- isolation
+* In sleep vdd is the gated periphery supply, so the buffer cannot hold
+* dout. The clamp holds it low, and it is off and small otherwise.
+xiso   dout slp  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- wiring
 * estimated, drawn symmetric

@@ -175,6 +175,8 @@ def stimulus(name):
                 points += [(start, before), (start + EDGE, after)]
         lines.append(f"vin_{pin} src_{pin} 0 {pwl(points)}")
         lines.append(f"rin_{pin} src_{pin} {pin} 1k")
+    lines.append("vin_sleep src_sleep 0 pwl(0.0000n 0)")
+    lines.append("rin_sleep src_sleep sleep 1k")
     lines += ["", "* initial cells"] + initial_cells(image, "xsram.xarray", columns)
     lines.append("")
     return "\n".join(lines)

@@ -2,8 +2,14 @@
 * slice15.spice  far-column slice of sram16x16
 * ============================================================================
 
-.subckt slice15 clk we addr3 addr2 addr1 addr0 din15 sae trim1 trim0 assist_dis dout15
+.subckt slice15 clk we addr3 addr2 addr1 addr0 din15 sae trim1 trim0 assist_dis sleep dout15
 + vdd vss
+
+* ---------------------------------------------------------------- supply straps and sleep control
+rstrap_core vdd vdd_core 0.2
+rstrap_ref  vdd vdd_ref  1.0
+rstrap_per  vdd vdd_per  0.2
+xsleep sleep slp slp_n slp_late vddp vdd_per vss sleepctl
 
 * ---------------------------------------------------------------- input register
 * The whole register, with the data of columns 0 to 14 held low, so the
@@ -13,14 +19,14 @@ xinreg clk we addr3 addr2 addr1 addr0
 + we_q addr_q3 addr_q2 addr_q1 addr_q0
 + din_q15 din_q14 din_q13 din_q12 din_q11 din_q10 din_q9 din_q8
 + din_q7 din_q6 din_q5 din_q4 din_q3 din_q2 din_q1 din_q0
-+ vdd vss inreg
++ vddp vss inreg
 
 * ---------------------------------------------------------------- control, decoder, assist reference
-xctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd vss ctrl
+xctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vddp vdd_per vss ctrl
 xrowdec addr_q3 addr_q2 addr_q1 addr_q0 wlen
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+ vdd vss rowdec
-xassist trim1 trim0 assist_dis vtap vdd vss assist_ref
++ vddp vss rowdec
+xassist trim1 trim0 assist_dis slp_late vtap vdd_ref vss assist_ref
 
 * ---------------------------------------------------------------- far column
 xarray bl15 blb15
@@ -28,104 +34,104 @@ xarray bl15 blb15
 + wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7 wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15
 + vddc15 vss array_slice
 xwlsense wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 pch_n wl_ok vdd vss wlsense
-xhead15 vddc15 wa vtap vdd vss colhead
-xio15   bl15 blb15 pch_n wen din_q15 vdd vss colio
-xsa15   bl15 blb15 sae_i dout15 vdd vss sense
++ wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 pch_n wl_ok vddp vss wlsense
+xhead15 vddc15 wa vtap vdd_core vss colhead
+xio15   bl15 blb15 pch_n wen din_q15 vdd_core vss colio
+xsa15   bl15 blb15 sae_i slp dout15 vddp vss sense
 
 * ---------------------------------------------------------------- other columns
 * Real headers on each column's supply, because their clamp gates kick vtap
 * as the supplies fall. Each supply carries 55 fF of cell devices (AC run),
 * 24 fF of extracted strap and the column's drawn n-well junction. Real
 * precharge and write drivers on 20 fF bitlines load pch_n and wen.
-xhead0  vddc0  wa vtap vdd vss colhead
+xhead0  vddc0  wa vtap vdd_core vss colhead
 cvddc0  vddc0  vss 79f
 xwell0  vss vddc0  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead1  vddc1  wa vtap vdd vss colhead
+xhead1  vddc1  wa vtap vdd_core vss colhead
 cvddc1  vddc1  vss 79f
 xwell1  vss vddc1  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead2  vddc2  wa vtap vdd vss colhead
+xhead2  vddc2  wa vtap vdd_core vss colhead
 cvddc2  vddc2  vss 79f
 xwell2  vss vddc2  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead3  vddc3  wa vtap vdd vss colhead
+xhead3  vddc3  wa vtap vdd_core vss colhead
 cvddc3  vddc3  vss 79f
 xwell3  vss vddc3  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead4  vddc4  wa vtap vdd vss colhead
+xhead4  vddc4  wa vtap vdd_core vss colhead
 cvddc4  vddc4  vss 79f
 xwell4  vss vddc4  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead5  vddc5  wa vtap vdd vss colhead
+xhead5  vddc5  wa vtap vdd_core vss colhead
 cvddc5  vddc5  vss 79f
 xwell5  vss vddc5  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead6  vddc6  wa vtap vdd vss colhead
+xhead6  vddc6  wa vtap vdd_core vss colhead
 cvddc6  vddc6  vss 79f
 xwell6  vss vddc6  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead7  vddc7  wa vtap vdd vss colhead
+xhead7  vddc7  wa vtap vdd_core vss colhead
 cvddc7  vddc7  vss 79f
 xwell7  vss vddc7  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead8  vddc8  wa vtap vdd vss colhead
+xhead8  vddc8  wa vtap vdd_core vss colhead
 cvddc8  vddc8  vss 79f
 xwell8  vss vddc8  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead9  vddc9  wa vtap vdd vss colhead
+xhead9  vddc9  wa vtap vdd_core vss colhead
 cvddc9  vddc9  vss 79f
 xwell9  vss vddc9  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead10 vddc10 wa vtap vdd vss colhead
+xhead10 vddc10 wa vtap vdd_core vss colhead
 cvddc10 vddc10 vss 79f
 xwell10 vss vddc10 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead11 vddc11 wa vtap vdd vss colhead
+xhead11 vddc11 wa vtap vdd_core vss colhead
 cvddc11 vddc11 vss 79f
 xwell11 vss vddc11 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead12 vddc12 wa vtap vdd vss colhead
+xhead12 vddc12 wa vtap vdd_core vss colhead
 cvddc12 vddc12 vss 79f
 xwell12 vss vddc12 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead13 vddc13 wa vtap vdd vss colhead
+xhead13 vddc13 wa vtap vdd_core vss colhead
 cvddc13 vddc13 vss 79f
 xwell13 vss vddc13 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead14 vddc14 wa vtap vdd vss colhead
+xhead14 vddc14 wa vtap vdd_core vss colhead
 cvddc14 vddc14 vss 79f
 xwell14 vss vddc14 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xio0  bl0  blb0  pch_n wen din_q0  vdd vss colio
+xio0  bl0  blb0  pch_n wen din_q0  vdd_core vss colio
 cbl0  bl0  vss 20f
 cblb0  blb0  vss 20f
-xio1  bl1  blb1  pch_n wen din_q1  vdd vss colio
+xio1  bl1  blb1  pch_n wen din_q1  vdd_core vss colio
 cbl1  bl1  vss 20f
 cblb1  blb1  vss 20f
-xio2  bl2  blb2  pch_n wen din_q2  vdd vss colio
+xio2  bl2  blb2  pch_n wen din_q2  vdd_core vss colio
 cbl2  bl2  vss 20f
 cblb2  blb2  vss 20f
-xio3  bl3  blb3  pch_n wen din_q3  vdd vss colio
+xio3  bl3  blb3  pch_n wen din_q3  vdd_core vss colio
 cbl3  bl3  vss 20f
 cblb3  blb3  vss 20f
-xio4  bl4  blb4  pch_n wen din_q4  vdd vss colio
+xio4  bl4  blb4  pch_n wen din_q4  vdd_core vss colio
 cbl4  bl4  vss 20f
 cblb4  blb4  vss 20f
-xio5  bl5  blb5  pch_n wen din_q5  vdd vss colio
+xio5  bl5  blb5  pch_n wen din_q5  vdd_core vss colio
 cbl5  bl5  vss 20f
 cblb5  blb5  vss 20f
-xio6  bl6  blb6  pch_n wen din_q6  vdd vss colio
+xio6  bl6  blb6  pch_n wen din_q6  vdd_core vss colio
 cbl6  bl6  vss 20f
 cblb6  blb6  vss 20f
-xio7  bl7  blb7  pch_n wen din_q7  vdd vss colio
+xio7  bl7  blb7  pch_n wen din_q7  vdd_core vss colio
 cbl7  bl7  vss 20f
 cblb7  blb7  vss 20f
-xio8  bl8  blb8  pch_n wen din_q8  vdd vss colio
+xio8  bl8  blb8  pch_n wen din_q8  vdd_core vss colio
 cbl8  bl8  vss 20f
 cblb8  blb8  vss 20f
-xio9  bl9  blb9  pch_n wen din_q9  vdd vss colio
+xio9  bl9  blb9  pch_n wen din_q9  vdd_core vss colio
 cbl9  bl9  vss 20f
 cblb9  blb9  vss 20f
-xio10 bl10 blb10 pch_n wen din_q10 vdd vss colio
+xio10 bl10 blb10 pch_n wen din_q10 vdd_core vss colio
 cbl10 bl10 vss 20f
 cblb10 blb10 vss 20f
-xio11 bl11 blb11 pch_n wen din_q11 vdd vss colio
+xio11 bl11 blb11 pch_n wen din_q11 vdd_core vss colio
 cbl11 bl11 vss 20f
 cblb11 blb11 vss 20f
-xio12 bl12 blb12 pch_n wen din_q12 vdd vss colio
+xio12 bl12 blb12 pch_n wen din_q12 vdd_core vss colio
 cbl12 bl12 vss 20f
 cblb12 blb12 vss 20f
-xio13 bl13 blb13 pch_n wen din_q13 vdd vss colio
+xio13 bl13 blb13 pch_n wen din_q13 vdd_core vss colio
 cbl13 bl13 vss 20f
 cblb13 blb13 vss 20f
-xio14 bl14 blb14 pch_n wen din_q14 vdd vss colio
+xio14 bl14 blb14 pch_n wen din_q14 vdd_core vss colio
 cbl14 bl14 vss 20f
 cblb14 blb14 vss 20f
 * 15 sense amplifier tails and reset gates, about 6 fF each

@@ -25,7 +25,7 @@ rwa       wa_s      wa        1k
 * ----------------------------------------------------------------------------
 * reference, header and column
 * ----------------------------------------------------------------------------
-xref      trim1 trim0 assist_dis vtap vdd_ref 0 assist_ref
+xref      trim1 trim0 assist_dis 0 vtap vdd_ref 0 assist_ref
 xhead     vddc  wa    vtap  vdd_head 0 colhead
 
 * vtap wire across the 16 columns and the other 15 clamp gates

@@ -50,7 +50,8 @@ rtrim1 src_trim1 trim1 1k
 rtrim0 src_trim0 trim0 1k
 
 * ---------------------------------------------------------------- slice and output load
-xsram clk we addr3 addr2 addr1 addr0 din15 sae trim1 trim0 assist_dis dout15 vdd 0 slice15
+vsleep sleep 0 0
+xsram clk we addr3 addr2 addr1 addr0 din15 sae trim1 trim0 assist_dis sleep dout15 vdd 0 slice15
 xload15 dout15 vdd 0 doutload
 
 * ---------------------------------------------------------------- initial cells

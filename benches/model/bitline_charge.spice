@@ -18,7 +18,7 @@ xarray bl15 blb15
 + wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7 wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15
 + vdd 0 array_slice
 xio       bl15 blb15 pch_n wen din vdd 0 colio
-xsa       bl15 blb15 sae dout vdd 0 sense
+xsa       bl15 blb15 sae 0 dout vdd 0 sense
 
 * ---------------------------------------------------------------- drain
 * A constant current drains one bitline after the precharge is off, bl for

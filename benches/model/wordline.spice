@@ -29,7 +29,7 @@ xinreg clk we addr3 addr2 addr1 addr0
 + din_q15 din_q14 din_q13 din_q12 din_q11 din_q10 din_q9 din_q8
 + din_q7 din_q6 din_q5 din_q4 din_q3 din_q2 din_q1 din_q0
 + vdd 0 inreg
-xctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd 0 ctrl
+xctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd vdd 0 ctrl
 xrowdec addr_q3 addr_q2 addr_q1 addr_q0 wlen
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + vdd 0 rowdec

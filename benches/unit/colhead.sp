@@ -35,7 +35,7 @@ rblb      blb_s    blb  10
 cbl       bl       0    10f
 cblb      blb      0    10f
 
-xref      trim1 trim0 assist_dis vtap vdd 0 assist_ref
+xref      trim1 trim0 assist_dis 0 vtap vdd 0 assist_ref
 xhead     vddc  wa    vtap vdd_head 0 colhead
 * vtap wire across the columns
 cvtap     vtap  0     50f

@@ -95,7 +95,7 @@ xb14 blb vss vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xb15 blb vss vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense amplifier inputs, held in reset as during a write
-xsense  bl blb vss dout vdd vss sense
+xsense  bl blb vss vss dout vdd vss sense
 
 * bitline wire
 cwbl    bl   vss  20f

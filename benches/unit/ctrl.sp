@@ -77,7 +77,7 @@ xdec    addr_q3 addr_q2 addr_q1 addr_q0 wlen
 +       vdd vss rowdec
 
 * ---------------------------------------------------------------- device
-xdut    clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd vss ctrl
+xdut    clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd vdd vss ctrl
 
 * far-end wordline detector on the loaded wordlines
 xwls    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 far14 far15

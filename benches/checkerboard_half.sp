@@ -8,7 +8,6 @@ checkerboard_half  one half of the whole-array checkerboard of sram16x16
 
 .param period     = 20n
 .param first_rise = 5n
-.param sae_delay  = 2.0n
 .param code       = 1
 .param assist_dis = 0
 

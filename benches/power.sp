@@ -5,7 +5,6 @@ power  alternating write and read of sram16x16 at 50 MHz
 
 .param period     = 20n
 .param first_rise = 5n
-.param sae_delay  = 2.0n
 .param code       = 1
 .param assist_dis = 0
 

@@ -1,16 +1,9 @@
 * ============================================================================
-* slice_pins.spice  supply, clock, static pins and load of the slice
+* slice_pins.spice  supply, static pins and load of the slice
 * ============================================================================
 
 * ---------------------------------------------------------------- supply
 vdd vdd 0 {vdd}
-
-* ---------------------------------------------------------------- clock and sense enable
-* As for the macro: 1 kohm sources with 100 ps edges, sae falls with clk.
-vclk src_clk 0 pulse(0 {vdd} {first_rise - 50e-12} 100p 100p {period/2 - 100e-12} {period})
-rclk src_clk clk 1k
-vsae src_sae 0 pulse(0 {vdd} {first_rise + sae_delay - 50e-12} 100p 100p {period/2 - sae_delay - 100e-12} {period})
-rsae src_sae sae 1k
 
 * ---------------------------------------------------------------- static pins
 vtrim1 src_trim1 0 {code >= 2 ? vdd : 0}

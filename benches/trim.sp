@@ -5,7 +5,6 @@ trim  checkerboard and inverse on the far column of the slice at one assist code
 
 .param period     = 20n
 .param first_rise = 5n
-.param sae_delay  = 2.0n
 .param code       = 1
 .param assist_dis = 0
 

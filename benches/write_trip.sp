@@ -151,14 +151,17 @@ let middle = 0
 let step   = 0.01
 let wrote  = 0
 let split  = 0.25 * supply
+let held   = 0
 
-echo "* level_v q_v qb_v" > write_trip.txt
+echo "* level_v held_v q_v qb_v" > write_trip.txt
 
 * Each trial writes 0 into a cell holding 1 with bl held at one level, then
 * records both storage nodes 5 ns after the header is back on. A cell that
-* has not settled by then counts as not written.
+* has not settled by then counts as not written. held is the smallest
+* q - qb before the wordline starts to rise at 1.5 ns, so a cell that lost
+* its initial state, or that the collapse alone flipped, is seen.
 
-* ends of the search, 0 V and the highest 10 mV step below vdd
+* ends of the search, 0 V and vdd; the grid's top step lies at or below vdd
 let low  = 0
 let high = floor(supply / step)
 let level = 0
@@ -166,7 +169,8 @@ alter vbl dc = $&level
 tran 10p 16n
 let qend  = v(xc0.q)[length(v(xc0.q)) - 1]
 let qbend = v(xc0.qb)[length(v(xc0.qb)) - 1]
-echo "$&level $&qend $&qbend" >> write_trip.txt
+let held  = vecmin(v(xc0.q) - v(xc0.qb) + 10 * (time gt 1.45e-9))
+echo "$&level $&held $&qend $&qbend" >> write_trip.txt
 
 * A cell that a 0 V bitline does not write has a negative margin, which the
 * failure model needs as a figure, so the search goes on between a third of
@@ -179,17 +183,19 @@ if qbend - qend <= split
   tran 10p 16n
   let qend  = v(xc0.q)[length(v(xc0.q)) - 1]
   let qbend = v(xc0.qb)[length(v(xc0.qb)) - 1]
-  echo "$&level $&qend $&qbend" >> write_trip.txt
+  let held  = vecmin(v(xc0.q) - v(xc0.qb) + 10 * (time gt 1.45e-9))
+  echo "$&level $&held $&qend $&qbend" >> write_trip.txt
   if qbend - qend <= split
     let high = low + 1
   end
 else
-  let level = high * step
+  let level = supply
   alter vbl dc = $&level
   tran 10p 16n
   let qend  = v(xc0.q)[length(v(xc0.q)) - 1]
   let qbend = v(xc0.qb)[length(v(xc0.qb)) - 1]
-  echo "$&level $&qend $&qbend" >> write_trip.txt
+  let held  = vecmin(v(xc0.q) - v(xc0.qb) + 10 * (time gt 1.45e-9))
+  echo "$&level $&held $&qend $&qbend" >> write_trip.txt
 end
 
 * bisection on the 10 mV grid between the highest written and the lowest
@@ -201,7 +207,8 @@ while high - low > 1
   tran 10p 16n
   let qend  = v(xc0.q)[length(v(xc0.q)) - 1]
   let qbend = v(xc0.qb)[length(v(xc0.qb)) - 1]
-  echo "$&level $&qend $&qbend" >> write_trip.txt
+  let held  = vecmin(v(xc0.q) - v(xc0.qb) + 10 * (time gt 1.45e-9))
+  echo "$&level $&held $&qend $&qbend" >> write_trip.txt
   if qbend - qend > split
     let low = middle
   else

@@ -17,6 +17,7 @@ PERIOD = 20e-9
 FIRST_RISE = 5e-9
 HOLD = 0.3e-9
 EDGE = 100e-12
+SAE_DELAY = 2.0e-9
 SAMPLE_BEFORE_RISE = 0.5e-9
 INITIAL_ONE_V = 1.5
 
@@ -83,13 +84,20 @@ def checkerboard_second():
 
 
 def power():
-    """Alternating write and read, new data and a new row each pair."""
+    """Alternating write and read, a new row each pair.
+
+    Each write stores the inverse of what its row holds, so every written
+    cell flips. The rows alternate in parity, so each read returns the
+    inverse of the read before it and every output toggles.
+    """
+    image = checkerboard_image(inverse=True)
+    memory = list(image)
     cycles = []
     for pair in range(6):
         row = (5 * pair) % ROWS
-        word = checkerboard_word(row, inverse=pair % 2 == 1)
-        cycles += [Cycle(True, row, word), Cycle(False, row)]
-    return cycles, checkerboard_image(inverse=True)
+        memory[row] ^= 0xFFFF
+        cycles += [Cycle(True, row, memory[row]), Cycle(False, row)]
+    return cycles, image
 
 
 def trim():
@@ -102,6 +110,82 @@ def trim():
         cycles += [Cycle(True, row, checkerboard_word(row, inverse)) for row in range(ROWS)]
         cycles += [Cycle(False, row) for row in range(ROWS)]
     return cycles, checkerboard_image(inverse=True)
+
+
+# ---------------------------------------------------------------- tails
+@dataclass(frozen=True)
+class Tail:
+    """Cycles and sleep after a bench's regular sequence, on their own times.
+
+    Each cycle has its rise and the time its inputs are applied.  Inputs are
+    low from HOLD after the last regular rise, and again from HOLD after the
+    last tail rise.  `windows` are the averaging windows of the supply
+    current, by name, and `retention` the interval over which vddc is held
+    to its level in sleep.
+    """
+    cycles: tuple
+    rises: tuple
+    inputs_at: tuple
+    sleeps: tuple
+    windows: dict
+    retention: tuple
+    stop: float
+
+
+NS = 1e-9
+SETTLE = 40 * NS
+WINDOW = 20 * NS
+SLEEP_ENTRY = 60 * NS
+RETENTION = 100 * NS
+WAKE = 20 * NS
+
+
+def standby_tail(cycles):
+    """Clock stopped low in both register states, each followed by a sleep.
+
+    Cycle 10 captures zeros and ones follow at its inputs (every flip-flop
+    holds 0 with 1 at d); cycle 11 writes 0xFFFF into row 15, capturing
+    ones, and zeros follow (every flip-flop holds 1 with 0 at d).
+    """
+    start = rise_time(len(cycles))
+    capture_zeros = Cycle(False, 0)
+    capture_ones = Cycle(True, ROWS - 1, 0xFFFF)
+    first_sleep = start + 0.5 * PERIOD + SETTLE + WINDOW
+    second_rise = first_sleep + SLEEP_ENTRY + WINDOW + WAKE
+    second_sleep = second_rise + 0.5 * PERIOD + SETTLE + WINDOW
+    stop = second_sleep + SLEEP_ENTRY + WINDOW
+    windows = {
+        "standby_a": (first_sleep - WINDOW, first_sleep),
+        "sleep_a": (first_sleep + SLEEP_ENTRY, first_sleep + SLEEP_ENTRY + WINDOW),
+        "standby_b": (second_sleep - WINDOW, second_sleep),
+        "sleep_b": (second_sleep + SLEEP_ENTRY, stop),
+    }
+    return Tail(cycles=(capture_zeros, capture_ones), rises=(start, second_rise),
+                inputs_at=(rise_time(len(cycles) - 1) + HOLD, start + HOLD),
+                sleeps=((first_sleep, first_sleep + SLEEP_ENTRY + WINDOW), (second_sleep, stop + NS)),
+                windows=windows, retention=(), stop=stop)
+
+
+def sleep_tail(cycles):
+    """Sleep with the data of the far column, then wake and read it back.
+
+    Row 15 is read first, because its far cell holds 1 and so the first read
+    after wake gives an output edge to time.
+    """
+    start = rise_time(len(cycles)) + 0.25 * PERIOD
+    wake = start + SLEEP_ENTRY + RETENTION
+    first = wake + WAKE
+    reads = (Cycle(False, ROWS - 1), Cycle(False, ROWS - 2))
+    return Tail(cycles=reads, rises=(first, first + PERIOD), inputs_at=(wake + NS, first + HOLD),
+                sleeps=((start, wake),), windows={},
+                retention=(start + SLEEP_ENTRY, wake - NS), stop=first + 2 * PERIOD + 2 * NS)
+
+
+TAILS = {"far_corner": standby_tail, "slice_far": sleep_tail}
+
+
+def tail(name, cycles):
+    return TAILS[name](cycles) if name in TAILS else None
 
 
 SEQUENCES = {"far_corner": far_corner,
@@ -141,6 +225,19 @@ def stop_time(cycles):
     return rise_time(len(cycles)) + 2e-9
 
 
+def bench_stop(name):
+    cycles, _ = SEQUENCES[name]()
+    extra = tail(name, cycles)
+    return extra.stop if extra else stop_time(cycles)
+
+
+def all_cycles(name):
+    """The regular cycles of a bench followed by those of its tail."""
+    cycles, image = SEQUENCES[name]()
+    extra = tail(name, cycles)
+    return cycles + list(extra.cycles if extra else ()), image
+
+
 # ---------------------------------------------------------------- stimulus
 def input_levels(cycle, columns=range(COLUMNS)):
     levels = {"we": int(cycle.write)}
@@ -154,8 +251,28 @@ def pwl(points):
     return f"pwl({text})"
 
 
+def clock_points(rises, delay=0.0):
+    """clk (delay 0) or sae (delay SAE_DELAY) pulses that fall at each rise + PERIOD/2."""
+    points = [(0.0, 0)]
+    for rise in rises:
+        high, low = rise + delay, rise + PERIOD / 2
+        points += [(high - EDGE / 2, 0), (high + EDGE / 2, 1), (low - EDGE / 2, 1), (low + EDGE / 2, 0)]
+    return points
+
+
+def level_points(changes, initial):
+    """Steps of one pin: `changes` are (time, level) in time order."""
+    points, level = [(0.0, initial)], initial
+    for when, after in changes:
+        if after != level:
+            points += [(when, level), (when + EDGE, after)]
+            level = after
+    return points
+
+
 def stimulus(name):
     cycles, image = SEQUENCES[name]()
+    extra = tail(name, cycles)
     columns = bench_columns(name)
     pins = list(input_levels(cycles[0], columns))
     lines = [
@@ -165,17 +282,41 @@ def stimulus(name):
         "* Generated by measure/stimulus.py from measure/pattern.py; do not edit.",
         "",
     ]
-    for pin in pins:
-        points = [(0.0, input_levels(cycles[0], columns)[pin])]
-        for index in range(1, len(cycles)):
-            before = input_levels(cycles[index - 1], columns)[pin]
-            after = input_levels(cycles[index], columns)[pin]
-            if before != after:
-                start = rise_time(index - 1) + HOLD
-                points += [(start, before), (start + EDGE, after)]
+
+    # inputs of each cycle HOLD after the rise before it
+    changes = {pin: [] for pin in pins}
+    for index in range(1, len(cycles)):
+        for pin, level in input_levels(cycles[index], columns).items():
+            changes[pin].append((rise_time(index - 1) + HOLD, level))
+    rises = [rise_time(index) for index in range(len(cycles))]
+    if extra:
+        low = {pin: 0 for pin in pins}
+        for pin in pins:
+            changes[pin].append((rise_time(len(cycles) - 1) + HOLD, 0))
+        for cycle, when in zip(extra.cycles, extra.inputs_at):
+            for pin, level in input_levels(cycle, columns).items():
+                changes[pin].append((when, level))
+        for pin in pins:
+            changes[pin].append((extra.rises[-1] + HOLD, low[pin]))
+        changes = {pin: sorted(steps, key=lambda step: step[0]) for pin, steps in changes.items()}
+        rises += list(extra.rises)
+    else:
+        rises.append(rise_time(len(cycles)))
+
+    lines.append("* clock and sense enable, 1 kohm sources with 100 ps edges")
+    for pin, points in (("clk", clock_points(rises)), ("sae", clock_points(rises, SAE_DELAY))):
         lines.append(f"vin_{pin} src_{pin} 0 {pwl(points)}")
         lines.append(f"rin_{pin} src_{pin} {pin} 1k")
-    lines.append("vin_sleep src_sleep 0 pwl(0.0000n 0)")
+    lines.append("")
+    lines.append("* inputs")
+    for pin in pins:
+        points = level_points(changes[pin], input_levels(cycles[0], columns)[pin])
+        lines.append(f"vin_{pin} src_{pin} 0 {pwl(points)}")
+        lines.append(f"rin_{pin} src_{pin} {pin} 1k")
+    sleep = []
+    for start, stop in (extra.sleeps if extra else ()):
+        sleep += [(start, 1), (stop, 0)]
+    lines.append(f"vin_sleep src_sleep 0 {pwl(level_points(sleep, 0))}")
     lines.append("rin_sleep src_sleep sleep 1k")
     lines += ["", "* initial cells"] + initial_cells(image, "xsram.xarray", columns)
     lines.append("")

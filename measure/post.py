@@ -12,10 +12,11 @@ import sys
 from pathlib import Path
 
 from measure.curves import SweepError
-from measure.pattern import SEQUENCES, bench_columns
+from measure.pattern import SEQUENCES, all_cycles, bench_columns, expected, tail
 from measure.snm import snm_from_files
 from measure.trip import trip_from_file
-from measure.waves import disturbed_cells, far_column_figures, read_cells, read_results, read_waves
+from measure.waves import (disturbed_cells, far_column_figures, read_cells, read_results, read_waves,
+                           sleep_figures, supply_figures)
 
 
 def run_folder():
@@ -52,9 +53,15 @@ def macro(bench):
         raise SweepError("no output toggled, so no access time was measured")
     figures = {"bit_errors": errors, "access_ns": 1e9 * access}
     cells = folder / "cells.txt"
-    figures["disturbed_bits"] = disturbed_cells(read_cells(cells), cycles, image, columns=columns)
+    every, _ = all_cycles(bench)
+    figures["disturbed_bits"] = disturbed_cells(read_cells(cells), every, image, columns=columns)
     if bench in ("far_corner", "slice_far"):
         figures.update(far_column_figures(waves, cycles, vdd))
+    extra = tail(bench, cycles)
+    if extra and extra.windows:
+        figures.update(supply_figures(waves, extra, vdd))
+    if extra and extra.retention:
+        figures.update(sleep_figures(waves, extra, expected(cycles, image)[1], vdd, columns[-1]))
     return figures
 
 

@@ -7,8 +7,11 @@ Each trial holds the low bitline at one level through a whole write and
 records the two storage nodes after a fixed recovery.  The cell held q = 1
 before the write, so a trial flipped it when qb ends above q by at least a
 quarter of the supply.  A cell still between its states after the recovery
-is not written, as a read in the next cycle could find either value.  A
-cell written at every level tried gets the highest level as its margin.
+is not written, as a read in the next cycle could find either value.  Each
+trial also records the smallest q - qb before the wordline rose: a cell
+that did not hold 1 until then lost its initial state or was flipped by the
+collapse alone, and no margin can be read from the search.  A flip with the
+bitline at vdd is a failure of the same kind.
 """
 
 import numpy as np
@@ -16,26 +19,31 @@ import numpy as np
 from measure.curves import SweepError, read_columns
 
 WRITTEN_SPLIT = 0.25
+STEP = 0.01
 
 
-def trip_level(trials, vdd):
-    """Trip level in volts from rows (level, q, qb) in any order."""
+def trip_level(trials, vdd, step=STEP):
+    """Trip level in volts from rows (level, held, q, qb) in any order."""
     trials = np.asarray(trials, float)
-    if trials.ndim != 2 or trials.shape[1] != 3:
-        raise SweepError("write trials must have three columns: level, q, qb")
+    if trials.ndim != 2 or trials.shape[1] != 4:
+        raise SweepError("write trials must have four columns: level, held, q, qb")
     if len(trials) < 3:
         raise SweepError(f"{len(trials)} write trials are too few for a trip level")
     order = np.argsort(trials[:, 0], kind="stable")
-    level, q, qb = trials[order].T
+    level, held, q, qb = trials[order].T
     if np.any(np.diff(level) <= 0):
         raise SweepError("two trials share one bitline level")
+    lost = held <= WRITTEN_SPLIT * vdd
+    if lost.any():
+        raise SweepError(f"the cell did not hold 1 before the wordline rose, "
+                         f"bitline at {level[np.nonzero(lost)[0][0]]:.4f} V")
     flipped = qb - q > WRITTEN_SPLIT * vdd
     if not flipped.any():
         raise SweepError(f"no trial flipped the cell, lowest level {level[0]:.4f} V")
-    # A cell that even a bitline at the top of the search writes has at
-    # least that margin, which is what the search can tell.
-    if flipped.all():
-        return float(level[-1])
+    if flipped[-1] and level[-1] > vdd - step / 2:
+        raise SweepError(f"the cell flipped with the bitline at vdd ({level[-1]:.4f} V)")
+    # The search ends at vdd, so a cell written at every level it tried
+    # would have flipped at vdd, which failed above.
     last = int(np.nonzero(flipped)[0][-1])
     if not flipped[: last + 1].all():
         first_held = level[np.nonzero(~flipped)[0][0]]
@@ -45,4 +53,4 @@ def trip_level(trials, vdd):
 
 
 def trip_from_file(path, vdd):
-    return trip_level(read_columns(path, 3), vdd)
+    return trip_level(read_columns(path, 4), vdd)

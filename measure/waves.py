@@ -206,3 +206,99 @@ def far_column_figures(waves, cycles, vdd, column=15):
         "interlock_slack_ns": 1e9 * min(slack),
         "sae_lag_ns": 1e9 * max(lag),
     }
+
+
+# ---------------------------------------------------------------- standby, sleep and wake
+PARTS = {"core": "i_core", "ladder": "i_ref", "periphery": "i_per"}
+
+
+def window_average(waves, name, start, stop):
+    """Time average of one wave over [start, stop], which must lie inside the run."""
+    if name not in waves:
+        raise SweepError(f"no wave for {name}")
+    time, values = waves["time"], waves[name]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise SweepError(f"window {start * 1e9:.1f} to {stop * 1e9:.1f} ns is outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def supply_figures(waves, tail, vdd):
+    """Macro current by part in each window of the tail, in uA, worst state picked."""
+    states = {}
+    for name, (start, stop) in tail.windows.items():
+        asleep = window_average(waves, "v(sleep)", start, stop) > vdd / 2
+        if asleep != name.startswith("sleep"):
+            raise SweepError(f"sleep is {'high' if asleep else 'low'} in the {name} window")
+        if window_average(waves, "v(clk)", start, stop) > 0.1 * vdd:
+            raise SweepError(f"clk is not low in the {name} window")
+        states[name] = {part: 1e6 * window_average(waves, wave_name, start, stop)
+                        for part, wave_name in PARTS.items()}
+    figures = {}
+    for mode in ("standby", "sleep"):
+        names = sorted(name for name in states if name.startswith(mode))
+        if not names:
+            raise SweepError(f"the sequence has no {mode} window")
+        totals = {name: sum(states[name].values()) for name in names}
+        worst = max(names, key=totals.get)
+        figures[f"{mode}_ua"] = totals[worst]
+        figures[f"{mode}_per_bit_na"] = 1000.0 * totals[worst] / 256
+        for part, value in states[worst].items():
+            figures[f"{mode}_{part}_ua"] = value
+        for name in names:
+            figures[f"{name}_ua"] = totals[name]
+    return figures
+
+
+def settle_after(time, values, target, band, start):
+    """First time after start from which values stay within band of target."""
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(values - target) > band))[0]
+    if len(outside) == 0:
+        return start
+    last = outside[-1]
+    if last + 1 >= len(time):
+        return None
+    return float(time[last + 1])
+
+
+def sleep_figures(waves, tail, image_after, vdd, column=15):
+    """Retention of the far column through sleep, and the reads after wake."""
+    time = waves["time"]
+    (start, wake), = tail.sleeps
+    hold_from, hold_to = tail.retention
+    vddc = wave(waves, f"xsram.vddc{column}")
+    held = (time >= hold_from) & (time <= hold_to)
+    if not np.any(held):
+        raise SweepError("no samples in the retention interval")
+    level = value_at(time, vddc, hold_to)
+    drift = float(np.max(np.abs(vddc[held] - level)))
+
+    sleep_fall = edge_after(waves, "sleep", vdd / 2, False, start, wake + 1e-9)
+    restored = settle_after(time, vddc, vdd, 0.05, sleep_fall)
+    powered = settle_after(time, wave(waves, "xsram.vddp"), vdd, 0.05, sleep_fall)
+
+    dout = wave(waves, f"dout{column}")
+    errors, access = 0, []
+    previous = int(value_at(time, dout, tail.rises[0]) > vdd / 2)
+    for index, (cycle, rise) in enumerate(zip(tail.cycles, tail.rises)):
+        following = tail.rises[index + 1] if index + 1 < len(tail.rises) else rise + PERIOD
+        sample = following - SAMPLE_BEFORE_RISE
+        want = (image_after[cycle.row] >> column) & 1
+        errors += int(value_at(time, dout, sample) > vdd / 2) != want
+        if want != previous:
+            edge = crossing(time, dout, vdd / 2, bool(want), rise, rise + PERIOD)
+            access.append(PERIOD if edge is None else edge - rise)
+        previous = want
+    if not access:
+        raise SweepError("no output toggled in the reads after wake")
+    return {
+        "retention_mv": 1000 * level,
+        "retention_drift_mv": 1000 * drift,
+        "sleep_bit_errors": errors,
+        "wake_vddc_ns": 1e9 * (restored - sleep_fall) if restored is not None else 1e9 * (tail.stop - sleep_fall),
+        "wake_vddp_ns": 1e9 * (powered - sleep_fall) if powered is not None else 1e9 * (tail.stop - sleep_fall),
+        "wake_read_ns": 1e9 * (tail.rises[0] - sleep_fall + max(access)),
+    }

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.pattern import (SEQUENCES, checkerboard, checkerboard_word, expected, far_corner,
-                           final_cells, rise_time, standby_cells, stimulus, stop_time)
+from measure.pattern import (SEQUENCES, bench_stop, checkerboard, checkerboard_word, expected, far_corner,
+                           final_cells, rise_time, standby_cells, stimulus)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -26,6 +26,24 @@ def test_far_corner_reads_toggle_every_output():
     assert reads[6] ^ reads[7] == 0xFFFF
     assert final[15] == checkerboard_word(15, inverse=True)
     assert final[0] == image[0]
+
+
+def test_power_writes_flip_every_cell_and_reads_toggle_every_output():
+    cycles, image = SEQUENCES["power"]()
+    memory = list(image)
+    writes = reads = 0
+    previous = None
+    for cycle in cycles:
+        if cycle.write:
+            assert cycle.word == memory[cycle.row] ^ 0xFFFF
+            memory[cycle.row] = cycle.word
+            writes += 1
+        else:
+            if previous is not None:
+                assert memory[cycle.row] ^ previous == 0xFFFF
+            previous = memory[cycle.row]
+            reads += 1
+    assert writes == reads == 6
 
 
 def test_out_of_range_cycle_fails():
@@ -54,8 +72,7 @@ DECKS = {"checkerboard_first": "checkerboard_half", "checkerboard_second": "chec
 def test_deck_runs_to_the_end_of_its_sequence(name):
     deck = (ROOT / "benches" / f"{DECKS.get(name, name)}.sp").read_text()
     match = re.search(r"^tran\s+\S+\s+([0-9.]+)n", deck, re.M)
-    cycles, _ = SEQUENCES[name]()
-    assert match and float(match.group(1)) * 1e-9 == pytest.approx(stop_time(cycles))
+    assert match and float(match.group(1)) * 1e-9 == pytest.approx(bench_stop(name))
 
 
 def test_checkerboard_halves_make_the_whole_sequence():

@@ -16,7 +16,7 @@ def trials(levels, trip, vdd=VDD):
     rows = []
     for level in levels:
         flipped = level <= trip + 1e-9
-        rows.append([level, 0.0 if flipped else vdd, vdd if flipped else 0.0])
+        rows.append([level, vdd, 0.0 if flipped else vdd, vdd if flipped else 0.0])
     return np.array(rows)
 
 
@@ -41,7 +41,7 @@ def test_coarse_then_fine_trials_in_any_order():
 
 def test_non_monotonic_trials_fail():
     rows = trials(LEVELS, 0.37)
-    rows[10, 1:] = [VDD, 0.0]
+    rows[10, 2:] = [VDD, 0.0]
     with pytest.raises(SweepError, match="not monotonic"):
         trip_level(rows, VDD)
 
@@ -49,13 +49,13 @@ def test_non_monotonic_trials_fail():
 def test_unsettled_cell_counts_as_not_written():
     # at 1.2 V a trial can leave qb only 0.28 V above q after the recovery
     rows = trials(LEVELS, 0.37, vdd=1.2)
-    rows[37, 1:] = [0.46, 0.74]
+    rows[37, 2:] = [0.46, 0.74]
     assert trip_level(rows, 1.2) == pytest.approx(0.36, abs=1e-9)
 
 
 def test_unsettled_cell_below_a_written_one_fails():
     rows = trials(LEVELS, 0.37)
-    rows[20, 1:] = [0.9, 0.95]
+    rows[20, 2:] = [0.9, 0.95]
     with pytest.raises(SweepError, match="not monotonic"):
         trip_level(rows, VDD)
 
@@ -72,10 +72,33 @@ def test_negative_trip_level_below_ground():
     assert trip_level(trials(levels, -0.02), 0.8) == pytest.approx(-0.02, abs=1e-9)
 
 
-def test_written_at_every_level_gives_the_highest():
-    # a deep collapse at 1.98 V lets even a bitline at vdd write the cell
+def test_flip_with_the_bitline_at_vdd_fails():
+    # a deep collapse at 1.98 V that lets even a bitline at vdd write the
+    # cell has flipped it by the collapse alone, which is no margin
     levels = [0.0, 1.98, 0.99, 1.48, 1.73, 1.85, 1.91, 1.94, 1.96, 1.97]
-    assert trip_level(trials(levels, 2.5, vdd=1.98), 1.98) == pytest.approx(1.98, abs=1e-9)
+    with pytest.raises(SweepError, match="bitline at vdd"):
+        trip_level(trials(levels, 2.5, vdd=1.98), 1.98)
+
+
+def test_held_at_vdd_written_just_below():
+    levels = [0.0, 1.98, 0.99, 1.48, 1.73, 1.85, 1.91, 1.94, 1.96, 1.97]
+    assert trip_level(trials(levels, 1.97, vdd=1.98), 1.98) == pytest.approx(1.97, abs=1e-9)
+
+
+def test_cell_lost_before_the_wordline_fails():
+    # a failed initial state, or a cell flipped as vddc collapsed, before
+    # the wordline rose: the trial would otherwise count as a write
+    rows = trials(LEVELS, 0.37)
+    rows[50, 1] = -VDD
+    with pytest.raises(SweepError, match="did not hold 1 before the wordline"):
+        trip_level(rows, VDD)
+
+
+def test_cell_half_lost_before_the_wordline_fails():
+    rows = trials(LEVELS, 0.37)
+    rows[5, 1] = 0.2 * VDD
+    with pytest.raises(SweepError, match="did not hold 1"):
+        trip_level(rows, VDD)
 
 
 def test_no_flip_fails():
@@ -85,8 +108,8 @@ def test_no_flip_fails():
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "write_trip.txt"
-    path.write_text("0.10 0.0 1.8\n0.20 0.0\n")
-    with pytest.raises(SweepError, match="expected 3 columns"):
+    path.write_text("0.10 1.8 0.0 1.8\n0.20 1.8 0.0\n")
+    with pytest.raises(SweepError, match="expected 4 columns"):
         trip_from_file(path, VDD)
 
 

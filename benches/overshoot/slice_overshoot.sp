@@ -5,7 +5,6 @@ slice_overshoot  far column reads with the bitlines, sense amplifier and cells s
 
 .param period     = 20n
 .param first_rise = 5n
-.param sae_delay  = 2.0n
 .param code       = 1
 .param assist_dis = 0
 

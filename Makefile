@@ -35,9 +35,13 @@ rule-checks: layout
 	$(PYTHON) layout/rule_checks.py
 
 # ---------------------------------------------------------------- main job
-# Far row and column written and read at the typical corner.
+# Far row and column written and read at the typical corner, then the clock
+# stopped and a sleep in each register state.
 run: deps layout
-	$(SIGNOFF) sim $(CONFIG) far_corner --corner tt --out build/run -j 1
+	@echo "run: far_corner at tt, 1.8 V, 25 C and at tt, 100 C: the far row and column written"
+	@echo "run: and read, then the standby and sleep currents; two whole-macro transients,"
+	@echo "run: about 5 minutes each on one core, which print nothing until they end"
+	$(SIGNOFF) sim $(CONFIG) far_corner --corner tt --out build/run -j 2
 
 # ---------------------------------------------------------------- tests
 test: deps pytest rule-checks signoff

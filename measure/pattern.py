@@ -118,8 +118,8 @@ class Tail:
     """Cycles and sleep after a bench's regular sequence, on their own times.
 
     Each cycle has its rise and the time its inputs are applied.  Inputs are
-    low from HOLD after the last regular rise, and again from HOLD after the
-    last tail rise.  `windows` are the averaging windows of the supply
+    low from HOLD after the last regular rise, and from HOLD after the last
+    tail rise they are all at `final_inputs`.  `windows` are the averaging windows of the supply
     current, by name, and `retention` the interval over which vddc is held
     to its level in sleep.
     """
@@ -130,6 +130,7 @@ class Tail:
     windows: dict
     retention: tuple
     stop: float
+    final_inputs: int = 0
 
 
 NS = 1e-9
@@ -141,29 +142,32 @@ WAKE = 20 * NS
 
 
 def standby_tail(cycles):
-    """Clock stopped low in both register states, each followed by a sleep.
+    """Clock stopped low in both register states, then a sleep after each.
 
-    Cycle 10 captures zeros and ones follow at its inputs (every flip-flop
-    holds 0 with 1 at d); cycle 11 writes 0xFFFF into row 15, capturing
-    ones, and zeros follow (every flip-flop holds 1 with 0 at d).
+    Cycle 10 reads row 0, capturing zeros, and ones follow at the inputs, so
+    every flip-flop holds 0 with 1 at d. Cycle 11 writes 0xFFFF into row 15,
+    capturing ones, and zeros follow, the reverse state. The sleep after it
+    ends in a wake and a read of row 0 that sets the first state again
+    before the second sleep. Both standby windows come before any sleep,
+    because the tap settles for microseconds after a wake.
     """
     start = rise_time(len(cycles))
-    capture_zeros = Cycle(False, 0)
-    capture_ones = Cycle(True, ROWS - 1, 0xFFFF)
-    first_sleep = start + 0.5 * PERIOD + SETTLE + WINDOW
-    second_rise = first_sleep + SLEEP_ENTRY + WINDOW + WAKE
-    second_sleep = second_rise + 0.5 * PERIOD + SETTLE + WINDOW
-    stop = second_sleep + SLEEP_ENTRY + WINDOW
+    second = start + 0.5 * PERIOD + SETTLE + WINDOW
+    first_sleep = second + 0.5 * PERIOD + SETTLE + WINDOW
+    third = first_sleep + SLEEP_ENTRY + WINDOW + WAKE
+    second_sleep = third + 0.75 * PERIOD
+    stop = second_sleep + SLEEP_ENTRY + WINDOW + 2 * NS
     windows = {
-        "standby_a": (first_sleep - WINDOW, first_sleep),
-        "sleep_a": (first_sleep + SLEEP_ENTRY, first_sleep + SLEEP_ENTRY + WINDOW),
-        "standby_b": (second_sleep - WINDOW, second_sleep),
-        "sleep_b": (second_sleep + SLEEP_ENTRY, stop),
+        "standby_a": (second - WINDOW, second),
+        "standby_b": (first_sleep - WINDOW, first_sleep),
+        "sleep_b": (first_sleep + SLEEP_ENTRY, first_sleep + SLEEP_ENTRY + WINDOW),
+        "sleep_a": (second_sleep + SLEEP_ENTRY, second_sleep + SLEEP_ENTRY + WINDOW),
     }
-    return Tail(cycles=(capture_zeros, capture_ones), rises=(start, second_rise),
-                inputs_at=(rise_time(len(cycles) - 1) + HOLD, start + HOLD),
+    reads_zeros, writes_ones = Cycle(False, 0), Cycle(True, ROWS - 1, 0xFFFF)
+    return Tail(cycles=(reads_zeros, writes_ones, reads_zeros), rises=(start, second, third),
+                inputs_at=(rise_time(len(cycles) - 1) + HOLD, start + HOLD, second + HOLD),
                 sleeps=((first_sleep, first_sleep + SLEEP_ENTRY + WINDOW), (second_sleep, stop + NS)),
-                windows=windows, retention=(), stop=stop)
+                windows=windows, retention=(), stop=stop, final_inputs=1)
 
 
 def sleep_tail(cycles):
@@ -290,14 +294,13 @@ def stimulus(name):
             changes[pin].append((rise_time(index - 1) + HOLD, level))
     rises = [rise_time(index) for index in range(len(cycles))]
     if extra:
-        low = {pin: 0 for pin in pins}
         for pin in pins:
             changes[pin].append((rise_time(len(cycles) - 1) + HOLD, 0))
         for cycle, when in zip(extra.cycles, extra.inputs_at):
             for pin, level in input_levels(cycle, columns).items():
                 changes[pin].append((when, level))
         for pin in pins:
-            changes[pin].append((extra.rises[-1] + HOLD, low[pin]))
+            changes[pin].append((extra.rises[-1] + HOLD, extra.final_inputs))
         changes = {pin: sorted(steps, key=lambda step: step[0]) for pin, steps in changes.items()}
         rises += list(extra.rises)
     else:

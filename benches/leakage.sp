@@ -45,22 +45,22 @@ xarray
 xassist trim1 trim0 assist_dis vtap vddp 0 assist_ref
 
 * ---------------------------------------------------------------- headers
-xhead0  vddc0  wa vtap vdda 0 colhead
-xhead1  vddc1  wa vtap vdda 0 colhead
-xhead2  vddc2  wa vtap vdda 0 colhead
-xhead3  vddc3  wa vtap vdda 0 colhead
-xhead4  vddc4  wa vtap vdda 0 colhead
-xhead5  vddc5  wa vtap vdda 0 colhead
-xhead6  vddc6  wa vtap vdda 0 colhead
-xhead7  vddc7  wa vtap vdda 0 colhead
-xhead8  vddc8  wa vtap vdda 0 colhead
-xhead9  vddc9  wa vtap vdda 0 colhead
-xhead10 vddc10 wa vtap vdda 0 colhead
-xhead11 vddc11 wa vtap vdda 0 colhead
-xhead12 vddc12 wa vtap vdda 0 colhead
-xhead13 vddc13 wa vtap vdda 0 colhead
-xhead14 vddc14 wa vtap vdda 0 colhead
-xhead15 vddc15 wa vtap vdda 0 colhead
+xhead0  vddc0  wa vtap 0 vdda 0 colhead
+xhead1  vddc1  wa vtap 0 vdda 0 colhead
+xhead2  vddc2  wa vtap 0 vdda 0 colhead
+xhead3  vddc3  wa vtap 0 vdda 0 colhead
+xhead4  vddc4  wa vtap 0 vdda 0 colhead
+xhead5  vddc5  wa vtap 0 vdda 0 colhead
+xhead6  vddc6  wa vtap 0 vdda 0 colhead
+xhead7  vddc7  wa vtap 0 vdda 0 colhead
+xhead8  vddc8  wa vtap 0 vdda 0 colhead
+xhead9  vddc9  wa vtap 0 vdda 0 colhead
+xhead10 vddc10 wa vtap 0 vdda 0 colhead
+xhead11 vddc11 wa vtap 0 vdda 0 colhead
+xhead12 vddc12 wa vtap 0 vdda 0 colhead
+xhead13 vddc13 wa vtap 0 vdda 0 colhead
+xhead14 vddc14 wa vtap 0 vdda 0 colhead
+xhead15 vddc15 wa vtap 0 vdda 0 colhead
 
 * ---------------------------------------------------------------- precharge and drivers
 xio0  bl0  blb0  pch_n wen din vdda 0 colio

@@ -28,7 +28,7 @@ rblb      blb_s    blb  10
 * cell, header and reference
 * ----------------------------------------------------------------------------
 xref      trim1 trim0 assist_dis vtap vdd 0 assist_ref
-xhead     vddc  wa    vtap vdd 0 colhead
+xhead     vddc  wa    vtap 0 vdd 0 colhead
 xcell     bl    blb   wl   vddc 0 bitcell
 * vtap wire across the columns
 cvtap     vtap  0   50f

@@ -1,11 +1,13 @@
 * ============================================================================
-* colhead.spice  column header, tap clamp and keeper
+* colhead.spice  column header, tap clamp, keeper and sleep leaker
 * ============================================================================
 
-.subckt colhead vddc wa vtap vdd vss
+.subckt colhead vddc wa vtap slp vdd vss
 
 * header, restores vddc within 0.6 ns after wa falls
-xheader  vddc  wa    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* L = 0.2 cuts its off current at ff_hot from about 90 to 0.3 nA/um, below
+* the cells' at the retention level. W = 3.2 keeps the 0.15 um drive.
+xheader  vddc  wa    vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.2  l=0.2  ad=0.928  as=0.928  pd=6.78 ps=6.78
 
 * clamp and its switch
 * The clamp sits one threshold above vtap. L = 0.25 keeps the threshold
@@ -16,9 +18,33 @@ xclamp   drain vtap  vddc vddc sky130_fd_pr__pfet_01v8 w=4.0  l=0.25 ad=1.16   a
 xswitch  drain wa    vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * keeper
-* It conducts only while the header is off. The clamp meets it in moderate
-* inversion, so the keeper current sets how fast vddc closes its last
-* 100 mV. With 2 uA, vddc took over 2 ns to come within 50 mV of its level.
-xkeeper  vddc  vss   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* It conducts only while the header is off and slp is low. The clamp meets
+* it in moderate inversion, so the keeper current sets how fast vddc closes
+* its last 100 mV. With 2 uA, vddc took over 2 ns to come within 50 mV of
+* its level.
+xkeeper  vddc  slp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sleep leaker
+* One off copy of the cell pull-up for each of the 16 cells, gate and source
+* on vdd. In sleep vddc floats, and the cells' pull-ups leak it down at up to
+* 80 mV/us at fs_hot. The copies leak it up by as much at every process and
+* temperature, because they share the pull-up's narrow-width threshold. They
+* also hold vddc near vdd/2 over a long sleep, so no floor device is needed.
+xleak0   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak1   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak2   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak3   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak4   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak5   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak6   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak7   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak8   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak9   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak10  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak11  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak12  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak13  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak14  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak15  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends colhead

@@ -300,3 +300,29 @@ once, the checkerboard from cells that hold its inverse and the inverse
 from cells that hold the checkerboard, so that every write still flips its
 cell. ``signoff sim`` of the two halves at tt took 10.6 minutes and 21
 CPU-minutes, about the CPU time of the single run.
+
+26. A column supply that leaked away in sleep
+=============================================
+
+With the keeper off and the header lengthened, a floating ``vddc`` fell by
+22 mV in the 300 ns after the entry window at fs_hot, code 01, against a
+10 mV hold. The cells' pull-ups, at 0.42/0.2 um, leak about 0.6 nA each
+there, three to four times what the table of wide devices gives for their
+length, because of their narrow-width threshold, and 16 of them drain the
+117 fF column at about 80 mV/us. A wide device cannot make this up at every
+corner: a header short enough to balance fs_hot pushed ``vddc`` up at
+ff_hot and took the array's sleep current past 0.1 uA.
+
+The header now carries 16 off copies of the cell pull-up from ``vdd`` to
+``vddc``, gates on ``vdd``. Each copy leaks in what one cell leaks out, with
+the same threshold at every process and temperature, so the drift after
+the window fell to 4 mV or less at every corner and code (schematic header,
+one column). Because the two sets balance near ``vdd``/2, they also set
+the level of a long sleep, and no floor device was needed.
+
+The keeper is off during the entry window, so the clamp does not stop at
+its write level. It keeps closing in weak inversion, and the retention
+level lies 150 to 250 mV below the write level of the same code. A longer
+window gives a lower level. The retention SNM is taken at the end of a
+10 ns window, so a longer window in the always-on control must be checked
+against ``retention_snm`` at its own length.

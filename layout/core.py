@@ -184,64 +184,61 @@ def bitcell():
 # ---------------------------------------------------------------- column header
 # Drawn for an even column and mirrored with the column above it. The vddc
 # well has exactly the x span of the column's well, so the two merge at the
-# top edge, and the vdd well stops 1.27 um below it.
-HEAD_HEIGHT = 7.03
+# top edge, and the vdd well stops 1.27 um below it. The sleep band at the
+# bottom holds the keeper and the leaker, and everything above it is drawn
+# in its own coordinates and raised by BAND.
+BAND = 4.30
+HEAD_HEIGHT = BAND + 7.03
 CUT = 0.17
 
 RAILS = {
-    "vdd":  (0.160, 0.450),
-    "wa":   (1.360, 1.650),
-    "vss":  (1.840, 2.130),
-    "vtap": (2.385, 2.675),
+    "slp":  (0.100, 0.390),
+    "vdd":  (BAND + 0.160, BAND + 0.450),
+    "wa":   (BAND + 1.360, BAND + 1.650),
+    "vss":  (BAND + 1.840, BAND + 2.130),
+    "vtap": (BAND + 2.385, BAND + 2.675),
 }
 
 HEAD = {
     NWELL: [
         (0.000, 0.000, WIDTH, 1.400),                  # vdd
-        (1.530, 2.670, 3.390, HEAD_HEIGHT),            # vddc, as the column well
+        (1.530, 2.670, 3.390, 7.030),                  # vddc, as the column well
     ],
     NSDM: [
-        (0.000, 0.000, WIDTH, 0.480),
+        (0.000, -0.185, WIDTH, 0.450),
         (0.345, 2.275, 1.315, 3.525),
-        (2.665, 2.725, 3.335, HEAD_HEIGHT),
+        (2.665, 2.725, 3.335, 7.030),
     ],
     PSDM: [
-        (0.000, 0.480, WIDTH, 1.400),
+        (0.000, 0.450, WIDTH, 1.400),
         (3.300, 1.400, WIDTH, 2.315),
-        (1.585, 2.725, 2.665, HEAD_HEIGHT),
+        (1.585, 2.725, 2.665, 7.030),
     ],
     TAP: [
-        (1.000, 0.180, 3.000, 0.480),                  # vdd, butted on the header source
+        (1.000, 0.070, 4.200, 0.450),                  # vdd, butted on the header source
         (3.650, 1.820, 4.780, 2.190),                  # vss
         (2.800, 2.850, 3.210, 6.850),                  # vddc
     ],
     DIFF: [
-        (1.000, 0.480, 3.000, 1.220),                  # header 2/0.15
-        (3.300, 0.760, 4.670, 1.180),                  # keeper 0.42/0.8
+        (1.000, 0.450, 4.200, 1.215),                  # header 3.2/0.2
         (0.470, 2.400, 1.190, 3.400),                  # switch 1/0.15
         (1.710, 2.850, 2.530, 6.850),                  # clamp 4/0.25
     ],
     POLY: [
         (0.425, 0.695, 0.905, 1.025),                  # wa contact pad
-        (0.425, 0.785, 3.130, 0.935),                  # header gate
+        (0.425, 0.750, 4.330, 0.950),                  # header gate
         (0.755, 0.785, 0.905, 3.530),                  # switch gate
-        (3.585, 0.630, 4.385, 1.310),                  # keeper gate
-        (3.900, 1.310, 4.170, 1.665),
         (1.995, 2.695, 2.245, 6.980),                  # clamp gate
         (1.985, 2.365, 2.255, 2.695),
     ],
     NPC: [
         (0.375, 0.675, 0.745, 1.045),
-        (3.850, 1.315, 4.220, 1.685),
         (1.935, 2.345, 2.305, 2.715),
     ],
     LI: [
-        (0.985, 0.220, 3.015, 0.730),                  # vdd, tap and header source
-        (0.985, 0.990, 3.015, 1.160),                  # vddc, header drain
+        (0.985, 0.170, 4.215, 0.730),                  # vdd, tap and header source
+        (0.985, 1.005, 4.215, 1.190),                  # vddc, header drain
         (0.475, 0.695, 0.645, 1.670),                  # wa
-        (3.360, 0.140, 3.530, 1.135),                  # vdd, keeper source
-        (4.440, 0.805, 4.610, 1.135),                  # vddc, keeper drain
-        (3.950, 1.335, 4.120, 2.070),                  # keeper gate to vss
         (3.690, 1.900, 4.740, 2.070),                  # vss tap
         (0.530, 1.880, 0.700, 3.405),                  # vss, switch source
         (0.960, 2.395, 1.130, 3.405),                  # switch drain
@@ -252,11 +249,11 @@ HEAD = {
         (2.035, 2.365, 2.205, 2.695),                  # vtap
     ],
     MET1: [
-        (1.030, 0.850, 4.670, 1.220),                  # vddc, header and keeper drains
-        (2.270, 2.820, 3.120, HEAD_HEIGHT),            # vddc, clamp source to the column
+        (0.970, 0.850, 4.670, 1.220),                  # vddc, header drain
+        (2.270, 2.820, 3.120, 7.030),                  # vddc, clamp source to the column
     ],
     MET2: [
-        (0.210, 1.825, 0.470, HEAD_HEIGHT),            # vss, meets the array's met2 strip
+        (0.210, 1.825, 0.470, 7.030),                  # vss, meets the array's met2 strip
         (2.155, 0.875, 2.735, 1.195),                  # vddc strap
         (2.330, 0.875, 2.590, 3.635),
     ],
@@ -269,6 +266,94 @@ HEAD = {
     ],
 }
 
+# ---------------------------------------------------------------- sleep band
+# Two strips of eight leaker fingers (0.42/0.2, gates and sources on vdd)
+# share a vddc line. The upper strip's sources reach the vdd rail, the lower
+# strip's a vdd line that a met2 jumper joins to the rail. The keeper sits
+# below them with its gate pad on the slp rail.
+LEAK_X = 0.395
+LEAK_LENGTH = 4.130
+LEAK_STRIPS = [
+    # diff bottom, poly bar, poly contact, source stub, drain stub
+    (3.570, (3.115, 3.385), 3.165, (3.635, RAILS["vdd"][0] + 0.1), (2.900, 3.925)),
+    (1.700, (2.305, 2.575), 2.355, (1.250, 2.055), (1.765, 2.800)),
+]
+VDDC_LINE = (0.400, 2.700, 4.520, 2.990)
+VDD_LINE = (0.400, 1.200, 4.750, 1.490)
+KEEPER_X = 2.330
+KEEPER_DIFF = (0.580, 1.000)
+
+
+def leaker_contacts():
+    """x of the licons of the nine source and drain regions of a strip."""
+    return [LEAK_X + 0.060] + [round(LEAK_X + 0.540 + k * 0.480, 3) for k in range(8)]
+
+
+def sleep_band():
+    boxes = [
+        (NWELL, (0.000, 0.000, WIDTH, BAND)),
+        (PSDM, (0.000, 0.300, WIDTH, BAND - 0.185)),
+        (MET1, VDDC_LINE),
+        (MET1, VDD_LINE),
+    ]
+
+    # leaker strips
+    for bottom, (bar_low, bar_high), contact_y, source_stub, drain_stub in LEAK_STRIPS:
+        top = bottom + 0.420
+        boxes.append((DIFF, (LEAK_X, bottom, LEAK_X + LEAK_LENGTH, top)))
+        boxes.append((POLY, (LEAK_X - 0.020, bar_low, LEAK_X + LEAK_LENGTH - 0.285, bar_high)))
+        for gate in range(8):
+            x = round(LEAK_X + 0.285 + gate * 0.480, 3)
+            boxes.append((POLY, (x, min(bar_low, bottom - 0.150), x + 0.200,
+                                 max(bar_high, top + 0.150))))
+        licon_y = bottom + 0.125
+        for index, x in enumerate(leaker_contacts()):
+            boxes.append((LICON, (x, licon_y, x + CUT, licon_y + CUT)))
+            boxes.append((MCON, (x, licon_y, x + CUT, licon_y + CUT)))
+            boxes.append((LI, (x, licon_y - 0.080, x + CUT, licon_y + CUT + 0.080)))
+            low, high = source_stub if index % 2 == 0 else drain_stub
+            boxes.append((MET1, (x - 0.030, min(low, licon_y - 0.060), x + CUT + 0.030,
+                                 max(high, licon_y + CUT + 0.060))))
+
+        # gate bar tied to the first source
+        x = leaker_contacts()[0]
+        boxes.append((LICON, (x, contact_y, x + CUT, contact_y + CUT)))
+        boxes.append((NPC, (x - 0.100, contact_y - 0.100, x + CUT + 0.100, contact_y + CUT + 0.100)))
+        boxes.append((LI, (x, min(contact_y, licon_y) - 0.080, x + CUT,
+                           max(contact_y, licon_y) + CUT + 0.080)))
+
+    # keeper 0.42/0.8
+    low, high = KEEPER_DIFF
+    drain_x, source_x = KEEPER_X + 0.060, KEEPER_X + 1.140
+    licon_y = low + 0.125
+    boxes += [
+        (DIFF, (KEEPER_X, low, KEEPER_X + 1.370, high)),
+        (POLY, (KEEPER_X + 0.285, 0.110, KEEPER_X + 1.085, high + 0.130)),
+        (LICON, (KEEPER_X + 0.600, 0.160, KEEPER_X + 0.770, 0.330)),
+        (NPC, (KEEPER_X + 0.500, 0.060, KEEPER_X + 0.870, 0.430)),
+        (LI, (KEEPER_X + 0.600, 0.080, KEEPER_X + 0.770, 0.410)),
+        (MCON, (KEEPER_X + 0.600, 0.160, KEEPER_X + 0.770, 0.330)),
+    ]
+    for x in (drain_x, source_x):
+        boxes += [
+            (LICON, (x, licon_y, x + CUT, licon_y + CUT)),
+            (MCON, (x, licon_y, x + CUT, licon_y + CUT)),
+            (LI, (x, licon_y - 0.080, x + CUT, licon_y + CUT + 0.080)),
+        ]
+    boxes.append((MET1, (source_x - 0.030, licon_y - 0.060, source_x + CUT + 0.030, VDD_LINE[3])))
+    boxes.append((MET1, (2.330, licon_y - 0.090, 2.590, licon_y + CUT + 0.090)))
+
+    # vddc down to the keeper, vdd jumper to the rail
+    boxes += [
+        (MET2, (2.330, licon_y - 0.090, 2.590, BAND + 1.000)),
+        (VIA, (2.385, licon_y + 0.010, 2.535, licon_y + 0.160)),
+        (VIA, (2.385, 2.770, 2.535, 2.920)),
+        (MET2, (4.420, VDD_LINE[1] - 0.015, 4.740, RAILS["vdd"][0] + 0.305)),
+        (VIA, (4.505, 1.270, 4.655, 1.420)),
+        (VIA, (4.505, RAILS["vdd"][0] + 0.070, 4.655, RAILS["vdd"][0] + 0.220)),
+    ]
+    return boxes
+
 
 def cuts(start, stop, pitch):
     """Bottoms of the contacts that fit between start and stop, centred."""
@@ -278,16 +363,16 @@ def cuts(start, stop, pitch):
 
 
 def head_contacts():
-    """Licon and mcon boxes of the header, as (layer, box)."""
+    """Licon and mcon boxes above the band, as (layer, box)."""
     boxes = []
 
     # contact rows, along x
     for layer, y, x0, x1, pitch in [
-        (LICON, 0.220, 1.120, 2.880, 0.340),           # vdd tap
-        (MCON,  0.220, 1.000, 3.000, 0.360),
-        (LICON, 0.560, 1.060, 2.940, 0.340),           # header source
-        (LICON, 0.990, 1.060, 2.940, 0.340),           # header drain
-        (MCON,  0.990, 1.060, 2.940, 0.360),
+        (LICON, 0.170, 1.120, 4.080, 0.340),           # vdd tap
+        (MCON,  0.220, 1.000, 4.200, 0.360),
+        (LICON, 0.520, 1.060, 4.140, 0.340),           # header source
+        (LICON, 1.005, 1.060, 4.140, 0.340),           # header drain
+        (MCON,  1.020, 1.060, 4.140, 0.360),
         (LICON, 1.900, 3.770, 4.660, 0.360),           # vss tap
         (MCON,  1.900, 3.770, 4.660, 0.360),
     ]:
@@ -308,9 +393,6 @@ def head_contacts():
     # single contacts
     for layer, x, y in [
         (LICON, 0.475, 0.775), (MCON, 0.475, 1.420),   # wa, header gate
-        (LICON, 3.360, 0.885), (MCON, 3.360, 0.220),   # keeper source
-        (LICON, 4.440, 0.885), (MCON, 4.440, 0.885),   # keeper drain
-        (LICON, 3.950, 1.415),                         # keeper gate
         (MCON,  0.530, 1.900),                         # switch source
         (LICON, 2.035, 2.445), (MCON, 2.035, 2.445),   # vtap, clamp gate
     ]:
@@ -321,9 +403,11 @@ def head_contacts():
 def draw_colhead():
     cell = gdstk.Cell("colhead")
     for layer, boxes in HEAD.items():
-        for box in boxes:
-            add_box(cell, layer, box)
-    for layer, box in head_contacts():
+        for x0, y0, x1, y1 in boxes:
+            add_box(cell, layer, (x0, y0 + BAND, x1, y1 + BAND))
+    for layer, (x0, y0, x1, y1) in head_contacts():
+        add_box(cell, layer, (x0, y0 + BAND, x1, y1 + BAND))
+    for layer, box in sleep_band():
         add_box(cell, layer, box)
 
     # rails and their pins
@@ -448,8 +532,8 @@ def array_netlist():
 def core_netlist():
     ports = ([f"bl{c}" for c in range(COLUMNS)] + [f"blb{c}" for c in range(COLUMNS)]
              + [f"wl{r}" for r in range(ROWS)] + [f"vddc{c}" for c in range(COLUMNS)]
-             + ["wa", "vtap", "vdd", "vss"])
-    block_ports = ports[:-4] + ["vss"]
+             + ["wa", "vtap", "slp", "vdd", "vss"])
+    block_ports = ports[:-5] + ["vss"]
     rule = "* " + "=" * 76
     lines = [rule, "* core16x16_cells.spice  array and column headers for LVS", rule,
              "* Generated by layout/core.py with the layout; do not edit.", "",
@@ -458,7 +542,7 @@ def core_netlist():
     lines += ["", "* array", "xarray"]
     lines += ["+ " + " ".join(block_ports[i:i + 8]) for i in range(0, len(block_ports), 8)]
     lines += ["+ array16x16", "", "* column headers"]
-    lines += [f"xhead{c} vddc{c} wa vtap vdd vss colhead" for c in range(COLUMNS)]
+    lines += [f"xhead{c} vddc{c} wa vtap slp vdd vss colhead" for c in range(COLUMNS)]
     lines += ["", ".ends core16x16", ""]
     with open(CORE_NETLIST, "w") as handle:
         handle.write("\n".join(lines))

@@ -63,6 +63,7 @@ BENCHES = {
     "slice_far": macro,
     "read_snm": butterfly,
     "hold_snm": butterfly,
+    "retention_snm": butterfly,
     "write_trip": write_trip,
 }
 

@@ -42,22 +42,22 @@ xwlsense wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
 + wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 pch_n wl_ok vdd vss wlsense
 
 * ---------------------------------------------------------------- column headers
-xhead0  vddc0  wa vtap vdd vss colhead
-xhead1  vddc1  wa vtap vdd vss colhead
-xhead2  vddc2  wa vtap vdd vss colhead
-xhead3  vddc3  wa vtap vdd vss colhead
-xhead4  vddc4  wa vtap vdd vss colhead
-xhead5  vddc5  wa vtap vdd vss colhead
-xhead6  vddc6  wa vtap vdd vss colhead
-xhead7  vddc7  wa vtap vdd vss colhead
-xhead8  vddc8  wa vtap vdd vss colhead
-xhead9  vddc9  wa vtap vdd vss colhead
-xhead10 vddc10 wa vtap vdd vss colhead
-xhead11 vddc11 wa vtap vdd vss colhead
-xhead12 vddc12 wa vtap vdd vss colhead
-xhead13 vddc13 wa vtap vdd vss colhead
-xhead14 vddc14 wa vtap vdd vss colhead
-xhead15 vddc15 wa vtap vdd vss colhead
+xhead0  vddc0  wa vtap vss vdd vss colhead
+xhead1  vddc1  wa vtap vss vdd vss colhead
+xhead2  vddc2  wa vtap vss vdd vss colhead
+xhead3  vddc3  wa vtap vss vdd vss colhead
+xhead4  vddc4  wa vtap vss vdd vss colhead
+xhead5  vddc5  wa vtap vss vdd vss colhead
+xhead6  vddc6  wa vtap vss vdd vss colhead
+xhead7  vddc7  wa vtap vss vdd vss colhead
+xhead8  vddc8  wa vtap vss vdd vss colhead
+xhead9  vddc9  wa vtap vss vdd vss colhead
+xhead10 vddc10 wa vtap vss vdd vss colhead
+xhead11 vddc11 wa vtap vss vdd vss colhead
+xhead12 vddc12 wa vtap vss vdd vss colhead
+xhead13 vddc13 wa vtap vss vdd vss colhead
+xhead14 vddc14 wa vtap vss vdd vss colhead
+xhead15 vddc15 wa vtap vss vdd vss colhead
 
 * ---------------------------------------------------------------- precharge and write drivers
 xio0  bl0  blb0  pch_n wen din_q0  vdd vss colio

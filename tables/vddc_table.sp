@@ -26,25 +26,25 @@ rwa       wa_s      wa        1k
 * reference, header and column
 * ----------------------------------------------------------------------------
 xref      trim1 trim0 assist_dis vtap vdd_ref 0 assist_ref
-xhead     vddc  wa    vtap  vdd_head 0 colhead
+xhead     vddc  wa    vtap  0 vdd_head 0 colhead
 
 * vtap wire across the 16 columns and the other 15 clamp gates
 cvtap     vtap  0  50f
-xload1    vddc_ld  wa_ld vtap vdd 0 colhead
-xload2    vddc_ld  wa_ld vtap vdd 0 colhead
-xload3    vddc_ld  wa_ld vtap vdd 0 colhead
-xload4    vddc_ld  wa_ld vtap vdd 0 colhead
-xload5    vddc_ld  wa_ld vtap vdd 0 colhead
-xload6    vddc_ld  wa_ld vtap vdd 0 colhead
-xload7    vddc_ld  wa_ld vtap vdd 0 colhead
-xload8    vddc_ld  wa_ld vtap vdd 0 colhead
-xload9    vddc_ld  wa_ld vtap vdd 0 colhead
-xload10   vddc_ld  wa_ld vtap vdd 0 colhead
-xload11   vddc_ld  wa_ld vtap vdd 0 colhead
-xload12   vddc_ld  wa_ld vtap vdd 0 colhead
-xload13   vddc_ld  wa_ld vtap vdd 0 colhead
-xload14   vddc_ld  wa_ld vtap vdd 0 colhead
-xload15   vddc_ld  wa_ld vtap vdd 0 colhead
+xload1    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload2    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload3    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload4    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload5    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload6    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload7    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload8    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload9    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload10   vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload11   vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload12   vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload13   vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload14   vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload15   vddc_ld  wa_ld vtap 0 vdd 0 colhead
 vwa_ld    wa_ld 0 0
 
 * bitlines held at vdd as by the precharge, wordlines off

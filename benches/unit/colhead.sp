@@ -36,7 +36,7 @@ cbl       bl       0    10f
 cblb      blb      0    10f
 
 xref      trim1 trim0 assist_dis vtap vdd 0 assist_ref
-xhead     vddc  wa    vtap vdd_head 0 colhead
+xhead     vddc  wa    vtap 0 vdd_head 0 colhead
 * vtap wire across the columns
 cvtap     vtap  0     50f
 * n-well and supply wire of the column
@@ -60,35 +60,35 @@ xc14      bl   blb  0    vddc 0 bitcell
 xc15      bl   blb  0    vddc 0 bitcell
 
 * the other 15 columns, which collapse with this one and share vtap
-xhead1    vddc1  wa   vtap vdd 0 colhead
+xhead1    vddc1  wa   vtap 0 vdd 0 colhead
 cvddc1    vddc1  0    40f
-xhead2    vddc2  wa   vtap vdd 0 colhead
+xhead2    vddc2  wa   vtap 0 vdd 0 colhead
 cvddc2    vddc2  0    40f
-xhead3    vddc3  wa   vtap vdd 0 colhead
+xhead3    vddc3  wa   vtap 0 vdd 0 colhead
 cvddc3    vddc3  0    40f
-xhead4    vddc4  wa   vtap vdd 0 colhead
+xhead4    vddc4  wa   vtap 0 vdd 0 colhead
 cvddc4    vddc4  0    40f
-xhead5    vddc5  wa   vtap vdd 0 colhead
+xhead5    vddc5  wa   vtap 0 vdd 0 colhead
 cvddc5    vddc5  0    40f
-xhead6    vddc6  wa   vtap vdd 0 colhead
+xhead6    vddc6  wa   vtap 0 vdd 0 colhead
 cvddc6    vddc6  0    40f
-xhead7    vddc7  wa   vtap vdd 0 colhead
+xhead7    vddc7  wa   vtap 0 vdd 0 colhead
 cvddc7    vddc7  0    40f
-xhead8    vddc8  wa   vtap vdd 0 colhead
+xhead8    vddc8  wa   vtap 0 vdd 0 colhead
 cvddc8    vddc8  0    40f
-xhead9    vddc9  wa   vtap vdd 0 colhead
+xhead9    vddc9  wa   vtap 0 vdd 0 colhead
 cvddc9    vddc9  0    40f
-xhead10   vddc10 wa   vtap vdd 0 colhead
+xhead10   vddc10 wa   vtap 0 vdd 0 colhead
 cvddc10   vddc10 0    40f
-xhead11   vddc11 wa   vtap vdd 0 colhead
+xhead11   vddc11 wa   vtap 0 vdd 0 colhead
 cvddc11   vddc11 0    40f
-xhead12   vddc12 wa   vtap vdd 0 colhead
+xhead12   vddc12 wa   vtap 0 vdd 0 colhead
 cvddc12   vddc12 0    40f
-xhead13   vddc13 wa   vtap vdd 0 colhead
+xhead13   vddc13 wa   vtap 0 vdd 0 colhead
 cvddc13   vddc13 0    40f
-xhead14   vddc14 wa   vtap vdd 0 colhead
+xhead14   vddc14 wa   vtap 0 vdd 0 colhead
 cvddc14   vddc14 0    40f
-xhead15   vddc15 wa   vtap vdd 0 colhead
+xhead15   vddc15 wa   vtap 0 vdd 0 colhead
 cvddc15   vddc15 0    40f
 
 * alternating data

@@ -300,3 +300,38 @@ once, the checkerboard from cells that hold its inverse and the inverse
 from cells that hold the checkerboard, so that every write still flips its
 cell. ``signoff sim`` of the two halves at tt took 10.6 minutes and 21
 CPU-minutes, about the CPU time of the single run.
+
+26. Standby current of the tap ladder
+=====================================
+
+With the clock stopped, ``assist_ref`` drew 9.0 uA at ff_hot, half of the
+macro's standby current, because the ladder is on at all times. The trim
+inverters and the disable pull-up also had PMOS devices of L = 0.15 that
+sit off under full bias, at about 75 nA each at ff_hot, and the pull-up's
+leakage flows into the selected tap. The ladder is now 18 units of
+res_high_po of 0.35 x 45 um, about 3.6 times the old resistance with the
+same ratios, and those PMOS devices have L = 0.25. The block draws 2.61 uA
+at ff_hot and 2.19 uA at tt in standby, and 0.43 nA at ff_hot in sleep
+(``unit_assist_ref``, schematic). A transient at ``reltol=1e-3`` does not
+resolve currents below about 0.1 nA, so the sleep figure is read as an
+upper bound. The footer's drop fell with the current, so every code's
+``vddc`` level moved 1.4 to 3.6 mV lower (``make vddc-table``), with the
+steps unchanged.
+
+27. Tap settling after a code step
+==================================
+
+The longer ladder settles more slowly into the 2 pF of ``vtap``
+decoupling, which cannot shrink because it holds the clamp gates' kick.
+The slowest step, from code 01 to code 00, has a time constant of 258 ns at
+ss_cold and at fs_hot, and it reaches 2 mV of the new level in 0.98 us
+(``unit_assist_ref``, schematic). The sequencer's old wait of 32 cycles
+would have left about 7 mV of the previous code. It now waits 65 cycles
+(1.3 us at 50 MHz), five time constants, after which the tap is within
+0.6 mV at every corner. The reset case of ``march_bench`` moved from 150 to
+216 cycles into its trim to stay in the second code. After wake the tap
+starts from ``vdd`` and needs 1.52 us at ss_cold and 1.58 us at fs_hot
+(code 00) to come within 2 mV of its level, which is longer than the wait
+between codes. The kick of the clamp gates is about the same as before,
+and ``vddc`` settling at the wordline moved from 30.4 to 30.9 mV
+(``slice_far``, fs_hot, code 01).

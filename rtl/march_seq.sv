@@ -27,13 +27,14 @@ module march_seq (
     localparam logic [15:0] FAR_COLUMN   = 16'h8000;
     localparam logic [15:0] ALL_COLUMNS  = 16'hFFFF;
 
-    // A new code is held for 32 read cycles before its first write, because
-    // the selected tap sees 20 to 40 kohm into about 2 pF of decoupling and
-    // needs some 400 ns to settle within a millivolt.
-    localparam logic [4:0]  SETTLE_COUNT = 5'd31;
+    // A new code is held for 65 read cycles (1.3 us at 50 MHz) before its
+    // first write. That is five time constants of the shallowest tap at
+    // ss_cold (258 ns in unit_assist_ref), which leaves under 1 mV of a
+    // 90 mV code step.
+    localparam logic [6:0]  SETTLE_COUNT = 7'd64;
 
     // The last read is compared three rises after it is launched.
-    localparam logic [4:0]  DRAIN_COUNT  = 5'd3;
+    localparam logic [6:0]  DRAIN_COUNT  = 7'd3;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -95,7 +96,7 @@ module march_seq (
     logic [2:0]  step;
     logic [3:0]  address;
     logic        second;
-    logic [4:0]  wait_count;
+    logic [6:0]  wait_count;
     logic        code_fail;
 
     // read pipeline: launched, captured by the macro, sensed
@@ -133,7 +134,7 @@ module march_seq (
             step            <= 3'd0;
             address         <= 4'd0;
             second          <= 1'b0;
-            wait_count      <= 5'd0;
+            wait_count      <= 7'd0;
             code_fail       <= 1'b0;
             issue_valid     <= 1'b0;
             issue_inverse   <= 1'b0;
@@ -205,13 +206,13 @@ module march_seq (
                 end
 
                 SETTLE: begin
-                    if (wait_count == 5'd0) begin
+                    if (wait_count == 7'd0) begin
                         state   <= RUN;
                         step    <= 3'd0;
                         address <= 4'd0;
                         second  <= 1'b0;
                     end else
-                        wait_count <= wait_count - 5'd1;
+                        wait_count <= wait_count - 7'd1;
                 end
 
                 RUN: begin
@@ -238,8 +239,8 @@ module march_seq (
                 end
 
                 DRAIN: begin
-                    if (wait_count != 5'd0)
-                        wait_count <= wait_count - 5'd1;
+                    if (wait_count != 7'd0)
+                        wait_count <= wait_count - 7'd1;
                     else if (!trim_mode) begin
                         state <= IDLE;
                         busy  <= 1'b0;

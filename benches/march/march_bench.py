@@ -18,9 +18,10 @@ CASES = "tests/cases/failmap_*.txt"
 MODEL_SUPPLIES = (0.8, 0.85, 1.0, 1.8)
 MODEL_SEED = 1
 
-# One case also takes a reset 150 cycles into its trim, in the second code.
+# One case also takes a reset 216 cycles into its trim, two writes into
+# the second code.
 ABORT_CASE = "failmap_trim_to_10"
-ABORT_CYCLES = 150
+ABORT_CYCLES = 216
 
 RESET_STATE = {"trim": 1, "busy": 0, "done": 0, "fail": 0, "addr": 0, "bit": 0,
                "no_guard": 0, "reject": 0}

@@ -11,11 +11,11 @@ vvdd      vdd      0    {vdd}
 * ----------------------------------------------------------------------------
 * tap at code 01 (2/18 of vdd)
 * ----------------------------------------------------------------------------
-* The tap is a source behind 40 kohm, the highest source resistance of the
-* ladder's taps, with the 2 pF decoupling of assist_ref to vdd, so that the
-* kick of the 16 clamp gates is at its largest.
+* The tap is a source behind 90 kohm, the source resistance of tap 01 and
+* its selector at ss_cold, with the 2 pF decoupling of assist_ref to vdd, so
+* that the kick of the 16 clamp gates is as in the macro.
 vtap_s    tap_s    0    {2 * vdd / 18}
-rtap      tap_s    vtap 40k
+rtap      tap_s    vtap 90k
 ctap      vtap     vdd  2p
 
 * ----------------------------------------------------------------------------

@@ -360,5 +360,5 @@ between codes. The kick of the clamp gates is about the same as before,
 and ``vddc`` settling at the wordline moved from 30.4 to 30.9 mV
 (``slice_far``, fs_hot, code 01).
 
-26. A column supply that leaked away in sleep
+28. A column supply that leaked away in sleep
 ======================================

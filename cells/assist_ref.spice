@@ -78,8 +78,10 @@ xsc1p     pair1   trim1_b    vtap  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=
 * ----------------------------------------------------------------------------
 * Holds vtap at vdd with the ladder off, so no clamp can conduct. With the
 * ladder on it is off under full bias, and at L = 0.15 its 75 nA at ff_hot
-* would lift the shallowest tap (105 kohm) by about 8 mV.
-xpullup   vtap    enable     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* would lift the shallowest tap (105 kohm) by about 8 mV. W = 4.2 lifts the
+* 2 pF of decoupling to vdd within about 10 ns at sleep entry, which ends
+* the clamps' pull on the column supplies.
+xpullup   vtap    enable     vdd vdd sky130_fd_pr__pfet_01v8 w=4.2  l=0.25 ad=1.218  as=1.218  pd=8.98 ps=8.98
 
 * ----------------------------------------------------------------------------
 * vtap decoupling

@@ -24,11 +24,13 @@ xdis     vddp     slp      vss      vss  sky130_fd_pr__nfet_01v8 w=2.0   l=0.15 
 
 * ---------------------------------------------------------------- late sleep
 * slp_late turns the ladder off after the clamps have taken vddc to its
-* level. A long NMOS discharges a MOS capacitor, so it rises tens of
-* nanoseconds after slp, and it falls one stage after slp on wake.
+* level. A long NMOS discharges a MOS capacitor, so it rises 15 to 25 ns
+* after slp, and it falls one stage after slp on wake. The clamps keep
+* closing in weak inversion while the ladder is on, so a longer delay
+* gives a lower retention level.
 xdlp     late_n   slp      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xdln     late_n   slp      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=8.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xdlc     vss      late_n   vss      vss  sky130_fd_pr__nfet_01v8 w=5.0   l=5.0  ad=1.45   as=1.45   pd=10.58 ps=10.58
+xdlc     vss      late_n   vss      vss  sky130_fd_pr__nfet_01v8 w=4.0   l=2.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
 xlap     slp_late late_n   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xlan     slp_late late_n   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 

@@ -362,3 +362,39 @@ and ``vddc`` settling at the wordline moved from 30.4 to 30.9 mV
 
 28. A column supply that leaked away in sleep
 ======================================
+29. Supply current of a sleep entered with the inputs high
+===========================================================
+
+The first whole-macro run with a sleep after the state in which every
+flip-flop holds 0 with 1 at its input (``far_corner``, ff_hot) drew 500 uA
+from the periphery's strap in sleep, and ``vddp`` stayed at 1.05 V instead
+of falling to ground. Each data, address and write-enable pin drove the
+master's transmission gate directly, so an input held high forward-biased
+the pass PMOS's drain into the gated n-well and fed ``vddp`` through the
+master's feedback devices against the switch's pull-down. The flip-flop now
+takes its input through an inverter on ``vddp``, so every pin sees gates
+alone and may be held at any level in sleep.
+
+30. A standby window that caught the tap settling
+=================================================
+
+The first tail of ``far_corner`` measured the second register state after
+a sleep and a wake. Its ladder current was 18.4 uA at ff_hot against
+9.1 uA before the sleep, because the tap had been held at ``vdd`` in sleep
+and the 2 pF of decoupling was still discharging through the ladder, which
+takes microseconds. Both standby windows now come before any sleep, and
+the two sleeps follow.
+
+31. Column supply moving after the sleep entry window
+=====================================================
+
+On the slice at code 11 the column supply rose by 52 mV at sf_hot and
+41 mV at fs_hot during the first retention interval, against 10 mV. The
+ladder's late sleep signal rose 40 to 50 ns after ``sleep``, and the tap
+then took another 60 to 80 ns to reach ``vdd`` through the 0.84/0.25
+pull-up, so the clamps were still letting go of ``vddc`` while the
+interval ran. The late sleep now rises about 20 ns after ``sleep`` (a
+4/2.5 MOS capacitor in place of 5/5), and the pull-up is 4.2/0.25, which
+lifts the tap within 10 ns and leaks 0.05 nA at ff_hot when off. The
+drift fell to 0.3 mV at sf_hot and 0.06 mV at ss_cold (``slice_far``,
+code 11, extracted core, schematic periphery).

@@ -4,11 +4,16 @@
 
 .subckt ctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vddp vdd vss
 
+* Standby leakage is set by the PMOS that are off with the clock stopped
+* low. Those on the read path (the clock buffer, the even chain stages up to
+* tap_wl and wlen) stay at 0.15 um. The others are 0.18 um or longer and
+* widened where their edge is timed.
+
 * ---------------------------------------------------------------- clock input
 * 2x at the pin, 4x into the chain and the wlen and pch_n gates
-xck1p    ckb      clk      vddp      vddp  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xck1p    ckb      clk      vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xck1n    ckb      clk      vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xck2p    ck       ckb      vddp      vddp  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
+xck2p    ck       ckb      vddp     vddp sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 xck2n    ck       ckb      vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 cck      ck       vss      5f   $ wire to the chain and the gates
 
@@ -17,104 +22,111 @@ cck      ck       vss      5f   $ wire to the chain and the gates
 * tap_wl (stage 14) must come after the slowest flip-flop output has settled
 * at ss_cold, so the last cycle's we_q or addr_q never opens an enable.
 * tap_late (stage 16) and tap_pch (stage 28) order the falls.
-xd1p     d1       ck       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* Past tap_wl only the falls are timed, so the even stages there have
+* 0.25 um PMOS. Their larger gates also delay tap_pch a little more than
+* tap_late, which widens the gap from the wen fall to the pch_n fall.
+xd1p     d1       ck       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd1n     d1       ck       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd2p     d2       d1       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd2p     d2       d1       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd2n     d2       d1       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd3p     d3       d2       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd3p     d3       d2       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd3n     d3       d2       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd4p     d4       d3       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd4p     d4       d3       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd4n     d4       d3       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd5p     d5       d4       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd5p     d5       d4       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd5n     d5       d4       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd6p     d6       d5       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd6p     d6       d5       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd6n     d6       d5       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd7p     d7       d6       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd7p     d7       d6       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd7n     d7       d6       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd8p     d8       d7       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd8p     d8       d7       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd8n     d8       d7       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd9p     d9       d8       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd9p     d9       d8       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd9n     d9       d8       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd10p    d10      d9       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd10p    d10      d9       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd10n    d10      d9       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd11p    d11      d10      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd11p    d11      d10      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd11n    d11      d10      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd12p    tap_set  d11      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd12p    tap_set  d11      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd12n    tap_set  d11      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd13p    d13      tap_set  vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd13p    d13      tap_set  vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd13n    d13      tap_set  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd14p    tap_wl   d13      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd14p    tap_wl   d13      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd14n    tap_wl   d13      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd15p    d15      tap_wl   vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd15p    d15      tap_wl   vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd15n    d15      tap_wl   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd16p    tap_late d15      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd16p    tap_late d15      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd16n    tap_late d15      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd17p    d17      tap_late vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd17p    d17      tap_late vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd17n    d17      tap_late vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd18p    d18      d17      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd18p    d18      d17      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd18n    d18      d17      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd19p    d19      d18      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd19p    d19      d18      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd19n    d19      d18      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd20p    d20      d19      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd20p    d20      d19      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd20n    d20      d19      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd21p    d21      d20      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd21p    d21      d20      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd21n    d21      d20      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd22p    d22      d21      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd22p    d22      d21      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd22n    d22      d21      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd23p    d23      d22      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd23p    d23      d22      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd23n    d23      d22      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd24p    d24      d23      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd24p    d24      d23      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd24n    d24      d23      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd25p    d25      d24      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd25p    d25      d24      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd25n    d25      d24      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd26p    d26      d25      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd26p    d26      d25      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd26n    d26      d25      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd27p    d27      d26      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd27p    d27      d26      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd27n    d27      d26      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd28p    tap_pch  d27      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd28p    tap_pch  d27      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd28n    tap_pch  d27      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- access window
 * win_n is low from the tap_set rise to the tap_late fall, so the write
 * enables open after we_q has settled and close after the wordline is off.
-xwip1    win_n    tap_set  wi_1     vddp  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.378  pd=5.62  ps=5.34
-xwip2    wi_1     tap_late vddp      vddp  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xwip1    win_n    tap_set  wi_1     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.378  pd=5.62  ps=5.34
+xwip2    wi_1     tap_late vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 xwin1    win_n    tap_set  vss      vss  sky130_fd_pr__nfet_01v8 w=0.63  l=0.15 ad=0.1827 as=0.1827 pd=1.84  ps=1.84
 xwin2    win_n    tap_late vss      vss  sky130_fd_pr__nfet_01v8 w=0.63  l=0.15 ad=0.1827 as=0.1827 pd=1.84  ps=1.84
-xwip     win      win_n    vddp      vddp  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+* win is up long before sae, so its slow 0.25 um rise costs nothing.
+xwip     win      win_n    vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xwin     win      win_n    vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 cwin     win_n    vss      3f   $ wire
 
 * ---------------------------------------------------------------- write assist
-xadp     assist_en assist_dis vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xadp     assist_en assist_dis vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xadn     assist_en assist_dis vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwrp1    wr_n     we_q     vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xwrp2    wr_n     assist_en vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xwrp1    wr_n     we_q     vddp     vddp sky130_fd_pr__pfet_01v8 w=1.26  l=0.18 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xwrp2    wr_n     assist_en vddp     vddp sky130_fd_pr__pfet_01v8 w=1.26  l=0.18 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xwrn1    wr_n     we_q     wr_1     vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.126  pd=2.26  ps=1.98
 xwrn2    wr_1     assist_en vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.126  as=0.2436 pd=1.98  ps=2.26
-* 120 fF of headers and clamp switches, last stage 4.2/12.6 um. The last
+* 120 fF of headers and clamp switches, last stage 4.2/18.9 um. The last
 * stage runs from the always-on vdd, so wa is held high in sleep, when wa_b
-* falls with vddp, and the headers stay off.
-xwap1    wa_pre   win_n    wa_1     vddp  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.252  pd=3.94  ps=3.66
-xwap2    wa_1     wr_n     vddp      vddp  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.252  as=0.4872 pd=3.66  ps=3.94
+* falls with vddp, and the headers stay off. Its PMOS is 0.2 um long and
+* half as wide again, which keeps the wa rise ahead of the collapse.
+xwap1    wa_pre   win_n    wa_1     vddp sky130_fd_pr__pfet_01v8 w=2.31  l=0.18 ad=0.6699 as=0.3465 pd=5.2   ps=4.92
+xwap2    wa_1     wr_n     vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.252  as=0.4872 pd=3.66  ps=3.94
 xwan1    wa_pre   win_n    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xwan2    wa_pre   wr_n     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwabp    wa_b     wa_pre   vddp      vddp  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xwabn    wa_b     wa_pre   vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xwap     wa       wa_b     vdd      vdd  sky130_fd_pr__pfet_01v8 w=12.6  l=0.15 ad=3.654  as=3.654  pd=25.78 ps=25.78
+xwabp    wa_b     wa_pre   vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xwabn    wa_b     wa_pre   vss      vss  sky130_fd_pr__nfet_01v8 w=2.1   l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78
+xwap     wa       wa_b     vdd      vdd  sky130_fd_pr__pfet_01v8 w=18.9  l=0.2  ad=5.481  as=5.481  pd=38.38 ps=38.38
 xwan     wa       wa_b     vss      vss  sky130_fd_pr__nfet_01v8 w=4.2   l=0.15 ad=1.218  as=1.218  pd=8.98  ps=8.98
 
 * ---------------------------------------------------------------- write enable
-xwqp     we_qn    we_q     vddp      vddp  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xwqp     we_qn    we_q     vddp     vddp sky130_fd_pr__pfet_01v8 w=2.31  l=0.18 ad=0.6699 as=0.6699 pd=5.2   ps=5.2
 xwqn     we_qn    we_q     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-* 80 fF of write driver gates, last stage 2.94/8.4 um
-xwep1    wen_pre  win_n    we_1     vddp  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.252  pd=3.94  ps=3.66
-xwep2    we_1     we_qn    vddp      vddp  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.252  as=0.4872 pd=3.66  ps=3.94
+* we_qn must rise before the window opens in a read after a write, so its
+* PMOS keeps the 0.15 um drive at 0.18 um.
+* 80 fF of write driver gates, last stage 2.94/12.6 um at 0.2 um
+xwep1    wen_pre  win_n    we_1     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.2  ad=0.4872 as=0.252  pd=3.94  ps=3.66
+xwep2    we_1     we_qn    vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.252  as=0.4872 pd=3.66  ps=3.94
 xwen1    wen_pre  win_n    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xwen2    wen_pre  we_qn    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwenbp   wen_b    wen_pre  vddp      vddp  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xwenbn   wen_b    wen_pre  vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xwenp    wen      wen_b    vddp      vddp  sky130_fd_pr__pfet_01v8 w=8.4   l=0.15 ad=2.436  as=2.436  pd=17.38 ps=17.38
+xwenbp   wen_b    wen_pre  vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xwenbn   wen_b    wen_pre  vss      vss  sky130_fd_pr__nfet_01v8 w=2.1   l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78
+xwenp    wen      wen_b    vddp     vddp sky130_fd_pr__pfet_01v8 w=12.6  l=0.2  ad=3.654  as=3.654  pd=25.78 ps=25.78
 xwenn    wen      wen_b    vss      vss  sky130_fd_pr__nfet_01v8 w=2.94  l=0.15 ad=0.8526 as=0.8526 pd=6.46  ps=6.46
 
 * ---------------------------------------------------------------- write delay
@@ -124,52 +136,58 @@ xwenn    wen      wen_b    vss      vss  sky130_fd_pr__nfet_01v8 w=2.94  l=0.15 
 * chain would be twice as fast at ff_hot as at ss_cold. The PMOS resets wd1
 * in the low phase. L = 3.0 because the drawn column's n-well junction
 * slows the collapse, which L = 2.0 no longer covered at fs_hot and ff_hot.
-xwd1p    wd1      tap_set  vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* The wd2 PMOS is 0.18 um long. Its higher threshold lowers the switching
+* point on the slow wd1 fall, so the wordline of an assisted write comes
+* about 0.12 ns later at ss_cold, which only adds to the collapse time.
+xwd1p    wd1      tap_set  vddp     vddp sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xwd1n    wd1      tap_set  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=3.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xwdc     vss      wd1      vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=1.6  ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ MOS capacitor
-xwd2p    wd2      wd1      vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xwd2p    wd2      wd1      vddp     vddp sky130_fd_pr__pfet_01v8 w=1.0   l=0.18 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xwd2n    wd2      wd1      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- wordline enable
 * wlen_n = not(tap_wl and ck and (wr_n or wd2)). The wordline rises with
 * tap_wl in a read or an unassisted write and with wd2 in an assisted write.
 * It falls straight from the clock. 20 fF of decoder NAND3 inputs.
-xwlp1    wlen_n   tap_wl   vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xwlp2    wlen_n   ck       vddp      vddp  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xwlp3    wlen_n   wr_n     wl_p     vddp  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.252  pd=3.94  ps=3.66
-xwlp4    wl_p     wd2      vddp      vddp  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.252  as=0.4872 pd=3.66  ps=3.94
+xwlp1    wlen_n   tap_wl   vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xwlp2    wlen_n   ck       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xwlp3    wlen_n   wr_n     wl_p     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.252  pd=3.94  ps=3.66
+xwlp4    wl_p     wd2      vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.252  as=0.4872 pd=3.66  ps=3.94
 xwln1    wlen_n   tap_wl   wl_1     vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.189  pd=3.1   ps=2.82
 xwln2    wl_1     ck       wl_2     vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.189  as=0.3654 pd=2.82  ps=3.1
 xwln3    wl_2     wr_n     vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xwln4    wl_2     wd2      vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xwlp     wlen     wlen_n   vddp      vddp  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xwlp     wlen     wlen_n   vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xwln     wlen     wlen_n   vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 
 * ---------------------------------------------------------------- precharge
 * pch_n rises with the clock and falls with tap_pch, after wen. 100 fF of
-* precharge PMOS, last stage 3.36/10.08 um.
-xpcp1    pch_pre  tap_pch  pc_1     vddp  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.504  pd=7.3   ps=7.02
-xpcp2    pc_1     ck       vddp      vddp  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 ad=0.504  as=0.9744 pd=7.02  ps=7.3
+* precharge PMOS, last stage 3.36/12.6 um. Its PMOS is 0.2 um long, so
+* pch_n rises about 60 ps later at ss_cold, still about 0.7 ns ahead of
+* wlen. A wider one would need a larger gate on ck.
+xpcp1    pch_pre  tap_pch  pc_1     vddp sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.504  pd=7.3   ps=7.02
+xpcp2    pc_1     ck       vddp     vddp sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 ad=0.504  as=0.9744 pd=7.02  ps=7.3
 xpcn1    pch_pre  tap_pch  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpcn2    pch_pre  ck       vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xpcp     pch_n    pch_pre  vddp      vddp  sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+xpcp     pch_n    pch_pre  vddp     vddp sky130_fd_pr__pfet_01v8 w=12.6  l=0.2  ad=3.654  as=3.654  pd=25.78 ps=25.78
 xpcn     pch_n    pch_pre  vss      vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 
 * ---------------------------------------------------------------- sense enable
 * sae is blocked in a write, outside the window and until wl_ok reports a
 * far wordline end. sae arrives last, so it sits next to the output, and
 * wl_ok next to it. 100 fF of sense amplifier tails, last stage
-* 3.36/10.08 um.
-xsap1    sae_n    sae      vddp      vddp  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xsap2    sae_n    wl_ok    vddp      vddp  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xsap3    sae_n    win      vddp      vddp  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xsap4    sae_n    we_qn    vddp      vddp  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+* 3.36/13.44 um. Its PMOS is 0.18 um long and a third wider, which keeps
+* the sae_i edge. A longer one would load sae_n and add to the sae lag.
+xsap1    sae_n    sae      vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xsap2    sae_n    wl_ok    vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xsap3    sae_n    win      vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xsap4    sae_n    we_qn    vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 * four in series, so 5.04 um
 xsan1    sae_n    sae      sa_1     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=0.756  pd=10.66 ps=10.38
 xsan2    sa_1     wl_ok    sa_2     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=0.756  pd=10.38 ps=10.38
 xsan3    sa_2     win      sa_3     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=0.756  pd=10.38 ps=10.38
 xsan4    sa_3     we_qn    vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=1.4616 pd=10.38 ps=10.66
-xsap     sae_i    sae_n    vddp      vddp  sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+xsap     sae_i    sae_n    vddp     vddp sky130_fd_pr__pfet_01v8 w=13.44 l=0.18 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 xsan     sae_i    sae_n    vss      vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 
 .ends ctrl

@@ -8,35 +8,52 @@
 
 * The register clock is the true phase. The slave starts to open as clk
 * rises, and the master is fully shut one stage later when ckn falls.
-* At the clk fall both PMOS sides conduct for that one stage, which is safe
-* because d is held through the high phase.
 xcknp    ckn      clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xcknn    ckn      clk      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
+* input inverter
+* The pin sees gates only, so an input held high while vddp is off drives no
+* junction of the gated well. The PMOS is off while d is high and times only
+* the setup of a falling d, so it is 0.2 um long.
+xdip     dn       d        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.2  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xdin     dn       d        vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
 * master, transparent while clk is low
-* d drives the pass gate directly. That saves a stage of clock to output
-* and costs about 40 ps of hold time.
-xtmn     d        ckn      m        vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xtmp     d        clk      m        vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmip     mb       m        vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xmin     mb       m        vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* xmip is off while the master holds a 1 and sits on the setup path alone,
+* so it is 0.2 um long.
+xtmn     dn       ckn      m        vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xtmp     dn       clk      m        vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmip     mb       m        vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.2  ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xmin     mb       m        vss      vss  sky130_fd_pr__nfet_01v8 w=0.63  l=0.15 ad=0.1827 as=0.1827 pd=1.84  ps=1.84
 xmfp1    mfp      mb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.063  as=0.1218 pd=1.14  ps=1.42
 xmfp2    m        ckn      mfp      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.063  pd=1.42  ps=1.14
 xmfn2    m        clk      mfn      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.063  pd=1.42  ps=1.14
 xmfn1    mfn      mb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.063  as=0.1218 pd=1.14  ps=1.42
 
+* master output
+* A third inversion restores the polarity that the input inverter takes
+* away. It sits on the setup path, so the slave and the clock to output are
+* as before. Its PMOS is off while d is high, so it is 0.18 um long and
+* wider to keep the drive into the slave.
+xmop     mo       mb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.31  l=0.18 ad=0.6699 as=0.6699 pd=5.2   ps=5.2
+xmon     mo       mb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
 * slave, transparent while clk is high
-xtsn     mb       clk      s        vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xtsp     mb       ckn      s        vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xsip     sb       s        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* The pass PMOS is off at rest whenever d differs from q, so it is 0.18 um
+* long and wider. The keeper PMOS only hold s between edges and are 0.25 um.
+xtsn     mo       clk      s        vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtsp     mo       ckn      s        vdd  sky130_fd_pr__pfet_01v8 w=1.12  l=0.18 ad=0.3248 as=0.3248 pd=2.82  ps=2.82
+xsip     sb       s        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xsin     sb       s        vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsfp1    sfp      sb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.063  as=0.1218 pd=1.14  ps=1.42
+xsfp1    sfp      sb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.25 ad=0.063  as=0.1218 pd=1.14  ps=1.42
 xsfp2    s        clk      sfp      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.063  pd=1.42  ps=1.14
 xsfn2    s        ckn      sfn      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.063  pd=1.42  ps=1.14
 xsfn1    sfn      sb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.063  as=0.1218 pd=1.14  ps=1.42
 
 * output, 3x for 15 fF of column wire, straight off the slave node
-xqp      q        s        vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+* The PMOS is off whenever q is 0. At 0.2 um it leaks about 1 nA at ff_hot,
+* and 3.36 um keeps the q rise behind the q fall at every corner.
+xqp      q        s        vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.36  l=0.2  ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 .ends dff
 
@@ -48,10 +65,12 @@ xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 
 
 * local clock buffer
 * The pin sees one 3x inverter. The 12x stage drives 21 flip-flops of
-* about 4.4 fF each and the wire along the register.
+* about 4.4 fF each and the wire along the register. Its PMOS is off at
+* rest, so it is 0.2 um long and 16 um wide, which keeps the 0.15 um drive
+* at ss_cold, and the first stage's NMOS is widened for the larger gate.
 xcb1p    clkb     clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xcb1n    clkb     clk      vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xcb2p    clki     clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+xcb1n    clkb     clk      vss      vss  sky130_fd_pr__nfet_01v8 w=2.1   l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78
+xcb2p    clki     clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=16.0  l=0.2  ad=4.64   as=4.64   pd=32.58 ps=32.58
 xcb2n    clki     clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 cclki    clki   vss    15f   $ wire along 21 flip-flops
 

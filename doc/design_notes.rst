@@ -300,3 +300,52 @@ once, the checkerboard from cells that hold its inverse and the inverse
 from cells that hold the checkerboard, so that every write still flips its
 cell. ``signoff sim`` of the two halves at tt took 10.6 minutes and 21
 CPU-minutes, about the CPU time of the single run.
+
+26. A clocked-inverter slave that slowed the register
+=====================================================
+
+The input inverter that keeps the gated well's junctions off the data pins
+inverts the data, and the first flip-flop restored the polarity with a
+clocked inverter in place of the slave's transmission gate. Its pull-up
+opened only when ``ckn`` fell, one stage after ``clk``, and lost the head
+start that the gate's NMOS gives a rising slave node. The clock to a
+falling output grew from 0.449 to 0.549 ns and the setup from -26 to 150 ps
+(``unit_inreg``, ss_cold, schematic). A third inverter in the master now
+restores the polarity on the setup path and the slave keeps its
+transmission gate, which gives 0.456 ns and 111 ps.
+
+27. A write enable complement that rose into the window
+=======================================================
+
+With a 0.25 um PMOS, ``we_qn`` rose late in a read after a write, and the
+margin from the settled ``we_qn`` and ``wr_n`` to the window opening fell
+from 0.270 to 0.065 ns (``gate_margin_ns`` of ``unit_ctrl``, ss_cold,
+schematic). A ``we_qn`` still low when ``win_n`` falls lets ``wen_pre``
+pulse, which would turn the write drivers on in a read. The PMOS is now
+2.31/0.18 um, with the drive of the former 0.15 um device, and the margin
+is 0.276 ns.
+
+28. A later wordline in the assisted write
+==========================================
+
+At 0.2 um the ``wd2`` PMOS delayed the wordline of an assisted write by
+0.165 ns at ss_cold (``unit_ctrl``, schematic), because its higher
+threshold moves the inverter's switching point down the slow ``wd1`` ramp.
+A longer ``wd2`` NMOS, tried to raise that point, made it later. At
+1.0/0.18 um the wordline comes 0.118 ns later (3.64 against 3.52 ns after
+``clk``), which only adds to the collapse time, and the PMOS leaks about
+5 nA at ff_hot against 76 nA before.
+
+29. Read edges that move from cycle to cycle
+============================================
+
+After the standby cut the interlock slack at ss_cold fell from 0.173 to
+0.138 ns (``far_corner``), although no device from ``clk`` to the far
+wordline had changed. A copy of the run that also saved the inner nodes
+showed ``tap_wl`` of the unchanged chain moving by up to 66 ps between
+reads of the same row, in the old design and the new alike, while the mean
+``wl_ok`` rise over the six reads moved by 4 ps (1.800 to 1.804 ns after
+``clk``). The slack is the smallest over the reads, so it carries about
+30 ps of scatter from the simulator's tolerance (note 23). A change on the
+read path is judged by the mean of the read edges, and the row by its
+limit.

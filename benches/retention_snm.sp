@@ -1,6 +1,6 @@
-retention_snm: hold butterfly of a cell at the retention level of a sleep at code 11
+retention_levels: column supply through a short and a long sleep, and its current
 * ============================================================================
-* retention_snm.sp  hold margin of a cell at the sleep retention level
+* retention_snm.sp  sleep levels of one column and its sleep current
 * ============================================================================
 
 .param code      = 3
@@ -8,95 +8,105 @@ retention_snm: hold butterfly of a cell at the retention level of a sleep at cod
 .param trim1_v   = {vdd * floor(trim_code / 2)}
 .param trim0_v   = {vdd * (trim_code - 2 * floor(trim_code / 2))}
 
+* The ladder stays on for the longest delay of slp_late over the corners
+* (49 ns at sf_hot in slice_far), because a longer window leaves vddc lower.
+.param window    = 50n
+.param entry     = 2n
+
 * ----------------------------------------------------------------------------
 * supplies and static inputs
 * ----------------------------------------------------------------------------
-vvdd      vdd      0    {vdd}
-vtrim1    trim1_s  0    {trim1_v}
-vtrim0    trim0_s  0    {trim0_v}
-rtrim1    trim1_s  trim1      1k
-rtrim0    trim0_s  trim0      1k
+* The column under test has its own header supply, bitline supply and
+* ground, so its sleep current is seen from both sides.
+vvdd      vdd      0        {vdd}
+vhead     vdd_head 0        {vdd}
+vbl       bl       0        {vdd}
+vcol_vss  col_vss  0        0
+vwl_off   wl_off   0        0
+vtrim1    trim1_s  0        {trim1_v}
+vtrim0    trim0_s  0        {trim0_v}
+rtrim1    trim1_s  trim1    1k
+rtrim0    trim0_s  trim0    1k
+vdis      assist_dis 0      0
 
 * ----------------------------------------------------------------------------
 * sleep entry
 * ----------------------------------------------------------------------------
-* slp and wa rise at 2 ns, and the ladder turns off after its 10 ns window
-* while vtap is pulled to vdd.
-vslp      slp      0    pwl(0 0 2n 0 2.1n {vdd})
-vwa       wa_s     0    pwl(0 0 2n 0 2.1n {vdd})
-rwa       wa_s     wa   1k
-cwa       wa       0    20f
-vdis      dis_s    0    pwl(0 0 12n 0 12.1n {vdd})
-rdis      dis_s    assist_dis 1k
-vpull     pull_n   0    pwl(0 {vdd} 12n {vdd} 12.1n 0)
-xpull     vtap pull_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* bitlines precharged, wordlines off
-vbl       bl       0    {vdd}
-vblb      blb      0    {vdd}
-vwl_off   wl_off   0    0
+vslp      slp      0        pwl(0 0 {entry} 0 {entry + 0.1n} {vdd})
+vwa       wa_s     0        pwl(0 0 {entry} 0 {entry + 0.1n} {vdd})
+rwa       wa_s     wa       1k
+cwa       wa       0        20f
+vlate     late_s   0        pwl(0 0 {entry + window} 0 {entry + window + 0.1n} {vdd})
+rlate     late_s   slp_late 1k
 
 * ----------------------------------------------------------------------------
-* reference, header and column
+* short sleep: reference, the column and the other headers
 * ----------------------------------------------------------------------------
-xref      trim1 trim0 assist_dis vtap vdd 0 assist_ref
-* vtap wire across the columns
-cvtap     vtap  0     50f
-xhead     vddc  wa    vtap slp vdd 0 colhead
-* n-well junction of the column as drawn, as in the array netlist
-xwell     0     vddc  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+xref      trim1    trim0    assist_dis slp_late vtap vdd 0 assist_ref
+cvtap     vtap     0        50f
+xhead     vddc     wa       vtap     slp      vdd_head col_vss  colhead
+xwell     col_vss  vddc     sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+xc0       bl       bl       wl_off   vddc     col_vss  bitcell
+xc1       bl       bl       wl_off   vddc     col_vss  bitcell
+xc2       bl       bl       wl_off   vddc     col_vss  bitcell
+xc3       bl       bl       wl_off   vddc     col_vss  bitcell
+xc4       bl       bl       wl_off   vddc     col_vss  bitcell
+xc5       bl       bl       wl_off   vddc     col_vss  bitcell
+xc6       bl       bl       wl_off   vddc     col_vss  bitcell
+xc7       bl       bl       wl_off   vddc     col_vss  bitcell
+xc8       bl       bl       wl_off   vddc     col_vss  bitcell
+xc9       bl       bl       wl_off   vddc     col_vss  bitcell
+xc10      bl       bl       wl_off   vddc     col_vss  bitcell
+xc11      bl       bl       wl_off   vddc     col_vss  bitcell
+xc12      bl       bl       wl_off   vddc     col_vss  bitcell
+xc13      bl       bl       wl_off   vddc     col_vss  bitcell
+xc14      bl       bl       wl_off   vddc     col_vss  bitcell
+xc15      bl       bl       wl_off   vddc     col_vss  bitcell
 
-xc0       bl   blb  wl_off vddc 0 bitcell
-xc1       bl   blb  wl_off vddc 0 bitcell
-xc2       bl   blb  wl_off vddc 0 bitcell
-xc3       bl   blb  wl_off vddc 0 bitcell
-xc4       bl   blb  wl_off vddc 0 bitcell
-xc5       bl   blb  wl_off vddc 0 bitcell
-xc6       bl   blb  wl_off vddc 0 bitcell
-xc7       bl   blb  wl_off vddc 0 bitcell
-xc8       bl   blb  wl_off vddc 0 bitcell
-xc9       bl   blb  wl_off vddc 0 bitcell
-xc10      bl   blb  wl_off vddc 0 bitcell
-xc11      bl   blb  wl_off vddc 0 bitcell
-xc12      bl   blb  wl_off vddc 0 bitcell
-xc13      bl   blb  wl_off vddc 0 bitcell
-xc14      bl   blb  wl_off vddc 0 bitcell
-xc15      bl   blb  wl_off vddc 0 bitcell
+* The other 15 columns kick vtap through their clamp gates as their
+* supplies fall. Their clamps stand alone here, on a copy of vddc.
+eothers   others   0        vddc     0        1
+xkick1    0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick2    0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick3    0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick4    0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick5    0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick6    0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick7    0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick8    0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick9    0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick10   0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick11   0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick12   0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick13   0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick14   0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick15   0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* the other 15 columns, which share vtap, each with 55 fF of cell devices,
-* 24 fF of extracted strap and 38 fF of well
-xhead1     vddc1   wa   vtap slp vdd 0 colhead
-cvddc1    vddc1   0    117f
-xhead2     vddc2   wa   vtap slp vdd 0 colhead
-cvddc2    vddc2   0    117f
-xhead3     vddc3   wa   vtap slp vdd 0 colhead
-cvddc3    vddc3   0    117f
-xhead4     vddc4   wa   vtap slp vdd 0 colhead
-cvddc4    vddc4   0    117f
-xhead5     vddc5   wa   vtap slp vdd 0 colhead
-cvddc5    vddc5   0    117f
-xhead6     vddc6   wa   vtap slp vdd 0 colhead
-cvddc6    vddc6   0    117f
-xhead7     vddc7   wa   vtap slp vdd 0 colhead
-cvddc7    vddc7   0    117f
-xhead8     vddc8   wa   vtap slp vdd 0 colhead
-cvddc8    vddc8   0    117f
-xhead9     vddc9   wa   vtap slp vdd 0 colhead
-cvddc9    vddc9   0    117f
-xhead10    vddc10  wa   vtap slp vdd 0 colhead
-cvddc10   vddc10  0    117f
-xhead11    vddc11  wa   vtap slp vdd 0 colhead
-cvddc11   vddc11  0    117f
-xhead12    vddc12  wa   vtap slp vdd 0 colhead
-cvddc12   vddc12  0    117f
-xhead13    vddc13  wa   vtap slp vdd 0 colhead
-cvddc13   vddc13  0    117f
-xhead14    vddc14  wa   vtap slp vdd 0 colhead
-cvddc14   vddc14  0    117f
-xhead15    vddc15  wa   vtap slp vdd 0 colhead
-cvddc15   vddc15  0    117f
+* ----------------------------------------------------------------------------
+* long sleep: the column at its operating point, ladder off
+* ----------------------------------------------------------------------------
+xdc_head  dc_vddc  vdd      vdd      vdd      vdd      0        colhead
+xdc_well  0        dc_vddc  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+xdc0      vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc1      vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc2      vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc3      vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc4      vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc5      vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc6      vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc7      vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc8      vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc9      vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc10     vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc11     vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc12     vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc13     vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc14     vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc15     vdd      vdd      wl_off   dc_vddc  0        bitcell
 
-* alternating data
+* alternating data in both columns. The long-sleep column starts from vdd/2,
+* near its level, because a start from vdd let the cells fall to the
+* metastable point at ff_hot.
 .ic v(xc0.q)={vdd} v(xc0.qb)={0}
 + v(xc1.q)={0} v(xc1.qb)={vdd}
 + v(xc2.q)={vdd} v(xc2.qb)={0}
@@ -113,66 +123,120 @@ cvddc15   vddc15  0    117f
 + v(xc13.q)={0} v(xc13.qb)={vdd}
 + v(xc14.q)={vdd} v(xc14.qb)={0}
 + v(xc15.q)={0} v(xc15.qb)={vdd}
-* the same data for the operating points of the sweeps
-.nodeset v(xc0.q)={vdd} v(xc0.qb)={0}
-+ v(xc1.q)={0} v(xc1.qb)={vdd}
-+ v(xc2.q)={vdd} v(xc2.qb)={0}
-+ v(xc3.q)={0} v(xc3.qb)={vdd}
-+ v(xc4.q)={vdd} v(xc4.qb)={0}
-+ v(xc5.q)={0} v(xc5.qb)={vdd}
-+ v(xc6.q)={vdd} v(xc6.qb)={0}
-+ v(xc7.q)={0} v(xc7.qb)={vdd}
-+ v(xc8.q)={vdd} v(xc8.qb)={0}
-+ v(xc9.q)={0} v(xc9.qb)={vdd}
-+ v(xc10.q)={vdd} v(xc10.qb)={0}
-+ v(xc11.q)={0} v(xc11.qb)={vdd}
-+ v(xc12.q)={vdd} v(xc12.qb)={0}
-+ v(xc13.q)={0} v(xc13.qb)={vdd}
-+ v(xc14.q)={vdd} v(xc14.qb)={0}
-+ v(xc15.q)={0} v(xc15.qb)={vdd}
-
-* ----------------------------------------------------------------------------
-* cell at the retention level
-* ----------------------------------------------------------------------------
-* Its supply is set to the level of the sleep before the sweeps.
-vhold     vddc_hold 0   {vdd}
-xcell     bl    blb   wl_off vddc_hold 0 bitcell
-
-* Each node is forced through a resistor that alter switches between
-* 1e-3 ohm and 1e12 ohm, so both sweeps see the same cell.
-vforce_q  force_q  0    0
-vforce_qb force_qb 0    0
-rforce_q  force_q  xcell.q   1e12
-rforce_qb force_qb xcell.qb  1e12
+.nodeset v(xdc0.q)={vdd / 2} v(xdc0.qb)={0}
++ v(xdc1.q)={0} v(xdc1.qb)={vdd / 2}
++ v(xdc2.q)={vdd / 2} v(xdc2.qb)={0}
++ v(xdc3.q)={0} v(xdc3.qb)={vdd / 2}
++ v(xdc4.q)={vdd / 2} v(xdc4.qb)={0}
++ v(xdc5.q)={0} v(xdc5.qb)={vdd / 2}
++ v(xdc6.q)={vdd / 2} v(xdc6.qb)={0}
++ v(xdc7.q)={0} v(xdc7.qb)={vdd / 2}
++ v(xdc8.q)={vdd / 2} v(xdc8.qb)={0}
++ v(xdc9.q)={0} v(xdc9.qb)={vdd / 2}
++ v(xdc10.q)={vdd / 2} v(xdc10.qb)={0}
++ v(xdc11.q)={0} v(xdc11.qb)={vdd / 2}
++ v(xdc12.q)={vdd / 2} v(xdc12.qb)={0}
++ v(xdc13.q)={0} v(xdc13.qb)={vdd / 2}
++ v(xdc14.q)={vdd / 2} v(xdc14.qb)={0}
++ v(xdc15.q)={0} v(xdc15.qb)={vdd / 2}
++ v(dc_vddc)={vdd / 2}
 
 .csparam supply = {vdd}
+.csparam window = {window}
+.csparam entry  = {entry}
 
 .control
-let level = 0
+set num_threads=1
 
-* retention level 20 ns after the window, when vtap is back at vdd
-tran 0.1n 32n
-meas tran vddc_sleep find v(vddc) at=32n
-if vddc_sleep < 0.1
-  echo "error: no retention level"
+* ---------------------------------------------------------------- long sleep
+* gmin of 1e-12 S across each of the 50 junctions on vddc outweighs every
+* device at ss_cold and tt and set the level there, so it is lowered here.
+option gmin=1e-15
+op
+let long_level = v(dc_vddc)
+set long = "$&long_level"
+echo "* q qb of each cell of the long-sleep column" > retention_cells.txt
+let q = v(xdc0.q)
+let qb = v(xdc0.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc1.q)
+let qb = v(xdc1.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc2.q)
+let qb = v(xdc2.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc3.q)
+let qb = v(xdc3.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc4.q)
+let qb = v(xdc4.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc5.q)
+let qb = v(xdc5.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc6.q)
+let qb = v(xdc6.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc7.q)
+let qb = v(xdc7.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc8.q)
+let qb = v(xdc8.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc9.q)
+let qb = v(xdc9.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc10.q)
+let qb = v(xdc10.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc11.q)
+let qb = v(xdc11.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc12.q)
+let qb = v(xdc12.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc13.q)
+let qb = v(xdc13.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc14.q)
+let qb = v(xdc14.qb)
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc15.q)
+let qb = v(xdc15.qb)
+echo "$&q $&qb" >> retention_cells.txt
+option gmin=1e-12
+
+* ---------------------------------------------------------------- short sleep
+* lowest vddc from the end of the window to 100 ns after it, and the
+* column's current over the last 50 ns with vtap back at vdd
+let time_from    = entry + window
+let time_settled = entry + window + 50n
+let time_stop    = entry + window + 100n
+set from    = "$&time_from"
+set settled = "$&time_settled"
+set stop    = "$&time_stop"
+tran 0.1n $stop
+meas tran short_level min v(vddc)      from=$from    to=$stop
+meas tran tap_end     find v(vtap)     at=$stop
+meas tran head_avg    avg i(vhead)     from=$settled to=$stop
+meas tran bl_avg      avg i(vbl)       from=$settled to=$stop
+meas tran vss_avg     avg i(vcol_vss)  from=$settled to=$stop
+if tap_end < supply - 0.05
+  echo "error: vtap is not back at vdd at the end of the run"
   quit 1
 end
-let level = vddc_sleep
-let retention_mv = level * 1000
-echo "retention_mv = $&retention_mv"
+let column_na = -(head_avg + bl_avg) * 1e9
+if vss_avg * 1e9 > column_na
+  let column_na = vss_avg * 1e9
+end
 
-* butterfly at the level
-alter vhold dc = $&level
-set vsupply = $&supply
-
-alter rforce_q  = 1e-3
-alter rforce_qb = 1e12
-dc vforce_q 0 $vsupply 5m
-wrdata retention_snm_a.txt v(xcell.qb)
-
-alter rforce_q  = 1e12
-alter rforce_qb = 1e-3
-dc vforce_qb 0 $vsupply 5m
-wrdata retention_snm_b.txt v(xcell.q)
+* ---------------------------------------------------------------- lower level
+let long_level = $long
+let level = long_level
+if short_level < long_level
+  let level = short_level
+end
+echo "$&short_level $&long_level $&level" > retention_levels.txt
+echo "$&column_na" > retention_current.txt
 .endc
 .end

@@ -1,5 +1,5 @@
 * ============================================================================
-* colhead.spice  column header, tap clamp, keeper and sleep leaker
+* colhead.spice  column header, tap clamp, keeper and sleep leak balance
 * ============================================================================
 
 .subckt colhead vddc wa vtap slp vdd vss
@@ -28,8 +28,7 @@ xkeeper  vddc  slp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.8  ad=0.1218 a
 * One off copy of the cell pull-up for each of the 16 cells, gate and source
 * on vdd. In sleep vddc floats, and the cells' pull-ups leak it down at up to
 * 80 mV/us at fs_hot. The copies leak it up by as much at every process and
-* temperature, because they share the pull-up's narrow-width threshold. They
-* also hold vddc near vdd/2 over a long sleep, so no floor device is needed.
+* temperature, because they share the pull-up's narrow-width threshold.
 xleak0   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xleak1   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xleak2   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,5 +45,23 @@ xleak12  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 a
 xleak13  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xleak14  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xleak15  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sleep floor
+* Off low-threshold NMOS from vdd, gate and source on the floor node, which
+* leak in what the cells' off pull-downs leak out. Without them a long sleep
+* at sf_hot settled at 85 mV and lost the data. Plain devices would sit with
+* their source at vddc and lose a decade to the body effect (16 of 0.84/0.15
+* stopped at 0.26 V), so they are low-threshold. W = 7 x 0.42 puts the
+* long-sleep level near 0.55 V at sf_hot.
+* The switch connects them only in sleep. Tied straight to vddc, their 4 fF
+* slowed the write collapse of the core at ss_cold from 1.07 to 1.11 ns.
+xfloorsw floor slp   vddc vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor0  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor1  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor2  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor3  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor4  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor5  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor6  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends colhead

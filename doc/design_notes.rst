@@ -301,30 +301,6 @@ from cells that hold the checkerboard, so that every write still flips its
 cell. ``signoff sim`` of the two halves at tt took 10.6 minutes and 21
 CPU-minutes, about the CPU time of the single run.
 
-
-With the keeper off and the header lengthened, a floating ``vddc`` fell by
-22 mV in the 300 ns after the entry window at fs_hot, code 01, against a
-10 mV hold. The cells' pull-ups, at 0.42/0.2 um, leak about 0.6 nA each
-there, three to four times what the table of wide devices gives for their
-length, because of their narrow-width threshold, and 16 of them drain the
-117 fF column at about 80 mV/us. A wide device cannot make this up at every
-corner: a header short enough to balance fs_hot pushed ``vddc`` up at
-ff_hot and took the array's sleep current past 0.1 uA.
-
-The header now carries 16 off copies of the cell pull-up from ``vdd`` to
-``vddc``, gates on ``vdd``. Each copy leaks in what one cell leaks out, with
-the same threshold at every process and temperature, so the drift after
-the window fell to 4 mV or less at every corner and code (schematic header,
-one column). Because the two sets balance near ``vdd``/2, they also set
-the level of a long sleep, and no floor device was needed.
-
-The keeper is off during the entry window, so the clamp does not stop at
-its write level. It keeps closing in weak inversion, and the retention
-level lies 150 to 250 mV below the write level of the same code. A longer
-window gives a lower level. The retention SNM is taken at the end of a
-10 ns window, so a longer window in the always-on control must be checked
-against ``retention_snm`` at its own length.
-=======
 26. Standby current of the tap ladder
 =====================================
 
@@ -361,4 +337,74 @@ and ``vddc`` settling at the wordline moved from 30.4 to 30.9 mV
 (``slice_far``, fs_hot, code 01).
 
 28. A column supply that leaked away in sleep
-======================================
+=============================================
+
+With the keeper off and the header lengthened, a floating ``vddc`` fell by
+22 mV in the 300 ns after the entry window at fs_hot, code 01, against a
+10 mV hold. The cells' pull-ups, at 0.42/0.2 um, leak about 0.6 nA each
+there, three to four times what the table of wide devices gives for their
+length, because of their narrow-width threshold, and 16 of them drain the
+117 fF column at about 80 mV/us. A wide device cannot make this up at every
+corner: a header short enough to balance fs_hot pushed ``vddc`` up at
+ff_hot and took the array's sleep current past 0.1 uA. The header therefore
+carries 16 off copies of the cell pull-up from ``vdd`` to ``vddc``, gates
+on ``vdd``, which leak in what the pull-ups leak out.
+
+The first version of this note claimed that the copies also set the level
+of a long sleep, near ``vdd``/2. They do not. They balance the cells'
+PMOS leakage only, and the cells' off pull-downs leak ``vddc`` to ground as
+well. At the fast-n, slow-p corner the NMOS leakage wins, and the operating
+point of one column in sleep was 85 mV at sf_hot, with every cell at the
+metastable point, so a sleep of some microseconds would lose the data. The
+levels at the other corners (tt 516, ss_cold 433, ff_hot 929 and fs_hot
+812 mV) looked safe, but those at tt and ss_cold were set by the
+simulator's gmin of 1e-12 S across the 50 or so junctions on ``vddc``,
+which at 25 C and below outweighs every device. At ss_cold that level gave
+a hold SNM of about 50 mV.
+
+The header now has a floor: seven off low-threshold NMOS of 0.42/0.15 from
+``vdd``, gates and sources on a floor node, that leak in what the
+pull-downs leak out, and an NMOS switch on ``slp`` that joins the floor
+node to ``vddc`` only in sleep. Regular-threshold copies would sit with
+their source at ``vddc`` and lose about a decade to the body effect (16
+copies of 0.84/0.15 stopped at 0.26 V at sf_hot). Tied straight to ``vddc``
+the floor devices added about 4 fF and moved the core's write collapse at
+ss_cold to 1.11 ns, past its 1.1 ns row, so the switch keeps them off the
+column outside sleep. The retention bench finds the long-sleep level at
+``gmin`` = 1e-15 S, so that the devices set it. The levels and margins
+after the change are in the table below (``retention_snm``, extracted
+header, code 11, entry window of 50 ns, the longest delay of ``slp_late``
+over the corners).
+
+=========  ================  ===============  =============  ================
+Corner     Short sleep (mV)  Long sleep (mV)  Hold SNM (mV)  Column (nA)
+=========  ================  ===============  =============  ================
+tt         724               789              307            1.9
+ss_cold    907               585              190            16.9
+ff_hot     521               943              182            5.9 (5.3, 01)
+sf_hot     616               542              201            9.2
+fs_hot     498               814              97             12.5
+=========  ================  ===============  =============  ================
+
+The keeper is off during the entry window, so the clamp does not stop at
+its write level. It keeps closing in weak inversion, and the retention
+level lies 150 to 250 mV below the write level of the same code. A longer
+window gives a lower level. The window of ``sleepctl`` is 33 ns at ff_hot
+and 49 ns at sf_hot (``slice_far``), and at fs_hot, code 11, it leaves
+``vddc`` at 498 mV, where the hold SNM is 97 mV against the 100 mV row.
+The floor cannot lift this level, because it is weakest at fs_hot. The
+retention SNM was taken after a 10 ns window until this change, which
+hid the failure. It remains open, and the fix lies in the sleep control:
+a window of about 15 ns, which the clamps need to reach their level,
+would leave ``vddc`` higher at every corner.
+
+In ``slice_far`` the column supply also rose by 14 to 51 mV in the
+retention interval (code 11, five corners), against the 10 mV of
+``retention_level_held``. The floor does not cause it: at sf_hot the rise
+was 52.0 mV before the floor and 50.8 mV after. After ``slp_late``
+the disable pull-up of ``assist_ref`` (0.84/0.25 um) takes 35 to 60 ns to
+lift the 2 pF of ``vtap`` to ``vdd``, and each clamp gate, which is in
+accumulation over the column well, couples that rise into ``vddc``. The
+interval starts 60 ns after ``sleep`` rises, before ``vtap`` has settled
+at sf_hot, ss_cold and fs_hot. This too is open, and its fix lies in
+``assist_ref`` or in the sleep control, not in the header.

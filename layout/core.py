@@ -30,6 +30,7 @@ MET3  = (70, 20)
 NSDM  = (93, 44)
 PSDM  = (94, 20)
 NPC   = (95, 20)
+LVTN  = (125, 44)
 
 PIN   = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
@@ -355,6 +356,87 @@ def sleep_band():
     return boxes
 
 
+# ---------------------------------------------------------------- floor
+# One strip of low-threshold NMOS between the vddc well and the column edge,
+# in the header's own coordinates: the sleep switch (gate on slp) at the
+# bottom, then seven floor fingers of 0.42/0.15 whose gates and sources share
+# the floor node and whose drains are on vdd. The bottom region is vddc and
+# meets the vddc tap through li. The floor gates tie to the left li spine,
+# the drains to the right one, which reaches the vdd rail in met2 beside the
+# sleep band's vdd jumper, and slp comes up in met2 from its rail. Both met2
+# lines keep clear of the core's blb feedthrough at x = 3.905.
+FLOOR_X = (3.780, 4.200)
+FLOOR_Y = 2.830
+FLOOR_PITCH = 0.430
+FLOOR_GATES = 8
+
+
+def floor_boxes():
+    x0, x1 = FLOOR_X
+    first_gate = FLOOR_Y + 0.285
+    last_gate = first_gate + (FLOOR_GATES - 1) * FLOOR_PITCH
+    top = last_gate + 0.150 + 0.290
+    rows = [FLOOR_Y + 0.060] + [round(first_gate + 0.205 + k * FLOOR_PITCH, 3)
+                                for k in range(FLOOR_GATES)]
+    floor_rows = rows[1::2]
+    drain_rows = rows[2::2]
+    boxes = [
+        (DIFF, (x0, FLOOR_Y, x1, top)),
+        (NSDM, (3.335, FLOOR_Y - 0.125, WIDTH, HEAD_HEIGHT - BAND)),
+        (LVTN, (3.600, first_gate - 0.180, WIDTH, last_gate + 0.330)),
+        (POLY, (3.290, first_gate + FLOOR_PITCH, 3.705, last_gate + 0.150)),
+        (LI, (3.410, floor_rows[0] - 0.080, 3.580, floor_rows[-1] + CUT + 0.080)),
+        (LI, (4.600, drain_rows[0] - 0.080, WIDTH, drain_rows[-1] + CUT + 0.080)),
+    ]
+    for k in range(FLOOR_GATES):
+        y = round(first_gate + k * FLOOR_PITCH, 3)
+        left = 3.290 if k else x0 - 0.130
+        right = 4.640 if k == 0 else x1 + 0.130
+        boxes.append((POLY, (left, y, right, y + 0.150)))
+
+    # diffusion contacts: vddc to the tap, floor left, drains right
+    for index, y in enumerate(rows):
+        if index == 0:
+            stub = (2.920, 4.155)
+        elif index % 2 == 1:
+            stub = (3.410, 4.155)
+        else:
+            stub = (3.825, WIDTH)
+        boxes.append((LICON, (3.905, y, 4.075, y + CUT)))
+        boxes.append((LI, (stub[0], y, stub[1], y + CUT)))
+
+    # floor gate contact
+    y = floor_rows[2]
+    boxes += [
+        (LICON, (3.410, y, 3.580, y + CUT)),
+        (NPC, (3.310, y - 0.100, 3.680, y + CUT + 0.100)),
+    ]
+
+    # sleep switch gate, up from the slp rail
+    y = first_gate - 0.010
+    boxes += [
+        (POLY, (4.310, y - 0.050, 4.640, y + CUT + 0.050)),
+        (LICON, (4.390, y, 4.560, y + CUT)),
+        (NPC, (4.290, y - 0.100, 4.660, y + CUT + 0.100)),
+        (LI, (4.390, y - 0.080, 4.560, y + CUT + 0.080)),
+        (MCON, (4.390, y, 4.560, y + CUT)),
+        (MET1, (3.350, y - 0.075, 4.640, y + CUT + 0.075)),
+        (VIA, (3.435, y + 0.010, 3.585, y + 0.160)),
+        (MET2, (3.365, RAILS["slp"][0] - BAND - 0.020, 3.645, y + CUT + 0.075)),
+        (VIA, (3.435, RAILS["slp"][0] - BAND + 0.070, 3.585, RAILS["slp"][0] - BAND + 0.220)),
+    ]
+
+    # drains to the vdd rail
+    y = drain_rows[0]
+    boxes += [
+        (MCON, (4.630, y, 4.800, y + CUT)),
+        (MET1, (4.540, y - 0.080, WIDTH, y + CUT + 0.080)),
+        (VIA, (4.630, y + 0.010, 4.780, y + 0.160)),
+        (MET2, (4.550, RAILS["vdd"][0] - BAND + 0.040, WIDTH, y + CUT + 0.075)),
+    ]
+    return boxes
+
+
 def cuts(start, stop, pitch):
     """Bottoms of the contacts that fit between start and stop, centred."""
     count = int(math.floor((stop - start - CUT) / pitch + 1e-6)) + 1
@@ -405,7 +487,7 @@ def draw_colhead():
     for layer, boxes in HEAD.items():
         for x0, y0, x1, y1 in boxes:
             add_box(cell, layer, (x0, y0 + BAND, x1, y1 + BAND))
-    for layer, (x0, y0, x1, y1) in head_contacts():
+    for layer, (x0, y0, x1, y1) in head_contacts() + floor_boxes():
         add_box(cell, layer, (x0, y0 + BAND, x1, y1 + BAND))
     for layer, box in sleep_band():
         add_box(cell, layer, box)

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from measure.curves import SweepError
 from measure.pattern import SEQUENCES, all_cycles, bench_columns, expected, tail
+from measure.retention import retention_figures
 from measure.snm import snm_from_files
 from measure.trip import trip_from_file
 from measure.waves import (disturbed_cells, far_column_figures, read_cells, read_results, read_waves,
@@ -37,6 +38,10 @@ def butterfly(bench):
     folder = run_folder()
     margin = snm_from_files(folder / f"{bench}_a.txt", folder / f"{bench}_b.txt", supply())
     return {"snm_mv": 1000.0 * margin}
+
+
+def retention(bench):
+    return retention_figures(run_folder(), supply())
 
 
 def write_trip(bench):
@@ -70,7 +75,7 @@ BENCHES = {
     "slice_far": macro,
     "read_snm": butterfly,
     "hold_snm": butterfly,
-    "retention_snm": butterfly,
+    "retention_snm": retention,
     "write_trip": write_trip,
 }
 

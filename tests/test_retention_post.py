@@ -16,9 +16,13 @@ def inverter(switch, step=0.005):
     return np.column_stack([forced, out])
 
 
-def write_curves(folder, curve_a, curve_b):
+def write_curves(folder, curve_a, curve_b, short=0.9, long=0.8):
     np.savetxt(folder / "retention_snm_a.txt", curve_a)
     np.savetxt(folder / "retention_snm_b.txt", curve_b)
+    (folder / "retention_levels.txt").write_text(f"{short} {long} {min(short, long)}\n")
+    cells = [(long, 0.0) if index % 2 == 0 else (0.0, long) for index in range(16)]
+    (folder / "retention_cells.txt").write_text("".join(f"{q} {qb}\n" for q, qb in cells))
+    (folder / "retention_current.txt").write_text("4.5\n")
 
 
 def run(folder, monkeypatch, capsys):
@@ -28,10 +32,9 @@ def run(folder, monkeypatch, capsys):
     return status, capsys.readouterr()
 
 
-def figure(output):
-    name, value = output.out.strip().split(" = ")
-    assert name == "snm_mv"
-    return float(value)
+def figure(output, name="snm_mv"):
+    figures = dict(line.split(" = ") for line in output.out.strip().splitlines())
+    return float(figures[name])
 
 
 # ---------------------------------------------------------------- known squares
@@ -58,8 +61,34 @@ def test_smaller_lobe_is_taken_in_either_order(tmp_path, monkeypatch, capsys):
 
 
 # ---------------------------------------------------------------- bad input
+def test_levels_are_printed(tmp_path, monkeypatch, capsys):
+    write_curves(tmp_path, inverter(0.3), inverter(0.3), short=0.95, long=0.8)
+    status, output = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figure(output, "short_sleep_mv") == pytest.approx(950.0)
+    assert figure(output, "long_sleep_mv") == pytest.approx(800.0)
+    assert figure(output, "column_sleep_na") == pytest.approx(4.5)
+
+
+def test_missing_current_fails(tmp_path, monkeypatch, capsys):
+    write_curves(tmp_path, inverter(0.3), inverter(0.3))
+    (tmp_path / "retention_current.txt").unlink()
+    status, output = run(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "retention_current.txt" in output.err
+
+
+def test_missing_levels_fail(tmp_path, monkeypatch, capsys):
+    write_curves(tmp_path, inverter(0.3), inverter(0.3))
+    (tmp_path / "retention_levels.txt").unlink()
+    status, output = run(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "retention_levels.txt" in output.err
+
+
 def test_missing_curve_fails(tmp_path, monkeypatch, capsys):
-    np.savetxt(tmp_path / "retention_snm_a.txt", inverter(0.3))
+    write_curves(tmp_path, inverter(0.3), inverter(0.3))
+    (tmp_path / "retention_snm_b.txt").unlink()
     status, output = run(tmp_path, monkeypatch, capsys)
     assert status == 1
     assert "retention_snm_b.txt" in output.err

@@ -44,7 +44,7 @@ xpull     vtap pull_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.
 * ----------------------------------------------------------------------------
 * reference, headers and array
 * ----------------------------------------------------------------------------
-xref      trim1 trim0 assist_dis vtap vdd 0 assist_ref
+xref      trim1 trim0 assist_dis assist_dis vtap vdd 0 assist_ref
 * vtap wire across the columns
 cvtap     vtap     0    50f
 

@@ -9,8 +9,8 @@ retention_levels: column supply through a short and a long sleep, and its curren
 .param trim0_v   = {vdd * (trim_code - 2 * floor(trim_code / 2))}
 
 * The ladder stays on for the longest delay of slp_late over the corners
-* (49 ns at sf_hot in slice_far), because a longer window leaves vddc lower.
-.param window    = 50n
+* (24.2 ns at sf_hot in slice_far), because a longer window leaves vddc lower.
+.param window    = 25n
 .param entry     = 2n
 
 * ----------------------------------------------------------------------------
@@ -44,7 +44,7 @@ rlate     late_s   slp_late 1k
 * ----------------------------------------------------------------------------
 xref      trim1    trim0    assist_dis slp_late vtap vdd 0 assist_ref
 cvtap     vtap     0        50f
-xhead     vddc     wa       vtap     slp      vdd_head col_vss  colhead
+xhead     vddc     wa       vtap     slp_late vdd_head col_vss  colhead
 xwell     col_vss  vddc     sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
 xc0       bl       bl       wl_off   vddc     col_vss  bitcell
 xc1       bl       bl       wl_off   vddc     col_vss  bitcell

@@ -18,6 +18,11 @@ xclamp   drain vtap  vddc vddc sky130_fd_pr__pfet_01v8 w=4.0  l=0.25 ad=1.16   a
 xswitch  drain wa    vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * keeper
+* The macro drives slp from the ladder's late sleep net, so the keeper stays
+* on through the sleep entry window and the clamp stops at its write level,
+* as in a write. Without it the clamp kept closing in weak inversion, and
+* at fs_hot, code 11, the level fell to 0.54 V and the retention SNM to
+* 64 mV at mean minus 3 sigma.
 * It conducts only while the header is off and slp is low. The clamp meets
 * it in moderate inversion, so the keeper current sets how fast vddc closes
 * its last 100 mV. With 2 uA, vddc took over 2 ns to come within 50 mV of

@@ -386,28 +386,22 @@ sf_hot     616               542              201            9.2
 fs_hot     498               814              97             12.5
 =========  ================  ===============  =============  ================
 
-The keeper is off during the entry window, so the clamp does not stop at
-its write level. It keeps closing in weak inversion, and the retention
-level lies 150 to 250 mV below the write level of the same code. A longer
-window gives a lower level. The window of ``sleepctl`` is 33 ns at ff_hot
-and 49 ns at sf_hot (``slice_far``), and at fs_hot, code 11, it leaves
-``vddc`` at 498 mV, where the hold SNM is 97 mV against the 100 mV row.
-The floor cannot lift this level, because it is weakest at fs_hot. The
-retention SNM was taken after a 10 ns window until this change, which
-hid the failure. It remains open, and the fix lies in the sleep control:
-a window of about 15 ns, which the clamps need to reach their level,
-would leave ``vddc`` higher at every corner.
+The keeper was off during the entry window, so the clamp did not stop at
+its write level. It kept closing in weak inversion, and the level lay 150
+to 250 mV below the write level of the same code, lower for a longer
+window. At fs_hot, code 11, with the 50 ns window of the first sleep
+control, ``vddc`` ended at 498 mV, where the hold SNM was 97 mV. With the
+window cut to about 20 ns (note 31) it was still 540 mV and the mismatch
+row gave 64 mV at mean minus 3 sigma. The header's ``slp`` pin is now
+driven from the ladder's late sleep net, so the keeper stays on through
+the window and the clamp stops at its write level, as in a write, and the
+floor joins the column only when the window ends. At fs_hot, code 11, the
+level after the window rose to 780 mV and the retention SNM to 261 mV, and
+the smallest figure is now the long-sleep level at ss_cold (``retention_snm``,
+extracted header, run on 2026-12-25).
 
-In ``slice_far`` the column supply also rose by 14 to 51 mV in the
-retention interval (code 11, five corners), against the 10 mV of
-``retention_level_held``. The floor does not cause it: at sf_hot the rise
-was 52.0 mV before the floor and 50.8 mV after. After ``slp_late``
-the disable pull-up of ``assist_ref`` (0.84/0.25 um) takes 35 to 60 ns to
-lift the 2 pF of ``vtap`` to ``vdd``, and each clamp gate, which is in
-accumulation over the column well, couples that rise into ``vddc``. The
-interval starts 60 ns after ``sleep`` rises, before ``vtap`` has settled
-at sf_hot, ss_cold and fs_hot. This too is open, and its fix lies in
-``assist_ref`` or in the sleep control, not in the header.
+The column supply also rose by 14 to 51 mV in the first retention
+interval of ``slice_far``, which note 31 records with its fix.
 
 29. Supply current of a sleep entered with the inputs high
 ===========================================================

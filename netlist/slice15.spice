@@ -35,7 +35,7 @@ xarray bl15 blb15
 + vddc15 vss array_slice
 xwlsense wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
 + wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 pch_n wl_ok vddp vss wlsense
-xhead15 vddc15 wa vtap slp vdd_core vss colhead
+xhead15 vddc15 wa vtap slp_late vdd_core vss colhead
 xio15   bl15 blb15 pch_n wen din_q15 vdd_core vss colio
 xsa15   bl15 blb15 sae_i slp dout15 vddp vss sense
 
@@ -44,49 +44,49 @@ xsa15   bl15 blb15 sae_i slp dout15 vddp vss sense
 * as the supplies fall. Each supply carries 55 fF of cell devices (AC run),
 * 24 fF of extracted strap and the column's drawn n-well junction. Real
 * precharge and write drivers on 20 fF bitlines load pch_n and wen.
-xhead0  vddc0  wa vtap slp vdd_core vss colhead
+xhead0  vddc0  wa vtap slp_late vdd_core vss colhead
 cvddc0  vddc0  vss 79f
 xwell0  vss vddc0  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead1  vddc1  wa vtap slp vdd_core vss colhead
+xhead1  vddc1  wa vtap slp_late vdd_core vss colhead
 cvddc1  vddc1  vss 79f
 xwell1  vss vddc1  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead2  vddc2  wa vtap slp vdd_core vss colhead
+xhead2  vddc2  wa vtap slp_late vdd_core vss colhead
 cvddc2  vddc2  vss 79f
 xwell2  vss vddc2  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead3  vddc3  wa vtap slp vdd_core vss colhead
+xhead3  vddc3  wa vtap slp_late vdd_core vss colhead
 cvddc3  vddc3  vss 79f
 xwell3  vss vddc3  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead4  vddc4  wa vtap slp vdd_core vss colhead
+xhead4  vddc4  wa vtap slp_late vdd_core vss colhead
 cvddc4  vddc4  vss 79f
 xwell4  vss vddc4  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead5  vddc5  wa vtap slp vdd_core vss colhead
+xhead5  vddc5  wa vtap slp_late vdd_core vss colhead
 cvddc5  vddc5  vss 79f
 xwell5  vss vddc5  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead6  vddc6  wa vtap slp vdd_core vss colhead
+xhead6  vddc6  wa vtap slp_late vdd_core vss colhead
 cvddc6  vddc6  vss 79f
 xwell6  vss vddc6  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead7  vddc7  wa vtap slp vdd_core vss colhead
+xhead7  vddc7  wa vtap slp_late vdd_core vss colhead
 cvddc7  vddc7  vss 79f
 xwell7  vss vddc7  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead8  vddc8  wa vtap slp vdd_core vss colhead
+xhead8  vddc8  wa vtap slp_late vdd_core vss colhead
 cvddc8  vddc8  vss 79f
 xwell8  vss vddc8  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead9  vddc9  wa vtap slp vdd_core vss colhead
+xhead9  vddc9  wa vtap slp_late vdd_core vss colhead
 cvddc9  vddc9  vss 79f
 xwell9  vss vddc9  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead10 vddc10 wa vtap slp vdd_core vss colhead
+xhead10 vddc10 wa vtap slp_late vdd_core vss colhead
 cvddc10 vddc10 vss 79f
 xwell10 vss vddc10 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead11 vddc11 wa vtap slp vdd_core vss colhead
+xhead11 vddc11 wa vtap slp_late vdd_core vss colhead
 cvddc11 vddc11 vss 79f
 xwell11 vss vddc11 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead12 vddc12 wa vtap slp vdd_core vss colhead
+xhead12 vddc12 wa vtap slp_late vdd_core vss colhead
 cvddc12 vddc12 vss 79f
 xwell12 vss vddc12 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead13 vddc13 wa vtap slp vdd_core vss colhead
+xhead13 vddc13 wa vtap slp_late vdd_core vss colhead
 cvddc13 vddc13 vss 79f
 xwell13 vss vddc13 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xhead14 vddc14 wa vtap slp vdd_core vss colhead
+xhead14 vddc14 wa vtap slp_late vdd_core vss colhead
 cvddc14 vddc14 vss 79f
 xwell14 vss vddc14 sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
 xio0  bl0  blb0  pch_n wen din_q0  vdd_core vss colio

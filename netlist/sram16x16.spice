@@ -54,22 +54,22 @@ xwlsense wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
 + wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 pch_n wl_ok vddp vss wlsense
 
 * ---------------------------------------------------------------- column headers
-xhead0  vddc0  wa vtap slp vdd_core vss colhead
-xhead1  vddc1  wa vtap slp vdd_core vss colhead
-xhead2  vddc2  wa vtap slp vdd_core vss colhead
-xhead3  vddc3  wa vtap slp vdd_core vss colhead
-xhead4  vddc4  wa vtap slp vdd_core vss colhead
-xhead5  vddc5  wa vtap slp vdd_core vss colhead
-xhead6  vddc6  wa vtap slp vdd_core vss colhead
-xhead7  vddc7  wa vtap slp vdd_core vss colhead
-xhead8  vddc8  wa vtap slp vdd_core vss colhead
-xhead9  vddc9  wa vtap slp vdd_core vss colhead
-xhead10 vddc10 wa vtap slp vdd_core vss colhead
-xhead11 vddc11 wa vtap slp vdd_core vss colhead
-xhead12 vddc12 wa vtap slp vdd_core vss colhead
-xhead13 vddc13 wa vtap slp vdd_core vss colhead
-xhead14 vddc14 wa vtap slp vdd_core vss colhead
-xhead15 vddc15 wa vtap slp vdd_core vss colhead
+xhead0  vddc0  wa vtap slp_late vdd_core vss colhead
+xhead1  vddc1  wa vtap slp_late vdd_core vss colhead
+xhead2  vddc2  wa vtap slp_late vdd_core vss colhead
+xhead3  vddc3  wa vtap slp_late vdd_core vss colhead
+xhead4  vddc4  wa vtap slp_late vdd_core vss colhead
+xhead5  vddc5  wa vtap slp_late vdd_core vss colhead
+xhead6  vddc6  wa vtap slp_late vdd_core vss colhead
+xhead7  vddc7  wa vtap slp_late vdd_core vss colhead
+xhead8  vddc8  wa vtap slp_late vdd_core vss colhead
+xhead9  vddc9  wa vtap slp_late vdd_core vss colhead
+xhead10 vddc10 wa vtap slp_late vdd_core vss colhead
+xhead11 vddc11 wa vtap slp_late vdd_core vss colhead
+xhead12 vddc12 wa vtap slp_late vdd_core vss colhead
+xhead13 vddc13 wa vtap slp_late vdd_core vss colhead
+xhead14 vddc14 wa vtap slp_late vdd_core vss colhead
+xhead15 vddc15 wa vtap slp_late vdd_core vss colhead
 
 * ---------------------------------------------------------------- precharge and write drivers
 xio0  bl0  blb0  pch_n wen din_q0  vdd_core vss colio

@@ -4,6 +4,8 @@
 
 `timescale 1ns / 1ps
 
+// The macro's sleep pin has no port here. The sequencer never drives it, so
+// the model stands for a macro held awake.
 module sram_model #(
     parameter real ACCESS_NS = 4.0,
     parameter real WINDOW_NS = 0.3

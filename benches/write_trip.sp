@@ -12,6 +12,8 @@ write_trip: transient write trip search of one assisted column
 * 1 keeps the header on, as ctrl does with assist_dis high
 .param assist_dis = 0
 
+.include benches/write_header.spice
+
 * ----------------------------------------------------------------------------
 * supplies and static inputs
 * ----------------------------------------------------------------------------
@@ -86,37 +88,38 @@ xc13      bl   blb  wl_off vddc 0 bitcell
 xc14      bl   blb  wl_off vddc 0 bitcell
 xc15      bl   blb  wl_off vddc 0 bitcell
 
-* the other 15 columns, which collapse with this one and share vtap, each
+* the other 15 columns (benches/write_header.spice), which collapse with
+* this one and share vtap, each
 * with 55 fF of cell devices, 24 fF of extracted strap and 38 fF of well
-xhead1    vddc1  wa   vtap 0 vdd 0 colhead
+xhead1    vddc1  wa   vtap vdd 0 header_write
 cvddc1   vddc1  0    117f
-xhead2    vddc2  wa   vtap 0 vdd 0 colhead
+xhead2    vddc2  wa   vtap vdd 0 header_write
 cvddc2   vddc2  0    117f
-xhead3    vddc3  wa   vtap 0 vdd 0 colhead
+xhead3    vddc3  wa   vtap vdd 0 header_write
 cvddc3   vddc3  0    117f
-xhead4    vddc4  wa   vtap 0 vdd 0 colhead
+xhead4    vddc4  wa   vtap vdd 0 header_write
 cvddc4   vddc4  0    117f
-xhead5    vddc5  wa   vtap 0 vdd 0 colhead
+xhead5    vddc5  wa   vtap vdd 0 header_write
 cvddc5   vddc5  0    117f
-xhead6    vddc6  wa   vtap 0 vdd 0 colhead
+xhead6    vddc6  wa   vtap vdd 0 header_write
 cvddc6   vddc6  0    117f
-xhead7    vddc7  wa   vtap 0 vdd 0 colhead
+xhead7    vddc7  wa   vtap vdd 0 header_write
 cvddc7   vddc7  0    117f
-xhead8    vddc8  wa   vtap 0 vdd 0 colhead
+xhead8    vddc8  wa   vtap vdd 0 header_write
 cvddc8   vddc8  0    117f
-xhead9    vddc9  wa   vtap 0 vdd 0 colhead
+xhead9    vddc9  wa   vtap vdd 0 header_write
 cvddc9   vddc9  0    117f
-xhead10   vddc10 wa   vtap 0 vdd 0 colhead
+xhead10   vddc10 wa   vtap vdd 0 header_write
 cvddc10  vddc10 0    117f
-xhead11   vddc11 wa   vtap 0 vdd 0 colhead
+xhead11   vddc11 wa   vtap vdd 0 header_write
 cvddc11  vddc11 0    117f
-xhead12   vddc12 wa   vtap 0 vdd 0 colhead
+xhead12   vddc12 wa   vtap vdd 0 header_write
 cvddc12  vddc12 0    117f
-xhead13   vddc13 wa   vtap 0 vdd 0 colhead
+xhead13   vddc13 wa   vtap vdd 0 header_write
 cvddc13  vddc13 0    117f
-xhead14   vddc14 wa   vtap 0 vdd 0 colhead
+xhead14   vddc14 wa   vtap vdd 0 header_write
 cvddc14  vddc14 0    117f
-xhead15   vddc15 wa   vtap 0 vdd 0 colhead
+xhead15   vddc15 wa   vtap vdd 0 header_write
 cvddc15  vddc15 0    117f
 
 * selected cell holds 1, the rest alternate

@@ -52,21 +52,21 @@ xleak14  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 a
 xleak15  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sleep floor
-* Off low-threshold NMOS from vdd, gate and source on the floor node, which
-* leak in what the cells' off pull-downs leak out. Without them a long sleep
-* at sf_hot settled at 85 mV and lost the data. Plain devices would sit with
-* their source at vddc and lose a decade to the body effect (16 of 0.84/0.15
-* stopped at 0.26 V), so they are low-threshold. W = 7 x 0.42 puts the
-* long-sleep level near 0.55 V at sf_hot.
+* Off NMOS from vdd, gate and source on the floor node, which leak in part
+* of what the cells' off pull-downs leak out. Without them a long sleep at
+* sf_hot settled at 85 mV and lost the data. Their source sits at vddc, so
+* the body effect costs them about a decade against the cells' pull-downs.
+* The macro is built of nfet_01v8 and pfet_01v8 alone, so the low-threshold
+* devices that would make it up are not used.
 * The switch connects them only in sleep. Tied straight to vddc, their 4 fF
 * slowed the write collapse of the core at ss_cold from 1.07 to 1.11 ns.
-xfloorsw floor slp   vddc vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor0  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor1  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor2  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor3  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor4  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor5  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor6  vdd   floor floor vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloorsw floor slp   vddc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor0  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor1  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor2  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor3  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor4  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor5  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor6  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends colhead

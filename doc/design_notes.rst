@@ -403,6 +403,20 @@ extracted header, run on 2026-12-25).
 The column supply also rose by 14 to 51 mV in the first retention
 interval of ``slice_far``, which note 31 records with its fix.
 
+The low-threshold floor devices were then taken out, because the macro is
+built of ``nfet_01v8`` and ``pfet_01v8`` alone, and the seven copies are
+now plain ``nfet_01v8`` of the same size, drawn without the low-threshold
+implant. They lose the decade to the body effect that the low-threshold
+devices made up: a long sleep at sf_hot settles at 126 mV, where the
+retention SNM is 11 mV against 100 mV, while the other corners keep 191 mV
+or more (``retention_snm``, extracted header, run on 2026-12-25). This is
+the third attempt at the long-sleep level at sf_hot, after the pull-up
+copies alone (85 mV) and the low-threshold copies (542 mV), and the row
+stands in ``signoff/pending`` with this figure. The sleeps of the slice,
+100 ns after a 45 ns entry, keep every cell at every corner, so the fault
+is in a sleep of microseconds or more at the fast-n, slow-p corner and
+high temperature.
+
 29. Supply current of a sleep entered with the inputs high
 ===========================================================
 

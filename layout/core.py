@@ -30,7 +30,6 @@ MET3  = (70, 20)
 NSDM  = (93, 44)
 PSDM  = (94, 20)
 NPC   = (95, 20)
-LVTN  = (125, 44)
 
 PIN   = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
@@ -383,7 +382,6 @@ def floor_boxes():
     boxes = [
         (DIFF, (x0, FLOOR_Y, x1, top)),
         (NSDM, (3.335, FLOOR_Y - 0.125, WIDTH, HEAD_HEIGHT - BAND)),
-        (LVTN, (3.600, first_gate - 0.180, WIDTH, last_gate + 0.330)),
         (POLY, (3.290, first_gate + FLOOR_PITCH, 3.705, last_gate + 0.150)),
         (LI, (3.410, floor_rows[0] - 0.080, 3.580, floor_rows[-1] + CUT + 0.080)),
         (LI, (4.600, drain_rows[0] - 0.080, WIDTH, drain_rows[-1] + CUT + 0.080)),

@@ -69,22 +69,22 @@ cvtap     vtap  0  50f
 
 * 16 clamp gates, headers on as between writes
 vwa_ld    wa_ld 0  0
-xload0    vddc_ld  wa_ld vtap vdd 0 colhead
-xload1    vddc_ld  wa_ld vtap vdd 0 colhead
-xload2    vddc_ld  wa_ld vtap vdd 0 colhead
-xload3    vddc_ld  wa_ld vtap vdd 0 colhead
-xload4    vddc_ld  wa_ld vtap vdd 0 colhead
-xload5    vddc_ld  wa_ld vtap vdd 0 colhead
-xload6    vddc_ld  wa_ld vtap vdd 0 colhead
-xload7    vddc_ld  wa_ld vtap vdd 0 colhead
-xload8    vddc_ld  wa_ld vtap vdd 0 colhead
-xload9    vddc_ld  wa_ld vtap vdd 0 colhead
-xload10   vddc_ld  wa_ld vtap vdd 0 colhead
-xload11   vddc_ld  wa_ld vtap vdd 0 colhead
-xload12   vddc_ld  wa_ld vtap vdd 0 colhead
-xload13   vddc_ld  wa_ld vtap vdd 0 colhead
-xload14   vddc_ld  wa_ld vtap vdd 0 colhead
-xload15   vddc_ld  wa_ld vtap vdd 0 colhead
+xload0    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload1    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload2    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload3    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload4    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload5    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload6    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload7    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload8    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload9    vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload10   vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload11   vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload12   vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload13   vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload14   vddc_ld  wa_ld vtap 0 vdd 0 colhead
+xload15   vddc_ld  wa_ld vtap 0 vdd 0 colhead
 
 .csparam supply = {vdd}
 .csparam settle = {settle}

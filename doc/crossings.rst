@@ -326,14 +326,34 @@ that came nearest a limit are listed below.
 - ``wen`` to ``pch_n`` gap in the slice, ``ff_cold_high``, 0.157 ns against
   0 ns (0.190 ns at ``ff_hot``).
 
-7. Not covered
+7. The fast PMOS at the cold end
+================================
+
+The write trip margin at code 01 is smallest where the clamp takes ``vddc``
+deepest and the NMOS drive of the cell is weakest. The corner
+``fs_cold_low`` (fs, 1.62 V, -40 C) was added to
+``benches/crossings/crossings.toml`` for it, and ``write_trip`` was run
+there and at ``ss_cold`` with the command below, on 2026-12-25 (extracted
+cell and header, schematic ladder, with the write trip search that checks
+the cell's state before the wordline).
+
+::
+
+   signoff sim benches/crossings/crossings.toml write_trip \
+       --corner fs_cold_low,ss_cold --samples 0 --out build/cross_fs -j 2
+
+The margin was 640 mV at ``fs_cold_low`` and 670 mV at ``ss_cold``, so the
+crossing lies 30 mV below the smallest locked corner and 390 mV above the
+250 mV of the specification. No other bench was run at this corner.
+
+8. Not covered
 ==============
 
 The run covers one nominal run per bench and corner. No mismatch sample
 was run at a crossing, and the whole-macro benches (``far_corner``,
 ``checkerboard``, ``power``, ``leakage``) and ``sense_offset`` were not run.
 The slice ran at code 01 only, so its rows at code 11 were not judged at
-the crossings. The ``sf`` and ``fs`` corners have no crossing in this set.
+the crossings. The ``sf`` corner has no crossing in this set, and ``fs`` has the one of section 7.
 The wire R and C of the array did not follow the kit's res and cap
 settings in this run (section 1), so no run moved the interconnect against
 the transistors. Since then the array's computed wire resistance follows

@@ -41,8 +41,11 @@ periphery is hand-written SPICE on the schematic, with estimated wire
 loads. A run of this kind is called "extracted core" below.
 
 Unless another run is named, every figure comes from one run of
-``.ci/run`` on a clean clone of commit 01276c0 with an empty HOME on
-2026-12-25, called "the CI run" below. Figures of the model say so.
+``.ci/run`` on a clean clone of commit 65c6d34 with an empty HOME on
+2026-12-25, called "the CI run" below, which ended SIGNOFF OPEN with two
+items in ``signoff/pending`` (section 11). Sections 8, 9 and 10 still give
+the run of commit 01276c0, the design before the standby cut and the sleep
+mode, and say so. Figures of the model say so.
 
 2. Pins
 =======
@@ -60,6 +63,7 @@ Pin                       Direction  Function
 ``sae``                   in         sense enable, 2.0 ns after the ``clk`` rise
 ``trim1``, ``trim0``      in         static assist code, default 01
 ``assist_dis``            in         static, 1 keeps every header on during writes
+``sleep``                 in         static, 1 holds the data at the lowest current (section 13)
 ``dout15`` ... ``dout0``  out        read data, held from one read to the next
 ``vdd``, ``vss``          supply     1.62 to 1.98 V
 ========================  =========  ====================================================
@@ -96,7 +100,8 @@ after ``clk`` and fall with it. ``dout`` changes only after a read and
 holds its value through writes and idle cycles.
 
 The setup and hold times of the input register are given below from
-``make crossings`` (bench ``unit_inreg``, schematic, run on 2026-12-25),
+``signoff sim`` of bench ``unit_inreg`` at each corner (schematic, run on
+2026-12-25 after the flip-flops gained their input inverter),
 for inputs changed 0.3 ns before and after the edge, with the searched
 times. A negative setup time means that the input may change after the
 edge.
@@ -105,13 +110,14 @@ edge.
 Corner     Clock to q  Setup   Hold
            ns          ps      ps
 =========  ==========  ======  ======
-tt         0.305       -43     111
-ss_cold    0.449       -26     154
-ff_hot     0.242       -50     94
+tt         0.310       41      62
+ss_cold    0.456       111     83
+ff_hot     0.241       9       52
+sf_hot     0.372       52      83
+fs_hot     0.393       30      52
 =========  ==========  ======  ======
 
-Setup and hold of 0.3 ns therefore hold with margin at the corners run;
-``sf_hot`` and ``fs_hot`` were not run for this table. The
+Setup and hold of 0.3 ns therefore hold at every corner. The
 read access time, from the ``clk`` rise to ``dout`` at 50% into its load,
 for the far row and column, is given below from the CI run (extracted core,
 schematic periphery).
@@ -120,12 +126,12 @@ schematic periphery).
 Corner             Access  Limit
                    ns      ns
 =================  ======  =====
-tt                 2.54    5.0
-ss_cold            2.81    5.0
-ff_hot             2.43    5.0
-sf_hot             2.67    5.0
-fs_hot             2.71    5.0
-ss, 1.62 V, 100 C  2.82    5.0
+tt                 2.57    5.0
+ss_cold            2.84    5.0
+ff_hot             2.45    5.0
+sf_hot             2.71    5.0
+fs_hot             2.75    5.0
+ss, 1.62 V, 100 C  2.85    5.0
 =================  ======  =====
 
 The reads of rows 14 and 15 in column 15 at ss_cold (bench
@@ -135,8 +141,8 @@ The reads of rows 14 and 15 in column 15 at ss_cold (bench
 
 Every corner is also inside the stretch limit of 3.5 ns. Inside the range
 the external ``sae`` sets the sensing time, and the far wordline
-detector's ``wl_ok`` comes 0.15 ns (ss_cold) to 1.11 ns (ff_hot) ahead of
-it. ``sae_i`` follows ``sae`` by 0.10 to 0.16 ns.
+detector's ``wl_ok`` comes 0.18 ns (ss_cold) to 1.10 ns (ff_hot) ahead of
+it. ``sae_i`` follows ``sae`` by 0.11 to 0.18 ns.
 
 
 5. Electrical figures
@@ -151,21 +157,25 @@ mismatch.
 =======================================  ====  =======  ======  ======  ======  ===========
 Figure                                   tt    ss_cold  ff_hot  sf_hot  fs_hot  Limit
 =======================================  ====  =======  ======  ======  ======  ===========
-Read SNM, mean - 3 sigma (mV)            335   341      291     226     337     50 or more
-Read SNM, bitlines at vdd + 120 mV (mV)  332   338      287     223     333     50 or more
+Read SNM, mean - 3 sigma (mV)            328   338      284     220     331     50 or more
+Read SNM, bitlines at vdd + 120 mV (mV)  325   335      279     217     328     50 or more
 Write trip margin, code 01 (mV)          990   670      1200    1040    800     250 or more
 Hold SNM, code 11 (mV)                   426   467      375     335     264     150 or more
-Bitline differential at sae_i (mV)       1841  1561     1976    1649    1657    63 or more
-vddc at its level by the wordline (mV)   26.2  21.5     25.5    26.0    29.1    50 or less
+Bitline differential at sae_i (mV)       1835  1590     1984    1635    1655    63 or more
+vddc at its level by the wordline (mV)   30.0  23.4     32.0    28.6    34.7    50 or less
 =======================================  ====  =======  ======  ======  ======  ===========
 
-Over mismatch, the write trip margin at code 01 is 481 mV at mean minus 3
-sigma of 20 samples at ss_cold (mean 653 mV), and the hold SNM at code 11
-is 225 mV at fs_hot (mean 259 mV). The sense amplifier's offset has a sigma
-of 10.4 mV over 40 samples at ss_cold, so the differential at ``sae_i`` is
-149 sigma. The standby leakage is 0.63 nA a bit at ff_hot (limit 10 nA),
-and the power at 50 MHz with alternating reads and writes is 0.416 mW at tt
-(limit 0.5 mW). Leakage and power were run only at these specified
+Over mismatch, the write trip margin at code 01 is 528 mV at mean minus 3
+sigma of 20 samples at ss_cold, and the hold SNM at code 11 is 208 mV at
+fs_hot. The sense amplifier's offset has a sigma of 10.45 mV over 40
+samples at ss_cold, so the differential at ``sae_i`` is 152 sigma. The
+array's standby leakage, with its headers and precharge, is 0.64 nA a bit
+at ff_hot (limit 10 nA). The whole macro with the clock stopped low draws
+5.54 uA at ff_hot in the worse register state (project limit 7.7 uA),
+2.87 uA of it in the ladder, 2.59 uA in the periphery and 0.08 uA in the
+core (section 13). The power at 50 MHz, with reads and writes alternating
+so that every written cell flips and every output toggles, is 0.461 mW at
+tt (limit 0.5 mW). Leakage and power were run only at these specified
 corners.
 
 The read butterflies of the 40 mismatch samples at sf_hot, the corner of
@@ -186,7 +196,7 @@ the wordline is off, so ``vddc`` is back at ``vdd`` before the next access.
 With ``assist_dis`` high the headers stay on and ``vtap`` is held at
 ``vdd``.
 
-``assist_ref`` is a ladder of 18 equal ``res_high_po`` units with taps at
+``assist_ref`` is a ladder of 18 equal ``res_high_po`` units of 0.35 x 45 um with taps at
 3, 2, 1 and 0 eighteenths of ``vdd``, selected by ``trim[1:0]``. The level
 of ``vddc`` at each code, settled, is given below from ``make vddc-table``
 (bench ``vddc_table``, schematic header and ladder, ``tables/vddc.csv``).
@@ -196,11 +206,11 @@ Code 00 is the shallowest and 11 the deepest.
 Corner     Code 00   Code 01   Code 10   Code 11   Smallest step   Ladder
            mV        mV        mV        mV        mV              uA
 =========  ========  ========  ========  ========  ==============  ===========
-tt         1306.6    1216.4    1123.9    1029.4    90.2            7.46
-ss_cold    1363.8    1285.6    1203.9    1119.3    78.2            6.26
-ff_hot     1231.5    1131.1    1028.7    924.4     100.4           9.02
-sf_hot     1166.5    1085.6    1002.3    917.2     80.9            6.44
-fs_hot     1075.3    993.8     910.4     825.3     81.5            6.48
+tt         1304.7    1214.4    1122.0    1027.5    90.3            2.19
+ss_cold    1362.4    1284.0    1202.3    1117.7    78.4            1.84
+ff_hot     1227.9    1127.6    1025.5    921.7     100.4           2.61
+sf_hot     1164.4    1083.4    1000.1    915.0     81.0            1.89
+fs_hot     1072.2    990.7     907.5     822.7     81.5            1.88
 =========  ========  ========  ========  ========  ==============  ===========
 
 The codes are ordered at every corner and adjacent codes differ by 78 mV
@@ -233,9 +243,11 @@ at the far end of the wordlines.
    rejected (result 4) and keeps the default code 01.
 
 The March C- sequencer of section 10 runs the same procedure in logic, and
-holds each new code for 32 cycles before its first write, because the
-selected tap settles into the 2 pF of ``vtap`` decoupling in about 400 ns.
-One code costs up to 80 cycles.
+holds each new code for 65 cycles (1.3 us) before its first write, five
+time constants of the selected tap into the 2 pF of ``vtap`` decoupling at
+ss_cold (258 ns, bench ``unit_assist_ref``, the CI run), after which the tap
+is within 0.6 mV of its code at every corner.
+One code costs up to 113 cycles.
 
 The bench ``trim`` runs the procedure on the far-column slice. Besides the
 reads it checks the cell states of the whole column before every ``clk``
@@ -505,31 +517,36 @@ failure was made through ``d_cosim``.
 
 The macro is signed off by ``signoff run`` over the configurations in
 ``signoff/``, which ``make test`` runs after the unit tests. Only its last
-line ``SIGNOFF PASS`` is a sign-off. In the CI run every configuration ended
-``SIGNOFF PASS``: the 33 rows of ``sram16x16`` (the specification's and the
-project's), the drawn cells' DRC and LVS, the locked limits and the four
-planted faults. ``signoff/pending`` is empty.
+line ``SIGNOFF PASS`` is a sign-off. In the CI run the four drawn-cell
+configurations ended ``SIGNOFF PASS`` and ``sram16x16`` ended ``SIGNOFF
+OPEN``: every row of the specification and of the project was met but
+``retention_snm`` (11 mV at sf_hot against 100 mV, section 13), and the
+stretch figure ``lowest_supply`` was not measured, because the failure
+model's write trip search met a sample that flipped with the bitline at
+``vdd``, which the search now fails. Both stand in ``signoff/pending``.
 
 The planted faults are patches applied to a copy, and each turns a passing
-row into a failing one. They are listed below.
+row into a failing one. They are listed below, each caught in the CI run.
 
-======================  =============================================  ==============================================
-Fault                   Slip                                           Caught by
-======================  =============================================  ==============================================
-``wlsense_input_slip``  row 14's detector input on row 15's far end    ``checkerboard_far_deep``, 1 to 2 bit errors
-``array_layout_slip``   a via left out of the wordline strap           LVS of ``array16x16``
-``rowdec_driver_slip``  row 15's driver PMOS 1.8 um long, not 0.18 um  ``wordline_driver_budget``, 1.48 ns at ss_cold
-``march_trim_no_step``  the trim keeps its first passing code          ``march_bench_failures``, 29 differences
-======================  =============================================  ==============================================
+=============================  =============================================  ==============================================
+Fault                          Slip                                           Caught by
+=============================  =============================================  ==============================================
+``wlsense_input_slip``         row 14's detector input on row 15's far end    ``checkerboard_far_deep``, 1 to 2 bit errors
+``array_layout_slip``          a via left out of the wordline strap           LVS of ``array16x16``
+``rowdec_driver_slip``         row 15's driver PMOS 1.8 um long, not 0.18 um  ``wordline_driver_budget``, 1.48 ns at ss_cold
+``march_trim_no_step``         the trim keeps its first passing code          ``march_bench_failures``, 29 differences
+``colhead_leaker_length_slip`` the header's leakage copies at 0.15 um         ``column_sleep_current``, 36.1 nA at ff_hot
+=============================  =============================================  ==============================================
 
 The driver slip also moves the bitline model: on the patched copy the
 model's differential at ``sae_i`` at ss_cold falls from 1671 to 706 mV and
 ``sae_i`` moves from 2.18 to 4.05 ns after ``clk``, because the model takes
-its wordline from row 15 (``model_bitline``, ss_cold, run on 2026-12-25).
+its wordline from row 15 (``model_bitline``, ss_cold, run on 2026-12-25,
+the design before the standby cut).
 
-In the CI run the sign-off took 1190 s on this machine's 8 cores and 139.7
-CPU-minutes, and the whole of ``.ci/run`` 1213 s. The longest run is the
-whole-array checkerboard, which runs as two halves at once.
+In the CI run the sign-off took 2227 s on this machine's 8 cores and 210.0
+CPU-minutes, and the whole of ``.ci/run`` 2254 s, which is over the
+budget of 30 minutes and 200 CPU-minutes.
 
 12. Drawn core
 ==============
@@ -553,7 +570,7 @@ Cell                           Size              Area per bit
 =============================  ================  ============
 bitcell                        4.92 x 2.30 um    11.3 um2
 array16x16                     78.72 x 36.80 um  11.3 um2
-core16x16 (array and headers)  78.72 x 43.83 um  13.5 um2
+core16x16 (array and headers)  78.72 x 48.13 um  14.8 um2
 =============================  ================  ============
 
 Each drawn cell passes the kit's KLayout deck and Magic's full rules with
@@ -568,3 +585,70 @@ shapes).
 
 .. image:: layout_core.png
 
+13. Sleep mode
+==============
+
+A static ``sleep`` pin holds the data at the lowest current. It may change
+only while ``clk`` is low and no access is under way, 5 ns or more after
+the ``clk`` fall. While it is high the macro ignores ``clk`` and ``sae``, and
+``we``, ``addr`` and ``din`` may take any level, because every input pin
+drives gates alone.
+
+At entry the periphery's switch (a 400/0.25 um PMOS in ``sleepctl``) turns
+off and a pull-down takes the gated supply ``vddp`` to ground, so the
+flip-flops and latches lose their state. ``wa`` stays high from the
+always-on supply, so every header is off, and the clamps take each column's
+``vddc`` down to the write level of the trimmed code, as in a write, with
+the keepers still on. About 20 ns later the late sleep net turns the ladder,
+the keepers and the clamps off and switches on the header's leakage copies,
+which hold ``vddc`` where the clamps left it. ``dout`` is held low by a
+clamp in each sense amplifier for the whole of the sleep.
+
+On wake the switch turns the periphery back on in about 1.5 ns and the
+headers restore ``vddc``. The first clock edge after wake captures the
+inputs again. A read may start 20 ns after ``sleep`` falls. An assisted
+write must wait until the tap has settled from ``vdd`` to its code, at most
+1.59 us (code 00, fs_hot), and ``trim`` or ``assist_dis`` may be
+used to write earlier without the assist.
+
+The figures of the sleep mode come from the CI run. The currents are
+whole-macro averages of the strap currents over a 10 ns window of the
+``far_corner`` transient, in the worse register state
+before entry (extracted core, schematic periphery). The level, its drift
+over the 100 ns interval and the wake times come from ``slice_far`` at
+code 11, and the retention SNM from ``retention_snm`` (extracted header).
+
+The figures of the sleep mode at each corner are in the table below.
+
+==================================================  ======  =======  ======  ======  ======  ===========
+Figure                                              tt      ss_cold  ff_hot  sf_hot  fs_hot  Limit
+==================================================  ======  =======  ======  ======  ======  ===========
+Standby, whole macro, worse state (uA)              2.33    1.96     5.54    1.89    3.79    7.7 (ff_hot)
+Sleep, whole macro, worse state (uA)                0.444   0.487    0.176   0.441   0.150   0.5 (ff_hot)
+vddc after entry, code 11 (mV)                      942     1056     850     852     710     none
+vddc drift through 100 ns of sleep (mV)             0.10    1.28     0.40    0.31    0.83    10
+Long-sleep level, one column (mV)                   775     586      933     126     814     none
+Retention SNM, lower level (mV)                     332     192      361     11      256     100
+Sleep fall to vddp within 50 mV (ns)                1.17    1.51     0.95    1.39    1.41    
+Sleep fall to vddc within 50 mV (ns)                1.85    2.43     1.57    2.27    2.31    
+Sleep fall to the first read's data (ns)            22.5    22.7     22.4    22.6    22.6    25
+Wake to tap within 2 mV, code 00 (us)               1.48    1.52     1.43    1.46    1.59    
+==================================================  ======  =======  ======  ======  ======  ===========
+
+Only the ff_hot currents are held by rows. At the other corners the sleep
+window, 45 ns after entry, still holds part of the entry transient, so
+those figures are not settled leakage. The macro's sleep current at ff_hot, 0.176 uA, holds the array with
+its headers and precharge (0.161 uA), the ladder
+(0.005 uA) and the periphery behind its switch with the sleep
+buffer (0.010 uA), against the limit of 0.5 uA. The retention SNM
+is the hold margin of a cell, bitlines at ``vdd``, at the lower of the level
+after the entry window and the level that a long sleep reaches. Over 20
+fixed-seed samples at ss_cold its mean minus 3 sigma is 129 mV.
+
+A long sleep at sf_hot is not safe. There the cells' off pull-downs leak
+``vddc`` down faster than the header's copies leak it up, and the level
+that a long sleep reaches is 126 mV, where the hold margin is 11 mV. The
+drift is slow (the slice holds every cell through its 100 ns sleep), but
+this release does not guarantee retention for sleeps of tens of
+microseconds or more at the fast-n, slow-p corner and 100 C. The row stands
+open in ``signoff/pending``.

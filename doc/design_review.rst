@@ -305,3 +305,130 @@ does about each finding.
        CPU-minutes a run, and the 20-sample set is a make target.
      - ``make test`` prints the wall and CPU time of every configuration
        and the total.
+
+6. Review of the specification as built
+=======================================
+
+With every row of the specification met, the landed design was reviewed
+again, and each finding below was seen in a run of it. The table below
+gives the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 5.1
+     - serious
+     - The README and the datasheet gave the array's standby row (0.63 nA
+       a bit at ff_hot, the array with its headers and precharge) as the
+       macro's. With the clock stopped low the whole macro drew 18.6 uA
+       at ff_hot: the tap ladder 9.0 uA and the periphery about 9.1 uA,
+       mostly large 0.15 um PMOS drivers that are off at rest.
+     - Each part of the macro has its own supply strap, and ``far_corner``
+       ends with the clock stopped low in both register states, taking
+       the current of each strap from the transient. The documents give
+       the whole macro beside the array's row.
+     - ``far_corner`` at every corner; row ``standby_current``
+       (5.54 uA at ff_hot in the CI run).
+   * - 5.2
+     - serious
+     - The power sequence wrote 0xAAAA every time, because the row parity
+       and the inverse flag cancelled, so half the writes flipped nothing
+       and ``dout`` never toggled after the first read.
+     - Each write of the power sequence stores the inverse of its row,
+       and the rows alternate in parity, so every written cell flips and
+       every output toggles.
+     - ``tests/test_pattern.py``; row ``power_50mhz`` (0.461 mW at tt).
+   * - 5.3
+     - moderate
+     - The write trip search never checked that the cell held its state
+       before the wordline rose, and a cell flipped at every level, the
+       bitline at ``vdd`` included, was given a margin of ``vdd``.
+     - Each trial records the smallest split of the cell before the
+       wordline rises, and the search fails on a cell that lost its
+       state or that flipped with the bitline at ``vdd``.
+     - ``tests/test_trip.py``; rows ``write_trip_margin`` and
+       ``write_trip_margin_mismatch``.
+   * - 5.4
+     - minor
+     - At fs, -40 C and 1.62 V the write trip margin at code 01 is
+       640 mV, below ss_cold's 670 mV, at a crossing that no locked
+       corner covers.
+     - Recorded with the crossings.
+     - ``doc/crossings.rst``, section 7.
+
+7. Review of the plan changes for standby, sleep and the drawn macro
+====================================================================
+
+The standby cut, the sleep mode and the drawn macro were reviewed as plan
+changes before they were built. The table below gives what the design
+does about each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 6.1
+     - serious
+     - Every rising edge from ``clk`` to the far wordline is pulled up by
+       a PMOS that is off at rest. At L = 0.2 each would be about 58%
+       slower at ss_cold, and ``wl_ok`` would come after ``sae``.
+     - The read path's rising edges keep their 0.15 um PMOS. The cut goes
+       to the ladder, to the large final drivers of ``wa``, ``wen``,
+       ``pch_n`` and ``sae_i``, to the register's clock buffer and to the
+       flip-flops (design notes 32 to 35). The deep cut is the sleep mode.
+     - Rows ``interlock_ahead_of_sense_enable``, ``sense_enable_lag`` and
+       ``read_access`` at every corner.
+   * - 6.2
+     - serious
+     - The periphery's standby current depends on what the 21 flip-flops
+       hold, from about 2.4 to 11 uA, so a bench in the favourable state
+       passes while parts draw more.
+     - ``far_corner`` measures both states, every flip-flop holding 0
+       with 1 at its input and the reverse, and the larger is the figure.
+     - Row ``standby_current``; ``far_corner`` prints both states.
+   * - 6.3
+     - serious
+     - A ladder cut to about 1 uA would settle nine times slower into its
+       2 pF, and the sequencer's 32-cycle wait between trim codes would
+       leave 24 to 35 mV of the previous code.
+     - The ladder draws 2.87 uA at ff_hot (3.6 times the old
+       resistance). Its time constant is 258 ns at ss_cold, and the
+       sequencer waits 65 cycles (1.3 us), five time constants.
+     - Row ``tap_settled_after_code_step`` at every corner;
+       ``march_bench``.
+   * - 6.4
+     - serious
+     - Sleep as first planned had no retention level: the keeper pulls
+       ``vddc`` up with the header off, the off header floats it back to
+       ``vdd``, and a path of a few nA needs microseconds to milliseconds
+       to bring 75 fF down 100 mV.
+     - The keeper's gate is on the late sleep net, the header is 3.2/0.2,
+       and at entry the clamps take ``vddc`` to the code's write level
+       before the ladder turns off. Off copies of the cells' pull-ups and
+       pull-downs hold it there (design notes 28 and 31).
+     - Rows ``retention_level_held``, ``data_kept_through_sleep`` and their
+       mismatch rows, ``retention_snm`` and ``retention_snm_mismatch``.
+       The long-sleep level at sf_hot is open (``signoff/pending``).
+   * - 6.5
+     - serious
+     - The standby, sleep and drawn-macro work as first written would add
+       100 to 160 CPU-minutes to a sign-off at 171.
+     - The standby and sleep currents lengthen the ``far_corner`` runs,
+       and sleep, wake and read-back lengthen the ``slice_far`` runs; the
+       retention SNM is a DC bench of one column; the load columns of the
+       column benches carry the header's write-time devices alone.
+     - ``make test`` prints the time of each configuration. The CI run of
+       commit 65c6d34 took 210.0 CPU-minutes for the sign-off and 2254 s
+       for the whole of ``.ci/run`` on 8 cores, over the 200 CPU-minutes
+       and the half hour of the budget, so this finding is still open.

@@ -140,34 +140,33 @@ SLEEP_ENTRY = 45 * NS
 RETENTION = 100 * NS
 WAKE = 20 * NS
 
+# The settled sleep is a second transient of far_corner, from its operating
+# point into a sleep raised at 1 ns, whose current is averaged over the
+# last quarter of the run.
+SLEEP_RUN = 20e-6
+SLEEP_WINDOW = (15e-6, 20e-6)
+
 
 def standby_tail(cycles):
-    """Clock stopped low in both register states, then a sleep after each.
+    """Clock stopped low in both register states.
 
     Cycle 10 reads row 0, capturing zeros, and ones follow at the inputs, so
     every flip-flop holds 0 with 1 at d. Cycle 11 writes 0xFFFF into row 15,
-    capturing ones, and zeros follow, the reverse state. The sleep after it
-    ends in a wake and a read of row 0 that sets the first state again
-    before the second sleep. Both standby windows come before any sleep,
-    because the tap settles for microseconds after a wake.
+    capturing ones, and zeros follow, the reverse state. The sleep current
+    comes from a second transient of the same deck, which starts in the
+    settled sleep (SLEEP_RUN).
     """
     start = rise_time(len(cycles))
     second = start + 0.5 * PERIOD + SETTLE + WINDOW
-    first_sleep = second + 0.5 * PERIOD + SETTLE + WINDOW
-    third = first_sleep + SLEEP_ENTRY + WINDOW + WAKE
-    second_sleep = third + 0.75 * PERIOD
-    stop = second_sleep + SLEEP_ENTRY + WINDOW + 2 * NS
+    stop = second + 0.5 * PERIOD + SETTLE + WINDOW + 2 * NS
     windows = {
-        "standby_a": (second - WINDOW, second),
-        "standby_b": (first_sleep - WINDOW, first_sleep),
-        "sleep_b": (first_sleep + SLEEP_ENTRY, first_sleep + SLEEP_ENTRY + WINDOW),
-        "sleep_a": (second_sleep + SLEEP_ENTRY, second_sleep + SLEEP_ENTRY + WINDOW),
+        "standby_a": (second - NS - WINDOW, second - NS),
+        "standby_b": (stop - 2 * NS - WINDOW, stop - 2 * NS),
     }
     reads_zeros, writes_ones = Cycle(False, 0), Cycle(True, ROWS - 1, 0xFFFF)
-    return Tail(cycles=(reads_zeros, writes_ones, reads_zeros), rises=(start, second, third),
-                inputs_at=(rise_time(len(cycles) - 1) + HOLD, start + HOLD, second + HOLD),
-                sleeps=((first_sleep, first_sleep + SLEEP_ENTRY + WINDOW), (second_sleep, stop + NS)),
-                windows=windows, retention=(), stop=stop, final_inputs=1)
+    return Tail(cycles=(reads_zeros, writes_ones), rises=(start, second),
+                inputs_at=(rise_time(len(cycles) - 1) + HOLD, start + HOLD),
+                sleeps=(), windows=windows, retention=(), stop=stop)
 
 
 def sleep_tail(cycles):

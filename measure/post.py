@@ -17,7 +17,7 @@ from measure.retention import retention_figures
 from measure.snm import snm_from_files
 from measure.trip import trip_from_file
 from measure.waves import (disturbed_cells, far_column_figures, read_cells, read_results, read_waves,
-                           sleep_figures, supply_figures)
+                           sleep_figures, sleep_supply_figures, supply_figures)
 
 
 def run_folder():
@@ -65,6 +65,7 @@ def macro(bench):
     extra = tail(bench, cycles)
     if extra and extra.windows:
         figures.update(supply_figures(waves, extra, vdd))
+        figures.update(sleep_supply_figures(read_waves(folder / f"{bench}_sleep.txt"), vdd))
     if extra and extra.retention:
         figures.update(sleep_figures(waves, extra, expected(cycles, image)[1], vdd, columns[-1]))
     return figures

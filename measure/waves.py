@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.curves import SweepError
-from measure.pattern import COLUMNS, PERIOD, SAMPLE_BEFORE_RISE, expected, rise_time
+from measure.pattern import COLUMNS, PERIOD, SAMPLE_BEFORE_RISE, SLEEP_RUN, SLEEP_WINDOW, expected, rise_time
 
 
 def read_waves(path):
@@ -225,31 +225,54 @@ def window_average(waves, name, start, stop):
     return float(np.trapezoid(samples, points) / (stop - start))
 
 
+def part_currents(waves, name, start, stop, vdd, asleep):
+    """Current of each part in one window, in uA, with sleep and clk checked.
+
+    Every part draws from vdd through its own strap, so a part that reads
+    negative means a window that has not settled or current that crosses
+    between the straps, and no figure is taken from it.
+    """
+    if (window_average(waves, "v(sleep)", start, stop) > vdd / 2) != asleep:
+        raise SweepError(f"sleep is {'low' if asleep else 'high'} in the {name} window")
+    if window_average(waves, "v(clk)", start, stop) > 0.1 * vdd:
+        raise SweepError(f"clk is not low in the {name} window")
+    currents = {part: 1e6 * window_average(waves, wave_name, start, stop)
+                for part, wave_name in PARTS.items()}
+    for part, value in currents.items():
+        if value < 0:
+            raise SweepError(f"the {part} reads {value:.4g} uA in the {name} window")
+    return currents
+
+
+def part_figures(mode, states):
+    """Total, per bit and by part of the state that draws most."""
+    totals = {name: sum(parts.values()) for name, parts in states.items()}
+    worst = max(sorted(totals), key=totals.get)
+    figures = {f"{mode}_ua": totals[worst], f"{mode}_per_bit_na": 1000.0 * totals[worst] / 256}
+    for part, value in states[worst].items():
+        figures[f"{mode}_{part}_ua"] = value
+    return figures, totals
+
+
 def supply_figures(waves, tail, vdd):
-    """Macro current by part in each window of the tail, in uA, worst state picked."""
-    states = {}
-    for name, (start, stop) in tail.windows.items():
-        asleep = window_average(waves, "v(sleep)", start, stop) > vdd / 2
-        if asleep != name.startswith("sleep"):
-            raise SweepError(f"sleep is {'high' if asleep else 'low'} in the {name} window")
-        if window_average(waves, "v(clk)", start, stop) > 0.1 * vdd:
-            raise SweepError(f"clk is not low in the {name} window")
-        states[name] = {part: 1e6 * window_average(waves, wave_name, start, stop)
-                        for part, wave_name in PARTS.items()}
-    figures = {}
-    for mode in ("standby", "sleep"):
-        names = sorted(name for name in states if name.startswith(mode))
-        if not names:
-            raise SweepError(f"the sequence has no {mode} window")
-        totals = {name: sum(states[name].values()) for name in names}
-        worst = max(names, key=totals.get)
-        figures[f"{mode}_ua"] = totals[worst]
-        figures[f"{mode}_per_bit_na"] = 1000.0 * totals[worst] / 256
-        for part, value in states[worst].items():
-            figures[f"{mode}_{part}_ua"] = value
-        for name in names:
-            figures[f"{name}_ua"] = totals[name]
+    """Macro current by part in each standby window of the tail, worse state picked."""
+    names = sorted(name for name in tail.windows if name.startswith("standby"))
+    if not names:
+        raise SweepError("the sequence has no standby window")
+    states = {name: part_currents(waves, name, *tail.windows[name], vdd, asleep=False)
+              for name in names}
+    figures, totals = part_figures("standby", states)
+    for name in names:
+        figures[f"{name}_ua"] = totals[name]
     return figures
+
+
+def sleep_supply_figures(waves, vdd):
+    """Macro current by part in the settled sleep run."""
+    if waves["time"][-1] < SLEEP_RUN - 1e-12:
+        raise SweepError(f"the sleep run stopped at {waves['time'][-1] * 1e9:.2f} ns")
+    states = {"sleep": part_currents(waves, "sleep", *SLEEP_WINDOW, vdd, asleep=True)}
+    return part_figures("sleep", states)[0]
 
 
 def settle_after(time, values, target, band, start):

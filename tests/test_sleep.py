@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from measure.curves import SweepError
-from measure.pattern import PERIOD, SEQUENCES, expected, tail
-from measure.waves import sleep_figures, supply_figures, window_average
+from measure.pattern import PERIOD, SEQUENCES, SLEEP_RUN, SLEEP_WINDOW, expected, tail
+from measure.waves import sleep_figures, sleep_supply_figures, supply_figures, window_average
 
 VDD = 1.98
 STEP = 50e-12
@@ -38,11 +38,7 @@ def standby_waves(currents, extra=None):
     cycles, _ = SEQUENCES["far_corner"]()
     ending = tail("far_corner", cycles)
     time = np.arange(0.0, ending.stop + STEP / 2, STEP)
-    waves = {"time": time, "v(clk)": np.zeros_like(time)}
-    sleep = []
-    for start, stop in ending.sleeps:
-        sleep += [(start, VDD), (stop, 0.0)]
-    waves["v(sleep)"] = level_wave(time, sleep)
+    waves = {"time": time, "v(clk)": np.zeros_like(time), "v(sleep)": np.zeros_like(time)}
     for index, name in enumerate(("i_core", "i_ref", "i_per")):
         values = np.full_like(time, 1e-3)
         for window, (start, stop) in ending.windows.items():
@@ -54,15 +50,24 @@ def standby_waves(currents, extra=None):
     return waves, ending
 
 
+def sleep_waves(core=0.05e-6, ladder=1e-9, periphery=4e-9, stop=SLEEP_RUN):
+    """Settled sleep run: sleep high, clk low, constant part currents."""
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+    waves = {"time": time, "v(clk)": np.zeros_like(time), "v(sleep)": np.full_like(time, VDD)}
+    for name, value in (("i_core", core), ("i_ref", ladder), ("i_per", periphery)):
+        waves[name] = np.full_like(time, value)
+    # the first nanoseconds may hold what the window must not pick up
+    waves["i_core"][time < SLEEP_WINDOW[0] - 1e-9] = 1e-3
+    return waves
+
+
 CURRENTS = {
     "standby_a": (0.16e-6, 2.5e-6, 3.0e-6),
     "standby_b": (0.17e-6, 2.5e-6, 1.2e-6),
-    "sleep_a": (0.05e-6, 1e-9, 4e-9),
-    "sleep_b": (0.06e-6, 1e-9, 3e-9),
 }
 
 
-def test_known_standby_and_sleep_currents():
+def test_known_standby_currents():
     waves, ending = standby_waves(CURRENTS)
     figures = supply_figures(waves, ending, VDD)
     assert figures["standby_ua"] == pytest.approx(5.66, rel=1e-6)
@@ -70,17 +75,23 @@ def test_known_standby_and_sleep_currents():
     assert figures["standby_ladder_ua"] == pytest.approx(2.5, rel=1e-6)
     assert figures["standby_core_ua"] == pytest.approx(0.16, rel=1e-6)
     assert figures["standby_per_bit_na"] == pytest.approx(5660 / 256, rel=1e-6)
-    assert figures["sleep_ua"] == pytest.approx(0.064, rel=1e-6)
-    assert figures["sleep_b_ua"] == pytest.approx(0.064, rel=1e-6)
+    assert figures["standby_b_ua"] == pytest.approx(3.87, rel=1e-6)
 
 
 def test_worse_register_state_is_picked_in_either_order():
-    swapped = dict(CURRENTS, standby_a=CURRENTS["standby_b"], standby_b=CURRENTS["standby_a"],
-                   sleep_a=CURRENTS["sleep_b"], sleep_b=CURRENTS["sleep_a"])
+    swapped = dict(standby_a=CURRENTS["standby_b"], standby_b=CURRENTS["standby_a"])
     for currents in (CURRENTS, swapped):
-        figures = supply_figures(standby_waves(currents)[0], standby_waves(currents)[1], VDD)
+        figures = supply_figures(*standby_waves(currents), VDD)
         assert figures["standby_ua"] == pytest.approx(5.66, rel=1e-6)
-        assert figures["sleep_ua"] == pytest.approx(0.064, rel=1e-6)
+
+
+def test_known_sleep_current():
+    figures = sleep_supply_figures(sleep_waves(), VDD)
+    assert figures["sleep_ua"] == pytest.approx(0.055, rel=1e-6)
+    assert figures["sleep_core_ua"] == pytest.approx(0.05, rel=1e-6)
+    assert figures["sleep_ladder_ua"] == pytest.approx(0.001, rel=1e-6)
+    assert figures["sleep_periphery_ua"] == pytest.approx(0.004, rel=1e-6)
+    assert figures["sleep_per_bit_na"] == pytest.approx(55 / 256, rel=1e-6)
 
 
 def test_window_average_of_a_ramp():
@@ -94,21 +105,34 @@ def test_missing_current_fails():
     del waves["i_per"]
     with pytest.raises(SweepError, match="no wave for i_per"):
         supply_figures(waves, ending, VDD)
+    waves = sleep_waves()
+    del waves["i_ref"]
+    with pytest.raises(SweepError, match="no wave for i_ref"):
+        sleep_supply_figures(waves, VDD)
 
 
 def test_window_past_the_run_fails():
     waves, ending = standby_waves(CURRENTS)
-    keep = waves["time"] < ending.windows["sleep_b"][0]
+    keep = waves["time"] < ending.windows["standby_b"][0]
     short = {name: values[keep] for name, values in waves.items()}
     with pytest.raises(SweepError, match="outside the run"):
         supply_figures(short, ending, VDD)
+    with pytest.raises(SweepError, match="sleep run stopped"):
+        sleep_supply_figures(sleep_waves(stop=SLEEP_WINDOW[1] / 2), VDD)
 
 
-def test_sleep_low_in_a_sleep_window_fails():
-    waves, ending = standby_waves(CURRENTS)
+def test_sleep_low_in_the_sleep_run_fails():
+    waves = sleep_waves()
     waves["v(sleep)"] = np.zeros_like(waves["time"])
     with pytest.raises(SweepError, match="sleep is low in the sleep"):
-        supply_figures(waves, ending, VDD)
+        sleep_supply_figures(waves, VDD)
+
+
+def test_sleep_high_in_a_standby_window_fails():
+    def asleep(waves, ending):
+        waves["v(sleep)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(SweepError, match="sleep is high in the standby"):
+        supply_figures(*standby_waves(CURRENTS, asleep), VDD)
 
 
 def test_running_clock_in_a_standby_window_fails():
@@ -117,6 +141,18 @@ def test_running_clock_in_a_standby_window_fails():
     waves, ending = standby_waves(CURRENTS, clock)
     with pytest.raises(SweepError, match="clk is not low"):
         supply_figures(waves, ending, VDD)
+
+
+@pytest.mark.parametrize("part", [0, 1, 2])
+def test_negative_part_fails(part):
+    currents = dict(CURRENTS)
+    values = list(currents["standby_b"])
+    values[part] = -0.18e-6
+    currents["standby_b"] = tuple(values)
+    with pytest.raises(SweepError, match="reads -0.18 uA in the standby_b window"):
+        supply_figures(*standby_waves(currents), VDD)
+    with pytest.raises(SweepError, match="the ladder reads"):
+        sleep_supply_figures(sleep_waves(ladder=-2e-9), VDD)
 
 
 # ---------------------------------------------------------------- retention and wake

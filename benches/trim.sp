@@ -21,7 +21,7 @@ trim  checkerboard and inverse on the far column of the slice at one assist code
 
 .control
 set num_threads=1
-tran 20p 1607n 0 250p
+tran 20p 1287n 0 250p
 set wr_singlescale
 set wr_vecnames
 linearize v(clk) v(dout15) v(xsram.vddc15) v(xsram.xarray.xc0_15.q) v(xsram.xarray.xc0_15.qb) v(xsram.xarray.xc1_15.q) v(xsram.xarray.xc1_15.qb) v(xsram.xarray.xc2_15.q) v(xsram.xarray.xc2_15.qb) v(xsram.xarray.xc3_15.q) v(xsram.xarray.xc3_15.qb) v(xsram.xarray.xc4_15.q) v(xsram.xarray.xc4_15.qb) v(xsram.xarray.xc5_15.q) v(xsram.xarray.xc5_15.qb) v(xsram.xarray.xc6_15.q) v(xsram.xarray.xc6_15.qb) v(xsram.xarray.xc7_15.q) v(xsram.xarray.xc7_15.qb) v(xsram.xarray.xc8_15.q) v(xsram.xarray.xc8_15.qb) v(xsram.xarray.xc9_15.q) v(xsram.xarray.xc9_15.qb) v(xsram.xarray.xc10_15.q) v(xsram.xarray.xc10_15.qb) v(xsram.xarray.xc11_15.q) v(xsram.xarray.xc11_15.qb) v(xsram.xarray.xc12_15.q) v(xsram.xarray.xc12_15.qb) v(xsram.xarray.xc13_15.q) v(xsram.xarray.xc13_15.qb) v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb) v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb)
@@ -51,7 +51,7 @@ let sample = 0
 let at     = 0
 let index  = 0
 echo "time d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15" > trim_cells.txt
-while sample <= 80
+while sample <= 64
   let at    = first_rise + sample * period - 0.5n
   let index = floor(at / step + 0.5)
   let s0 = d0[index]

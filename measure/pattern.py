@@ -101,15 +101,16 @@ def power():
 
 
 def trim():
-    """Far column at one assist code: checkerboard, inverse read back, checkerboard read back.
+    """Far column at one assist code: inverse written and read, then the checkerboard.
 
-    The cells start in the inverse, so every write of column 15 flips its cell.
+    The cells start in the checkerboard, so every write of column 15 flips
+    its cell, once each way, and each read checks the writes before it.
     """
-    cycles = [Cycle(True, row, checkerboard_word(row)) for row in range(ROWS)]
+    cycles = []
     for inverse in (True, False):
         cycles += [Cycle(True, row, checkerboard_word(row, inverse)) for row in range(ROWS)]
         cycles += [Cycle(False, row) for row in range(ROWS)]
-    return cycles, checkerboard_image(inverse=True)
+    return cycles, checkerboard_image()
 
 
 # ---------------------------------------------------------------- tails

@@ -57,16 +57,16 @@ def test_garbled_pass_results_fail(passes):
 # ---------------------------------------------------------------- sequence
 def test_trim_sequence_flips_every_far_cell_both_ways():
     cycles, image = trim()
-    assert len(cycles) == 80
+    assert len(cycles) == 64
     reads, final = expected(cycles, image)
-    assert sorted(reads) == list(range(32, 48)) + list(range(64, 80))
-    assert [reads[32 + row] for row in range(16)] == checkerboard_image(inverse=True)
-    assert [reads[64 + row] for row in range(16)] == checkerboard_image()
+    assert sorted(reads) == list(range(16, 32)) + list(range(48, 64))
+    assert [reads[16 + row] for row in range(16)] == checkerboard_image(inverse=True)
+    assert [reads[48 + row] for row in range(16)] == checkerboard_image()
     assert final == checkerboard_image()
     for row in range(16):
         written = [image[row] >> COLUMN & 1] + [cycle.word >> COLUMN & 1 for cycle in cycles
                                                 if cycle.write and cycle.row == row]
-        assert written in ([0, 1, 0, 1], [1, 0, 1, 0])
+        assert written in ([0, 1, 0], [1, 0, 1])
 
 
 # ---------------------------------------------------------------- one code
@@ -123,14 +123,14 @@ def write_run(folder, wrong_read=None, wrong_cell=None, missed=None, stop=None):
     (folder / "cells.txt").write_text("\n".join(cells) + "\n")
 
 
-def test_clean_run_passes_with_three_flips_a_cell(tmp_path):
+def test_clean_run_passes_with_two_flips_a_cell(tmp_path):
     write_run(tmp_path)
     found = bench.code_result(tmp_path, VDD)
-    assert found == bench.CodeResult(0, 0, 0, 24, 24)
+    assert found == bench.CodeResult(0, 0, 0, 16, 16)
     assert found.passed
 
 
-@pytest.mark.parametrize("index", [32, 79])
+@pytest.mark.parametrize("index", [16, 63])
 def test_wrong_read_in_either_pass_is_an_error(tmp_path, index):
     write_run(tmp_path, wrong_read=index)
     found = bench.code_result(tmp_path, VDD)
@@ -154,11 +154,11 @@ def states_of(tmp_path, text):
 
 @pytest.mark.parametrize("row", [0, 1])
 def test_first_write_missed_is_seen_only_in_the_cell_states(tmp_path, row):
-    # The inverse written next hides the missed flip from every read, and
-    # the cell is wrong from its first write to its second.
+    # The fixture's reads are right, so only the cell states show the missed
+    # flip, wrong from the cell's first write to its second.
     write_run(tmp_path, missed=row)
     found = bench.code_result(tmp_path, VDD)
-    assert found == bench.CodeResult(0, 16, 0, 23, 23)
+    assert found == bench.CodeResult(0, 32, 0, 15, 15)
     assert not found.passed
 
 
@@ -169,8 +169,8 @@ def test_undecided_state_is_wrong(tmp_path):
 
 def test_short_or_garbled_cell_table_fails(tmp_path):
     cycles, image = trim()
-    with pytest.raises(SweepError, match="81 samples"):
-        states_of(tmp_path, cell_table(cycles, image, samples=80))
+    with pytest.raises(SweepError, match="65 samples"):
+        states_of(tmp_path, cell_table(cycles, image, samples=64))
     text = cell_table(cycles, image)
     with pytest.raises(SweepError, match="d0 to d15"):
         states_of(tmp_path, text.replace(" d15", " q15", 1))
@@ -243,7 +243,7 @@ def search(tmp_path, monkeypatch):
         def simulate(folder, text, outputs):
             code = int(folder.name[-2:], 2)
             folder.mkdir(parents=True)
-            write_run(folder, wrong_read=None if first_pass is not None and code >= first_pass else 40)
+            write_run(folder, wrong_read=None if first_pass is not None and code >= first_pass else 20)
             return 1.0
 
         def write_margin(folder, code, header, netlist):

@@ -8,10 +8,11 @@ CONFIG  := signoff/sram16x16.toml
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-# The largest extracted run, the whole-array checkerboard, peaks at 2.4 GB,
-# so the parallelism is held to what the machine's memory can carry at
-# RUN_MB a run.
-RUN_MB  := 3000
+# The largest run, a whole-macro far_corner, peaks at 2.8 GB, so the
+# parallelism is held to what the machine's memory can carry at RUN_MB a
+# run, the peak with a tenth for margin. The sign-off prints the peak of
+# each configuration's largest run.
+RUN_MB  := 3100
 MEM_MB  := $(shell awk '/MemAvailable/ {print int($$2 / 1024)}' /proc/meminfo)
 JOBS    ?= $(shell n=$$(nproc); m=$$(( $(MEM_MB) / $(RUN_MB) )); [ $$m -lt 1 ] && m=1; [ $$m -lt $$n ] && n=$$m; echo $$n)
 
@@ -56,17 +57,17 @@ signoff: layout
 	@rm -f build/signoff.times; status=0; \
 	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    name=$$(basename $$config .toml); \
-	    /usr/bin/time -f "%e %U %S" -o build/signoff.$$name.time \
+	    /usr/bin/time -f "%e %U %S %M" -o build/signoff.$$name.time \
 	        $(SIGNOFF) run $$config -j $(JOBS) > build/signoff.$$name.log 2>&1; \
 	    cat build/signoff.$$name.log; \
-	    set -- $$(tail -n 1 build/signoff.$$name.time); wall=$$1; user=$$2; system=$$3; \
-	    echo "$$name $$wall $$user $$system" >> build/signoff.times; \
-	    awk -v name=$$name -v wall=$$wall -v cpu=$$user -v sys=$$system \
-	        'BEGIN { printf "time of %s: %.0f s wall, %.1f CPU-minutes\n", name, wall, (cpu + sys) / 60 }'; \
+	    set -- $$(tail -n 1 build/signoff.$$name.time); wall=$$1; user=$$2; system=$$3; peak=$$4; \
+	    echo "$$name $$wall $$user $$system $$peak" >> build/signoff.times; \
+	    awk -v name=$$name -v wall=$$wall -v cpu=$$user -v sys=$$system -v peak=$$peak \
+	        'BEGIN { printf "time of %s: %.0f s wall, %.1f CPU-minutes, largest run %.0f MB\n", name, wall, (cpu + sys) / 60, peak / 1024 }'; \
 	    tail -n 1 build/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	        { echo "sign-off of $$name did not end in PASS or OPEN"; status=1; }; \
 	done; \
-	awk '{ wall += $$2; cpu += $$3 + $$4 } END { printf "sign-off total: %.0f s wall, %.1f CPU-minutes\n", wall, cpu / 60 }' build/signoff.times; \
+	awk '{ wall += $$2; cpu += $$3 + $$4; if ($$5 > peak) peak = $$5 } END { printf "sign-off total: %.0f s wall, %.1f CPU-minutes, largest run %.0f MB (%d MB reserved a run)\n", wall, cpu / 60, peak / 1024, $(RUN_MB) }' build/signoff.times; \
 	exit $$status
 
 # ---------------------------------------------------------------- generated files

@@ -31,10 +31,16 @@ module march_seq (
     // first write. That is five time constants of the shallowest tap at
     // ss_cold (258 ns in unit_assist_ref), which leaves under 1 mV of a
     // 90 mV code step.
-    localparam logic [6:0]  SETTLE_COUNT = 7'd64;
+    localparam logic [6:0]  SETTLE_COUNT       = 7'd64;
+
+    // The first code of a trim waits 100 cycles (2.0 us at 50 MHz). After
+    // wake or power-up the tap starts at vdd and takes up to 1.59 us (80
+    // cycles, fs_hot) to come within 2 mV of code 00, and 100 cycles leave
+    // a quarter of that as margin.
+    localparam logic [6:0]  FIRST_SETTLE_COUNT = 7'd99;
 
     // The last read is compared three rises after it is launched.
-    localparam logic [6:0]  DRAIN_COUNT  = 7'd3;
+    localparam logic [6:0]  DRAIN_COUNT        = 7'd3;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -197,7 +203,7 @@ module march_seq (
                         trim_mode     <= 1'b1;
                         trim          <= 2'b00;
                         code_fail     <= 1'b0;
-                        wait_count    <= SETTLE_COUNT;
+                        wait_count    <= FIRST_SETTLE_COUNT;
                         busy          <= 1'b1;
                         done          <= 1'b0;
                         trim_reject   <= 1'b0;

@@ -171,6 +171,26 @@ def test_trim_last_read_counts():
     assert (result.code, result.no_guard, result.reject) == (2, False, False)
 
 
+def test_trim_waits_longer_for_its_first_code():
+    assert trim(macro_of()).waits == [101]
+    assert trim(macro_of([(8, 15, "W0")])).waits == [101, 66, 66, 66]
+
+
+def test_trim_after_reset_skips_the_default_march():
+    tokens = parse_map(map_text([(3, 15, "W0")], codes=[0]))
+    results, traces = march_bench.expected(tokens, abort=False, trim_first=True)
+    assert list(results) == ["reset", "trim", "march_trimmed"]
+    assert results["trim"] == {"code": 2, "no_guard": 0, "reject": 0, "waits": "101,66"}
+    assert traces["trim"][0] == "w 0 0 aaaa"
+
+
+def test_trim_after_reset_case_is_committed():
+    tokens = read_map(ROOT / "tests" / "cases" / f"{march_bench.TRIM_FIRST_CASE}.txt")
+    results, _ = march_bench.expected(tokens, abort=False, trim_first=True)
+    assert results["trim"]["code"] == 3
+    assert results["trim"]["waits"] == "101,66,66"
+
+
 # ---------------------------------------------------------------- bench output
 
 def write_log(tmp_path, lines):

@@ -18,10 +18,13 @@ CASES = "tests/cases/failmap_*.txt"
 MODEL_SUPPLIES = (0.8, 0.85, 1.0, 1.8)
 MODEL_SEED = 1
 
-# One case also takes a reset 216 cycles into its trim, two writes into
+# One case also takes a reset 251 cycles into its trim, two writes into
 # the second code.
 ABORT_CASE = "failmap_trim_to_10"
-ABORT_CYCLES = 216
+ABORT_CYCLES = 251
+
+# One case trims straight after reset, before any march.
+TRIM_FIRST_CASE = "failmap_trim_after_reset"
 
 RESET_STATE = {"trim": 1, "busy": 0, "done": 0, "fail": 0, "addr": 0, "bit": 0,
                "no_guard": 0, "reject": 0}
@@ -81,14 +84,15 @@ def march_fields(result, code):
 
 
 def trim_fields(result):
-    return {"code": result.code, "no_guard": int(result.no_guard), "reject": int(result.reject)}
+    return {"code": result.code, "no_guard": int(result.no_guard), "reject": int(result.reject),
+            "waits": ",".join(f"{wait}" for wait in result.waits)}
 
 
 def trace_lines(writes):
     return [f"w {code} {row} {word:04x}" for code, row, word in writes]
 
 
-def expected(tokens, abort):
+def expected(tokens, abort, trim_first=False):
     """Result fields and write traces, in the order of the testbench."""
     macro = march_ref.Macro(tokens)
     results = {"reset": RESET_STATE}
@@ -105,7 +109,8 @@ def expected(tokens, abort):
         traces[name] = trace_lines(result.writes)
         return result.code
 
-    march("march_default", march_ref.DEFAULT_CODE)
+    if not trim_first:
+        march("march_default", march_ref.DEFAULT_CODE)
     march("march_trimmed", trim("trim"))
 
     # The writes of the aborted trim are not modelled. Every procedure
@@ -187,8 +192,9 @@ def bench():
     run(["iverilog", "-g2012", "-o", str(binary)] + SOURCES, work / "compile.log")
 
     paths = cases(work)
-    if ABORT_CASE not in [path.stem for path in paths]:
-        raise BenchError(f"the reset case {ABORT_CASE} is missing")
+    for needed in (ABORT_CASE, TRIM_FIRST_CASE):
+        if needed not in [path.stem for path in paths]:
+            raise BenchError(f"the case {needed} is missing")
 
     failures = 0
     unknown_outputs = 0
@@ -203,14 +209,17 @@ def bench():
         image.write_text(march_ref.memory_image(tokens))
 
         abort = name == ABORT_CASE
+        trim_first = name == TRIM_FIRST_CASE
         trace = work / f"{name}.trace"
         log = work / f"{name}.log"
         command = ["vvp", "-n", str(binary), f"+map={image}", f"+trace={trace}", f"+seed={seed}"]
         if abort:
             command.append(f"+abort={ABORT_CYCLES}")
+        if trim_first:
+            command.append("+trim_first")
         run(command, log)
 
-        want, want_traces = expected(tokens, abort)
+        want, want_traces = expected(tokens, abort, trim_first)
         got, counts, errors = read_results(log)
         rows = compare(name, want, got, want_traces, read_trace(trace))
         if counts["unknown_reads"] or counts["model_violations"] or errors:

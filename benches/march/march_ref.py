@@ -13,6 +13,11 @@ and what they do to the cell are:
 
 Every cell holds 0 at power-up, except the W1 cells of the default code.
 The map of the code at the capturing rise applies to each cycle.
+
+Each code of a trim is on the macro's pins for a wait of read cycles, and
+the cycle that launches its first write, before that write is taken.  The
+first code waits longer, because after power-up or wake the tap starts
+at vdd.
 """
 
 from dataclasses import dataclass, field
@@ -38,6 +43,11 @@ MARCH_C_MINUS = (
 
 # trim passes at each code, all ascending
 TRIM_PASSES = (("w", 0), ("w", 1), ("r", 1), ("w", 0), ("r", 0))
+
+# reads before the first write of each code of a trim
+FIRST_WAIT = 100
+CODE_WAIT = 65
+LAUNCH = 1
 
 
 class MapError(ValueError):
@@ -160,6 +170,7 @@ class TrimResult:
     no_guard: bool = False
     reject: bool = False
     passed: list = field(default_factory=list)     # (code, passed) of each code tried
+    waits: list = field(default_factory=list)      # reads before each code's first write
     writes: list = field(default_factory=list)
 
 
@@ -206,6 +217,7 @@ def trim_code_passes(macro, code, writes):
 def trim(macro):
     result = TrimResult()
     for code in range(CODES):
+        result.waits.append((CODE_WAIT if code else FIRST_WAIT) + LAUNCH)
         passed = trim_code_passes(macro, code, result.writes)
         result.passed.append((code, passed))
         if passed:

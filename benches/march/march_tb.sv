@@ -49,6 +49,12 @@ module march_tb;
     bit          tracing = 1'b0;
     bit          read_captured = 1'b0;
 
+    logic [1:0]  held_code = 2'bxx;
+    int          code_reads = 0;
+    bit          trimming = 1'b0;
+    bit          settling = 1'b0;
+    string       waits = "";
+
     always #(HALF_PERIOD_NS) clk = ~clk;
 
     // ---------------------------------------------------------------- design
@@ -111,6 +117,27 @@ module march_tb;
         if (tracing && macro_we !== 1'b0)
             $fdisplay(trace, "w %0d %0d %04h", macro_trim, macro_addr, macro_din);
 
+    // ---------------------------------------------------------------- code waits
+    // Reads that the macro takes with each new code of a trim before the
+    // code's first write, which is the time the tap has to settle.
+    always @(posedge clk) begin
+        if (macro_trim !== held_code) begin
+            held_code  = macro_trim;
+            code_reads = 0;
+            settling   = trimming;
+        end
+        if (settling) begin
+            if (macro_we === 1'b0)
+                code_reads++;
+            else begin
+                if (waits != "")
+                    waits = {waits, ","};
+                waits    = {waits, $sformatf("%0d", code_reads)};
+                settling = 1'b0;
+            end
+        end
+    end
+
     // ---------------------------------------------------------------- watchdog
     always @(posedge clk) begin
         clock_count++;
@@ -136,6 +163,7 @@ module march_tb;
         rst_n        = 1'b0;
         counting     = 1'b1;
         dout_unknown = 1'b1;
+        trimming     = 1'b0;
 
         repeat (RESET_CYCLES) begin
             @(posedge clk);
@@ -159,6 +187,8 @@ module march_tb;
         @(posedge clk);
         #(LAUNCH_NS);
         $fdisplay(trace, "begin %0s", name);
+        waits    = "";
+        trimming = trim_run;
         if (trim_run)
             start_trim = 1'b1;
         else
@@ -184,9 +214,12 @@ module march_tb;
         end
         if (busy !== 1'b0)
             $display("error %0s: busy high with done", name);
+        trimming = 1'b0;
+        if (waits == "")
+            waits = "none";
         if (trim_run)
-            $display("result %0s code=%0d no_guard=%0d reject=%0d cycles=%0d",
-                     name, trim, trim_no_guard, trim_reject, cycles);
+            $display("result %0s code=%0d no_guard=%0d reject=%0d waits=%0s cycles=%0d",
+                     name, trim, trim_no_guard, trim_reject, waits, cycles);
         else
             $display("result %0s fail=%0d addr=%0d bit=%0d trim=%0d cycles=%0d",
                      name, fail, fail_addr, fail_bit, trim, cycles);
@@ -216,9 +249,16 @@ module march_tb;
 
         reset_test("reset");
         tracing = 1'b1;
-        run("march_default", 1'b0);
-        run("trim", 1'b1);
-        run("march_trimmed", 1'b0);
+
+        // a trim straight after reset, as after power-up or wake
+        if ($test$plusargs("trim_first")) begin
+            run("trim", 1'b1);
+            run("march_trimmed", 1'b0);
+        end else begin
+            run("march_default", 1'b0);
+            run("trim", 1'b1);
+            run("march_trimmed", 1'b0);
+        end
 
         // reset in the middle of a trim
         if ($value$plusargs("abort=%d", abort_cycles)) begin

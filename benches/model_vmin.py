@@ -6,8 +6,10 @@
 
 At each supply it runs the read SNM, the write trip at the default code and
 with the assist off, and the hold SNM at the default code, once for each
-fixed seed with mismatch on.  The margins go to margins.csv in the run
-folder, and the model gives the lowest supply at which the array passes.
+fixed seed with mismatch on.  Each write search is classed as in
+model/writes.py.  The margins and classes go to margins.csv in the run
+folder, the count of each class to write_classes.csv, and the model gives
+the lowest supply at which the array passes.
 """
 
 import argparse
@@ -22,8 +24,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.curves import SweepError  # noqa: E402
 from measure.snm import snm_from_files  # noqa: E402
 from measure.spice import environment, run_deck, sample_header  # noqa: E402
-from measure.trip import trip_from_file  # noqa: E402
-from model.failmap import code_table  # noqa: E402
+from model.failmap import CLASS, code_table  # noqa: E402
+from model.writes import CLASSES, outcome_from_file  # noqa: E402
 
 SUPPLIES = (1.0, 1.2, 1.4, 1.62)
 SAMPLES = 8
@@ -40,7 +42,7 @@ def read_snm(folder, header, vdd):
 def write_trip(folder, header, vdd, code, assist_dis=0):
     run = run_deck("write_trip", "benches/write_trip.sp", folder, header=header, skip_title=True,
                    params={"code": code, "assist_dis": assist_dis})
-    return trip_from_file(run / "write_trip.txt", vdd)
+    return outcome_from_file(run / "write_trip.txt", vdd)
 
 
 def hold_snm(folder, header, vdd, code):
@@ -52,12 +54,42 @@ def hold_snm(folder, header, vdd, code):
 def margins_at(folder, vdd, seed, codes):
     """Every margin of one sample at one supply, in volts, by column name."""
     header = sample_header(environment("SIGNOFF_HEADER"), folder, vdd, seed)
-    row = {"read": read_snm(folder / "read", header, vdd),
-           "write_off": write_trip(folder / "write_off", header, vdd, DEFAULT_CODE, assist_dis=1)}
+    read = read_snm(folder / "read", header, vdd)
+    outcomes = {"write_off": write_trip(folder / "write_off", header, vdd, DEFAULT_CODE,
+                                        assist_dis=1)}
+    holds = {}
     for code in codes:
-        row[f"write{code}"] = write_trip(folder / f"write{code}", header, vdd, code)
-        row[f"hold{code}"] = hold_snm(folder / f"hold{code}", header, vdd, code)
-    return row
+        outcomes[f"write{code}"] = write_trip(folder / f"write{code}", header, vdd, code)
+        holds[f"hold{code}"] = hold_snm(folder / f"hold{code}", header, vdd, code)
+
+    row = {"read": read, "write_off": outcomes["write_off"].margin}
+    for code in codes:
+        row[f"write{code}"] = outcomes[f"write{code}"].margin
+        row[f"hold{code}"] = holds[f"hold{code}"]
+    return row | {name + CLASS: outcome.kind for name, outcome in outcomes.items()}
+
+
+def class_counts(rows, supplies):
+    """{(supply, write column): {class: samples}}"""
+    columns = [key[: -len(CLASS)] for key in rows[0] if key.endswith(CLASS)]
+    counts = {}
+    for vdd in supplies:
+        for column in columns:
+            kinds = [row[column + CLASS] for row in rows if row["vdd"] == vdd]
+            counts[vdd, column] = {kind: kinds.count(kind) for kind in CLASSES}
+    return counts
+
+
+def write_class_table(path, counts):
+    with open(path, "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["vdd", "column", *CLASSES])
+        for (vdd, column), by_class in counts.items():
+            writer.writerow([f"{vdd:g}", column, *(by_class[kind] for kind in CLASSES)])
+
+
+def value_text(value):
+    return value if isinstance(value, str) else f"{value:.4f}"
 
 
 def sample(folder, vdd, seed, codes):
@@ -87,7 +119,7 @@ def main(argv):
         for future in as_completed(futures):
             row, seconds = future.result()
             log.write(f"{row['vdd']:g} V seed {row['seed']}: {seconds:.1f} CPU-s, "
-                      + ", ".join(f"{key} {value:.4f}" for key, value in row.items()
+                      + ", ".join(f"{key} {value_text(value)}" for key, value in row.items()
                                   if key not in ("vdd", "seed")) + "\n")
             log.flush()
         rows = [future.result()[0] for future in futures]
@@ -97,6 +129,14 @@ def main(argv):
         writer = csv.DictWriter(out, ["vdd", "seed"] + names)
         writer.writeheader()
         writer.writerows(rows)
+
+    counts = class_counts(rows, args.supplies)
+    write_class_table(folder / "write_classes.csv", counts)
+    print(f"model_vmin: samples of each write class in {folder / 'write_classes.csv'}")
+    for (vdd, column), by_class in counts.items():
+        tag = f"{vdd:g}".replace(".", "v")
+        for kind in CLASSES:
+            print(f"{column}_{kind}_samples_{tag} = {by_class[kind]}")
 
     assisted = code_table(rows, DEFAULT_CODE)
     unassisted = code_table(rows, DEFAULT_CODE, write="write_off")

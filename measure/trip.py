@@ -22,17 +22,25 @@ WRITTEN_SPLIT = 0.25
 STEP = 0.01
 
 
-def trip_level(trials, vdd, step=STEP):
-    """Trip level in volts from rows (level, held, q, qb) in any order."""
+def sorted_trials(trials):
+    """Columns level, held, q and qb of the trials, by rising level."""
     trials = np.asarray(trials, float)
     if trials.ndim != 2 or trials.shape[1] != 4:
         raise SweepError("write trials must have four columns: level, held, q, qb")
     if len(trials) < 3:
         raise SweepError(f"{len(trials)} write trials are too few for a trip level")
+    if not np.all(np.isfinite(trials)):
+        raise SweepError("a write trial holds a value that is not finite")
     order = np.argsort(trials[:, 0], kind="stable")
     level, held, q, qb = trials[order].T
     if np.any(np.diff(level) <= 0):
         raise SweepError("two trials share one bitline level")
+    return level, held, q, qb
+
+
+def trip_level(trials, vdd, step=STEP):
+    """Trip level in volts from rows (level, held, q, qb) in any order."""
+    level, held, q, qb = sorted_trials(trials)
     lost = held <= WRITTEN_SPLIT * vdd
     if lost.any():
         raise SweepError(f"the cell did not hold 1 before the wordline rose, "

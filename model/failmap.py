@@ -28,12 +28,15 @@ import numpy as np
 
 from measure.curves import SweepError
 from model.failure import Margin, SupplyTable
+from model.writes import CLASSES
 
 ROWS = 16
 COLUMNS = 16
 CODES = 4
 MARGINS = Path(__file__).resolve().parent / "margins_ss_100c.csv"
 TOKENS = {"write": "W", "read": "R", "hold": "H"}
+CLASS = "_class"
+LOST_HOLD = 0.0
 
 
 # ---------------------------------------------------------------- margins table
@@ -51,8 +54,15 @@ def read_margins(path):
         raise SweepError(f"{path}: no column {missing[0]}")
     rows = []
     for number, row in enumerate(reader, start=2):
+        if None in row or None in row.values():
+            raise SweepError(f"{path}: line {number} does not match the header")
+        classes = {name: value for name, value in row.items() if name.endswith(CLASS)}
+        unknown = [value for value in classes.values() if value not in CLASSES]
+        if unknown:
+            raise SweepError(f"{path}: line {number} holds an unknown write class {unknown[0]!r}")
         try:
-            rows.append({name: float(value) for name, value in row.items()})
+            rows.append({name: float(value) for name, value in row.items()
+                         if name not in classes} | classes)
         except (TypeError, ValueError) as error:
             raise SweepError(f"{path}: line {number} is not a row of numbers") from error
     if not rows:
@@ -61,14 +71,30 @@ def read_margins(path):
 
 
 def code_table(rows, code, write=None):
-    """Supply table of read, write and hold margins at one assist code."""
+    """Supply table of read, write and hold margins at one assist code.
+
+    A sample whose write search is of class hold (model/writes.py) lost its
+    cell before the wordline rose.  It gives no write margin, and its hold
+    margin is taken as zero where the butterfly gave more: the cell failed,
+    but how far below zero its margin lies was not measured.
+    """
     write = write or f"write{code}"
-    supplies = sorted({row["vdd"] for row in rows})
-    return SupplyTable({vdd: {
-        "read": Margin.of([row["read"] for row in rows if row["vdd"] == vdd]),
-        "write": Margin.of([row[write] for row in rows if row["vdd"] == vdd]),
-        "hold": Margin.of([row[f"hold{code}"] for row in rows if row["vdd"] == vdd]),
-    } for vdd in supplies})
+    hold = f"hold{code}"
+    table = {}
+    for vdd in sorted({row["vdd"] for row in rows}):
+        here = [row for row in rows if row["vdd"] == vdd]
+        lost = [row.get(write + CLASS, "trip") == "hold" for row in here]
+        writes = [row[write] for row, gone in zip(here, lost) if not gone]
+        if not np.all(np.isfinite(writes)):
+            raise SweepError(f"{write} at {vdd:g} V has a sample with no margin that is not "
+                             f"a hold failure")
+        table[vdd] = {
+            "read": Margin.of([row["read"] for row in here]),
+            "write": Margin.of(writes),
+            "hold": Margin.of([min(row[hold], LOST_HOLD) if gone else row[hold]
+                               for row, gone in zip(here, lost)]),
+        }
+    return SupplyTable(table)
 
 
 # ---------------------------------------------------------------- map

@@ -107,7 +107,81 @@ def test_map_text_reads_back_in_the_march_bench(tmp_path):
             assert tokens[code][row] == maps[code][row]
 
 
+def class_rows(kinds, hold=0.3):
+    """Eight samples at each of two supplies, write1 of the given classes."""
+    rows = []
+    for vdd in SUPPLIES:
+        for seed, kind in enumerate(kinds, start=1):
+            step = 0.01 * (seed - 4.5)
+            write = {"trip": 0.3 + step, "written": vdd, "hold": float("nan")}[kind]
+            rows.append({"vdd": vdd, "seed": seed, "read": 0.3 + step, "write1": write,
+                         "hold1": hold + step, "write1_class": kind})
+    return rows
+
+
+def test_written_samples_stand_in_the_upper_tail():
+    trips = failmap.code_table(class_rows(["trip"] * 8), 1)
+    written = failmap.code_table(class_rows(["trip"] * 6 + ["written"] * 2), 1)
+    assert written.margin("write", 1.2) == trips.margin("write", 1.2)
+
+
+@pytest.mark.parametrize("kinds", [["hold"] + ["trip"] * 7, ["trip"] * 7 + ["hold"]])
+def test_hold_sample_counts_as_a_hold_failure_only(kinds):
+    table = failmap.code_table(class_rows(kinds), 1)
+    others = [0.3 + 0.01 * (seed - 4.5) for seed in range(1, 9) if kinds[seed - 1] != "hold"]
+    assert table.margin("write", 1.2) == failmap.Margin.of(others)
+    # the lost sample's 0.3 V butterfly is taken as 0 V
+    holds = [0.0 if kind == "hold" else 0.3 + 0.01 * (seed - 4.5)
+             for seed, kind in enumerate(kinds, start=1)]
+    assert table.margin("hold", 1.2) == failmap.Margin.of(holds)
+    assert table.failures(1.2)[0]["hold"] > 0.01
+
+
+def test_hold_sample_keeps_a_failing_butterfly():
+    # a butterfly below zero is kept, not raised to 0 V
+    table = failmap.code_table(class_rows(["hold"] + ["trip"] * 7, hold=-0.2), 1)
+    holds = [-0.2 + 0.01 * (seed - 4.5) for seed in range(1, 9)]
+    assert table.margin("hold", 1.2) == failmap.Margin.of(holds)
+
+
+def test_margin_missing_outside_a_hold_sample_fails():
+    rows = class_rows(["trip"] * 8)
+    rows[2]["write1"] = float("nan")
+    with pytest.raises(SweepError, match="not a hold failure"):
+        failmap.code_table(rows, 1)
+
+
+def test_class_columns_are_read(tmp_path):
+    path = table_file(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[1] += ",write1_class"
+    lines[2:] = [line + ",written" for line in lines[2:]]
+    lines[3] = lines[3].rsplit(",", 1)[0] + ",hold"
+    path.write_text("\n".join(lines) + "\n")
+    rows = failmap.read_margins(path)
+    assert [row["write1_class"] for row in rows[:3]] == ["written", "hold", "written"]
+    assert rows[0]["write1"] == pytest.approx(0.3 - 0.015)
+
+
 # ---------------------------------------------------------------- bad input
+def test_unknown_class_fails(tmp_path):
+    path = table_file(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[1] += ",write1_class"
+    lines[2:] = [line + ",trip" for line in lines[2:]]
+    lines[4] = lines[4].rsplit(",", 1)[0] + ",flipped"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SweepError, match="unknown write class 'flipped'"):
+        failmap.read_margins(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = table_file(tmp_path)
+    path.write_text(path.read_text() + "1.4,1,0.3\n")
+    with pytest.raises(SweepError, match="does not match the header"):
+        failmap.read_margins(path)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(SweepError):
         failmap.read_margins(tmp_path / "none.csv")

@@ -7,6 +7,7 @@ import pytest
 
 from measure.curves import SweepError
 from measure.trip import trip_from_file, trip_level
+from model.writes import outcome_from_file, write_outcome
 
 VDD = 1.8
 
@@ -116,3 +117,104 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SweepError, match="no such file"):
         trip_from_file(tmp_path / "write_trip.txt", VDD)
+
+
+# ---------------------------------------------------------------- model classes
+# the search at 1.62 V when 0 V writes: 0 V, vdd, then bisection upward
+SEARCH = [0.0, 1.62, 0.81, 1.21, 1.41, 1.51, 1.56, 1.59, 1.60, 1.61]
+
+
+def test_model_class_trip():
+    outcome = write_outcome(trials(SEARCH, 0.81, vdd=1.62), 1.62)
+    assert outcome.kind == "trip"
+    assert outcome.margin == pytest.approx(0.81, abs=1e-9)
+
+
+def test_model_class_written_takes_the_highest_level():
+    outcome = write_outcome(trials(SEARCH, 2.0, vdd=1.62), 1.62)
+    assert outcome.kind == "written"
+    assert outcome.margin == pytest.approx(1.62, abs=1e-9)
+
+
+def test_model_class_hold():
+    rows = trials(SEARCH, 0.81, vdd=1.62)
+    rows[3, 1] = -1.62
+    outcome = write_outcome(rows, 1.62)
+    assert outcome.kind == "hold"
+    assert np.isnan(outcome.margin)
+
+
+def test_signed_off_search_still_fails_both():
+    with pytest.raises(SweepError, match="bitline at vdd"):
+        trip_level(trials(SEARCH, 2.0, vdd=1.62), 1.62)
+    rows = trials(SEARCH, 0.81, vdd=1.62)
+    rows[3, 1] = -1.62
+    with pytest.raises(SweepError, match="did not hold 1"):
+        trip_level(rows, 1.62)
+
+
+@pytest.mark.parametrize("lost", [0, -1])
+def test_lost_and_written_in_one_search_is_hold_either_way(lost):
+    # flipped at every level, vdd too, and lost before the wordline in the
+    # lowest or the highest trial
+    rows = trials(SEARCH, 2.0, vdd=1.62)
+    order = np.argsort(rows[:, 0])
+    rows[order[lost], 1] = 0.1
+    assert write_outcome(rows, 1.62).kind == "hold"
+    assert write_outcome(rows[::-1], 1.62).kind == "hold"
+
+
+def test_written_but_held_below_vdd_fails():
+    rows = trials(SEARCH, 2.0, vdd=1.62)
+    rows[4, 2:] = [1.62, 0.0]
+    with pytest.raises(SweepError, match="not monotonic"):
+        write_outcome(rows, 1.62)
+
+
+def test_model_search_without_its_vdd_trial_fails():
+    rows = trials(SEARCH, 2.0, vdd=1.62)
+    with pytest.raises(SweepError, match="no trial at vdd"):
+        write_outcome(rows[rows[:, 0] < 1.615], 1.62)
+
+
+def test_model_search_without_its_0v_trial_fails():
+    rows = trials(SEARCH, 0.81, vdd=1.62)
+    with pytest.raises(SweepError, match="no write trial at 0 V"):
+        write_outcome(rows[rows[:, 0] > 0.005], 1.62)
+
+
+def test_model_search_with_too_few_trials_fails():
+    with pytest.raises(SweepError, match="too few"):
+        write_outcome(trials([0.0, 1.62], 2.0, vdd=1.62), 1.62)
+
+
+def test_model_search_with_a_repeated_level_fails():
+    rows = trials(SEARCH, 0.81, vdd=1.62)
+    with pytest.raises(SweepError, match="share one bitline level"):
+        write_outcome(np.vstack([rows, rows[2]]), 1.62)
+
+
+def test_model_search_with_a_value_that_is_not_finite_fails():
+    rows = trials(SEARCH, 0.81, vdd=1.62)
+    rows[5, 3] = np.nan
+    with pytest.raises(SweepError, match="not finite"):
+        write_outcome(rows, 1.62)
+
+
+def test_model_garbled_file_fails(tmp_path):
+    path = tmp_path / "write_trip.txt"
+    rows = trials(SEARCH, 2.0, vdd=1.62)
+    text = "".join(" ".join(f"{value:g}" for value in row) + "\n" for row in rows)
+    path.write_text(text)
+    assert outcome_from_file(path, 1.62).kind == "written"
+    path.write_text(text + "1.615 1.62 0.0\n")
+    with pytest.raises(SweepError, match="expected 4 columns"):
+        outcome_from_file(path, 1.62)
+    path.write_text(text.replace("0.81", "0.8l", 1))
+    with pytest.raises(SweepError, match="not a number"):
+        outcome_from_file(path, 1.62)
+
+
+def test_model_missing_file_fails(tmp_path):
+    with pytest.raises(SweepError, match="no such file"):
+        outcome_from_file(tmp_path / "write_trip.txt", 1.62)

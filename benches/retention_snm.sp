@@ -8,20 +8,24 @@ retention_levels: column supply through a short and a long sleep, and its curren
 .param trim1_v   = {vdd * floor(trim_code / 2)}
 .param trim0_v   = {vdd * (trim_code - 2 * floor(trim_code / 2))}
 
-* The ladder stays on for the longest delay of slp_late over the corners
-* (24.2 ns at sf_hot in slice_far), because a longer window leaves vddc lower.
-.param window    = 25n
+* slp_late rises 15 to 25 ns after sleep over the corners, and vtap is
+* back at vdd 10 ns later.
 .param entry     = 2n
+.param stop      = 150n
+.param settled   = 100n
 
 * ----------------------------------------------------------------------------
 * supplies and static inputs
 * ----------------------------------------------------------------------------
-* The column under test has its own header supply, bitline supply and
-* ground, so its sleep current is seen from both sides.
+* Each column has its own header supply, bitline supply and ground, so its
+* sleep current is seen from both sides.
 vvdd      vdd      0        {vdd}
 vhead     vdd_head 0        {vdd}
 vbl       bl       0        {vdd}
 vcol_vss  col_vss  0        0
+vdc_head  dc_head  0        {vdd}
+vdc_bl    dc_bl    0        {vdd}
+vdc_vss   dc_vss   0        0
 vwl_off   wl_off   0        0
 vtrim1    trim1_s  0        {trim1_v}
 vtrim0    trim0_s  0        {trim0_v}
@@ -32,12 +36,15 @@ vdis      assist_dis 0      0
 * ----------------------------------------------------------------------------
 * sleep entry
 * ----------------------------------------------------------------------------
-vslp      slp      0        pwl(0 0 {entry} 0 {entry + 0.1n} {vdd})
+* The macro's own sleep control makes slp and slp_late from the sleep pin.
+* wa is held high from the always-on supply once vddp falls.
+vsleep    sleep_s  0        pwl(0 0 {entry} 0 {entry + 0.1n} {vdd})
+rsleep    sleep_s  sleep    1k
+xsleep    sleep    slp      slp_n    slp_late vddp     vdd      0        sleepctl
+cvddp     vddp     0        1p
 vwa       wa_s     0        pwl(0 0 {entry} 0 {entry + 0.1n} {vdd})
 rwa       wa_s     wa       1k
 cwa       wa       0        20f
-vlate     late_s   0        pwl(0 0 {entry + window} 0 {entry + window + 0.1n} {vdd})
-rlate     late_s   slp_late 1k
 
 * ----------------------------------------------------------------------------
 * short sleep: reference, the column and the other headers
@@ -85,24 +92,24 @@ xkick15   0        vtap     others   others   sky130_fd_pr__pfet_01v8 w=4.0 l=0.
 * ----------------------------------------------------------------------------
 * long sleep: the column at its operating point, ladder off
 * ----------------------------------------------------------------------------
-xdc_head  dc_vddc  vdd      vdd      vdd      vdd      0        colhead
-xdc_well  0        dc_vddc  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
-xdc0      vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc1      vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc2      vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc3      vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc4      vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc5      vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc6      vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc7      vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc8      vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc9      vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc10     vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc11     vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc12     vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc13     vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc14     vdd      vdd      wl_off   dc_vddc  0        bitcell
-xdc15     vdd      vdd      wl_off   dc_vddc  0        bitcell
+xdc_head  dc_vddc  vdd      vdd      vdd      dc_head  dc_vss   colhead
+xdc_well  dc_vss   dc_vddc  sky130_fd_pr__model__parasitic__diode_pd2nw area=68.448 perim=77.32
+xdc0      dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc1      dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc2      dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc3      dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc4      dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc5      dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc6      dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc7      dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc8      dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc9      dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc10     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc11     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc12     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc13     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc14     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
+xdc15     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
 
 * alternating data in both columns. The long-sleep column starts from vdd/2,
 * near its level, because a start from vdd let the cells fall to the
@@ -141,16 +148,17 @@ xdc15     vdd      vdd      wl_off   dc_vddc  0        bitcell
 + v(xdc15.q)={0} v(xdc15.qb)={vdd / 2}
 + v(dc_vddc)={vdd / 2}
 
-.csparam supply = {vdd}
-.csparam window = {window}
-.csparam entry  = {entry}
+.csparam supply  = {vdd}
+.csparam t_stop  = {stop}
+.csparam t_from  = {settled}
 
 .control
 set num_threads=1
 
 * ---------------------------------------------------------------- long sleep
-* gmin of 1e-12 S across each of the 50 junctions on vddc outweighs every
-* device at ss_cold and tt and set the level there, so it is lowered here.
+* gmin of 1e-12 S across each of the 50 junctions on vddc outweighs the
+* cells at ss_cold and tt and pulls the level down, so the whole run takes
+* a lower one.
 option gmin=1e-15
 op
 let long_level = v(dc_vddc)
@@ -204,31 +212,35 @@ echo "$&q $&qb" >> retention_cells.txt
 let q = v(xdc15.q)
 let qb = v(xdc15.qb)
 echo "$&q $&qb" >> retention_cells.txt
-option gmin=1e-12
 
-* ---------------------------------------------------------------- short sleep
-* lowest vddc from the end of the window to 100 ns after it, and the
-* column's current over the last 50 ns with vtap back at vdd
-let time_from    = entry + window
-let time_settled = entry + window + 50n
-let time_stop    = entry + window + 100n
-set from    = "$&time_from"
-set settled = "$&time_settled"
-set stop    = "$&time_stop"
+* ---------------------------------------------------------------- both sleeps
+* The transient starts the long-sleep column at the same operating point, so
+* its current over the last 50 ns is that of the settled column. The short
+* sleep is taken from the rise of slp_late, when the ladder lets go.
+let half = supply / 2
+set half   = "$&half"
+set stop   = "$&t_stop"
+set from   = "$&t_from"
 tran 0.1n $stop
-meas tran short_level min v(vddc)      from=$from    to=$stop
+meas tran late_at     when v(slp_late)=$half rise=1
+set late = "$&late_at"
+meas tran short_level min v(vddc)      from=$late to=$stop
 meas tran tap_end     find v(vtap)     at=$stop
-meas tran head_avg    avg i(vhead)     from=$settled to=$stop
-meas tran bl_avg      avg i(vbl)       from=$settled to=$stop
-meas tran vss_avg     avg i(vcol_vss)  from=$settled to=$stop
+meas tran long_end    find v(dc_vddc)  at=$stop
+meas tran head_avg    avg i(vdc_head)  from=$from to=$stop
+meas tran bl_avg      avg i(vdc_bl)    from=$from to=$stop
+meas tran vss_avg     avg i(vdc_vss)   from=$from to=$stop
 if tap_end < supply - 0.05
   echo "error: vtap is not back at vdd at the end of the run"
   quit 1
 end
-let column_na = -(head_avg + bl_avg) * 1e9
-if vss_avg * 1e9 > column_na
-  let column_na = vss_avg * 1e9
+let drift = abs(long_end - $long)
+if drift > 2m
+  echo "error: the long-sleep column moved $&drift V from its operating point"
+  quit 1
 end
+let supply_na = -(head_avg + bl_avg) * 1e9
+let ground_na = vss_avg * 1e9
 
 * ---------------------------------------------------------------- lower level
 let long_level = $long
@@ -237,6 +249,6 @@ if short_level < long_level
   let level = short_level
 end
 echo "$&short_level $&long_level $&level" > retention_levels.txt
-echo "$&column_na" > retention_current.txt
+echo "$&supply_na $&ground_na" > retention_current.txt
 .endc
 .end

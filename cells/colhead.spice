@@ -1,5 +1,5 @@
 * ============================================================================
-* colhead.spice  column header, tap clamp, keeper and sleep leak balance
+* colhead.spice  column header, tap clamp, keeper and retention diode
 * ============================================================================
 
 .subckt colhead vddc wa vtap slp vdd vss
@@ -29,44 +29,17 @@ xswitch  drain wa    vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   a
 * its level.
 xkeeper  vddc  slp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sleep leaker
-* One off copy of the cell pull-up for each of the 16 cells, gate and source
-* on vdd. In sleep vddc floats, and the cells' pull-ups leak it down at up to
-* 80 mV/us at fs_hot. The copies leak it up by as much at every process and
-* temperature, because they share the pull-up's narrow-width threshold.
-xleak0   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak1   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak2   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak3   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak4   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak5   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak6   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak7   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak8   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak9   vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak10  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak11  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak12  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak13  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak14  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak15  vddc  vdd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* sleep floor
-* Off NMOS from vdd, gate and source on the floor node, which leak in part
-* of what the cells' off pull-downs leak out. Without them a long sleep at
-* sf_hot settled at 85 mV and lost the data. Their source sits at vddc, so
-* the body effect costs them about a decade against the cells' pull-downs.
-* The macro is built of nfet_01v8 and pfet_01v8 alone, so the low-threshold
-* devices that would make it up are not used.
-* The switch connects them only in sleep. Tied straight to vddc, their 4 fF
-* slowed the write collapse of the core at ss_cold from 1.07 to 1.11 ns.
-xfloorsw floor slp   vddc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor0  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor1  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor2  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor3  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor4  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor5  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor6  vdd   floor floor vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* retention diode and its switch
+* In sleep the switch joins vddc to two 0.42/4 PMOS in series, connected
+* as one diode from vdd, and vddc settles where the diode's current meets
+* the cells' leakage. Its current rises a decade for each 80 to 90 mV that
+* vddc falls, so a tenfold change of leakage moves the level by about as
+* much. The 8 um of length puts the level 0.75 to 0.8 V below vdd at the
+* hot corners, which keeps the column under 6.25 nA at ff_hot.
+* The switch keeps the diode's 30 fF of gate off vddc in a write. Its gate
+* on the late sleep net keeps it off through the entry window.
+xdiode1  mid   drop  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode2  drop  drop  mid  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsleepsw drop  slp   vddc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends colhead

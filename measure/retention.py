@@ -3,7 +3,8 @@
 # ============================================================================
 """The retention bench writes the short-sleep level, the long-sleep level
 and the lower of the two, the q and qb of each cell of the long-sleep
-column, the column's sleep current and the butterfly at the lower level."""
+column, that column's settled current from its supplies and from its
+ground, and the butterfly at the lower level."""
 
 from pathlib import Path
 
@@ -41,11 +42,20 @@ def retention_levels(levels_path, cells_path, tolerance=1e-4):
     return short, long, used
 
 
+def column_current(path):
+    """Sleep current of the column in nA, the larger of its two sides."""
+    (supply, ground), = read_columns(path, 2)
+    for name, value in (("supply", supply), ("ground", ground)):
+        if value < 0.0:
+            raise SweepError(f"negative sleep current on the {name} side ({value:.4g} nA)")
+    return max(supply, ground)
+
+
 def retention_figures(folder, vdd):
     """Figures of one run from the files in its folder."""
     folder = Path(folder)
     short, long, _ = retention_levels(folder / "retention_levels.txt", folder / "retention_cells.txt")
-    (current,), = read_columns(folder / "retention_current.txt", 1)
+    current = column_current(folder / "retention_current.txt")
     margin = snm_from_files(folder / "retention_snm_a.txt", folder / "retention_snm_b.txt", vdd)
     return {
         "short_sleep_mv": 1000.0 * short,

@@ -16,13 +16,13 @@ def inverter(switch, step=0.005):
     return np.column_stack([forced, out])
 
 
-def write_curves(folder, curve_a, curve_b, short=0.9, long=0.8):
+def write_curves(folder, curve_a, curve_b, short=0.9, long=0.8, current="4.5 4.4"):
     np.savetxt(folder / "retention_snm_a.txt", curve_a)
     np.savetxt(folder / "retention_snm_b.txt", curve_b)
     (folder / "retention_levels.txt").write_text(f"{short} {long} {min(short, long)}\n")
     cells = [(long, 0.0) if index % 2 == 0 else (0.0, long) for index in range(16)]
     (folder / "retention_cells.txt").write_text("".join(f"{q} {qb}\n" for q, qb in cells))
-    (folder / "retention_current.txt").write_text("4.5\n")
+    (folder / "retention_current.txt").write_text(f"{current}\n")
 
 
 def run(folder, monkeypatch, capsys):
@@ -68,6 +68,29 @@ def test_levels_are_printed(tmp_path, monkeypatch, capsys):
     assert figure(output, "short_sleep_mv") == pytest.approx(950.0)
     assert figure(output, "long_sleep_mv") == pytest.approx(800.0)
     assert figure(output, "column_sleep_na") == pytest.approx(4.5)
+
+
+def test_larger_side_of_the_current_is_taken(tmp_path, monkeypatch, capsys):
+    for current, larger in (("4.5 0.45", 4.5), ("0.45 4.5", 4.5)):
+        write_curves(tmp_path, inverter(0.3), inverter(0.3), current=current)
+        status, output = run(tmp_path, monkeypatch, capsys)
+        assert status == 0
+        assert figure(output, "column_sleep_na") == pytest.approx(larger)
+
+
+def test_negative_current_fails(tmp_path, monkeypatch, capsys):
+    for current in ("-0.2 4.5", "4.5 -0.2"):
+        write_curves(tmp_path, inverter(0.3), inverter(0.3), current=current)
+        status, output = run(tmp_path, monkeypatch, capsys)
+        assert status == 1
+        assert "negative sleep current" in output.err
+
+
+def test_one_sided_current_fails(tmp_path, monkeypatch, capsys):
+    write_curves(tmp_path, inverter(0.3), inverter(0.3), current="4.5")
+    status, output = run(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "2 columns" in output.err
 
 
 def test_missing_current_fails(tmp_path, monkeypatch, capsys):

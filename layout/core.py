@@ -185,9 +185,9 @@ def bitcell():
 # Drawn for an even column and mirrored with the column above it. The vddc
 # well has exactly the x span of the column's well, so the two merge at the
 # top edge, and the vdd well stops 1.27 um below it. The sleep band at the
-# bottom holds the keeper and the leaker, and everything above it is drawn
-# in its own coordinates and raised by BAND.
-BAND = 4.30
+# bottom holds the keeper and the retention diode, and everything above it
+# is drawn in its own coordinates and raised by BAND.
+BAND = 3.30
 HEAD_HEIGHT = BAND + 7.03
 CUT = 0.17
 
@@ -267,60 +267,68 @@ HEAD = {
 }
 
 # ---------------------------------------------------------------- sleep band
-# Two strips of eight leaker fingers (0.42/0.2, gates and sources on vdd)
-# share a vddc line. The upper strip's sources reach the vdd rail, the lower
-# strip's a vdd line that a met2 jumper joins to the rail. The keeper sits
-# below them with its gate pad on the slp rail.
-LEAK_X = 0.395
-LEAK_LENGTH = 4.130
-LEAK_STRIPS = [
-    # diff bottom, poly bar, poly contact, source stub, drain stub
-    (3.570, (3.115, 3.385), 3.165, (3.635, RAILS["vdd"][0] + 0.1), (2.900, 3.925)),
-    (1.700, (2.305, 2.575), 2.355, (1.250, 2.055), (1.765, 2.800)),
-]
-VDDC_LINE = (0.400, 2.700, 4.520, 2.990)
-VDD_LINE = (0.400, 1.200, 4.750, 1.490)
+# The two 0.42/3.95 fingers of the retention diode lie across the band, with
+# their source and drain contacts at the ends. One poly plate forms both
+# gates and is contacted between them, at the drop node of the lower finger.
+# The fingers meet at their left ends, the upper one takes vdd at its right
+# end, and the lower one's right end goes up to the sleep switch in met2.
+# The keeper sits below them with its gate pad on the slp rail.
+DIODE_X = (0.200, 4.720)
+DIODE_ROWS = (1.500, 2.570)
+DIODE_LENGTH = 3.950
 KEEPER_X = 2.330
 KEEPER_DIFF = (0.580, 1.000)
+DROP_X = (4.455, 4.715)
 
 
-def leaker_contacts():
-    """x of the licons of the nine source and drain regions of a strip."""
-    return [LEAK_X + 0.060] + [round(LEAK_X + 0.540 + k * 0.480, 3) for k in range(8)]
+def diode_contacts():
+    """x of the left and right licons of a diode finger."""
+    return DIODE_X[0] + 0.060, DIODE_X[1] - 0.230
 
 
 def sleep_band():
+    left, right = diode_contacts()
+    gate_left = DIODE_X[0] + 0.285
+    lower, upper = DIODE_ROWS
     boxes = [
         (NWELL, (0.000, 0.000, WIDTH, BAND)),
         (PSDM, (0.000, 0.300, WIDTH, BAND - 0.185)),
-        (MET1, VDDC_LINE),
-        (MET1, VDD_LINE),
+        (POLY, (gate_left, lower - 0.130, gate_left + DIODE_LENGTH, upper + 0.550)),
     ]
 
-    # leaker strips
-    for bottom, (bar_low, bar_high), contact_y, source_stub, drain_stub in LEAK_STRIPS:
-        top = bottom + 0.420
-        boxes.append((DIFF, (LEAK_X, bottom, LEAK_X + LEAK_LENGTH, top)))
-        boxes.append((POLY, (LEAK_X - 0.020, bar_low, LEAK_X + LEAK_LENGTH - 0.285, bar_high)))
-        for gate in range(8):
-            x = round(LEAK_X + 0.285 + gate * 0.480, 3)
-            boxes.append((POLY, (x, min(bar_low, bottom - 0.150), x + 0.200,
-                                 max(bar_high, top + 0.150))))
+    # diode fingers
+    for bottom in DIODE_ROWS:
         licon_y = bottom + 0.125
-        for index, x in enumerate(leaker_contacts()):
-            boxes.append((LICON, (x, licon_y, x + CUT, licon_y + CUT)))
-            boxes.append((MCON, (x, licon_y, x + CUT, licon_y + CUT)))
-            boxes.append((LI, (x, licon_y - 0.080, x + CUT, licon_y + CUT + 0.080)))
-            low, high = source_stub if index % 2 == 0 else drain_stub
-            boxes.append((MET1, (x - 0.030, min(low, licon_y - 0.060), x + CUT + 0.030,
-                                 max(high, licon_y + CUT + 0.060))))
+        boxes.append((DIFF, (DIODE_X[0], bottom, DIODE_X[1], bottom + 0.420)))
+        for x in (left, right):
+            boxes += [
+                (LICON, (x, licon_y, x + CUT, licon_y + CUT)),
+                (LI, (x, licon_y - 0.080, x + CUT, licon_y + CUT + 0.080)),
+            ]
 
-        # gate bar tied to the first source
-        x = leaker_contacts()[0]
-        boxes.append((LICON, (x, contact_y, x + CUT, contact_y + CUT)))
-        boxes.append((NPC, (x - 0.100, contact_y - 0.100, x + CUT + 0.100, contact_y + CUT + 0.100)))
-        boxes.append((LI, (x, min(contact_y, licon_y) - 0.080, x + CUT,
-                           max(contact_y, licon_y) + CUT + 0.080)))
+    # mid node, left ends
+    boxes.append((LI, (left, lower + 0.045, left + CUT, upper + 0.375)))
+
+    # vdd, right end of the upper finger
+    y = upper + 0.125
+    boxes += [
+        (MCON, (right, y, right + CUT, y + CUT)),
+        (MET1, (right - 0.030, y - 0.060, right + CUT + 0.030, RAILS["vdd"][1])),
+    ]
+
+    # drop node: right end of the lower finger, gate plate and met2 up
+    y = lower + 0.125
+    pad = round((lower + 0.420 + upper) / 2 - CUT / 2, 3)
+    boxes += [
+        (LICON, (4.100, pad, 4.100 + CUT, pad + CUT)),
+        (NPC, (4.000, pad - 0.100, 4.370, pad + CUT + 0.100)),
+        (LI, (4.020, pad - 0.080, right + CUT, pad + CUT + 0.080)),
+        (LI, (right, y - 0.080, right + CUT, pad + CUT + 0.080)),
+        (MCON, (right, y, right + CUT, y + CUT)),
+        (MET1, (DROP_X[0], y - 0.095, DROP_X[1], y + CUT + 0.095)),
+        (VIA, (4.510, y + 0.010, 4.660, y + 0.160)),
+        (MET2, (DROP_X[0], y - 0.075, DROP_X[1], BAND + SWITCH_Y + 1.120)),
+    ]
 
     # keeper 0.42/0.8
     low, high = KEEPER_DIFF
@@ -340,78 +348,53 @@ def sleep_band():
             (MCON, (x, licon_y, x + CUT, licon_y + CUT)),
             (LI, (x, licon_y - 0.080, x + CUT, licon_y + CUT + 0.080)),
         ]
-    boxes.append((MET1, (source_x - 0.030, licon_y - 0.060, source_x + CUT + 0.030, VDD_LINE[3])))
+    boxes.append((MET1, (source_x - 0.030, licon_y - 0.060, source_x + CUT + 0.030, RAILS["vdd"][1])))
     boxes.append((MET1, (2.330, licon_y - 0.090, 2.590, licon_y + CUT + 0.090)))
 
-    # vddc down to the keeper, vdd jumper to the rail
+    # vddc down to the keeper
     boxes += [
         (MET2, (2.330, licon_y - 0.090, 2.590, BAND + 1.000)),
         (VIA, (2.385, licon_y + 0.010, 2.535, licon_y + 0.160)),
-        (VIA, (2.385, 2.770, 2.535, 2.920)),
-        (MET2, (4.420, VDD_LINE[1] - 0.015, 4.740, RAILS["vdd"][0] + 0.305)),
-        (VIA, (4.505, 1.270, 4.655, 1.420)),
-        (VIA, (4.505, RAILS["vdd"][0] + 0.070, 4.655, RAILS["vdd"][0] + 0.220)),
     ]
     return boxes
 
 
-# ---------------------------------------------------------------- floor
-# One strip of low-threshold NMOS between the vddc well and the column edge,
-# in the header's own coordinates: the sleep switch (gate on slp) at the
-# bottom, then seven floor fingers of 0.42/0.15 whose gates and sources share
-# the floor node and whose drains are on vdd. The bottom region is vddc and
-# meets the vddc tap through li. The floor gates tie to the left li spine,
-# the drains to the right one, which reaches the vdd rail in met2 beside the
-# sleep band's vdd jumper, and slp comes up in met2 from its rail. Both met2
-# lines keep clear of the core's blb feedthrough at x = 3.905.
-FLOOR_X = (3.780, 4.200)
-FLOOR_Y = 2.830
-FLOOR_PITCH = 0.430
-FLOOR_GATES = 8
+# ---------------------------------------------------------------- sleep switch
+# One NMOS of 0.42/0.15 between the vddc well and the column edge, in the
+# header's own coordinates. Its bottom region is vddc and meets the vddc tap
+# through li, its top region is the drop node, which reaches the diode in
+# met2 along the column edge, and slp comes up in met2 from its rail. Both
+# met2 lines keep clear of the core's blb feedthrough at x = 3.905.
+SWITCH_X = (3.780, 4.200)
+SWITCH_Y = 2.830
 
 
-def floor_boxes():
-    x0, x1 = FLOOR_X
-    first_gate = FLOOR_Y + 0.285
-    last_gate = first_gate + (FLOOR_GATES - 1) * FLOOR_PITCH
-    top = last_gate + 0.150 + 0.290
-    rows = [FLOOR_Y + 0.060] + [round(first_gate + 0.205 + k * FLOOR_PITCH, 3)
-                                for k in range(FLOOR_GATES)]
-    floor_rows = rows[1::2]
-    drain_rows = rows[2::2]
+def switch_boxes():
+    x0, x1 = SWITCH_X
+    gate = SWITCH_Y + 0.285
+    source_y = SWITCH_Y + 0.060
+    drain_y = gate + 0.205
+    top = drain_y + CUT + 0.060
     boxes = [
-        (DIFF, (x0, FLOOR_Y, x1, top)),
-        (NSDM, (3.335, FLOOR_Y - 0.125, WIDTH, HEAD_HEIGHT - BAND)),
-        (POLY, (3.290, first_gate + FLOOR_PITCH, 3.705, last_gate + 0.150)),
-        (LI, (3.410, floor_rows[0] - 0.080, 3.580, floor_rows[-1] + CUT + 0.080)),
-        (LI, (4.600, drain_rows[0] - 0.080, WIDTH, drain_rows[-1] + CUT + 0.080)),
+        (DIFF, (x0, SWITCH_Y, x1, top)),
+        (NSDM, (3.335, SWITCH_Y - 0.125, WIDTH, top + 0.125)),
+        (POLY, (x0 - 0.130, gate, 4.640, gate + 0.150)),
     ]
-    for k in range(FLOOR_GATES):
-        y = round(first_gate + k * FLOOR_PITCH, 3)
-        left = 3.290 if k else x0 - 0.130
-        right = 4.640 if k == 0 else x1 + 0.130
-        boxes.append((POLY, (left, y, right, y + 0.150)))
 
-    # diffusion contacts: vddc to the tap, floor left, drains right
-    for index, y in enumerate(rows):
-        if index == 0:
-            stub = (2.920, 4.155)
-        elif index % 2 == 1:
-            stub = (3.410, 4.155)
-        else:
-            stub = (3.825, WIDTH)
-        boxes.append((LICON, (3.905, y, 4.075, y + CUT)))
-        boxes.append((LI, (stub[0], y, stub[1], y + CUT)))
-
-    # floor gate contact
-    y = floor_rows[2]
+    # vddc to the tap, drop node up and across to its met2
     boxes += [
-        (LICON, (3.410, y, 3.580, y + CUT)),
-        (NPC, (3.310, y - 0.100, 3.680, y + CUT + 0.100)),
+        (LICON, (3.905, source_y, 4.075, source_y + CUT)),
+        (LI, (2.920, source_y, 4.155, source_y + CUT)),
+        (LICON, (3.905, drain_y, 4.075, drain_y + CUT)),
+        (LI, (3.905, drain_y - 0.080, 4.075, drain_y + 0.540)),
+        (LI, (3.905, drain_y + 0.370, 4.715, drain_y + 0.540)),
+        (MCON, (4.515, drain_y + 0.370, 4.685, drain_y + 0.540)),
+        (MET1, (DROP_X[0], drain_y + 0.280, DROP_X[1], drain_y + 0.620)),
+        (VIA, (4.510, drain_y + 0.380, 4.660, drain_y + 0.530)),
     ]
 
-    # sleep switch gate, up from the slp rail
-    y = first_gate - 0.010
+    # switch gate, up from the slp rail
+    y = gate - 0.010
     boxes += [
         (POLY, (4.310, y - 0.050, 4.640, y + CUT + 0.050)),
         (LICON, (4.390, y, 4.560, y + CUT)),
@@ -422,15 +405,6 @@ def floor_boxes():
         (VIA, (3.435, y + 0.010, 3.585, y + 0.160)),
         (MET2, (3.365, RAILS["slp"][0] - BAND - 0.020, 3.645, y + CUT + 0.075)),
         (VIA, (3.435, RAILS["slp"][0] - BAND + 0.070, 3.585, RAILS["slp"][0] - BAND + 0.220)),
-    ]
-
-    # drains to the vdd rail
-    y = drain_rows[0]
-    boxes += [
-        (MCON, (4.630, y, 4.800, y + CUT)),
-        (MET1, (4.540, y - 0.080, WIDTH, y + CUT + 0.080)),
-        (VIA, (4.630, y + 0.010, 4.780, y + 0.160)),
-        (MET2, (4.550, RAILS["vdd"][0] - BAND + 0.040, WIDTH, y + CUT + 0.075)),
     ]
     return boxes
 
@@ -485,7 +459,7 @@ def draw_colhead():
     for layer, boxes in HEAD.items():
         for x0, y0, x1, y1 in boxes:
             add_box(cell, layer, (x0, y0 + BAND, x1, y1 + BAND))
-    for layer, (x0, y0, x1, y1) in head_contacts() + floor_boxes():
+    for layer, (x0, y0, x1, y1) in head_contacts() + switch_boxes():
         add_box(cell, layer, (x0, y0 + BAND, x1, y1 + BAND))
     for layer, box in sleep_band():
         add_box(cell, layer, box)

@@ -30,14 +30,15 @@ xswitch  drain wa    vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   a
 xkeeper  vddc  slp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * retention diode and its switch
-* In sleep the switch joins vddc to two 0.42/3.95 PMOS in series, connected
+* In sleep the switch joins vddc to two 0.42/3.95 PMOS in series, which act
 * as one diode from vdd, and vddc settles where the diode's current meets
-* the cells' leakage. Its current rises a decade for each 80 to 90 mV that
-* vddc falls, so a tenfold change of leakage moves the level by about as
-* much. The 8 um of length puts the level 0.75 to 0.8 V below vdd at the
-* hot corners, which keeps the column under 6.25 nA at ff_hot.
-* The switch keeps the diode's 30 fF of gate off vddc in a write. Its gate
-* on the late sleep net keeps it off through the entry window.
+* the cells' leakage, at 0.85 to 1.25 V over the corners. A tenfold change
+* of leakage moves the level by 60 mV at ss_cold and 160 to 170 mV at the
+* hot corners, where the diode runs near moderate inversion. Its 7.9 um of
+* length holds the level 0.75 V below vdd at ff_hot, where the column then
+* draws 5.8 nA.
+* The switch keeps the diode's 30 fF of gate off vddc in a write, and its
+* gate on the late sleep net keeps it off through the entry window.
 xdiode1  mid   drop  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=3.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdiode2  drop  drop  mid  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=3.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsleepsw drop  slp   vddc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

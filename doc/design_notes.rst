@@ -502,3 +502,112 @@ reads of the same row, in the old design and the new alike, while the mean
 30 ps of scatter from the simulator's tolerance (note 23). A change on the
 read path is judged by the mean of the read edges, and the row by its
 limit.
+
+36. A retention level set by a balance of leakages
+==================================================
+
+In sleep each column supply was held by 16 off copies of the cell pull-up
+and 7 off NMOS copies behind a switch, which only balance leakages and have
+no restoring gain. At sf_hot the cells' off pull-downs won, and the long
+sleep settled at 126 mV with a hold SNM of 11 mV (``retention_snm``); on the
+slice ``vddc15`` fell from 1.035 V after entry to 0.215 V after 500 us. The
+copies and the floor are gone. Two 0.42/3.95 PMOS in series, connected as
+one diode from ``vdd`` and joined to ``vddc`` by an NMOS switch on the late
+sleep net, now set the level, whose current rises steeply as ``vddc``
+falls. The long-sleep level is 849 to 1251 mV over the corners and the
+retention SNM 229 mV or more (``retention_snm``, extracted header), and the
+header's area fell from 55.7 to 50.8 um2.
+
+37. A retention diode that tracks vdd
+=====================================
+
+A diode from ``vdd`` sits a fixed drop below it, so the highest supply,
+ff_hot at 1.98 V, gets the highest level and the most leakage. A single
+0.42/0.15 diode settled at 1.83 V there and drew 8.7 nA a column. An NMOS
+follower gated by the sleep net gave 1.31 V at ff_hot but only 0.91 V at
+fs_hot, where its slow NMOS must carry the cells' 10 nA. Two long PMOS in
+series settle at 1.234 V and 5.76 nA at ff_hot. Near moderate inversion, as
+at the hot corners, a tenfold change of leakage moves their level by 160 to
+170 mV, against about 60 mV at ss_cold.
+
+38. One column's sleep current at fs_hot
+========================================
+
+At fs_hot the column draws 10.0 nA at its 849 mV level, against the 6.25 nA
+share of the array's sleep budget (``column_sleep_current``, extracted
+header). The bitcell's 0.42/0.2 pull-ups leak 0.47 nA each at fs_hot with
+``vddc`` at 0.4 V, 0.60 nA at 0.8 V and 0.93 nA at 1.6 V (device run,
+schematic), so no level that keeps the data brings 16 of them under
+6.25 nA. Three retention devices were tried: one 0.42/0.15 diode (14.3 nA
+a column at fs_hot), an NMOS follower on the sleep net (0.91 V at fs_hot,
+where it must still carry the cells' 10 nA) and two 0.42/3.95 diodes in
+series (10.0 nA). A 0.42/0.25 pull-up would leak 0.17 nA at 0.8 V, about 2.7 nA a
+column, but it changes the drawn bitcell and every margin of the array, so
+the row stands in ``signoff/pending`` with its best figure. The whole
+macro's sleep current, which the column share is derived from, holds its
+limit at fs_hot.
+
+39. The real sleep control lowers the short-sleep level
+=======================================================
+
+The retention bench drove the late sleep net as an ideal edge. With the
+macro's own ``sleepctl`` in the bench the late net rises over about 7 ns,
+the keeper lets go while the tap is still low, and at fs_hot, code 11, the
+level after entry fell from 780 to 724 mV and the retention SNM from 256 to
+229 mV. The smallest SNM is therefore at fs_hot, where the mismatch row now
+runs.
+
+40. Retention diode too close to the cell edge
+==============================================
+
+The first drawing of the retention diode put its diffusion 0.175 um from
+the header's edge, inside the 0.18 um well enclosure that Magic checks on
+the cell alone, and its poly contact 0.23 um from the p diffusion, where
+0.235 um is needed. The fingers are now 3.95 um long and the upper finger
+sits 20 nm higher.
+
+41. A failure model that stopped on a written cell
+==================================================
+
+The failure model used the signed-off write trip search, which fails a
+trial in which the cell flips with its bitline at ``vdd``. At ss and 100 C
+one sample at 1.62 V, code 01, flipped at every level, so the model gave no
+lowest supply. In the model such a cell is written, because every access
+writes its whole row, and it now counts as a passing write with ``vdd`` as
+its margin. A cell lost before the wordline counts as a hold failure. The
+signed-off ``write_trip`` bench still fails both.
+
+42. A trim whose first code started on an unsettled tap
+=======================================================
+
+The sequencer waited 65 cycles before every trim code. That covers a step
+between neighbouring codes, but after wake or power-up the tap starts at
+``vdd`` and needs up to 1.59 us (fs_hot) to come within 2 mV of code 00.
+The first code of a trim now waits 100 cycles (2.0 us at 50 MHz), and
+``march_bench`` counts the reads under each code before its first write.
+
+43. Standby windows that averaged the integrator's ringing
+==========================================================
+
+With the trapezoidal rule the strap currents of ``far_corner`` rang after
+every edge, by up to 60 uA in the periphery strap and 20 uA in the core
+strap about a mean of tens of nanoamperes, and the 10 ns standby windows
+averaged the ringing: the core read -0.024 uA at tt and the periphery
+-0.47 uA. The deck now runs with Gear's second-order method, which damps
+it; in the same windows the parts then vary by less than 0.01 uA. The read
+figures at tt moved by 8 ps (access 2.569 to 2.561 ns) and the write enable
+gap by 28 ps. The standby windows also ended on the next clock edge and
+now end 1 ns before it.
+
+44. A sleep operating point that would not converge
+===================================================
+
+The first settled-sleep run started a second transient of ``far_corner``
+from its operating point with ``sleep`` high. With the periphery's supply
+at ground every gated node hangs on subthreshold conductances, and the
+operating point fell into gmin stepping that had not finished after 8 CPU
+minutes. The run now starts from the ordinary operating point, raises
+``sleep`` at 1 ns and runs for 20 us with steps of up to 1 us, since
+nothing switches after the entry, and the current is averaged over the
+last 5 us. A column supply still rising towards its level there only adds
+to the current, so the figure is an upper bound.

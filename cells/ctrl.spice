@@ -2,7 +2,7 @@
 * ctrl.spice  clock buffers, timing chain and access enables
 * ============================================================================
 
-.subckt ctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vddp vdd vss
+.subckt ctrl clk slp_n vddp_off we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vddp vdd vss
 
 * Standby leakage is set by the PMOS that are off with the clock stopped
 * low. Those on the read path (the clock buffer, the even chain stages up to
@@ -11,8 +11,15 @@
 
 * ---------------------------------------------------------------- clock input
 * 2x at the pin, 4x into the chain and the wlen and pch_n gates
+* ckb = nand(clk, slp_n), so the clock is blocked from the sleep rise
+* while vddp collapses. The NMOS pair is twice the inverter's 0.84 um. clk
+* sits next to the output, and slp_n, static in operation, at the rail.
+* The slp_n PMOS holds ckb high in sleep with clk high and is off
+* otherwise, so it is small and 0.25 um long.
 xck1p    ckb      clk      vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xck1n    ckb      clk      vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xck1s    ckb      slp_n    vddp     vddp sky130_fd_pr__pfet_01v8 w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xck1n    ckb      clk      ck_1     vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.252  pd=3.94  ps=3.66
+xck1g    ck_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.252  as=0.4872 pd=3.66  ps=3.94
 xck2p    ck       ckb      vddp     vddp sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 xck2n    ck       ckb      vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 cck      ck       vss      5f   $ wire to the chain and the gates
@@ -128,6 +135,8 @@ xwenbp   wen_b    wen_pre  vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 
 xwenbn   wen_b    wen_pre  vss      vss  sky130_fd_pr__nfet_01v8 w=2.1   l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78
 xwenp    wen      wen_b    vddp     vddp sky130_fd_pr__pfet_01v8 w=12.6  l=0.2  ad=3.654  as=3.654  pd=25.78 ps=25.78
 xwenn    wen      wen_b    vss      vss  sky130_fd_pr__nfet_01v8 w=2.94  l=0.15 ad=0.8526 as=0.8526 pd=6.46  ps=6.46
+* held low from the sleep rise until vddp is back
+xwenh    wen      vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- write delay
 * In an assisted write the wordline waits for vddc to collapse. A long NMOS
@@ -189,5 +198,7 @@ xsan3    sa_2     win      sa_3     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 
 xsan4    sa_3     we_qn    vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=1.4616 pd=10.38 ps=10.66
 xsap     sae_i    sae_n    vddp     vddp sky130_fd_pr__pfet_01v8 w=13.44 l=0.18 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 xsan     sae_i    sae_n    vss      vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
+* held low from the sleep rise until vddp is back
+xsaeh    sae_i    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 .ends ctrl

@@ -58,18 +58,23 @@ xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 
 .ends dff
 
 * ---------------------------------------------------------------- register
-.subckt inreg clk we addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11
+.subckt inreg clk slp_n we addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11
 + din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 we_q addr_q3 addr_q2
 + addr_q1 addr_q0 din_q15 din_q14 din_q13 din_q12 din_q11 din_q10 din_q9
 + din_q8 din_q7 din_q6 din_q5 din_q4 din_q3 din_q2 din_q1 din_q0 vdd vss
 
 * local clock buffer
-* The pin sees one 3x inverter. The 12x stage drives 21 flip-flops of
-* about 4.4 fF each and the wire along the register. Its PMOS is off at
-* rest, so it is 0.2 um long and 16 um wide, which keeps the 0.15 um drive
-* at ss_cold, and the first stage's NMOS is widened for the larger gate.
+* The pin sees one 3x NAND2 with slp_n, which blocks the clock from the
+* sleep rise. The 12x stage drives 21 flip-flops of about 4.4 fF each and
+* the wire along the register. Its PMOS is off at rest, so it is 0.2 um
+* long and 16 um wide, which keeps the 0.15 um drive at ss_cold, and the
+* first stage's NMOS pair is widened for the larger gate. clk sits next to
+* the output. The slp_n PMOS only holds clkb high in sleep, so it is small
+* and 0.25 um long.
 xcb1p    clkb     clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xcb1n    clkb     clk      vss      vss  sky130_fd_pr__nfet_01v8 w=2.1   l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78
+xcb1s    clkb     slp_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xcb1n    clkb     clk      cb_1     vss  sky130_fd_pr__nfet_01v8 w=4.2   l=0.15 ad=1.218  as=0.63   pd=8.98  ps=8.7
+xcb1g    cb_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=4.2   l=0.15 ad=0.63   as=1.218  pd=8.7   ps=8.98
 xcb2p    clki     clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=16.0  l=0.2  ad=4.64   as=4.64   pd=32.58 ps=32.58
 xcb2n    clki     clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 cclki    clki   vss    15f   $ wire along 21 flip-flops

@@ -2,7 +2,7 @@
 * sense.spice  StrongARM sense amplifier, SR latch and output buffer
 * ============================================================================
 
-.subckt sense bl blb sae slp dout vdd vss
+.subckt sense bl blb sae rst dout vdd vss
 
 * ---------------------------------------------------------------- strongarm
 * tail, kept small for the kickback and the sae load
@@ -55,8 +55,12 @@ xbfn   dout qb   vss  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3
 
 * ---------------------------------------------------------------- isolation
 * In sleep vdd is the gated periphery supply, so the buffer cannot hold
-* dout. The clamp holds it low, and it is off and small otherwise.
-xiso   dout slp  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* dout. rst is high from the sleep rise until the supply is back on wake.
+* The clamp holds dout low, and the reset holds q low, so the latch comes
+* up with dout low and keeps it until the first read. Both are off and
+* small otherwise.
+xiso   dout rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xrst   q    rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- wiring
 * estimated, drawn symmetric

@@ -9,12 +9,12 @@
 rstrap_core vdd vdd_core 0.2
 rstrap_ref  vdd vdd_ref  1.0
 rstrap_per  vdd vdd_per  0.2
-xsleep sleep slp slp_n slp_late vddp vdd_per vss sleepctl
+xsleep sleep slp slp_n slp_late vddp_off vddp vdd_per vss sleepctl
 
 * ---------------------------------------------------------------- input register
 * The whole register, with the data of columns 0 to 14 held low, so the
 * clock sees all 21 flip-flops.
-xinreg clk we addr3 addr2 addr1 addr0
+xinreg clk slp_n we addr3 addr2 addr1 addr0
 + din15 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + we_q addr_q3 addr_q2 addr_q1 addr_q0
 + din_q15 din_q14 din_q13 din_q12 din_q11 din_q10 din_q9 din_q8
@@ -22,10 +22,10 @@ xinreg clk we addr3 addr2 addr1 addr0
 + vddp vss inreg
 
 * ---------------------------------------------------------------- control, decoder, assist reference
-xctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vddp vdd_per vss ctrl
+xctrl clk slp_n vddp_off we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vddp vdd_per vss ctrl
 xrowdec addr_q3 addr_q2 addr_q1 addr_q0 wlen
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+ vddp vss rowdec
++ vddp_off vddp vss rowdec
 xassist trim1 trim0 assist_dis slp_late vtap vdd_ref vss assist_ref
 
 * ---------------------------------------------------------------- far column
@@ -37,7 +37,7 @@ xwlsense wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
 + wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 pch_n wl_ok vddp vss wlsense
 xhead15 vddc15 wa vtap slp_late vdd_core vss colhead
 xio15   bl15 blb15 pch_n wen din_q15 vdd_core vss colio
-xsa15   bl15 blb15 sae_i slp dout15 vddp vss sense
+xsa15   bl15 blb15 sae_i vddp_off dout15 vddp vss sense
 
 * ---------------------------------------------------------------- other columns
 * Real headers on each column's supply, because their clamp gates kick vtap

@@ -18,10 +18,10 @@ rstrap_per  vdd vdd_per  0.2
 
 * ---------------------------------------------------------------- sleep control
 * The periphery behind the switch runs from vddp and loses its state in sleep.
-xsleep sleep slp slp_n slp_late vddp vdd_per vss sleepctl
+xsleep sleep slp slp_n slp_late vddp_off vddp vdd_per vss sleepctl
 
 * ---------------------------------------------------------------- input register
-xinreg clk we addr3 addr2 addr1 addr0
+xinreg clk slp_n we addr3 addr2 addr1 addr0
 + din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
 + we_q addr_q3 addr_q2 addr_q1 addr_q0
 + din_q15 din_q14 din_q13 din_q12 din_q11 din_q10 din_q9 din_q8
@@ -29,12 +29,12 @@ xinreg clk we addr3 addr2 addr1 addr0
 + vddp vss inreg
 
 * ---------------------------------------------------------------- control
-xctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vddp vdd_per vss ctrl
+xctrl clk slp_n vddp_off we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vddp vdd_per vss ctrl
 
 * ---------------------------------------------------------------- row decoder
 xrowdec addr_q3 addr_q2 addr_q1 addr_q0 wlen
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+ vddp vss rowdec
++ vddp_off vddp vss rowdec
 
 * ---------------------------------------------------------------- assist reference
 xassist trim1 trim0 assist_dis slp_late vtap vdd_ref vss assist_ref
@@ -90,22 +90,22 @@ xio14 bl14 blb14 pch_n wen din_q14 vdd_core vss colio
 xio15 bl15 blb15 pch_n wen din_q15 vdd_core vss colio
 
 * ---------------------------------------------------------------- sense amplifiers
-xsa0  bl0  blb0  sae_i slp dout0  vddp vss sense
-xsa1  bl1  blb1  sae_i slp dout1  vddp vss sense
-xsa2  bl2  blb2  sae_i slp dout2  vddp vss sense
-xsa3  bl3  blb3  sae_i slp dout3  vddp vss sense
-xsa4  bl4  blb4  sae_i slp dout4  vddp vss sense
-xsa5  bl5  blb5  sae_i slp dout5  vddp vss sense
-xsa6  bl6  blb6  sae_i slp dout6  vddp vss sense
-xsa7  bl7  blb7  sae_i slp dout7  vddp vss sense
-xsa8  bl8  blb8  sae_i slp dout8  vddp vss sense
-xsa9  bl9  blb9  sae_i slp dout9  vddp vss sense
-xsa10 bl10 blb10 sae_i slp dout10 vddp vss sense
-xsa11 bl11 blb11 sae_i slp dout11 vddp vss sense
-xsa12 bl12 blb12 sae_i slp dout12 vddp vss sense
-xsa13 bl13 blb13 sae_i slp dout13 vddp vss sense
-xsa14 bl14 blb14 sae_i slp dout14 vddp vss sense
-xsa15 bl15 blb15 sae_i slp dout15 vddp vss sense
+xsa0  bl0  blb0  sae_i vddp_off dout0  vddp vss sense
+xsa1  bl1  blb1  sae_i vddp_off dout1  vddp vss sense
+xsa2  bl2  blb2  sae_i vddp_off dout2  vddp vss sense
+xsa3  bl3  blb3  sae_i vddp_off dout3  vddp vss sense
+xsa4  bl4  blb4  sae_i vddp_off dout4  vddp vss sense
+xsa5  bl5  blb5  sae_i vddp_off dout5  vddp vss sense
+xsa6  bl6  blb6  sae_i vddp_off dout6  vddp vss sense
+xsa7  bl7  blb7  sae_i vddp_off dout7  vddp vss sense
+xsa8  bl8  blb8  sae_i vddp_off dout8  vddp vss sense
+xsa9  bl9  blb9  sae_i vddp_off dout9  vddp vss sense
+xsa10 bl10 blb10 sae_i vddp_off dout10 vddp vss sense
+xsa11 bl11 blb11 sae_i vddp_off dout11 vddp vss sense
+xsa12 bl12 blb12 sae_i vddp_off dout12 vddp vss sense
+xsa13 bl13 blb13 sae_i vddp_off dout13 vddp vss sense
+xsa14 bl14 blb14 sae_i vddp_off dout14 vddp vss sense
+xsa15 bl15 blb15 sae_i vddp_off dout15 vddp vss sense
 
 * ---------------------------------------------------------------- long-line wire loads
 * Lines that run the width of the 16 columns (about 50 um of metal 1 or 2)

@@ -23,16 +23,16 @@ rdin      0        din15 1k
 radis     0        assist_dis 1k
 
 * ---------------------------------------------------------------- register, control, decoder, detector
-xinreg clk we addr3 addr2 addr1 addr0
+xinreg clk vdd we addr3 addr2 addr1 addr0
 + din15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + we_q addr_q3 addr_q2 addr_q1 addr_q0
 + din_q15 din_q14 din_q13 din_q12 din_q11 din_q10 din_q9 din_q8
 + din_q7 din_q6 din_q5 din_q4 din_q3 din_q2 din_q1 din_q0
 + vdd 0 inreg
-xctrl clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd vdd 0 ctrl
+xctrl clk vdd 0 we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd vdd 0 ctrl
 xrowdec addr_q3 addr_q2 addr_q1 addr_q0 wlen
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+ vdd 0 rowdec
++ 0 vdd 0 rowdec
 xwlsense wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
 + wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 pch_n wl_ok vdd 0 wlsense
 

@@ -64,7 +64,7 @@ rdin0   vss   din0   1k
 * ---------------------------------------------------------------- registers and decoder
 * we_q and addr_q come from the real flip-flops and the wordlines from the
 * real decoder, so the order is checked against their own corner timing.
-xreg    clk we addr3 addr2 addr1 addr0
+xreg    clk vdd we addr3 addr2 addr1 addr0
 +       din15 din14 din13 din12 din11 din10 din9 din8
 +       din7 din6 din5 din4 din3 din2 din1 din0
 +       we_q addr_q3 addr_q2 addr_q1 addr_q0
@@ -74,10 +74,10 @@ xreg    clk we addr3 addr2 addr1 addr0
 
 xdec    addr_q3 addr_q2 addr_q1 addr_q0 wlen
 +       wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+       vdd vss rowdec
++       vss vdd vss rowdec
 
 * ---------------------------------------------------------------- device
-xdut    clk we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd vdd vss ctrl
+xdut    clk vdd vss we_q sae wl_ok assist_dis wlen pch_n wen wa sae_i vdd vdd vss ctrl
 
 * far-end wordline detector on the loaded wordlines
 xwls    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 far14 far15

@@ -64,7 +64,7 @@ rdin14  hds   din14  1k
 rdin15  srs   din15  1k
 
 * ---------------------------------------------------------------- device
-xdut    clk we addr3 addr2 addr1 addr0
+xdut    clk vdd we addr3 addr2 addr1 addr0
 +       din15 din14 din13 din12 din11 din10 din9 din8
 +       din7 din6 din5 din4 din3 din2 din1 din0
 +       we_q addr_q3 addr_q2 addr_q1 addr_q0

@@ -73,7 +73,7 @@ xc15    n14  far  vdd vss wlcell
 * ---------------------------------------------------------------- device
 xdut    addr_q3 addr_q2 addr_q1 addr_q0 wlen
 +       wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+       vdd vss rowdec
++       vss vdd vss rowdec
 
 xrow0   wl0   far0   vdd vss wlrow
 xrow1   wl1   far1   vdd vss wlrow

@@ -19,14 +19,13 @@ slice_far  far row and column write and read on the far-column slice
 + v(xsram.wlf14) v(xsram.wlf15)
 + v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb)
 + v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb)
-+ v(sleep) v(xsram.vddp) v(xsram.slp_late)
 
 .control
-tran 20p 417n 0 250p
+tran 20p 207n 0 250p
 set wr_singlescale
 set wr_vecnames
-linearize v(clk) v(dout15) v(sae) v(xsram.wl_ok) v(xsram.sae_i) v(xsram.wen) v(xsram.pch_n) v(xsram.wa) v(xsram.vddc15) v(xsram.vtap) v(xsram.bl15) v(xsram.blb15) v(xsram.wlf14) v(xsram.wlf15) v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb) v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb) v(sleep) v(xsram.vddp) v(xsram.slp_late)
-wrdata slice_far_waves.txt v(clk) v(dout15) v(sae) v(xsram.wl_ok) v(xsram.sae_i) v(xsram.wen) v(xsram.pch_n) v(xsram.wa) v(xsram.vddc15) v(xsram.vtap) v(xsram.bl15) v(xsram.blb15) v(xsram.wlf14) v(xsram.wlf15) v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb) v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb) v(sleep) v(xsram.vddp) v(xsram.slp_late)
+linearize v(clk) v(dout15) v(sae) v(xsram.wl_ok) v(xsram.sae_i) v(xsram.wen) v(xsram.pch_n) v(xsram.wa) v(xsram.vddc15) v(xsram.vtap) v(xsram.bl15) v(xsram.blb15) v(xsram.wlf14) v(xsram.wlf15) v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb) v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb)
+wrdata slice_far_waves.txt v(clk) v(dout15) v(sae) v(xsram.wl_ok) v(xsram.sae_i) v(xsram.wen) v(xsram.pch_n) v(xsram.wa) v(xsram.vddc15) v(xsram.vtap) v(xsram.bl15) v(xsram.blb15) v(xsram.wlf14) v(xsram.wlf15) v(xsram.xarray.xc14_15.q) v(xsram.xarray.xc14_15.qb) v(xsram.xarray.xc15_15.q) v(xsram.xarray.xc15_15.qb)
 setplot tran1
 .endc
 

@@ -170,22 +170,7 @@ def standby_tail(cycles):
                 windows=windows, retention=(), stop=stop, final_inputs=1)
 
 
-def sleep_tail(cycles):
-    """Sleep with the data of the far column, then wake and read it back.
-
-    Row 15 is read first, because its far cell holds 1 and so the first read
-    after wake gives an output edge to time.
-    """
-    start = rise_time(len(cycles)) + 0.25 * PERIOD
-    wake = start + SLEEP_ENTRY + RETENTION
-    first = wake + WAKE
-    reads = (Cycle(False, ROWS - 1), Cycle(False, ROWS - 2))
-    return Tail(cycles=reads, rises=(first, first + PERIOD), inputs_at=(wake + NS, first + HOLD),
-                sleeps=((start, wake),), windows={},
-                retention=(start + SLEEP_ENTRY, wake - NS), stop=first + 2 * PERIOD + 2 * NS)
-
-
-TAILS = {"far_corner": standby_tail, "slice_far": sleep_tail}
+TAILS = {"far_corner": standby_tail}
 
 
 def tail(name, cycles):
@@ -204,6 +189,86 @@ SLICE_COLUMNS = {"slice_far": [COLUMNS - 1], "trim": [COLUMNS - 1]}
 
 def bench_columns(name):
     return SLICE_COLUMNS.get(name, list(range(COLUMNS)))
+
+
+# ---------------------------------------------------------------- slice sleep run
+LONG_SLEEP = 20 * NS
+SHORT_SLEEP = SLEEP_ENTRY + RETENTION
+LAST_SLEEP = 60 * NS
+ENTRY_LEAD = 0.5 * NS
+SHORTEST_LEAD = 0.25 * NS
+SLEEP_COLUMN = COLUMNS - 1
+
+
+@dataclass(frozen=True)
+class SleepRun:
+    """Cycles on their own rises, and the sleeps that block some of them.
+
+    `sleeps` are the 50% times of each sleep rise and fall, the first rise
+    at the start of the run.  `long_sleep` is the hold of that first sleep
+    and `retention` the interval of the short sleep over which vddc is held
+    to its level.
+    """
+    cycles: tuple
+    rises: tuple
+    inputs_at: tuple
+    sleeps: tuple
+    long_sleep: tuple
+    retention: tuple
+    stop: float
+    image: tuple
+
+    def asleep(self, when):
+        return any(start <= when < stop for start, stop in self.sleeps)
+
+    def live_cycles(self):
+        """The cycles whose rise is not blocked by a sleep, by index."""
+        return {index: cycle for index, cycle in enumerate(self.cycles) if not self.asleep(self.rises[index])}
+
+    def first_reads(self):
+        """Index of the first rise after each wake."""
+        return [next(index for index, rise in enumerate(self.rises) if rise > stop)
+                for _, stop in self.sleeps]
+
+
+def slice_sleep():
+    """Far column from a long sleep, then two entries with a clock edge blocked.
+
+    The run starts asleep at the settled level of a long sleep. After each
+    wake rows 15 and 14 are read, the row whose far cell holds 1 first,
+    because dout is held low through sleep and wake and so the first read
+    drives an edge. Each later entry has a write of the inverse data on the
+    inputs and a clk rise just after the sleep rise, which must not write.
+    """
+    image = checkerboard_image(inverse=True)
+    rows = sorted((ROWS - 1, ROWS - 2), key=lambda row: -((image[row] >> SLEEP_COLUMN) & 1))
+    reads = [Cycle(False, row) for row in rows]
+    cycles, rises, inputs_at, sleeps = [], [], [], []
+
+    def wake_and_read(wake):
+        for number, cycle in enumerate(reads):
+            rise = wake + WAKE + number * PERIOD
+            inputs_at.append(wake + NS if number == 0 else rises[-1] + HOLD)
+            cycles.append(cycle)
+            rises.append(rise)
+
+    def enter(lead, row, length):
+        blocked = rises[-1] + PERIOD
+        cycles.append(Cycle(True, row, image[row] ^ 0xFFFF))
+        inputs_at.append(rises[-1] + HOLD)
+        rises.append(blocked)
+        sleeps.append((blocked - lead, blocked - lead + length))
+        return sleeps[-1][1]
+
+    sleeps.append((0.0, LONG_SLEEP))
+    wake_and_read(LONG_SLEEP)
+    wake_and_read(enter(ENTRY_LEAD, rows[0], SHORT_SLEEP))
+    wake_and_read(enter(SHORTEST_LEAD, rows[1], LAST_SLEEP))
+    short_start, short_stop = sleeps[1]
+    return SleepRun(cycles=tuple(cycles), rises=tuple(rises), inputs_at=tuple(inputs_at),
+                    sleeps=tuple(sleeps), long_sleep=(0.0, LONG_SLEEP - NS),
+                    retention=(short_start + SLEEP_ENTRY, short_stop - NS),
+                    stop=rises[-1] + PERIOD + 2 * NS, image=tuple(image))
 
 
 # ---------------------------------------------------------------- expected data
@@ -230,6 +295,8 @@ def stop_time(cycles):
 
 
 def bench_stop(name):
+    if name == "slice_sleep":
+        return slice_sleep().stop
     cycles, _ = SEQUENCES[name]()
     extra = tail(name, cycles)
     return extra.stop if extra else stop_time(cycles)
@@ -336,6 +403,64 @@ def initial_cells(image, array, columns=range(COLUMNS)):
             lines.append(f".ic v({array}.xc{row}_{column}.q)={one if bit else zero} "
                          f"v({array}.xc{row}_{column}.qb)={zero if bit else one}")
     return lines
+
+
+def low_nodes(image, array, columns=range(COLUMNS)):
+    """.ic lines that hold the low storage node of each cell at 0."""
+    lines = []
+    for row in range(ROWS):
+        for column in columns:
+            side = "qb" if (image[row] >> column) & 1 else "q"
+            lines.append(f".ic v({array}.xc{row}_{column}.{side})=0")
+    return lines
+
+
+def sleep_stimulus():
+    """Inputs, sleep and initial cells of the slice_sleep bench.
+
+    The operating point holds the low node of each cell at 0 and leaves
+    the high node free, so it settles at vddc and vddc at its long-sleep
+    level. A high node held at a set level would drive vddc through the
+    cell's pull-up, and a nodeset alone lets gmin stepping take every cell
+    to its metastable point.
+    """
+    run = slice_sleep()
+    columns = [SLEEP_COLUMN]
+    pins = list(input_levels(run.cycles[0], columns))
+    lines = [
+        "* " + "=" * 76,
+        "* slice_sleep.stim.spice  inputs, sleep and initial cells of the slice_sleep bench",
+        "* " + "=" * 76,
+        "* Generated by measure/stimulus.py from measure/pattern.py; do not edit.",
+        "",
+    ]
+    changes = {pin: [] for pin in pins}
+    for cycle, when in zip(run.cycles, run.inputs_at):
+        for pin, level in input_levels(cycle, columns).items():
+            changes[pin].append((when, level))
+    for pin in pins:
+        changes[pin].append((run.rises[-1] + HOLD, 0))
+
+    lines.append("* clock and sense enable, 1 kohm sources with 100 ps edges")
+    for pin, points in (("clk", clock_points(run.rises)), ("sae", clock_points(run.rises, SAE_DELAY))):
+        lines.append(f"vin_{pin} src_{pin} 0 {pwl(points)}")
+        lines.append(f"rin_{pin} src_{pin} {pin} 1k")
+    lines += ["", "* inputs, low through the first sleep"]
+    for pin in pins:
+        lines.append(f"vin_{pin} src_{pin} 0 {pwl(level_points(changes[pin], 0))}")
+        lines.append(f"rin_{pin} src_{pin} {pin} 1k")
+    steps = []
+    for start, stop in run.sleeps[1:]:
+        steps.append((start - EDGE / 2, 1))
+        steps.append((stop - EDGE / 2, 0))
+    first_wake = run.sleeps[0][1] - EDGE / 2
+    lines += ["", "* sleep, high from the start"]
+    lines.append(f"vin_sleep src_sleep 0 {pwl(level_points([(first_wake, 0)] + steps, 1))}")
+    lines.append("rin_sleep src_sleep sleep 1k")
+    lines += ["", "* initial cells"]
+    lines += low_nodes(run.image, "xsram.xarray", columns)
+    lines.append("")
+    return "\n".join(lines)
 
 
 def standby_cells():

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from measure.curves import SweepError
-from measure.pattern import SEQUENCES, all_cycles, bench_columns, expected, tail
+from measure.pattern import SEQUENCES, SLEEP_COLUMN, all_cycles, bench_columns, slice_sleep, tail
 from measure.retention import retention_figures
 from measure.snm import snm_from_files
 from measure.trip import trip_from_file
@@ -65,14 +65,23 @@ def macro(bench):
     extra = tail(bench, cycles)
     if extra and extra.windows:
         figures.update(supply_figures(waves, extra, vdd))
-    if extra and extra.retention:
-        figures.update(sleep_figures(waves, extra, expected(cycles, image)[1], vdd, columns[-1]))
+    return figures
+
+
+def sleep_run(bench):
+    folder, vdd = run_folder(), supply()
+    run = slice_sleep()
+    waves = read_waves(folder / f"{bench}_waves.txt")
+    figures = sleep_figures(waves, run, vdd, SLEEP_COLUMN)
+    figures["disturbed_bits"] = disturbed_cells(read_cells(folder / "cells.txt"), [], run.image,
+                                                columns=[SLEEP_COLUMN])
     return figures
 
 
 BENCHES = {
     "far_corner": macro,
     "slice_far": macro,
+    "slice_sleep": sleep_run,
     "read_snm": butterfly,
     "hold_snm": butterfly,
     "retention_snm": retention,

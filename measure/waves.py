@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.curves import SweepError
-from measure.pattern import COLUMNS, PERIOD, SAMPLE_BEFORE_RISE, expected, rise_time
+from measure.pattern import COLUMNS, EDGE, PERIOD, SAMPLE_BEFORE_RISE, expected, rise_time
 
 
 def read_waves(path):
@@ -65,14 +65,18 @@ def value_at(time, values, when):
     return float(np.interp(when, time, values))
 
 
-def clock_rise(waves, index, vdd):
-    """The clk 50% rise of a cycle, searched near its planned time."""
+def clock_edge(waves, planned, vdd):
+    """The clk 50% rise nearest a planned time."""
     time, clock = waves["time"], wave(waves, "clk")
-    planned = rise_time(index)
     when = crossing(time, clock, vdd / 2, True, planned - 1e-9, planned + 1e-9)
     if when is None:
         raise SweepError(f"no clk rise near {planned * 1e9:.2f} ns")
     return when
+
+
+def clock_rise(waves, index, vdd):
+    """The clk 50% rise of a cycle, searched near its planned time."""
+    return clock_edge(waves, rise_time(index), vdd)
 
 
 # ---------------------------------------------------------------- read data
@@ -264,41 +268,73 @@ def settle_after(time, values, target, band, start):
     return float(time[last + 1])
 
 
-def sleep_figures(waves, tail, image_after, vdd, column=15):
-    """Retention of the far column through sleep, and the reads after wake."""
+def sleep_figures(waves, run, vdd, column=15):
+    """Far column through the sleeps of a SleepRun, and the reads after each wake.
+
+    The image does not change, because every write of the run is blocked by
+    a sleep.  A first read after wake whose output shows no edge counts a
+    whole period of access, as does any read that never toggles.
+    """
     time = waves["time"]
-    (start, wake), = tail.sleeps
-    hold_from, hold_to = tail.retention
     vddc = wave(waves, f"xsram.vddc{column}")
+    dout = wave(waves, f"dout{column}")
+    sleep = wave(waves, "sleep")
+    if not np.any(sleep > vdd / 2):
+        raise SweepError("sleep is never high")
+
+    # long sleep from the operating point
+    hold_from, hold_to = run.long_sleep
+    held = (time >= hold_from) & (time <= hold_to)
+    if not np.any(held) or time[0] > hold_from:
+        raise SweepError("no samples in the long sleep")
+    start_level = float(vddc[0])
+    long_drift = float(np.max(np.abs(vddc[held] - start_level)))
+
+    # short sleep after an entry from operation
+    hold_from, hold_to = run.retention
     held = (time >= hold_from) & (time <= hold_to)
     if not np.any(held):
         raise SweepError("no samples in the retention interval")
     level = value_at(time, vddc, hold_to)
     drift = float(np.max(np.abs(vddc[held] - level)))
 
-    sleep_fall = edge_after(waves, "sleep", vdd / 2, False, start, wake + 1e-9)
-    restored = settle_after(time, vddc, vdd, 0.05, sleep_fall)
-    powered = settle_after(time, wave(waves, "xsram.vddp"), vdd, 0.05, sleep_fall)
+    # every wordline while sleep is high
+    asleep = sleep > vdd / 2
+    wordline = max(float(np.max(wave(waves, f"xsram.wl{row}")[asleep])) for row in range(16))
 
-    dout = wave(waves, f"dout{column}")
-    errors, access = 0, []
-    previous = int(value_at(time, dout, tail.rises[0]) > vdd / 2)
-    for index, (cycle, rise) in enumerate(zip(tail.cycles, tail.rises)):
-        following = tail.rises[index + 1] if index + 1 < len(tail.rises) else rise + PERIOD
-        sample = following - SAMPLE_BEFORE_RISE
-        want = (image_after[cycle.row] >> column) & 1
-        errors += int(value_at(time, dout, sample) > vdd / 2) != want
-        if want != previous:
-            edge = crossing(time, dout, vdd / 2, bool(want), rise, rise + PERIOD)
-            access.append(PERIOD if edge is None else edge - rise)
-        previous = want
-    if not access:
-        raise SweepError("no output toggled in the reads after wake")
+    # reads, sampled before the next rise or sleep rise
+    events = sorted(list(run.rises) + [start for start, _ in run.sleeps])
+    errors = 0
+    for index, cycle in run.live_cycles().items():
+        if cycle.write:
+            raise SweepError(f"cycle {index} writes outside a sleep")
+        rise = run.rises[index]
+        following = next((event for event in events if event > rise + EDGE), rise + PERIOD)
+        want = (run.image[cycle.row] >> column) & 1
+        errors += int(value_at(time, dout, following - SAMPLE_BEFORE_RISE) > vdd / 2) != want
+
+    wake_read, wake_dout, restored, powered = [], [], [], []
+    for (_, stop), index in zip(run.sleeps, run.first_reads()):
+        rise = clock_edge(waves, run.rises[index], vdd)
+        fall = edge_after(waves, "sleep", vdd / 2, False, stop - 1e-9, stop + 1e-9)
+        want = (run.image[run.cycles[index].row] >> column) & 1
+        edge = crossing(time, dout, vdd / 2, bool(want), rise, rise + PERIOD)
+        wake_read.append((rise + PERIOD if edge is None else edge) - fall)
+        between = (time >= fall) & (time <= rise)
+        wake_dout.append(float(np.max(dout[between])))
+        awake = time <= rise
+        for node, found in ((f"xsram.vddc{column}", restored), ("xsram.vddp", powered)):
+            settled = settle_after(time[awake], wave(waves, node)[awake], vdd, 0.05, fall)
+            found.append((rise if settled is None else settled) - fall)
     return {
+        "long_sleep_mv": 1000 * start_level,
+        "long_sleep_drift_mv": 1000 * long_drift,
         "retention_mv": 1000 * level,
         "retention_drift_mv": 1000 * drift,
+        "sleep_wordline_mv": 1000 * wordline,
         "sleep_bit_errors": errors,
-        "wake_vddc_ns": 1e9 * (restored - sleep_fall) if restored is not None else 1e9 * (tail.stop - sleep_fall),
-        "wake_vddp_ns": 1e9 * (powered - sleep_fall) if powered is not None else 1e9 * (tail.stop - sleep_fall),
-        "wake_read_ns": 1e9 * (tail.rises[0] - sleep_fall + max(access)),
+        "wake_dout_mv": 1000 * max(wake_dout),
+        "wake_vddc_ns": 1e9 * max(restored),
+        "wake_vddp_ns": 1e9 * max(powered),
+        "wake_read_ns": 1e9 * max(wake_read),
     }

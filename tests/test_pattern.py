@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from measure.pattern import (SEQUENCES, bench_stop, checkerboard, checkerboard_word, expected, far_corner,
-                           final_cells, rise_time, standby_cells, stimulus)
+                           final_cells, rise_time, sleep_stimulus, standby_cells, stimulus)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -59,6 +59,11 @@ def test_committed_stimulus_is_current(name):
     assert committed == stimulus(name)
 
 
+def test_committed_sleep_stimulus_is_current():
+    committed = (ROOT / "tests" / "cases" / "slice_sleep.stim.spice").read_text()
+    assert committed == sleep_stimulus()
+
+
 def test_committed_cell_files_are_current():
     assert (ROOT / "tests/cases/cells_final.spice").read_text() == final_cells()
     assert (ROOT / "tests/cases/leakage.ic.spice").read_text() == standby_cells()
@@ -68,7 +73,7 @@ def test_committed_cell_files_are_current():
 DECKS = {"checkerboard_first": "checkerboard_half", "checkerboard_second": "checkerboard_half"}
 
 
-@pytest.mark.parametrize("name", sorted(SEQUENCES))
+@pytest.mark.parametrize("name", sorted(SEQUENCES) + ["slice_sleep"])
 def test_deck_runs_to_the_end_of_its_sequence(name):
     deck = (ROOT / "benches" / f"{DECKS.get(name, name)}.sp").read_text()
     match = re.search(r"^tran\s+\S+\s+([0-9.]+)n", deck, re.M)
@@ -111,3 +116,27 @@ def test_slice_stimulus_drives_and_starts_column_15_alone():
 def test_slice_final_cells_cover_column_15_alone():
     text = final_cells([15], "cells_final_slice")
     assert "xsram.xarray.xc0_15.q" in text and "xc0_14" not in text
+
+
+def test_sleep_stimulus_starts_asleep_with_the_low_nodes_held():
+    text = sleep_stimulus()
+    line = next(line for line in text.splitlines() if line.startswith("vin_sleep "))
+    assert line.startswith("vin_sleep src_sleep 0 pwl(0.0000n {vdd} 19.9500n {vdd} 20.0500n 0 ")
+    assert len(re.findall(r"^\.ic v\(xsram\.xarray\.xc\d+_15\.qb?\)=0$", text, flags=re.M)) == 16
+    # cell (15, 15) holds 1 and cell (14, 15) holds 0
+    assert ".ic v(xsram.xarray.xc15_15.qb)=0\n" in text
+    assert ".ic v(xsram.xarray.xc14_15.q)=0\n" in text
+    assert "vin_din14 " not in text
+
+
+def test_sleep_stimulus_puts_the_clock_just_after_the_sleep_rise():
+    text = sleep_stimulus()
+    sleep = next(line for line in text.splitlines() if line.startswith("vin_sleep "))
+    clock = next(line for line in text.splitlines() if line.startswith("vin_clk "))
+    rises = [float(value) for value in re.findall(r"([0-9.]+)n", sleep)]
+    clocks = [float(value) for value in re.findall(r"([0-9.]+)n", clock)]
+    # 50% points: sleep at 79.5 ns, clk at 80.0 ns; sleep at 284.25 ns, clk at 284.5 ns
+    assert (rises[3] + rises[4]) / 2 == pytest.approx(79.5)
+    assert 80.0 - 0.05 in clocks and 80.0 + 0.05 in clocks
+    assert (rises[7] + rises[8]) / 2 == pytest.approx(284.25)
+    assert 284.5 - 0.05 in clocks

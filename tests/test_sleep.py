@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.curves import SweepError
-from measure.pattern import PERIOD, SEQUENCES, expected, tail
+from measure.pattern import ENTRY_LEAD, PERIOD, SEQUENCES, SHORTEST_LEAD, WAKE, slice_sleep, tail
 from measure.waves import sleep_figures, supply_figures, window_average
 
 VDD = 1.98
@@ -119,76 +119,151 @@ def test_running_clock_in_a_standby_window_fails():
         supply_figures(waves, ending, VDD)
 
 
-# ---------------------------------------------------------------- retention and wake
-def slice_waves(drift=0.0, wrong=False, wake_ns=3.0, access=2e-9, vdd=1.62):
-    """slice_far tail: vddc at 1.0 V in sleep, moving by `drift` through it."""
-    cycles, image = SEQUENCES["slice_far"]()
-    ending = tail("slice_far", cycles)
-    memory = expected(cycles, image)[1]
-    time = np.arange(0.0, ending.stop + STEP / 2, STEP)
-    (start, wake), = ending.sleeps
-    hold_from, hold_to = ending.retention
-    waves = {"time": time, "v(sleep)": level_wave(time, [(start, vdd), (wake, 0.0)])}
-    vddc = np.full_like(time, vdd)
-    asleep = (time >= start) & (time < wake)
-    vddc[(time >= start) & (time < wake + wake_ns * 1e-9)] = 1.0
-    inside = (time >= hold_from) & (time <= hold_to)
-    vddc[inside] = 1.0 + drift * (time[inside] - hold_from) / (hold_to - hold_from)
-    vddc[(time > hold_to) & (time < wake + wake_ns * 1e-9)] = 1.0 + drift
-    waves["v(xsram.vddc15)"] = vddc
-    vddp = np.where(asleep, 0.0, vdd)
-    vddp[(time >= wake) & (time < wake + 1e-9)] = 0.5 * vdd
-    waves["v(xsram.vddp)"] = vddp
+# ---------------------------------------------------------------- sleep run
+def sleep_run_waves(drift=0.0, long_drift=0.0, wrong=None, access=2e-9, wordline=0.0,
+                    held_high=False, vdd=1.62):
+    """slice_sleep with vddc at 0.9 V in each sleep, moving by the drifts.
+
+    `wrong` is the index of a read that returns the inverse, `wordline` a
+    level that wl3 takes in the short sleep, and `held_high` starts dout
+    high after the last wake.
+    """
+    run = slice_sleep()
+    time = np.arange(0.0, run.stop + STEP / 2, STEP)
     steps = []
-    for cycle, rise in zip(ending.cycles, ending.rises):
-        bit = (memory[cycle.row] >> 15) & 1
-        if wrong and cycle is ending.cycles[0]:
-            bit ^= 1
-        steps.append((rise + access, vdd * bit))
-    waves["v(dout15)"] = level_wave(time, steps)
-    return waves, ending, memory
+    for start, stop in run.sleeps[1:]:
+        steps += [(start, vdd), (stop, 0.0)]
+    waves = {"time": time, "v(sleep)": level_wave(time, [(run.sleeps[0][1], 0.0)] + steps, initial=vdd)}
+    waves["v(clk)"] = level_wave(time, [step for rise in run.rises
+                                        for step in ((rise, vdd), (rise + PERIOD / 2, 0.0))])
+    asleep = np.array([run.asleep(when) for when in time])
+    vddc = np.where(asleep, 0.9, vdd)
+    hold_from, hold_to = run.long_sleep
+    inside = time <= hold_to
+    vddc[inside] = 0.9 + long_drift * time[inside] / hold_to
+    hold_from, hold_to = run.retention
+    inside = (time >= hold_from) & (time <= hold_to)
+    vddc[inside] = 0.9 + drift * (time[inside] - hold_from) / (hold_to - hold_from)
+    waves["v(xsram.vddc15)"] = vddc
+    waves["v(xsram.vddp)"] = np.where(asleep, 0.0, vdd)
+    for row in range(16):
+        waves[f"v(xsram.wl{row})"] = np.zeros_like(time)
+    short = (time >= run.sleeps[1][0] + 10e-9) & (time <= run.sleeps[1][0] + 20e-9)
+    waves["v(xsram.wl3)"][short] = wordline
+    dout = []
+    for index, cycle in run.live_cycles().items():
+        rise = run.rises[index]
+        bit = (run.image[cycle.row] >> 15) & 1
+        dout.append((rise + access, vdd * (bit ^ (index == wrong))))
+        after = next((start for start, _ in run.sleeps if start > rise), None)
+        if after is not None:
+            dout.append((after + 1e-9, 0.0))
+    if held_high:
+        dout.append((run.sleeps[-1][1] + 2e-9, vdd))
+    waves["v(dout15)"] = level_wave(time, sorted(dout))
+    return waves, run
 
 
-def test_known_retention_and_wake():
-    waves, ending, memory = slice_waves(drift=0.004)
-    figures = sleep_figures(waves, ending, memory, 1.62)
-    assert figures["retention_mv"] == pytest.approx(1004.0, abs=0.5)
+def test_sleep_run_reads_one_first_after_every_wake():
+    run = slice_sleep()
+    assert len(run.sleeps) == 3 and run.sleeps[0][0] == 0.0
+    for index in run.first_reads():
+        assert not run.cycles[index].write
+        assert (run.image[run.cycles[index].row] >> 15) & 1 == 1
+    live = run.live_cycles()
+    assert all(not cycle.write for cycle in live.values())
+    assert len(live) == 6
+
+
+def test_sleep_run_blocks_a_write_of_the_inverse_at_each_lead():
+    run = slice_sleep()
+    blocked = [index for index in range(len(run.cycles)) if run.asleep(run.rises[index])]
+    assert len(blocked) == 2
+    leads = []
+    for index in blocked:
+        cycle = run.cycles[index]
+        assert cycle.write and cycle.word == run.image[cycle.row] ^ 0xFFFF
+        start = max(start for start, _ in run.sleeps if start <= run.rises[index])
+        leads.append(run.rises[index] - start)
+    assert leads == pytest.approx([ENTRY_LEAD, SHORTEST_LEAD])
+    assert {run.cycles[index].row for index in blocked} == {14, 15}
+
+
+def test_known_sleep_run_figures():
+    waves, run = sleep_run_waves(drift=0.004, long_drift=-0.006)
+    figures = sleep_figures(waves, run, 1.62)
+    assert figures["long_sleep_mv"] == pytest.approx(900.0, abs=0.5)
+    assert figures["long_sleep_drift_mv"] == pytest.approx(6.0, abs=0.3)
+    assert figures["retention_mv"] == pytest.approx(904.0, abs=0.5)
     assert figures["retention_drift_mv"] == pytest.approx(4.0, abs=0.3)
     assert figures["sleep_bit_errors"] == 0
-    assert figures["wake_vddc_ns"] == pytest.approx(3.0, abs=0.1)
-    assert figures["wake_vddp_ns"] == pytest.approx(1.0, abs=0.1)
-    (_, wake), = ending.sleeps
-    assert figures["wake_read_ns"] == pytest.approx(1e9 * (ending.rises[0] - wake) + 2.0, abs=0.1)
+    assert figures["sleep_wordline_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["wake_dout_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["wake_read_ns"] == pytest.approx(1e9 * WAKE + 2.0, abs=0.1)
 
 
-def test_falling_retention_level_counts_as_drift():
-    figures = sleep_figures(*slice_waves(drift=-0.012)[:2], slice_waves()[2], 1.62)
+def test_wordline_in_sleep_is_the_highest_level():
+    waves, run = sleep_run_waves(wordline=0.25)
+    assert sleep_figures(waves, run, 1.62)["sleep_wordline_mv"] == pytest.approx(250.0, abs=0.5)
+
+
+def test_wordline_outside_sleep_is_not_counted():
+    waves, run = sleep_run_waves()
+    awake = (waves["time"] > run.sleeps[0][1] + 1e-9) & (waves["time"] < run.rises[1] + 5e-9)
+    waves["v(xsram.wl15)"] = np.where(awake, 1.62, 0.0)
+    assert sleep_figures(waves, run, 1.62)["sleep_wordline_mv"] < 1.0
+
+
+@pytest.mark.parametrize("index", [0, 1, 3, 7])
+def test_wrong_read_after_wake_is_an_error(index):
+    waves, run = sleep_run_waves(wrong=index)
+    assert sleep_figures(waves, run, 1.62)["sleep_bit_errors"] == 1
+
+
+def test_slow_first_read_sets_the_wake_time():
+    waves, run = sleep_run_waves(access=4e-9)
+    assert sleep_figures(waves, run, 1.62)["wake_read_ns"] == pytest.approx(1e9 * WAKE + 4.0, abs=0.1)
+
+
+def test_output_high_before_the_first_read_fails_the_wake_time():
+    waves, run = sleep_run_waves(held_high=True)
+    figures = sleep_figures(waves, run, 1.62)
+    assert figures["wake_dout_mv"] == pytest.approx(1620.0, abs=1.0)
+    assert figures["wake_read_ns"] > 1e9 * (WAKE + PERIOD)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_either_way_counts(sign):
+    waves, run = sleep_run_waves(drift=sign * 0.012, long_drift=-sign * 0.008)
+    figures = sleep_figures(waves, run, 1.62)
     assert figures["retention_drift_mv"] == pytest.approx(12.0, abs=0.3)
-    assert figures["retention_mv"] == pytest.approx(988.0, abs=0.5)
+    assert figures["long_sleep_drift_mv"] == pytest.approx(8.0, abs=0.3)
 
 
-def test_wrong_read_after_wake_is_an_error():
-    waves, ending, memory = slice_waves(wrong=True)
-    assert sleep_figures(waves, ending, memory, 1.62)["sleep_bit_errors"] == 1
+@pytest.mark.parametrize("node", ["v(xsram.vddc15)", "v(xsram.wl7)", "v(dout15)", "v(sleep)"])
+def test_missing_wave_fails(node):
+    waves, run = sleep_run_waves()
+    del waves[node]
+    with pytest.raises(SweepError, match="no wave for"):
+        sleep_figures(waves, run, 1.62)
 
 
-def test_slow_read_after_wake_sets_the_wake_time():
-    waves, ending, memory = slice_waves(access=4e-9)
-    (_, wake), = ending.sleeps
-    figures = sleep_figures(waves, ending, memory, 1.62)
-    assert figures["wake_read_ns"] == pytest.approx(1e9 * (ending.rises[0] - wake) + 4.0, abs=0.1)
+def test_run_that_stops_early_fails():
+    waves, run = sleep_run_waves()
+    keep = waves["time"] < run.rises[-1]
+    with pytest.raises(SweepError):
+        sleep_figures({name: values[keep] for name, values in waves.items()}, run, 1.62)
 
 
-def test_missing_column_supply_fails():
-    waves, ending, memory = slice_waves()
-    del waves["v(xsram.vddc15)"]
-    with pytest.raises(SweepError, match="no wave for xsram.vddc15"):
-        sleep_figures(waves, ending, memory, 1.62)
+def test_sleep_never_high_fails():
+    waves, run = sleep_run_waves()
+    waves["v(sleep)"] = np.zeros_like(waves["time"])
+    with pytest.raises(SweepError, match="sleep is never high"):
+        sleep_figures(waves, run, 1.62)
 
 
-def test_tails_fit_the_period():
-    for name in ("far_corner", "slice_far"):
-        cycles, _ = SEQUENCES[name]()
-        ending = tail(name, cycles)
-        assert ending.rises[0] >= len(cycles) * PERIOD
-        assert all(later - earlier >= PERIOD for earlier, later in zip(ending.rises, ending.rises[1:]))
+def test_tail_fits_the_period():
+    cycles, _ = SEQUENCES["far_corner"]()
+    ending = tail("far_corner", cycles)
+    assert ending.rises[0] >= len(cycles) * PERIOD
+    assert all(later - earlier >= PERIOD for earlier, later in zip(ending.rises, ending.rises[1:]))

@@ -25,7 +25,7 @@ slice_sleep  far column through a long sleep and two blocked entries on the slic
 * its long-sleep level. The 0.5 ns step limit keeps the edges. The sleeps
 * are quiet and take the limit.
 .control
-tran 20p 406.25n 0 500p
+tran 20p 406.4n 0 500p
 set wr_singlescale
 set wr_vecnames
 let vddc_start = v(xsram.vddc15)[0]

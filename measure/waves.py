@@ -273,7 +273,7 @@ def sleep_figures(waves, run, vdd, column=15):
 
     The image does not change, because every write of the run is blocked by
     a sleep.  A first read after wake whose output shows no edge counts a
-    whole period of access, as does any read that never toggles.
+    whole period of access.
     """
     time = waves["time"]
     vddc = wave(waves, f"xsram.vddc{column}")

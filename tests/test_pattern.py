@@ -135,8 +135,8 @@ def test_sleep_stimulus_puts_the_clock_just_after_the_sleep_rise():
     clock = next(line for line in text.splitlines() if line.startswith("vin_clk "))
     rises = [float(value) for value in re.findall(r"([0-9.]+)n", sleep)]
     clocks = [float(value) for value in re.findall(r"([0-9.]+)n", clock)]
-    # 50% points: sleep at 79.5 ns, clk at 80.0 ns; sleep at 284.25 ns, clk at 284.5 ns
+    # 50% points: sleep at 79.5 ns, clk at 80.0 ns, then sleep at 284.4 ns, clk at 284.5 ns
     assert (rises[3] + rises[4]) / 2 == pytest.approx(79.5)
     assert 80.0 - 0.05 in clocks and 80.0 + 0.05 in clocks
-    assert (rises[7] + rises[8]) / 2 == pytest.approx(284.25)
+    assert (rises[7] + rises[8]) / 2 == pytest.approx(284.4)
     assert 284.5 - 0.05 in clocks

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from measure import post
 from measure.curves import SweepError
 from measure.pattern import ENTRY_LEAD, PERIOD, SEQUENCES, SHORTEST_LEAD, WAKE, slice_sleep, tail
 from measure.waves import sleep_figures, supply_figures, window_average
@@ -267,3 +268,59 @@ def test_tail_fits_the_period():
     ending = tail("far_corner", cycles)
     assert ending.rises[0] >= len(cycles) * PERIOD
     assert all(later - earlier >= PERIOD for earlier, later in zip(ending.rises, ending.rises[1:]))
+
+
+# ---------------------------------------------------------------- bench post
+def write_run(folder, waves, cells=True):
+    names = ["time"] + [name for name in waves if name != "time"]
+    rows = np.column_stack([waves[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    (folder / "slice_sleep_waves.txt").write_text("\n".join(lines) + "\n")
+    if cells:
+        run = slice_sleep()
+        text = "".join(f"cell {row} 15 {1.5 * bit} {1.5 * (1 - bit)}\n"
+                       for row in range(16) for bit in [(run.image[row] >> 15) & 1])
+        (folder / "cells.txt").write_text(text)
+
+
+def test_post_prints_the_sleep_figures(tmp_path, monkeypatch, capsys):
+    waves, _ = sleep_run_waves(drift=0.004)
+    write_run(tmp_path, waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert post.main(["post", "slice_sleep"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["disturbed_bits"]) == 0
+    assert float(printed["sleep_bit_errors"]) == 0
+    assert float(printed["retention_drift_mv"]) == pytest.approx(4.0, abs=0.3)
+
+
+def test_post_counts_a_flipped_cell(tmp_path, monkeypatch, capsys):
+    waves, _ = sleep_run_waves()
+    write_run(tmp_path, waves)
+    cells = (tmp_path / "cells.txt").read_text().replace("cell 15 15 1.5 0.0", "cell 15 15 0.0 1.5")
+    (tmp_path / "cells.txt").write_text(cells)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert post.main(["post", "slice_sleep"]) == 0
+    assert "disturbed_bits = 1" in capsys.readouterr().out
+
+
+def test_post_without_cells_fails(tmp_path, monkeypatch):
+    waves, _ = sleep_run_waves()
+    write_run(tmp_path, waves, cells=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert post.main(["post", "slice_sleep"]) == 1
+
+
+def test_post_with_a_garbled_wave_line_fails(tmp_path, monkeypatch):
+    waves, _ = sleep_run_waves()
+    write_run(tmp_path, waves)
+    path = tmp_path / "slice_sleep_waves.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert post.main(["post", "slice_sleep"]) == 1

@@ -72,6 +72,26 @@ xpl3n2   pl3_1    addr_q0  pl3_2    vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 
 xpl3n3   pl3_2    addr_q1  vss      vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 clow3    low_n3   vss      5f   $ wire along 16 rows
 
+* ---------------------------------------------------------------- sleep hold
+* The drivers lose their supply in sleep, so each wordline is held low
+* from the sleep rise until vddp is back. Minimum, 0.5 fF on the line.
+xwh0     wl0     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh1     wl1     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh2     wl2     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh3     wl3     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh4     wl4     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh5     wl5     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh6     wl6     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh7     wl7     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh8     wl8     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh9     wl9     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh10    wl10    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh11    wl11    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh12    wl12    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh13    wl13    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh14    wl14    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwh15    wl15    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
 * ---------------------------------------------------------------- row select and drivers
 * Two inverters by logical effort for about 35 fF of wordline (32 access
 * gates and 8 fF of wire). The last PMOS is 0.18 um long because it is off
@@ -221,25 +241,5 @@ xrd15p   wlb15    sel15    vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 
 xrd15n   wlb15    sel15    vss      vss  sky130_fd_pr__nfet_01v8 w=0.63  l=0.15 ad=0.1827 as=0.1827 pd=1.84  ps=1.84
 xwl15p   wl15     wlb15    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5.04  l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xwl15n   wl15     wlb15    vss      vss  sky130_fd_pr__nfet_01v8 w=2.1   l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78
-
-* ---------------------------------------------------------------- sleep hold
-* The drivers lose their supply in sleep, so each wordline is held low
-* from the sleep rise until vddp is back. Minimum, 0.5 fF on the line.
-xwh0     wl0     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh1     wl1     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh2     wl2     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh3     wl3     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh4     wl4     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh5     wl5     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh6     wl6     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh7     wl7     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh8     wl8     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh9     wl9     vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh10    wl10    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh11    wl11    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh12    wl12    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh13    wl13    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh14    wl14    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwh15    wl15    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 .ends rowdec

@@ -40,7 +40,7 @@ vdis      assist_dis 0      0
 * wa is held high from the always-on supply once vddp falls.
 vsleep    sleep_s  0        pwl(0 0 {entry} 0 {entry + 0.1n} {vdd})
 rsleep    sleep_s  sleep    1k
-xsleep    sleep    slp      slp_n    slp_late vddp     vdd      0        sleepctl
+xsleep    sleep    slp      slp_n    slp_late vddp_off vddp     vdd      0        sleepctl
 cvddp     vddp     0        1p
 vwa       wa_s     0        pwl(0 0 {entry} 0 {entry + 0.1n} {vdd})
 rwa       wa_s     wa       1k

@@ -611,3 +611,60 @@ minutes. The run now starts from the ordinary operating point, raises
 nothing switches after the entry, and the current is averaged over the
 last 5 us. A column supply still rising towards its level there only adds
 to the current, so the figure is an upper bound.
+
+45. A clock edge that started an access in the sleep entry
+==========================================================
+
+With ``sleep`` rising 2 ns before a ``clk`` rise and a write on the inputs,
+the slice at sf_hot captured the write while ``vddp`` collapsed, raised the
+far wordline to 1.12 V and flipped cell (15, 15). The first clock stage of
+``ctrl`` and of ``inreg`` is now a NAND2 with the always-on ``slp_n``, so no
+stage was added to the read path, and a new always-on ``vddp_off`` holds the
+16 wordlines, ``wen`` and ``sae_i`` low from the ``sleep`` rise until
+``vddp`` is back. The ``clk`` pin reaches the gate 50 to 60 ps sooner than
+``sleep`` reaches ``slp_n``, so a ``clk`` rise 20 ps before ``sleep`` still
+passes and one at the same instant leaves a runt of up to 110 mV at the hot
+corners. The datasheet therefore asks for a lead of 0.1 ns, which
+``slice_sleep`` tests with a blocked write at every corner.
+
+46. Output latches that woke with dout high
+===========================================
+
+At wake the output latch came up with ``dout`` high, because ``qb`` carries
+the output buffer's gate and rises more slowly than ``q`` while ``vddp``
+ramps. ``vddp_off`` now also holds ``q`` low and clamps ``dout`` until
+``vddp`` is back, so ``dout`` stays below 25 mV from wake until the first
+read at every corner (``slice_sleep``). The first read after each wake reads
+the row whose far cell holds 1, so the wake time is taken on an edge that
+the read itself drives.
+
+47. A long sleep from an operating point that lost the data
+===========================================================
+
+The long sleep of ``slice_sleep`` starts from the operating point with
+``sleep`` high. Given as ``.nodeset``, the cells went through dynamic gmin
+stepping to their metastable point (q = qb = 0.22 V at ss_cold); given as
+``.ic`` on both nodes, the high node was forced to 1.5 V and dragged
+``vddc`` up through the pull-ups. The bench now holds only the low node of
+each cell at 0, so the high node and ``vddc`` settle at the long-sleep
+level.
+
+48. A fault patch that stopped applying
+=======================================
+
+The wordline holds were first appended at the end of ``rowdec``, which broke
+the context of ``rowdec_driver_slip.patch``, so the planted fault would not
+have applied. The block now sits ahead of the drivers.
+
+49. A short-sleep level that rises
+==================================
+
+With the retention diode the column supply no longer stays where the clamps
+leave it at entry: it rises towards the long-sleep level, by 55 mV in the
+100 ns interval at ff_hot and 14.7 mV at fs_hot (``slice_far`` before the
+sleep moved to ``slice_sleep``, code 11), against a row that allowed 10 mV
+either way. A rise only adds hold margin, and the retention SNM is taken at
+the lower of the level after entry and the long-sleep level, so the row
+``retention_level_held`` now holds the fall below the level at the start
+of the interval, and the bench still prints the drift either way. The
+long-sleep level is held by its own row, ``long_sleep_level_held``.

@@ -432,3 +432,104 @@ does about each finding.
        commit 65c6d34 took 210.0 CPU-minutes for the sign-off and 2254 s
        for the whole of ``.ci/run`` on 8 cores, over the 200 CPU-minutes
        and the half hour of the budget, so this finding is still open.
+
+8. Review of the sleep mode as built
+====================================
+
+The landed standby cut and sleep mode were read again as at a design
+review, and each finding below was seen in a run of that design. The table
+gives the fix and the run that covers it. "The CI run" is the run of
+``.ci/run`` named in the README, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 8.1
+     - serious
+     - The sleep level of ``vddc`` was a balance of off devices with no
+       restoring gain. At sf_hot the long sleep settled at 126 mV with a
+       hold SNM of 11 mV, and on the slice ``vddc15`` fell to 0.215 V
+       after 500 us, a drift that a 100 ns row cannot see.
+     - Two 0.42/3.95 PMOS in series, connected as a diode from ``vdd`` and
+       switched onto ``vddc`` by the late sleep net, set the level; the
+       leakage copies and the floor are gone (design notes 36 to 38).
+     - ``retention_snm`` at every corner and ``retention_snm_mismatch``
+       (20 samples at fs_hot); ``slice_sleep`` starts in the long sleep
+       from its operating point and holds ``long_sleep_level_held`` and
+       ``data_kept_through_sleep``, at every corner and with 5 samples at
+       fs_hot. The column share of the sleep current,
+       ``column_sleep_current``, is missed at fs_hot and stands in
+       ``signoff/pending`` (note 38).
+   * - 8.2
+     - serious
+     - A ``clk`` rise 2 ns after ``sleep`` rises still ran an access while
+       ``vddp`` collapsed; at sf_hot a write flipped cell (15, 15), and in
+       a read the wordline floated at 0.37 V.
+     - The always-on ``slp_n`` blocks the clock in the first clock stage of
+       ``ctrl`` and ``inreg``, and ``vddp_off`` holds the wordlines,
+       ``wen`` and ``sae_i`` low in sleep. A ``clk`` rise must come 0.1 ns
+       or more after the ``sleep`` rise (design note 45).
+     - ``slice_sleep`` at every corner, with blocked writes of the inverse
+       data 0.5 ns and 0.1 ns after the ``sleep`` rise: rows
+       ``cells_kept_through_sleep`` and ``wordlines_low_in_sleep``.
+   * - 8.3
+     - moderate
+     - At wake the output latches powered up with ``dout`` high, so the
+       first read after wake showed no edge, and the wake time added the
+       second read's access to the first read's rise.
+     - ``vddp_off`` resets the output latch and clamps ``dout`` low until
+       ``vddp`` is back; the first read after every wake reads a 1 (design
+       note 46).
+     - ``wake_to_first_read`` on ``slice_sleep``, which also prints the
+       highest ``dout`` between wake and the first read.
+   * - 8.4
+     - moderate
+     - The sleep and standby current rows held at ff_hot alone, one column
+       drew 9.2 nA at fs_hot, and the sleep windows 45 ns after entry held
+       part of the entry transient; parts read negative in the standby
+       windows.
+     - The standby windows run with Gear integration, which damps the
+       trapezoidal ringing that the windows had averaged, and end before
+       the next clock edge; the sleep current comes from a second
+       transient of ``far_corner`` that sleeps for 20 us; a part that reads
+       negative fails the post (design notes 43 and 44).
+     - ``standby_current``, ``sleep_current`` and ``column_sleep_current``
+       at every corner; tests of the post.
+   * - 8.5
+     - moderate
+     - The retention bench drove the late sleep net as an ideal edge, and
+       at fs_hot, code 11, its level after entry was 61 mV above the
+       macro's.
+     - The retention bench instances ``sleepctl`` (design note 39).
+     - ``retention_snm``.
+   * - 8.6
+     - moderate
+     - The failure model stopped on a cell that flipped with its bitline at
+       ``vdd``, so ``lowest_supply`` was not measured.
+     - The model counts such a cell as written if it held its state until
+       the wordline, and as a hold failure if not; the signed-off
+       ``write_trip`` still fails both (design note 41).
+     - ``lowest_supply`` from ``model_vmin``, which prints the samples of
+       each class at each supply.
+   * - 8.7
+     - serious
+     - The sign-off took 210 and 278 CPU-minutes in two clean-clone runs,
+       over the budget, and seven whole-macro runs at once held 19.2 GB.
+     - KLU in place of the default solver, a shorter ``far_corner`` tail,
+       the sleep moved from the 25 ``slice_far`` runs into 10 short
+       ``slice_sleep`` runs, and a 64-cycle trim sequence; the memory
+       reserved a run is the measured peak with a tenth for margin.
+     - ``make test`` prints the wall and CPU time and the largest run of
+       each configuration (README, section 11).
+   * - 8.8
+     - minor
+     - The sequencer's first wait, 65 cycles, is shorter than the tap's
+       settling from ``vdd`` after wake or power-up (up to 1.59 us).
+     - The first code of a trim waits 100 cycles, 2.0 us (design note 42).
+     - ``march_bench``, case ``failmap_trim_after_reset``.

@@ -320,6 +320,10 @@ def sleep_figures(waves, run, vdd, column=15):
         raise SweepError("no samples in the retention interval")
     level = value_at(time, vddc, hold_to)
     drift = float(np.max(np.abs(vddc[held] - level)))
+    # The retention diode lifts vddc from the clamped level towards its
+    # long-sleep level, which only adds hold margin, so the row holds the
+    # fall below the level at the start of the interval.
+    sag = float(np.max(value_at(time, vddc, hold_from) - vddc[held]))
 
     # every wordline while sleep is high
     asleep = sleep > vdd / 2
@@ -354,6 +358,7 @@ def sleep_figures(waves, run, vdd, column=15):
         "long_sleep_drift_mv": 1000 * long_drift,
         "retention_mv": 1000 * level,
         "retention_drift_mv": 1000 * drift,
+        "retention_sag_mv": 1000 * max(sag, 0.0),
         "sleep_wordline_mv": 1000 * wordline,
         "sleep_bit_errors": errors,
         "wake_dout_mv": 1000 * max(wake_dout),

@@ -234,6 +234,7 @@ def test_known_sleep_run_figures():
     assert figures["long_sleep_drift_mv"] == pytest.approx(6.0, abs=0.3)
     assert figures["retention_mv"] == pytest.approx(904.0, abs=0.5)
     assert figures["retention_drift_mv"] == pytest.approx(4.0, abs=0.3)
+    assert figures["retention_sag_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["sleep_bit_errors"] == 0
     assert figures["sleep_wordline_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["wake_dout_mv"] == pytest.approx(0.0, abs=1e-6)
@@ -276,6 +277,12 @@ def test_drift_either_way_counts(sign):
     figures = sleep_figures(waves, run, 1.62)
     assert figures["retention_drift_mv"] == pytest.approx(12.0, abs=0.3)
     assert figures["long_sleep_drift_mv"] == pytest.approx(8.0, abs=0.3)
+
+
+@pytest.mark.parametrize("sign, sag", [(1, 0.0), (-1, 12.0)])
+def test_only_a_fall_of_the_short_sleep_level_sags(sign, sag):
+    waves, run = sleep_run_waves(drift=sign * 0.012)
+    assert sleep_figures(waves, run, 1.62)["retention_sag_mv"] == pytest.approx(sag, abs=0.3)
 
 
 @pytest.mark.parametrize("node", ["v(xsram.vddc15)", "v(xsram.wl7)", "v(dout15)", "v(sleep)"])

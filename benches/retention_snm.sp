@@ -111,9 +111,9 @@ xdc13     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
 xdc14     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
 xdc15     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
 
-* alternating data in both columns. The long-sleep column starts from vdd/2,
-* near its level, because a start from vdd let the cells fall to the
-* metastable point at ff_hot.
+* alternating data in both columns. Only the low node of each long-sleep
+* cell is held, so its high node and dc_vddc settle at the long-sleep level;
+* a nodeset let gmin stepping take the cells to their metastable point.
 .ic v(xc0.q)={vdd} v(xc0.qb)={0}
 + v(xc1.q)={0} v(xc1.qb)={vdd}
 + v(xc2.q)={vdd} v(xc2.qb)={0}
@@ -130,23 +130,22 @@ xdc15     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
 + v(xc13.q)={0} v(xc13.qb)={vdd}
 + v(xc14.q)={vdd} v(xc14.qb)={0}
 + v(xc15.q)={0} v(xc15.qb)={vdd}
-.nodeset v(xdc0.q)={vdd / 2} v(xdc0.qb)={0}
-+ v(xdc1.q)={0} v(xdc1.qb)={vdd / 2}
-+ v(xdc2.q)={vdd / 2} v(xdc2.qb)={0}
-+ v(xdc3.q)={0} v(xdc3.qb)={vdd / 2}
-+ v(xdc4.q)={vdd / 2} v(xdc4.qb)={0}
-+ v(xdc5.q)={0} v(xdc5.qb)={vdd / 2}
-+ v(xdc6.q)={vdd / 2} v(xdc6.qb)={0}
-+ v(xdc7.q)={0} v(xdc7.qb)={vdd / 2}
-+ v(xdc8.q)={vdd / 2} v(xdc8.qb)={0}
-+ v(xdc9.q)={0} v(xdc9.qb)={vdd / 2}
-+ v(xdc10.q)={vdd / 2} v(xdc10.qb)={0}
-+ v(xdc11.q)={0} v(xdc11.qb)={vdd / 2}
-+ v(xdc12.q)={vdd / 2} v(xdc12.qb)={0}
-+ v(xdc13.q)={0} v(xdc13.qb)={vdd / 2}
-+ v(xdc14.q)={vdd / 2} v(xdc14.qb)={0}
-+ v(xdc15.q)={0} v(xdc15.qb)={vdd / 2}
-+ v(dc_vddc)={vdd / 2}
++ v(xdc0.qb)=0
++ v(xdc1.q)=0
++ v(xdc2.qb)=0
++ v(xdc3.q)=0
++ v(xdc4.qb)=0
++ v(xdc5.q)=0
++ v(xdc6.qb)=0
++ v(xdc7.q)=0
++ v(xdc8.qb)=0
++ v(xdc9.q)=0
++ v(xdc10.qb)=0
++ v(xdc11.q)=0
++ v(xdc12.qb)=0
++ v(xdc13.q)=0
++ v(xdc14.qb)=0
++ v(xdc15.q)=0
 
 .csparam supply  = {vdd}
 .csparam t_stop  = {stop}
@@ -160,59 +159,6 @@ set num_threads=1
 * cells at ss_cold and tt and pulls the level down, so the whole run takes
 * a lower one.
 option gmin=1e-15
-op
-let long_level = v(dc_vddc)
-set long = "$&long_level"
-echo "* q qb of each cell of the long-sleep column" > retention_cells.txt
-let q = v(xdc0.q)
-let qb = v(xdc0.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc1.q)
-let qb = v(xdc1.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc2.q)
-let qb = v(xdc2.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc3.q)
-let qb = v(xdc3.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc4.q)
-let qb = v(xdc4.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc5.q)
-let qb = v(xdc5.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc6.q)
-let qb = v(xdc6.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc7.q)
-let qb = v(xdc7.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc8.q)
-let qb = v(xdc8.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc9.q)
-let qb = v(xdc9.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc10.q)
-let qb = v(xdc10.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc11.q)
-let qb = v(xdc11.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc12.q)
-let qb = v(xdc12.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc13.q)
-let qb = v(xdc13.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc14.q)
-let qb = v(xdc14.qb)
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc15.q)
-let qb = v(xdc15.qb)
-echo "$&q $&qb" >> retention_cells.txt
-
 * ---------------------------------------------------------------- both sleeps
 * The transient starts the long-sleep column at the same operating point, so
 * its current over the last 50 ns is that of the settled column. The short
@@ -222,6 +168,57 @@ set half   = "$&half"
 set stop   = "$&t_stop"
 set from   = "$&t_from"
 tran 0.1n $stop
+let long_level = v(dc_vddc)[0]
+set long = "$&long_level"
+echo "* q qb of each cell of the long-sleep column" > retention_cells.txt
+let q = v(xdc0.q)[0]
+let qb = v(xdc0.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc1.q)[0]
+let qb = v(xdc1.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc2.q)[0]
+let qb = v(xdc2.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc3.q)[0]
+let qb = v(xdc3.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc4.q)[0]
+let qb = v(xdc4.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc5.q)[0]
+let qb = v(xdc5.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc6.q)[0]
+let qb = v(xdc6.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc7.q)[0]
+let qb = v(xdc7.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc8.q)[0]
+let qb = v(xdc8.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc9.q)[0]
+let qb = v(xdc9.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc10.q)[0]
+let qb = v(xdc10.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc11.q)[0]
+let qb = v(xdc11.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc12.q)[0]
+let qb = v(xdc12.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc13.q)[0]
+let qb = v(xdc13.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc14.q)[0]
+let qb = v(xdc14.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
+let q = v(xdc15.q)[0]
+let qb = v(xdc15.qb)[0]
+echo "$&q $&qb" >> retention_cells.txt
 meas tran late_at     when v(slp_late)=$half rise=1
 set late = "$&late_at"
 meas tran short_level min v(vddc)      from=$late to=$stop

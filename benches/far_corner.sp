@@ -31,7 +31,7 @@ far_corner  far row and column write and read of sram16x16
 + @r.xsram.rstrap_core[i] @r.xsram.rstrap_ref[i] @r.xsram.rstrap_per[i]
 
 .control
-tran 20p 297n 0 250p
+tran 20p 397n 0 250p
 * supply current of each part, from its strap
 let i_core = @r.xsram.rstrap_core[i]
 let i_ref  = @r.xsram.rstrap_ref[i]

@@ -135,7 +135,7 @@ class Tail:
 
 
 NS = 1e-9
-SETTLE = 25 * NS
+SETTLE = 75 * NS
 WINDOW = 10 * NS
 SLEEP_ENTRY = 45 * NS
 RETENTION = 100 * NS

@@ -8,11 +8,11 @@ CONFIG  := signoff/sram16x16.toml
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-# The largest run, a whole-macro far_corner, peaks at 2.8 GB, so the
-# parallelism is held to what the machine's memory can carry at RUN_MB a
-# run, the peak with a tenth for margin. The sign-off prints the peak of
-# each configuration's largest run.
-RUN_MB  := 3100
+# The largest run of the sign-off, a whole-macro transient, peaks at
+# 2.47 GB, so the parallelism is held to what the machine's memory can
+# carry at RUN_MB a run, the peak with a tenth for margin. The sign-off
+# prints the peak of each configuration's largest run.
+RUN_MB  := 2720
 MEM_MB  := $(shell awk '/MemAvailable/ {print int($$2 / 1024)}' /proc/meminfo)
 JOBS    ?= $(shell n=$$(nproc); m=$$(( $(MEM_MB) / $(RUN_MB) )); [ $$m -lt 1 ] && m=1; [ $$m -lt $$n ] && n=$$m; echo $$n)
 

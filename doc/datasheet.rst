@@ -570,7 +570,7 @@ Cell                           Size              Area per bit
 =============================  ================  ============
 bitcell                        4.92 x 2.30 um    11.3 um2
 array16x16                     78.72 x 36.80 um  11.3 um2
-core16x16 (array and headers)  78.72 x 48.13 um  14.8 um2
+core16x16 (array and headers)  78.72 x 47.13 um  14.5 um2
 =============================  ================  ============
 
 Each drawn cell passes the kit's KLayout deck and Magic's full rules with

@@ -1,6 +1,6 @@
 # obelus-sram
 
-obelus-sram is a 256-bit (16 words of 16 bits) single-port 6T SRAM macro on SKY130, for the flow and counter state of a network switch's packet classifier. Its bitcell is sized for read stability, and a column-based write assist adds write margin: during the high phase of a write each column's PMOS header turns off and a PMOS clamp pulls the column's cell supply `vddc` down to one threshold above a trimmed tap of a poly resistor ladder (four codes, 2 bits). Reads and idle cycles always see the full supply. Inputs are captured on the rising edge of `clk`, the selected row is read or written while `clk` is high, and the bitlines are precharged while it is low. The sense amplifiers fire on the external sense enable `sae`, but never before a detector at the array's far edge has seen the selected wordline arrive. A static `sleep` pin holds the data at the lowest current: the periphery is switched off behind a long-channel PMOS, the ladder turns off, and each column's supply is left at its clamped level with the header off. The macro runs from 1.62 to 1.98 V and -40 to 100 C. The bitcell, the 16 x 16 array and the 16 column headers are drawn by one gdstk script and pass DRC and LVS, and every macro bench simulates the extracted cells. The periphery (input register, control, decoder, sense amplifiers, column I/O, tap ladder and wordline detector) is hand-written SPICE on the schematic.
+obelus-sram is a 256-bit (16 words of 16 bits) single-port 6T SRAM macro on SKY130, for the flow and counter state of a network switch's packet classifier. Its bitcell is sized for read stability, and a column-based write assist adds write margin: during the high phase of a write each column's PMOS header turns off and a PMOS clamp pulls the column's cell supply `vddc` down to one threshold above a trimmed tap of a poly resistor ladder (four codes, 2 bits). Reads and idle cycles always see the full supply. Inputs are captured on the rising edge of `clk`, the selected row is read or written while `clk` is high, and the bitlines are precharged while it is low. The sense amplifiers fire on the external sense enable `sae`, but never before a detector at the array's far edge has seen the selected wordline arrive. A static `sleep` pin holds the data at the lowest current: the clock is blocked at once, the periphery is switched off behind a long-channel PMOS, the ladder turns off, and each column's supply is held at its retention level by a switched PMOS diode from `vdd` with the header off. The macro runs from 1.62 to 1.98 V and -40 to 100 C. The bitcell, the 16 x 16 array and the 16 column headers are drawn by one gdstk script and pass DRC and LVS, and every macro bench simulates the extracted cells. The periphery (input register, control, decoder, sense amplifiers, column I/O, tap ladder and wordline detector) is hand-written SPICE on the schematic.
 
 The datasheet, with the pins, timing, electrical figures at each corner, the assist and trim, the model, the March C- test and the drawn core, is `doc/datasheet.rst`.
 
@@ -15,7 +15,7 @@ The datasheet, with the pins, timing, electrical figures at each corner, the ass
  sae, assist_dis  wl_ok ◄── wlsense ◄── far ends of wl[15:0]
  addr_q ──► rowdec: predecode NAND, row NOR, drivers ──► wl[15:0]
  trim[1:0], assist_dis ──► assist_ref ──► vtap          │ bl[j], blb[j]
- sleep ──► sleepctl ──► vddp (periphery supply), slp, slp_late
+ sleep ──► sleepctl ──► vddp (periphery supply), slp_n, slp, slp_late, vddp_off
  vtap, wa ──► colhead x16 ──► vddc[j] ──► array 16 x 16 bitcell
  sae_i ──► sense x16: StrongARM and SR latch ──► dout[15:0]
 ```
@@ -116,14 +116,14 @@ The blocks are listed below. The drawn ones are extracted with capacitance only,
 | Cell | File | Count | Circuit | View |
 |---|---|---|---|---|
 | bitcell | `cells/bitcell.spice` | 256 | 6T, pull-downs 0.84/0.15, access 0.42/0.15, pull-ups 0.42/0.20, n-tap and p-tap in every cell | drawn |
-| colhead | `cells/colhead.spice` | 16 | header 3.2/0.2, clamp 4/0.25 on `vtap` in series with an NMOS switch on `wa`, keeper 0.42/0.8 on the late sleep net, 16 off pull-up copies 0.42/0.2 and 7 off pull-down copies 0.42/0.15 switched onto `vddc` in sleep | drawn |
+| colhead | `cells/colhead.spice` | 16 | header 3.2/0.2, clamp 4/0.25 on `vtap` in series with an NMOS switch on `wa`, keeper 0.42/0.8 on the late sleep net, retention diode of two 0.42/3.95 PMOS in series switched onto `vddc` in sleep | drawn |
 | assist_ref | `cells/assist_ref.spice` | 1 | 18-unit res_high_po ladder of 0.35 x 45 um, taps at 3, 2, 1 and 0 eighteenths of vdd, 4-to-1 selector, 2 pF tap decoupling, off in sleep | schematic |
-| sleepctl | `cells/sleepctl.spice` | 1 | sleep buffer, periphery switch 400/0.25 with its pull-down, late sleep delay for the ladder | schematic |
+| sleepctl | `cells/sleepctl.spice` | 1 | sleep buffer whose `slp_n` blocks the clock, periphery switch 400/0.25 with its pull-down, `vddp_off` that holds the wordlines, `wen`, `sae_i` and `dout` low until `vddp` is back, late sleep delay for the ladder | schematic |
 | colio | `cells/colio.spice` | 16 | three precharge-equalize PMOS, two-high NMOS write drivers | schematic |
-| sense | `cells/sense.spice` | 16 | StrongARM latch (inputs 3/0.4), NAND SR latch, output buffer, clamp that holds `dout` low in sleep | schematic |
+| sense | `cells/sense.spice` | 16 | StrongARM latch (inputs 3/0.4), NAND SR latch with a reset that powers it up low, output buffer, clamp that holds `dout` low in sleep and wake | schematic |
 | wlsense | `cells/wlsense.spice` | 1 | two precharged NOR8 nodes on the far wordline ends, NAND2 output `wl_ok` | schematic |
-| inreg | `cells/inreg.spice` | 1 | 21 transmission-gate master-slave flip-flops, each behind an input inverter | schematic |
-| ctrl | `cells/ctrl.spice` | 1 | clock buffers, timing chain and gates for `wlen`, `pch_n`, `wen`, `wa`, `sae_i` | schematic |
+| inreg | `cells/inreg.spice` | 1 | 21 transmission-gate master-slave flip-flops, each behind an input inverter, clock buffer whose first stage is a NAND with `slp_n` | schematic |
+| ctrl | `cells/ctrl.spice` | 1 | clock buffers whose first stage is a NAND with `slp_n`, timing chain and gates for `wlen`, `pch_n`, `wen`, `wa`, `sae_i` | schematic |
 | rowdec | `cells/rowdec.spice` | 1 | NAND2 and NAND3 predecode, NOR2 per row, two-stage wordline drivers | schematic |
 | array16x16 | `netlist/array16x16.spice` | 1 | generated by `netlist/make_array.py`, drawn R and well per cell and column | drawn |
 | sram16x16 | `netlist/sram16x16.spice` | 1 | hand-written top level with long-line wire loads and one supply strap a part (core, ladder, periphery) | |
@@ -142,7 +142,7 @@ The macro subcircuit `sram16x16` has the ports below, in this order. Buses are l
 | sae | in | sense enable, one fixed delay after the `clk` rise (2.0 ns), falls with `clk` |
 | trim1, trim0 | in | static assist code, 00 shallowest, 11 deepest, default 01 |
 | assist_dis | in | static, 1 keeps every header on during writes |
-| sleep | in | static, 1 holds the data at the lowest current; changes only while `clk` is low and no access is under way |
+| sleep | in | static, 1 holds the data at the lowest current; rises only while `clk` is low and no access is under way, and at least 0.1 ns before the next `clk` rise |
 | dout15 ... dout0 | out | read data, held from one read to the next |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -177,7 +177,7 @@ In sleep (`sleep` high, only while `clk` is low) the periphery's switch is off a
 
 `layout/core.py` draws the bitcell, the 16 x 16 array of mirrored cells, the column header at the column pitch and the core (`core16x16`, the array over the row of 16 headers) under the kit's ordinary logic rules, with no router and no generator library. `make layout` writes the GDS into `build/gds/`; no GDS is committed. The plots are `doc/layout_bitcell.png`, `doc/layout_array.png`, `doc/layout_colhead.png` and `doc/layout_core.png`.
 
-The bitcell is a thin cell, 4.92 x 2.30 um: an n-well strip along the column in the middle holds the two pull-ups, with an NMOS strip on each side. Its two halves are alike, the right half being the left one turned by 180 degrees, because a mirror would cross the two cross-couple wires on one layer. The wordline is a met2 strap through the row, contacted to each access gate, and runs out to the far edge, where `wlsense` takes the far ends. The bitlines and `vddc` are met1 along the column. Every cell carries its own n-tap on `vddc` and p-tap on `vss`, so the leaf is clean on its own and no strap row is needed, at the cost of area. Each column's n-well is one strip on its `vddc`, 3.06 um from its neighbours'. The header is 4.92 x 11.33 um, with its own `vdd` well for the header, keeper and leakage copies, the column's `vddc` well for the clamp, and a strip of the NMOS copies and their sleep switch.
+The bitcell is a thin cell, 4.92 x 2.30 um: an n-well strip along the column in the middle holds the two pull-ups, with an NMOS strip on each side. Its two halves are alike, the right half being the left one turned by 180 degrees, because a mirror would cross the two cross-couple wires on one layer. The wordline is a met2 strap through the row, contacted to each access gate, and runs out to the far edge, where `wlsense` takes the far ends. The bitlines and `vddc` are met1 along the column. Every cell carries its own n-tap on `vddc` and p-tap on `vss`, so the leaf is clean on its own and no strap row is needed, at the cost of area. Each column's n-well is one strip on its `vddc`, 3.06 um from its neighbours'. The header is 4.92 x 10.33 um, with its own `vdd` well for the header, the keeper and the two retention diode fingers, the column's `vddc` well for the clamp, and the diode's NMOS sleep switch.
 
 Each drawn block has a configuration of kind `analog`, which passes the kit's KLayout deck and Magic's full rules with zero errors and an LVS match in netgen, with one short row on the block alone.
 
@@ -194,7 +194,7 @@ The area per bit is compared below with the foundry's SRAM cell and two publishe
 |---|---|---|
 | obelus-sram bitcell (logic rules, tapped) | 4.92 x 2.30 um | 11.3 um2 |
 | obelus-sram array, 16 x 16 | 78.72 x 36.80 um | 11.3 um2 |
-| obelus-sram core, array and header row | 78.72 x 48.13 um | 14.8 um2 |
+| obelus-sram core, array and header row | 78.72 x 47.13 um | 14.5 um2 |
 | foundry SRAM cell (special rules) | 1.31 x 1.58 um | 2.07 um2 |
 | OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8 (8192 bits, dual port) | 479.78 x 397.50 um | 23.3 um2 |
 | SRAM22 macro sram22_64x32m4w8 (2048 bits) | 274.79 x 205.29 um | 27.5 um2 |

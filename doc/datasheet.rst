@@ -41,11 +41,12 @@ periphery is hand-written SPICE on the schematic, with estimated wire
 loads. A run of this kind is called "extracted core" below.
 
 Unless another run is named, every figure comes from one run of
-``.ci/run`` on a clean clone of commit 65c6d34 with an empty HOME on
-2026-12-25, called "the CI run" below, which ended SIGNOFF OPEN with two
-items in ``signoff/pending`` (section 11). Sections 8, 9 and 10 still give
-the run of commit 01276c0, the design before the standby cut and the sleep
-mode, and say so. Figures of the model say so.
+``.ci/run`` on a clean clone of commit 93441e4 with an empty HOME on
+2026-12-26, called "the CI run" below, which ended SIGNOFF OPEN with one
+item in ``signoff/pending`` (section 11). The margins table of section 8
+and the failure maps of section 10 still come from ``make margins`` on the
+design before the standby cut and the sleep mode, and say so. Figures of
+the model say so.
 
 2. Pins
 =======
@@ -63,7 +64,7 @@ Pin                       Direction  Function
 ``sae``                   in         sense enable, 2.0 ns after the ``clk`` rise
 ``trim1``, ``trim0``      in         static assist code, default 01
 ``assist_dis``            in         static, 1 keeps every header on during writes
-``sleep``                 in         static, 1 holds the data at the lowest current (section 13)
+``sleep``                 in         static, 1 holds the data at the lowest current; rises at least 0.1 ns before a ``clk`` rise (section 13)
 ``dout15`` ... ``dout0``  out        read data, held from one read to the next
 ``vdd``, ``vss``          supply     1.62 to 1.98 V
 ========================  =========  ====================================================
@@ -101,7 +102,7 @@ holds its value through writes and idle cycles.
 
 The setup and hold times of the input register are given below from
 ``signoff sim`` of bench ``unit_inreg`` at each corner (schematic, run on
-2026-12-25 after the flip-flops gained their input inverter),
+2026-12-26 after the first clock stage became a NAND with ``slp_n``),
 for inputs changed 0.3 ns before and after the edge, with the searched
 times. A negative setup time means that the input may change after the
 edge.
@@ -110,11 +111,11 @@ edge.
 Corner     Clock to q  Setup   Hold
            ns          ps      ps
 =========  ==========  ======  ======
-tt         0.310       41      62
-ss_cold    0.456       111     83
-ff_hot     0.241       9       52
-sf_hot     0.372       52      83
-fs_hot     0.393       30      52
+tt         0.304       45      59
+ss_cold    0.451       115     83
+ff_hot     0.234       16      48
+sf_hot     0.367       55      80
+fs_hot     0.386       34      48
 =========  ==========  ======  ======
 
 Setup and hold of 0.3 ns therefore hold at every corner. The
@@ -126,11 +127,11 @@ schematic periphery).
 Corner             Access  Limit
                    ns      ns
 =================  ======  =====
-tt                 2.57    5.0
-ss_cold            2.84    5.0
-ff_hot             2.45    5.0
-sf_hot             2.71    5.0
-fs_hot             2.75    5.0
+tt                 2.56    5.0
+ss_cold            2.85    5.0
+ff_hot             2.44    5.0
+sf_hot             2.70    5.0
+fs_hot             2.74    5.0
 ss, 1.62 V, 100 C  2.85    5.0
 =================  ======  =====
 
@@ -141,7 +142,7 @@ The reads of rows 14 and 15 in column 15 at ss_cold (bench
 
 Every corner is also inside the stretch limit of 3.5 ns. Inside the range
 the external ``sae`` sets the sensing time, and the far wordline
-detector's ``wl_ok`` comes 0.18 ns (ss_cold) to 1.10 ns (ff_hot) ahead of
+detector's ``wl_ok`` comes 0.25 ns (ss_cold) to 1.14 ns (ff_hot) ahead of
 it. ``sae_i`` follows ``sae`` by 0.11 to 0.18 ns.
 
 
@@ -157,26 +158,26 @@ mismatch.
 =======================================  ====  =======  ======  ======  ======  ===========
 Figure                                   tt    ss_cold  ff_hot  sf_hot  fs_hot  Limit
 =======================================  ====  =======  ======  ======  ======  ===========
-Read SNM, mean - 3 sigma (mV)            328   338      284     220     331     50 or more
-Read SNM, bitlines at vdd + 120 mV (mV)  325   335      279     217     328     50 or more
+Read SNM, mean - 3 sigma (mV)            333   342      289     225     335     50 or more
+Read SNM, bitlines at vdd + 120 mV (mV)  330   339      285     221     332     50 or more
 Write trip margin, code 01 (mV)          990   670      1200    1040    800     250 or more
 Hold SNM, code 11 (mV)                   426   467      375     335     264     150 or more
-Bitline differential at sae_i (mV)       1835  1590     1984    1635    1655    63 or more
-vddc at its level by the wordline (mV)   30.0  23.4     32.0    28.6    34.7    50 or less
+Bitline differential at sae_i (mV)       1841  1625     1988    1638    1661    63 or more
+vddc at its level by the wordline (mV)   29.9  24.8     27.3    29.2    34.7    50 or less
 =======================================  ====  =======  ======  ======  ======  ===========
 
-Over mismatch, the write trip margin at code 01 is 528 mV at mean minus 3
-sigma of 20 samples at ss_cold, and the hold SNM at code 11 is 208 mV at
-fs_hot. The sense amplifier's offset has a sigma of 10.45 mV over 40
-samples at ss_cold, so the differential at ``sae_i`` is 152 sigma. The
+Over mismatch, the write trip margin at code 01 is 524 mV at mean minus 3
+sigma of 20 samples at ss_cold, and the hold SNM at code 11 is 228 mV at
+fs_hot. The sense amplifier's offset has a sigma of 10.44 mV over 40
+samples at ss_cold, so the differential at ``sae_i`` is 156 sigma. The
 array's standby leakage, with its headers and precharge, is 0.64 nA a bit
-at ff_hot (limit 10 nA). The whole macro with the clock stopped low draws
-5.54 uA at ff_hot in the worse register state (project limit 7.7 uA),
-2.87 uA of it in the ladder, 2.59 uA in the periphery and 0.08 uA in the
-core (section 13). The power at 50 MHz, with reads and writes alternating
-so that every written cell flips and every output toggles, is 0.461 mW at
-tt (limit 0.5 mW). Leakage and power were run only at these specified
-corners.
+at ff_hot (limit 10 nA), run at that corner alone. The whole macro with
+the clock stopped low draws 5.53 uA at ff_hot in the worse register state
+(project limit 7.7 uA, held at every corner), 2.68 uA of it in the ladder,
+2.62 uA in the periphery and 0.23 uA in the core (section 13). The power
+at 50 MHz, with reads and writes alternating so that every written cell
+flips and every output toggles, is 0.460 mW at tt (limit 0.5 mW), run at
+that corner alone.
 
 The read butterflies of the 40 mismatch samples at sf_hot, the corner of
 the smallest read SNM (bench ``read_snm``, the CI run), are drawn below.
@@ -242,23 +243,28 @@ at the far end of the wordlines.
    the flag that no guard band is left. A part with no passing code is
    rejected (result 4) and keeps the default code 01.
 
-The March C- sequencer of section 10 runs the same procedure in logic, and
+The March C- sequencer of section 10 runs the same procedure in logic. It
 holds each new code for 65 cycles (1.3 us) before its first write, five
 time constants of the selected tap into the 2 pF of ``vtap`` decoupling at
-ss_cold (258 ns, bench ``unit_assist_ref``, the CI run), after which the tap
-is within 0.6 mV of its code at every corner.
-One code costs up to 113 cycles.
+ss_cold (258 ns, bench ``unit_assist_ref``), after which the tap is within
+0.6 mV of its code at every corner (row ``tap_settled_after_code_step``,
+the CI run). The first code of a trim waits 100 cycles (2.0 us), because
+after reset, power-up or wake the tap starts at ``vdd`` and needs up to
+1.59 us (fs_hot) to come within 2 mV of code 00. One code costs up to 113
+cycles, and the first 35 more.
 
-The bench ``trim`` runs the procedure on the far-column slice. Besides the
-reads it checks the cell states of the whole column before every ``clk``
-rise, so that a write whose error a later write covers is still seen. Its
-results in the CI run (extracted core, no mismatch) are below.
+The bench ``trim`` runs step 2 on the far-column slice from its second
+write, with the cells starting in the checkerboard that its first write
+leaves, 64 cycles a code: each write is then read back before the cell is
+written again. Besides the reads it checks the cell states of the whole
+column before every ``clk`` rise. Its results in the CI run (extracted
+core, no mismatch) are below.
 
 ===========  =============  ======  =============  ====================  =============
 Temperature  Codes tried    Result  No guard band  Margin at the result  Flips checked
 ===========  =============  ======  =============  ====================  =============
--40 C        1 (00 passes)  01      no             670 mV                48
-100 C        1 (00 passes)  01      no             810 mV                48
+-40 C        1 (00 passes)  01      no             670 mV                32
+100 C        1 (00 passes)  01      no             810 mV                32
 ===========  =============  ======  =============  ====================  =============
 
 Code 00 passes at both temperatures, so the part is set to code 01, the
@@ -349,14 +355,14 @@ extracted core, schematic periphery), is given below for the read of cell
 Corner   Model  Slice  Error  sae_i after clk
          mV     mV     %      ns
 =======  =====  =====  =====  ===============
-tt       1875   1841   1.8    2.13
-ss_cold  1671   1575   6.1    2.18
-ff_hot   2071   2002   3.5    2.11
-sf_hot   1689   1646   2.6    2.16
-fs_hot   1690   1664   1.6    2.15
+tt       1874   1838   2.0    2.14
+ss_cold  1672   1615   3.5    2.20
+ff_hot   2071   1984   4.4    2.11
+sf_hot   1689   1642   2.9    2.17
+fs_hot   1690   1655   2.1    2.16
 =======  =====  =====  =====  ===============
 
-The model is within 6.1% of the transistors at every corner, against a
+The model is within 4.4% of the transistors at every corner, against a
 limit of 15%, and reads high at every corner. The curves at each corner
 are below.
 
@@ -392,23 +398,31 @@ header, schematic ladder). The results are below.
 ======  ======================  ===========================  ==============================
 Supply  Array failure, code 01  Cell write failure, code 01  Cell write failure, assist off
 ======  ======================  ===========================  ==============================
-0.8 V   1                       0.15                         0.16
-1.0 V   1.3e-4                  5.1e-7                       3.4e-4
-1.2 V   below 1e-15             8.1e-21                      2.0e-11
-1.62 V  below 1e-15             3.4e-50                      2.4e-32
+0.8 V   1                       0.053                        0.059
+1.0 V   3.1e-6                  1.2e-8                       2.1e-5
+1.2 V   7.6e-12                 1.3e-20                      4.9e-10
+1.62 V  below 1e-15             7.5e-98                      1.7e-25
 ======  ======================  ===========================  ==============================
 
-The lowest supply at which the array passes at code 01 is 0.98 V, and
-1.08 V with the assist off, against the stretch limit of 1.4 V. The assist
-decides the array's pass below about 1.1 V: at 1.0 V it lowers the write
-failure of a cell by almost three decades. At 0.8 V the column cannot
+The lowest supply at which the array passes at code 01 is 0.95 V, and
+1.04 V with the assist off, against the stretch limit of 1.4 V. The assist
+decides the array's pass below about 1.05 V: at 1.0 V it lowers the write
+failure of a cell by more than three decades. The write trip search of the
+model classes each sample: a cell that held its state until the wordline
+and then flipped at every bitline level, ``vdd`` included, is written,
+because every access writes its whole row, and a cell that lost its state
+before the wordline is a hold failure. Of the 64 searches at code 01 and
+the 64 with the assist off, one (1.62 V, code 01) was written at every
+level and none lost its state; the bench prints the count of each class at
+each supply. The signed-off ``write_trip`` bench still fails both cases. At 0.8 V the column cannot
 collapse, and writes fail with or without it. The model covers the cells
 alone. The periphery on the slice at ss and 100 C reads right down to
 1.2 V, with the far wordline detector, not ``sae``, setting the sensing
 time at 1.5 V and below, and at 1.1 V the inputs' 0.3 ns hold falls inside
 the flip-flops' hold time (``doc/low_supply_sensing.rst``). With the
 specified 0.3 ns input hold, the macro's lowest supply at ss and 100 C is
-therefore set by its periphery at 1.2 V, above the cells' 0.98 V.
+therefore set by its periphery at 1.2 V, above the cells' 0.95 V
+(``doc/low_supply_sensing.rst`` gives the design before the clock block).
 
 The model was checked on the transistor slice at 1.4 V, ss and 100 C, with
 ``make vmin-check`` (run on 2026-12-25, extracted cell and header,
@@ -468,10 +482,12 @@ The bench ``march_bench`` compiles the sequencer with a behavioural model
 of the macro in Icarus and runs it against failure maps, which say for each
 code which cells fail and how: a cell that is never written and holds its
 power-up value, a cell that a read sets to one value, and a cell that a
-write to another row of its column sets to one value. Fourteen hand-written
+write to another row of its column sets to one value. Fifteen hand-written
 maps cover each kind of failure, both values, the lowest failing bit, the
-last read, a failure outside the far column, each trim result and a reset in
-the middle of a trim. Four more are drawn by the failure model
+last read, a failure outside the far column, each trim result, a reset in
+the middle of a trim and a trim straight after reset. For every trim the
+bench counts the reads under each code before its first write, 101 for the
+first code and 66 for each later one, against the reference. Four more are drawn by the failure model
 (``model/failmap.py``, seed 1) at ss and 100 C from the margins table of
 section 8, at 0.8, 0.85, 1.0 and 1.8 V. At 0.8 V the model fails 35 to 45
 cells at each code and the part is rejected, at 0.85 V it fails 3 to 6 and
@@ -489,13 +505,13 @@ Figure                                               Result    Limit
 Differences between the sequencer and the reference  0         0
 Unknown output bits after reset                      0         0
 Route DRC and antenna violations                     0         0
-Worst setup slack, slow and fast corners, 5% derate  11.81 ns  0 or more
-Worst hold slack, slow and fast corners, 5% derate   0.122 ns  0 or more
+Worst setup slack, slow and fast corners, 5% derate  11.24 ns  0 or more
+Worst hold slack, slow and fast corners, 5% derate   0.147 ns  0 or more
 ===================================================  ========  =========
 
 The sequencer is routed by the kit's stock OpenROAD flow on sky130hd
 (``flow/march_flow.sh``), at a 20 ns clock, into a 96.5 x 96.5 um die with
-539 cells, of which 71 are flip-flops. It is timed at the slow corner
+561 cells (a run of the flow on 2026-12-26 outside CI). It is timed at the slow corner
 (ss, -40 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) with nominal
 parasitics. The worst setup path runs from ``start_march`` and the worst
 hold path from ``dout`` into the read data register.
@@ -520,23 +536,22 @@ The macro is signed off by ``signoff run`` over the configurations in
 line ``SIGNOFF PASS`` is a sign-off. In the CI run the four drawn-cell
 configurations ended ``SIGNOFF PASS`` and ``sram16x16`` ended ``SIGNOFF
 OPEN``: every row of the specification and of the project was met but
-``retention_snm`` (11 mV at sf_hot against 100 mV, section 13), and the
-stretch figure ``lowest_supply`` was not measured, because the failure
-model's write trip search met a sample that flipped with the bitline at
-``vdd``, which the search now fails. Both stand in ``signoff/pending``.
+``column_sleep_current`` (10.0 nA at fs_hot against 6.25 nA, section 13),
+which stands in ``signoff/pending``.
 
 The planted faults are patches applied to a copy, and each turns a passing
-row into a failing one. They are listed below, each caught in the CI run.
+row into a failing one. They are listed below, each caught in the CI run,
+with the figure of the failing row in its run.
 
-=============================  =============================================  ==============================================
-Fault                          Slip                                           Caught by
-=============================  =============================================  ==============================================
-``wlsense_input_slip``         row 14's detector input on row 15's far end    ``checkerboard_far_deep``, 1 to 2 bit errors
-``array_layout_slip``          a via left out of the wordline strap           LVS of ``array16x16``
-``rowdec_driver_slip``         row 15's driver PMOS 1.8 um long, not 0.18 um  ``wordline_driver_budget``, 1.48 ns at ss_cold
-``march_trim_no_step``         the trim keeps its first passing code          ``march_bench_failures``, 29 differences
-``colhead_leaker_length_slip`` the header's leakage copies at 0.15 um         ``column_sleep_current``, 36.1 nA at ff_hot
-=============================  =============================================  ==============================================
+=============================  ===============================================  ==================================================
+Fault                          Slip                                             Caught by
+=============================  ===============================================  ==================================================
+``wlsense_input_slip``         row 14's detector input on row 15's far end      ``checkerboard_far_deep``, 1 bit error
+``array_layout_slip``          a via left out of the wordline strap             LVS of ``array16x16``
+``rowdec_driver_slip``         row 15's driver PMOS 1.8 um long, not 0.18 um    ``wordline_driver_budget``, 1.49 ns at ss_cold
+``march_trim_no_step``         the trim keeps its first passing code            ``march_bench_failures``, 31 differences
+``colhead_diode_gate_on_vdd``  the retention diode's gate contacted to ``vdd``  ``retention_snm``, 1.1 to 36.5 mV at every corner
+=============================  ===============================================  ==================================================
 
 The driver slip also moves the bitline model: on the patched copy the
 model's differential at ``sae_i`` at ss_cold falls from 1671 to 706 mV and
@@ -544,9 +559,9 @@ model's differential at ``sae_i`` at ss_cold falls from 1671 to 706 mV and
 its wordline from row 15 (``model_bitline``, ss_cold, run on 2026-12-25,
 the design before the standby cut).
 
-In the CI run the sign-off took 2227 s on this machine's 8 cores and 210.0
-CPU-minutes, and the whole of ``.ci/run`` 2254 s, which is over the
-budget of 30 minutes and 200 CPU-minutes.
+In the CI run the sign-off took 1411 s on this machine's 8 cores and 155.7
+CPU-minutes, and the whole of ``.ci/run`` 1437 s, inside the budget of
+25 minutes and 170 CPU-minutes. The largest single run held 2.48 GB.
 
 12. Drawn core
 ==============
@@ -588,67 +603,94 @@ shapes).
 13. Sleep mode
 ==============
 
-A static ``sleep`` pin holds the data at the lowest current. It may change
-only while ``clk`` is low and no access is under way, 5 ns or more after
-the ``clk`` fall. While it is high the macro ignores ``clk`` and ``sae``, and
+A static ``sleep`` pin holds the data at the lowest current. It may rise
+only while ``clk`` is low and no access is under way, and a ``clk`` rise
+must come 0.1 ns or more after the ``sleep`` rise, both at their 50%
+points. From the ``sleep`` rise the macro ignores ``clk`` and ``sae``, and
 ``we``, ``addr`` and ``din`` may take any level, because every input pin
 drives gates alone.
 
-At entry the periphery's switch (a 400/0.25 um PMOS in ``sleepctl``) turns
-off and a pull-down takes the gated supply ``vddp`` to ground, so the
+At entry the always-on sleep buffer drives ``slp_n`` low, which blocks the
+clock in the first clock stage of ``ctrl`` and of ``inreg``, and
+``vddp_off`` holds the 16 wordlines, ``wen``, ``sae_i`` and the output
+latches low. The periphery's switch (a 400/0.25 um PMOS in ``sleepctl``)
+turns off and a pull-down takes the gated supply ``vddp`` to ground, so the
 flip-flops and latches lose their state. ``wa`` stays high from the
-always-on supply, so every header is off, and the clamps take each column's
-``vddc`` down to the write level of the trimmed code, as in a write, with
-the keepers still on. About 20 ns later the late sleep net turns the ladder,
-the keepers and the clamps off and switches on the header's leakage copies,
-which hold ``vddc`` where the clamps left it. ``dout`` is held low by a
-clamp in each sense amplifier for the whole of the sleep.
+always-on supply, so every header is off, and the clamps take each
+column's ``vddc`` down to the write level of the trimmed code, as in a
+write, with the keepers still on. About 20 ns later the late sleep net
+turns the ladder, the keepers and the clamps off and switches on each
+column's retention diode, two 0.42/3.95 um PMOS in series from ``vdd``. The
+diode's current rises steeply as ``vddc`` falls, so ``vddc`` rises from the
+clamped level towards the long-sleep level, where the diode supplies what
+the cells leak, and stays there however long the sleep lasts. ``dout`` is
+held low for the whole of the sleep.
 
-On wake the switch turns the periphery back on in about 1.5 ns and the
-headers restore ``vddc``. The first clock edge after wake captures the
-inputs again. A read may start 20 ns after ``sleep`` falls. An assisted
-write must wait until the tap has settled from ``vdd`` to its code, at most
-1.59 us (code 00, fs_hot), and ``trim`` or ``assist_dis`` may be
-used to write earlier without the assist.
+On wake the switch turns the periphery back on within about 2 ns and the
+headers restore ``vddc``. ``dout`` stays low until the first read drives
+it, and the first clock edge after wake captures the inputs again. A read
+may start 20 ns after ``sleep`` falls. An assisted write must wait until
+the tap has settled from ``vdd`` to its code, at most 1.59 us (code 00,
+fs_hot, bench ``unit_assist_ref``), and ``trim`` or ``assist_dis`` may be
+used to write earlier without the assist. The March C- sequencer waits
+100 cycles (2.0 us at 50 MHz) before the first code of a trim.
 
-The figures of the sleep mode come from the CI run. The currents are
-whole-macro averages of the strap currents over a 10 ns window of the
-``far_corner`` transient, in the worse register state
-before entry (extracted core, schematic periphery). The level, its drift
-over the 100 ns interval and the wake times come from ``slice_far`` at
-code 11, and the retention SNM from ``retention_snm`` (extracted header).
+The figures of the sleep mode come from the CI run. The currents are the
+whole macro's, averaged from each part's strap: standby over 10 ns with
+the clock stopped low in the worse register state, and sleep over the
+last 5 us of a 20 us sleep entered with every input high, from a second
+transient of ``far_corner`` (extracted core, schematic periphery). The
+long-sleep level, the retention SNM and the column's sleep current come
+from ``retention_snm`` (extracted header, schematic ladder and sleep
+control), and the level after entry, the wake times and the reads from
+``slice_sleep`` at code 11.
 
-The figures of the sleep mode at each corner are in the table below.
+The figures of the sleep mode at each corner are in the table below. The
+wake time of the tap comes from ``unit_assist_ref`` in the CI run
+(schematic ladder).
 
-==================================================  ======  =======  ======  ======  ======  ===========
+==================================================  ======  =======  ======  ======  ======  =====
 Figure                                              tt      ss_cold  ff_hot  sf_hot  fs_hot  Limit
-==================================================  ======  =======  ======  ======  ======  ===========
-Standby, whole macro, worse state (uA)              2.33    1.96     5.54    1.89    3.79    7.7 (ff_hot)
-Sleep, whole macro, worse state (uA)                0.444   0.487    0.176   0.441   0.150   0.5 (ff_hot)
-vddc after entry, code 11 (mV)                      942     1056     850     852     710     none
-vddc drift through 100 ns of sleep (mV)             0.10    1.28     0.40    0.31    0.83    10
-Long-sleep level, one column (mV)                   775     586      933     126     814     none
-Retention SNM, lower level (mV)                     332     192      361     11      256     100
-Sleep fall to vddp within 50 mV (ns)                1.17    1.51     0.95    1.39    1.41    
-Sleep fall to vddc within 50 mV (ns)                1.85    2.43     1.57    2.27    2.31    
-Sleep fall to the first read's data (ns)            22.5    22.7     22.4    22.6    22.6    25
+==================================================  ======  =======  ======  ======  ======  =====
+Standby, whole macro, worse state (uA)              2.27    1.88     5.53    2.04    3.07    7.7
+Sleep, whole macro, settled (uA)                    0.0030  0.0018   0.097   0.019   0.162   0.5
+One column in sleep, long-sleep level (nA)          0.008   0.0001   5.71    1.04    10.0    6.25
+vddc after entry, code 11 (mV)                      944     1058     815     841     724     
+Long-sleep level, retention bench (mV)              1252    1048     1235    960     849     
+Long-sleep level, slice (mV)                        1164    853      1234    955     849     
+Retention SNM, lower level (mV)                     407     450      332     317     229     100
+vddc fall through 100 ns of short sleep (mV)        0       0.41     0       0       0       10
+vddc rise through 100 ns of short sleep (mV)        1.4     0.5      64.2    1.5     13.2    
+Long-sleep level held, slice (mV)                   0.0001  0.0000   0.0002  0.0000  0.0017  10
+Highest wordline in sleep (mV)                      0.38    0.27     0.44    0.32    0.29    100
+Sleep fall to vddp within 50 mV (ns)                1.42    2.04     1.12    1.74    1.66    
+Sleep fall to vddc within 50 mV (ns)                2.10    3.28     1.70    2.58    2.54    
+Highest dout from wake to the first read (mV)       19      25       18      19      22      
+Sleep fall to the first read's data (ns)            22.6    22.9     22.5    22.7    22.8    25
 Wake to tap within 2 mV, code 00 (us)               1.48    1.52     1.43    1.46    1.59    
-==================================================  ======  =======  ======  ======  ======  ===========
+==================================================  ======  =======  ======  ======  ======  =====
 
-Only the ff_hot currents are held by rows. At the other corners the sleep
-window, 45 ns after entry, still holds part of the entry transient, so
-those figures are not settled leakage. The macro's sleep current at ff_hot, 0.176 uA, holds the array with
-its headers and precharge (0.161 uA), the ladder
-(0.005 uA) and the periphery behind its switch with the sleep
-buffer (0.010 uA), against the limit of 0.5 uA. The retention SNM
-is the hold margin of a cell, bitlines at ``vdd``, at the lower of the level
-after the entry window and the level that a long sleep reaches. Over 20
-fixed-seed samples at ss_cold its mean minus 3 sigma is 129 mV.
+The sleep current holds the array with its headers and precharge, the
+ladder, and the periphery behind its switch with the sleep buffer, the
+always-on ``wa`` stage and the output clamps. The retention SNM is the hold
+margin of a cell, bitlines at ``vdd``, at the lower of the level after the
+entry window and the long-sleep level. Over 20 fixed-seed samples at
+fs_hot, the corner of the smallest margin, its mean minus 3 sigma is
+171 mV (limit 100 mV). The 5 fixed-seed samples of ``slice_sleep`` at
+fs_hot kept every cell, read back right after every wake and held the
+long-sleep level to within 0.003 mV.
 
-A long sleep at sf_hot is not safe. There the cells' off pull-downs leak
-``vddc`` down faster than the header's copies leak it up, and the level
-that a long sleep reaches is 126 mV, where the hold margin is 11 mV. The
-drift is slow (the slice holds every cell through its 100 ns sleep), but
-this release does not guarantee retention for sleeps of tens of
-microseconds or more at the fast-n, slow-p corner and 100 C. The row stands
-open in ``signoff/pending``.
+The slice's long-sleep level lies below the retention bench's at tt and
+ss_cold, where the cells leak least (1164 and 853 mV against 1252 and
+1048 mV). The retention bench runs at a gmin of 1e-15 S and the slice at
+the default 1e-12 S, whose current is of the order of that leakage; this
+is the likely cause, but no run has checked it. The slice's data test is
+made at the lower level in either case. At ff_hot and fs_hot the short-sleep level rises towards the
+long-sleep level through the 100 ns interval, which adds hold margin, and
+the row holds its fall.
+
+One column draws 10.0 nA in sleep at fs_hot, against the 6.25 nA share of
+the array's budget that the row ``column_sleep_current`` allows. The
+cell's pull-ups leak that much at any level that keeps the data (design
+note 38), so the row stands in ``signoff/pending``. The whole macro's
+sleep current holds its limit at every corner.

@@ -668,3 +668,34 @@ the lower of the level after entry and the long-sleep level, so the row
 ``retention_level_held`` now holds the fall below the level at the start
 of the interval, and the bench still prints the drift either way. The
 long-sleep level is held by its own row, ``long_sleep_level_held``.
+
+50. A sign-off over its budget
+==============================
+
+The sign-off took 210 CPU-minutes in the clean-clone run of the release
+before and 278 in a second one, over the 170 CPU-minutes and 25 minutes of
+the budget, with seven whole-macro runs at once holding 19.2 GB. The
+changes and their effect on the runs that cost most are below, each the
+sum of the wall times of a bench's single-threaded runs (the two halves of
+the checkerboard counted apart); "before" gives the second run's figures,
+"after" the CI run's.
+
+===============  =====  ===========  ==========  ===============================================
+Bench            Runs   Before, min  After, min  Change
+===============  =====  ===========  ==========  ===============================================
+far_corner       6      68           43          KLU; standby windows and a settled sleep run in
+                                                 place of two sleeps after entry
+slice_far        25     52           18          KLU; the sleep moved to ``slice_sleep``
+slice_sleep      10     none         7           new
+trim             2      47           7           KLU; 64 cycles a code in place of 80
+checkerboard     2      40           14          KLU
+model_bitline    5      16           6           KLU, and the shorter ``slice_far`` it runs
+model_vmin       1      11           12          KLU; its search now classes every sample
+===============  =====  ===========  ==========  ===============================================
+
+KLU takes a whole-macro transient in about half the CPU time of the
+default solver and a slice transient in two thirds, with the same figures
+to every printed digit (``far_corner`` at tt and ``slice_far`` at
+ss_cold, each run both ways). The whole sign-off then took 155.7
+CPU-minutes and 1411 s on 8 cores. The largest run held 2.48 GB, so 2.72 GB
+is reserved a run and eight runs share the machine.

@@ -419,7 +419,8 @@ does about each finding.
        pull-downs hold it there (design notes 28 and 31).
      - Rows ``retention_level_held``, ``data_kept_through_sleep`` and their
        mismatch rows, ``retention_snm`` and ``retention_snm_mismatch``.
-       The long-sleep level at sf_hot is open (``signoff/pending``).
+       The leakage balance failed in a long sleep at sf_hot and was
+       replaced (8.1).
    * - 6.5
      - serious
      - The standby, sleep and drawn-macro work as first written would add
@@ -430,8 +431,8 @@ does about each finding.
        column benches carry the header's write-time devices alone.
      - ``make test`` prints the time of each configuration. The CI run of
        commit 65c6d34 took 210.0 CPU-minutes for the sign-off and 2254 s
-       for the whole of ``.ci/run`` on 8 cores, over the 200 CPU-minutes
-       and the half hour of the budget, so this finding is still open.
+       for the whole of ``.ci/run`` on 8 cores, over the budget; the CI
+       run of this release took 155.7 CPU-minutes and 1437 s (8.7).
 
 8. Review of the sleep mode as built
 ====================================

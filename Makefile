@@ -37,11 +37,12 @@ rule-checks: layout
 
 # ---------------------------------------------------------------- main job
 # Far row and column written and read at the typical corner, then the clock
-# stopped and a sleep in each register state.
+# stopped in each register state and a settled sleep.
 run: deps layout
 	@echo "run: far_corner at tt, 1.8 V, 25 C and at tt, 100 C: the far row and column written"
-	@echo "run: and read, then the standby and sleep currents; two whole-macro transients,"
-	@echo "run: about 5 minutes each on one core, which print nothing until they end"
+	@echo "run: and read, the standby current in both register states, then a 20 us sleep;"
+	@echo "run: two whole-macro decks at once, about 6 minutes each on one core, which print"
+	@echo "run: nothing until they end"
 	$(SIGNOFF) sim $(CONFIG) far_corner --corner tt --out build/run -j 2
 
 # ---------------------------------------------------------------- tests

@@ -592,7 +592,7 @@ Each drawn cell passes the kit's KLayout deck and Magic's full rules with
 zero errors and an LVS match in netgen, in the sign-off of section 11. The
 kit's density deck and Magic's antenna check (``make rule-checks``) find
 no violation on any of them in the CI run. The metal density of the core
-over its own outline is 0.16 (li1), 0.25 (met1), 0.38 (met2) and 0.06 (met3).
+over its own outline is 0.15 (li1), 0.24 (met1), 0.38 (met2) and 0.06 (met3).
 Density is a chip rule judged after fill over the die, so these figures
 are for the integrator. Each wordline's met2 has an antenna ratio of about
 28 on its 32 access gates against a limit of 400 (estimate from the drawn

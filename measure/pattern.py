@@ -321,6 +321,11 @@ def pwl(points):
     return f"pwl({text})"
 
 
+def source(pin, points):
+    """A pin's PWL source behind its 1 kohm source resistance."""
+    return [f"vin_{pin} src_{pin} 0 {pwl(points)}", f"rin_{pin} src_{pin} {pin} 1k"]
+
+
 def clock_points(rises, delay=0.0):
     """clk (delay 0) or sae (delay SAE_DELAY) pulses that fall at each rise + PERIOD/2."""
     points = [(0.0, 0)]
@@ -374,19 +379,16 @@ def stimulus(name):
 
     lines.append("* clock and sense enable, 1 kohm sources with 100 ps edges")
     for pin, points in (("clk", clock_points(rises)), ("sae", clock_points(rises, SAE_DELAY))):
-        lines.append(f"vin_{pin} src_{pin} 0 {pwl(points)}")
-        lines.append(f"rin_{pin} src_{pin} {pin} 1k")
+        lines += source(pin, points)
     lines.append("")
     lines.append("* inputs")
     for pin in pins:
         points = level_points(changes[pin], input_levels(cycles[0], columns)[pin])
-        lines.append(f"vin_{pin} src_{pin} 0 {pwl(points)}")
-        lines.append(f"rin_{pin} src_{pin} {pin} 1k")
+        lines += source(pin, points)
     sleep = []
     for start, stop in (extra.sleeps if extra else ()):
         sleep += [(start, 1), (stop, 0)]
-    lines.append(f"vin_sleep src_sleep 0 {pwl(level_points(sleep, 0))}")
-    lines.append("rin_sleep src_sleep sleep 1k")
+    lines += source("sleep", level_points(sleep, 0))
     lines += ["", "* initial cells"] + initial_cells(image, "xsram.xarray", columns)
     lines.append("")
     return "\n".join(lines)
@@ -442,20 +444,17 @@ def sleep_stimulus():
 
     lines.append("* clock and sense enable, 1 kohm sources with 100 ps edges")
     for pin, points in (("clk", clock_points(run.rises)), ("sae", clock_points(run.rises, SAE_DELAY))):
-        lines.append(f"vin_{pin} src_{pin} 0 {pwl(points)}")
-        lines.append(f"rin_{pin} src_{pin} {pin} 1k")
+        lines += source(pin, points)
     lines += ["", "* inputs, low through the first sleep"]
     for pin in pins:
-        lines.append(f"vin_{pin} src_{pin} 0 {pwl(level_points(changes[pin], 0))}")
-        lines.append(f"rin_{pin} src_{pin} {pin} 1k")
+        lines += source(pin, level_points(changes[pin], 0))
     steps = []
     for start, stop in run.sleeps[1:]:
         steps.append((start - EDGE / 2, 1))
         steps.append((stop - EDGE / 2, 0))
     first_wake = run.sleeps[0][1] - EDGE / 2
     lines += ["", "* sleep, high from the start"]
-    lines.append(f"vin_sleep src_sleep 0 {pwl(level_points([(first_wake, 0)] + steps, 1))}")
-    lines.append("rin_sleep src_sleep sleep 1k")
+    lines += source("sleep", level_points([(first_wake, 0)] + steps, 1))
     lines += ["", "* initial cells"]
     lines += low_nodes(run.image, "xsram.xarray", columns)
     lines.append("")

@@ -154,11 +154,12 @@ xdc15     dc_bl    dc_bl    wl_off   dc_vddc  dc_vss   bitcell
 .control
 set num_threads=1
 
-* ---------------------------------------------------------------- long sleep
+* ---------------------------------------------------------------- gmin
 * gmin of 1e-12 S across each of the 50 junctions on vddc outweighs the
 * cells at ss_cold and tt and pulls the level down, so the whole run takes
 * a lower one.
 option gmin=1e-15
+
 * ---------------------------------------------------------------- both sleeps
 * The transient starts the long-sleep column at the same operating point, so
 * its current over the last 50 ns is that of the settled column. The short
@@ -171,54 +172,11 @@ tran 0.1n $stop
 let long_level = v(dc_vddc)[0]
 set long = "$&long_level"
 echo "* q qb of each cell of the long-sleep column" > retention_cells.txt
-let q = v(xdc0.q)[0]
-let qb = v(xdc0.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc1.q)[0]
-let qb = v(xdc1.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc2.q)[0]
-let qb = v(xdc2.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc3.q)[0]
-let qb = v(xdc3.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc4.q)[0]
-let qb = v(xdc4.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc5.q)[0]
-let qb = v(xdc5.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc6.q)[0]
-let qb = v(xdc6.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc7.q)[0]
-let qb = v(xdc7.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc8.q)[0]
-let qb = v(xdc8.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc9.q)[0]
-let qb = v(xdc9.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc10.q)[0]
-let qb = v(xdc10.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc11.q)[0]
-let qb = v(xdc11.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc12.q)[0]
-let qb = v(xdc12.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc13.q)[0]
-let qb = v(xdc13.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc14.q)[0]
-let qb = v(xdc14.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
-let q = v(xdc15.q)[0]
-let qb = v(xdc15.qb)[0]
-echo "$&q $&qb" >> retention_cells.txt
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let q = v(xdc{$cell}.q)[0]
+  let qb = v(xdc{$cell}.qb)[0]
+  echo "$&q $&qb" >> retention_cells.txt
+end
 meas tran late_at     when v(slp_late)=$half rise=1
 set late = "$&late_at"
 meas tran short_level min v(vddc)      from=$late to=$stop

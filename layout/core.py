@@ -15,24 +15,9 @@ NETLIST = os.path.join(ROOT, "netlist", "array16x16_cells.spice")
 CORE_NETLIST = os.path.join(ROOT, "netlist", "core16x16_cells.spice")
 
 # ---------------------------------------------------------------- layers
-NWELL = (64, 20)
-DIFF  = (65, 20)
-TAP   = (65, 44)
-POLY  = (66, 20)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-MET1  = (68, 20)
-VIA   = (68, 44)
-MET2  = (69, 20)
-VIA2  = (69, 44)
-MET3  = (70, 20)
-NSDM  = (93, 44)
-PSDM  = (94, 20)
-NPC   = (95, 20)
-
-PIN   = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (DIFF, LABEL, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM,  # noqa: E402
+                  NWELL, PIN, POLY, PSDM, TAP, VIA, VIA2)
 
 # ---------------------------------------------------------------- outline
 WIDTH  = 4.92

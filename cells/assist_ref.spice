@@ -92,15 +92,4 @@ xpullup   vtap    enable     vdd vdd sky130_fd_pr__pfet_01v8 w=4.2  l=0.25 ad=1.
 * recovers with the tap's time constant (up to 0.26 us).
 xdecap    vdd     vtap       vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=1.0  ad=1.45   as=1.45   pd=10.58 ps=10.58 m=48
 
-* ----------------------------------------------------------------------------
-* wire estimates
-* ----------------------------------------------------------------------------
-* tap nets run along the ladder, about 40 um each
-ctap00    tap00   vss 4f
-ctap01    tap01   vss 4f
-ctap10    tap10   vss 4f
-ctap11    tap11   vss 4f
-cpair0    pair0   vss 2f
-cpair1    pair1   vss 2f
-
 .ends assist_ref

@@ -178,3 +178,147 @@ def write(cell, name=None):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
     library.write_gds(os.path.join(GDS_DIR, f"{name or cell.name}.gds"))
+
+
+# ---------------------------------------------------------------- poly resistor
+POLYRES = (66, 13)
+RPM     = (86, 20)
+RES_WIDTH = 0.35      # the kit's narrowest res_high_po
+RES_HEAD = 2.08       # poly past the body; with Magic's 0.08 um grow the contact end is 2.16
+RES_CUT = (0.19, 2.00)
+
+
+def hipo_bar(cell, x, y, length, width=RES_WIDTH):
+    """A vertical res_high_po bar, body from y to y + length, centred on x.
+
+    Draws poly, the body marker and the two 0.19 x 2.0 licons with their li.
+    The caller covers a row of bars with psdm, npc and rpm (hipo_cover).
+    Returns the li boxes of the bottom and top heads.
+    """
+    h = width / 2
+    rect(cell, POLY, x - h, y - RES_HEAD, x + h, y + length + RES_HEAD)
+    rect(cell, POLYRES, x - h, y, x + h, y + length)
+    heads = []
+    for outer, sign in ((y - RES_HEAD, 1), (y + length + RES_HEAD, -1)):
+        c0 = outer + sign * 0.08
+        c1 = c0 + sign * RES_CUT[1]
+        rect(cell, LICON, x - RES_CUT[0] / 2, c0, x + RES_CUT[0] / 2, c1)
+        box = (snap(x - h), snap(min(c0, c1) - 0.08), snap(x + h), snap(max(c0, c1) + 0.08))
+        rect(cell, LI, *box)
+        heads.append(box)
+    return heads
+
+
+def hipo_cover(cell, x0, y0, x1, y1):
+    """Psdm, npc and rpm over a row of bars whose poly spans (x0, y0, x1, y1)."""
+    rect(cell, NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    rect(cell, PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    rect(cell, RPM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+
+
+# ---------------------------------------------------------------- rows of logic
+# Two rows of transistors between a vss and a vdd rail, n below and p above,
+# with a channel of met2 tracks between them. Every terminal sits on its own
+# column of a 0.46 um grid and reaches its net's track by a met1 stub, so
+# stubs never cross and a track meets only its own net's vias.
+COLUMN = 0.46
+TRACK = 0.48
+RAIL = 0.64
+
+
+class Rows:
+    def __init__(self, cell, x0, y0, nets, n_height, p_height):
+        self.cell, self.x0, self.y0 = cell, x0, y0
+        self.yn = snap(y0 + 0.85)
+        self.track = {}
+        first = self.yn + n_height + 1.0
+        for index, net in enumerate(nets):
+            self.track[net] = snap(first + index * TRACK)
+        self.yp = snap(first + (len(nets) - 1) * TRACK + 1.0)
+        self.tap_y = snap(self.yp + p_height + 0.4)
+        self.vdd_y = snap(self.tap_y + 0.205)
+        self.top = snap(self.tap_y + 0.41 + 0.18)
+        self.vias = {net: [] for net in nets}
+        self.ends = {}
+        self.last = 0
+
+    def x(self, column):
+        return snap(self.x0 + 0.5 + column * COLUMN)
+
+    def via_on_track(self, net, x, y_from):
+        """Met1 stub from y_from to the track of net, and the via there."""
+        y = self.track[net]
+        rect(self.cell, MET1, x - 0.115, min(y, y_from), x + 0.115, max(y, y_from))
+        via1(self.cell, x, y)
+        self.vias[net].append(x)
+
+    def device(self, kind, column, w, l, nets):
+        """A chain on one diffusion: nets are source, gate, drain, gate, ...
+
+        Returns the next free column, one grid column clear of this one.
+        """
+        cell = self.cell
+        half = max(1, math.ceil((l / 2 + 0.15) / COLUMN - 1e-6))
+        y = self.yn if kind == "n" else self.yp
+        rail, pad_y = ("vss", snap(y + w + 0.40)) if kind == "n" else ("vdd", snap(y - 0.40))
+        sd = [column + 2 * half * i for i in range(len(nets) // 2 + 1)]
+        x0, x1 = self.x(sd[0]) - 0.145, self.x(sd[-1]) + 0.145
+        rect(cell, DIFF, x0, y, x1, y + w)
+        rect(cell, NSDM if kind == "n" else PSDM, x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, y + w + IMPLANT)
+        for index, net in enumerate(nets):
+            if index % 2 == 0:
+                x = self.x(sd[index // 2])
+                licon_column(cell, x, y + 0.06, y + w - 0.06)
+                low, high = y + 0.06, y + w - 0.06
+                if net == rail:
+                    target = self.y0 + RAIL / 2 if kind == "n" else self.vdd_y
+                    rect(cell, MET1, x - 0.115, min(target, low), x + 0.115, max(target, high))
+                elif net in self.track:
+                    self.via_on_track(net, x, y + w / 2)
+            else:
+                x = self.x(sd[index // 2] + half)
+                if kind == "n":
+                    rect(cell, POLY, x - l / 2, y - ENDCAP, x + l / 2, pad_y)
+                else:
+                    rect(cell, POLY, x - l / 2, pad_y, x + l / 2, y + w + ENDCAP)
+                poly_contact(cell, x, pad_y, metal=True)
+                self.via_on_track(net, x, pad_y)
+        self.last = max(self.last, sd[-1])
+        return sd[-1] + 2
+
+    def link(self, net, column, y):
+        """A via at (column, y) joined to the track of net, for met2 beyond the channel."""
+        x = self.x(column)
+        self.via_on_track(net, x, y)
+        via1(self.cell, x, y)
+        self.last = max(self.last, column)
+        return x
+
+    def pin_bottom(self, net, column):
+        """An input on met2 from the bottom edge up into the channel."""
+        y = snap(min(self.track.values()) - 0.6)
+        x = self.link(net, column, y)
+        pin(self.cell, net, MET2, x - 0.13, self.y0, x + 0.13, y)
+        return x
+
+    def extend(self, net, x):
+        self.ends.setdefault(net, []).append(x)
+
+    def right(self):
+        return snap(self.x(self.last) + 0.6)
+
+    def finish(self, x1=None, well_x0=None):
+        """Tracks, rails, taps and the n-well; all but the vss rail start at well_x0."""
+        cell, x1 = self.cell, x1 or self.right()
+        well_x0 = self.x0 if well_x0 is None else well_x0
+        for net, xs in self.vias.items():
+            xs = xs + self.ends.get(net, [])
+            if len(xs) > 1:
+                y = self.track[net]
+                rect(cell, MET2, min(xs) - 0.13, y - 0.15, max(xs) + 0.13, y + 0.15)
+        rect(cell, MET1, self.x0, self.y0, x1, self.y0 + RAIL)
+        tap(cell, "p", self.x0 + 0.2, self.y0 + 0.125, x1 - 0.2, self.y0 + 0.535)
+        rect(cell, MET1, well_x0, self.vdd_y - RAIL / 2, x1, self.vdd_y + RAIL / 2)
+        tap(cell, "n", well_x0 + 0.2, self.tap_y, x1 - 0.2, self.tap_y + 0.41)
+        rect(cell, NWELL, well_x0, self.yp - 0.18, x1, self.top)
+        return x1

@@ -8,7 +8,10 @@
 # taps tap00 and tap10 sit at the bottom and tap01 and tap11 at the top; the
 # top two come down in met2 beside the ladder. The control gates, footer,
 # selector and pull-up lie in two rows east of the ladder, and the 48
-# decoupling fingers fill the space above them in three rows.
+# decoupling fingers fill the space above them in three rows. Each finger's
+# source and drain are contacted only at the top end: full-height contact
+# columns beside the gates added 45 fF of fringe to vtap, which slowed the
+# tap by 3%.
 
 import os
 import sys
@@ -16,8 +19,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (LI, MCON, MET1, MET2, NWELL, POLY, Rows, mcon, mos, pin,  # noqa: E402
-                  poly_contact, rect, snap, tap, via1, hipo_bar, hipo_cover, write)
+from draw import (LI, MCON, MET1, MET2, NWELL, POLY, Rows, licon_column, mcon, mos,  # noqa: E402
+                  pin, poly_contact, rect, snap, tap, via1, hipo_bar, hipo_cover, write)
 
 # ---------------------------------------------------------------- ladder
 BARS = 20
@@ -147,11 +150,13 @@ def main():
     right = x_decap
     bar_tops = []
     for row in range(DECAP_ROWS):
-        device = mos(cell, "p", x_decap, y_row, 5.0, 1.0, fingers=DECAP_FINGERS)
+        device = mos(cell, "p", x_decap, y_row, 5.0, 1.0, fingers=DECAP_FINGERS, metal=False,
+                     contacts=False)
         right = device["box"][2]
         rail_y = snap(y_row + 5.605)
         for x in device["sd"]:
-            rect(cell, MET1, x - 0.115, y_row + 0.06, x + 0.115, rail_y)
+            licon_column(cell, x, y_row + 4.4, y_row + 4.94)
+            rect(cell, MET1, x - 0.115, y_row + 4.4, x + 0.115, rail_y)
         bar_y = snap(y_row - 0.13 - 0.225)
         rect(cell, POLY, x_vtap - 0.2, bar_y - 0.225, device["gates"][-1][1], y_row - 0.13)
         poly_contact(cell, x_vtap, bar_y, metal=True)

@@ -127,11 +127,12 @@ def via2(cell, x, y):
 
 
 # ---------------------------------------------------------------- devices
-def mos(cell, kind, x, y, w, l, fingers=1, metal=True, implant=True):
+def mos(cell, kind, x, y, w, l, fingers=1, metal=True, implant=True, contacts=True):
     """A transistor with vertical gates on a horizontal diffusion.
 
     (x, y) is the diffusion's lower left corner. Sources and drains alternate
-    from the left, each with a contact column. Returns the x of every contact
+    from the left, each with a contact column (contacts=False leaves them to
+    the caller). Returns the x of every contact
     column, the (x0, x1) of every gate and the diffusion box.
     """
     length = 2 * END + fingers * l + (fingers - 1) * GAP
@@ -151,7 +152,8 @@ def mos(cell, kind, x, y, w, l, fingers=1, metal=True, implant=True):
             edge += GAP
     columns.append(snap(edge + GATE_GAP + CUT / 2))
     for cx in columns:
-        licon_column(cell, cx, y + 0.06 - 0.0, y + w - 0.06, metal=metal)
+        if contacts:
+            licon_column(cell, cx, y + 0.06 - 0.0, y + w - 0.06, metal=metal)
     return {"sd": columns, "gates": gates, "box": (x, y, snap(x + length), snap(y + w))}
 
 

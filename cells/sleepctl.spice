@@ -47,6 +47,5 @@ xofp1    vddp_off slp_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 
 xofp2    vddp_off vddp     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xofn1    vddp_off vddp     of_1     vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.126  pd=2.26  ps=1.98
 xofn2    of_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.126  as=0.2436 pd=1.98  ps=2.26
-cof      vddp_off vss      20f  $ wire to 16 rows and 16 columns
 
 .ends sleepctl

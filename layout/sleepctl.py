@@ -18,7 +18,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (LI, MET1, MET2, NWELL, POLY, VIA, Rows, cuts, mcon, mos, pin,  # noqa: E402
                   poly_contact, rect, snap, tap, via1, write)
 
-NETS = ["sleep", "slp_n", "slp", "late_n", "slp_late", "vddp", "vddp_off"]
+# slp_n sits between the N row and the quiet vddp track, away from slp,
+# whose rise would slow its fall through the coupling of two long tracks.
+NETS = ["slp_n", "vddp", "sleep", "late_n", "slp", "slp_late", "vddp_off"]
 OUTPUTS = ["slp_n", "slp", "slp_late", "vddp_off"]
 
 # ---------------------------------------------------------------- switch
@@ -42,7 +44,7 @@ def main():
     # Wide devices are split in two fingers so that both rows stay 2 um high.
     column = 4
     rows.device("p", column, 0.84, 0.25, ["slp_n", "sleep", "vdd"])
-    column = rows.device("n", column, 0.84, 0.15, ["slp_n", "sleep", "vss", "sleep", "slp_n"])
+    column = rows.device("n", column, 0.84, 0.15, ["vss", "sleep", "slp_n", "sleep", "vss"])
     rows.device("p", column, 2.0, 0.25, ["slp", "slp_n", "vdd", "slp_n", "slp"])
     column = rows.device("n", column, 1.0, 0.15, ["slp", "slp_n", "vss", "slp_n", "slp"])
     column = rows.device("n", column, 2.0, 0.15, ["vddp", "slp", "vss"])

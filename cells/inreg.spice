@@ -77,7 +77,6 @@ xcb1n    clkb     clk      cb_1     vss  sky130_fd_pr__nfet_01v8 w=4.2   l=0.15 
 xcb1g    cb_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=4.2   l=0.15 ad=0.63   as=1.218  pd=8.7   ps=8.98
 xcb2p    clki     clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=16.0  l=0.2  ad=4.64   as=4.64   pd=32.58 ps=32.58
 xcb2n    clki     clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-cclki    clki   vss    15f   $ wire along 21 flip-flops
 
 * write enable and address
 xwe      we       clki   we_q     vdd vss dff

@@ -242,6 +242,8 @@ class Rows:
         self.top = snap(self.tap_y + 0.41 + 0.18)
         self.vias = {net: [] for net in nets}
         self.ends = {}
+        self.stubs = []
+        self.contacted = set()
         self.last = 0
 
     def x(self, column):
@@ -253,40 +255,63 @@ class Rows:
         rect(self.cell, MET1, x - 0.115, min(y, y_from), x + 0.115, max(y, y_from))
         via1(self.cell, x, y)
         self.vias[net].append(x)
+        self.stubs.append((x, min(y, y_from) - 0.16, max(y, y_from) + 0.16, net))
 
     def device(self, kind, column, w, l, nets):
         """A chain on one diffusion: nets are source, gate, drain, gate, ...
 
-        Returns the next free column, one grid column clear of this one.
+        l is one length for every gate or a list, one a gate. A chain may
+        start on the last column of another with the same net there, and
+        the two diffusions join. Returns the next free column, one grid
+        column clear of this one.
         """
         cell = self.cell
-        half = max(1, math.ceil((l / 2 + 0.15) / COLUMN - 1e-6))
+        lengths = l if isinstance(l, (list, tuple)) else [l] * (len(nets) // 2)
+        halves = [max(1, math.ceil((g / 2 + 0.15) / COLUMN - 1e-6)) for g in lengths]
         y = self.yn if kind == "n" else self.yp
         rail, pad_y = ("vss", snap(y + w + 0.40)) if kind == "n" else ("vdd", snap(y - 0.40))
-        sd = [column + 2 * half * i for i in range(len(nets) // 2 + 1)]
+        sd = [column]
+        for half in halves:
+            sd.append(sd[-1] + 2 * half)
         x0, x1 = self.x(sd[0]) - 0.145, self.x(sd[-1]) + 0.145
         rect(cell, DIFF, x0, y, x1, y + w)
         rect(cell, NSDM if kind == "n" else PSDM, x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, y + w + IMPLANT)
         for index, net in enumerate(nets):
             if index % 2 == 0:
                 x = self.x(sd[index // 2])
-                licon_column(cell, x, y + 0.06, y + w - 0.06)
+                # a column shared with an abutting chain is contacted once
+                if (kind, sd[index // 2]) not in self.contacted:
+                    self.contacted.add((kind, sd[index // 2]))
+                    joined = net == rail or net in self.track
+                    licon_column(cell, x, y + 0.06, y + w - 0.06, metal=joined)
                 low, high = y + 0.06, y + w - 0.06
                 if net == rail:
                     target = self.y0 + RAIL / 2 if kind == "n" else self.vdd_y
                     rect(cell, MET1, x - 0.115, min(target, low), x + 0.115, max(target, high))
+                    self.stubs.append((x, min(target, low), max(target, high), net))
                 elif net in self.track:
                     self.via_on_track(net, x, y + w / 2)
             else:
-                x = self.x(sd[index // 2] + half)
+                gate = index // 2
+                x = self.x(sd[gate] + halves[gate])
+                g = lengths[gate]
                 if kind == "n":
-                    rect(cell, POLY, x - l / 2, y - ENDCAP, x + l / 2, pad_y)
+                    rect(cell, POLY, x - g / 2, y - ENDCAP, x + g / 2, pad_y)
                 else:
-                    rect(cell, POLY, x - l / 2, pad_y, x + l / 2, y + w + ENDCAP)
+                    rect(cell, POLY, x - g / 2, pad_y, x + g / 2, y + w + ENDCAP)
                 poly_contact(cell, x, pad_y, metal=True)
-                self.via_on_track(net, x, pad_y)
+                self.stubs.append((x, pad_y - 0.145, pad_y + 0.145, net))
+                if net in self.track:
+                    self.via_on_track(net, x, pad_y)
         self.last = max(self.last, sd[-1])
         return sd[-1] + 2
+
+    def check(self):
+        """Raise if met1 stubs of two nets meet on one column."""
+        for index, (x, low, high, net) in enumerate(self.stubs):
+            for other_x, other_low, other_high, other in self.stubs[index + 1:]:
+                if net != other and abs(x - other_x) < 0.4 and low < other_high + 0.14 and other_low < high + 0.14:
+                    raise ValueError(f"stubs of {net} and {other} meet at x = {x}")
 
     def link(self, net, column, y):
         """A via at (column, y) joined to the track of net, for met2 beyond the channel."""
@@ -309,8 +334,15 @@ class Rows:
     def right(self):
         return snap(self.x(self.last) + 0.6)
 
-    def finish(self, x1=None, well_x0=None):
-        """Tracks, rails, taps and the n-well; all but the vss rail start at well_x0."""
+    def finish(self, x1=None, well_x0=None, inset=0.2):
+        """Tracks, rails, taps and the n-well; all but the vss rail start at well_x0.
+
+        inset, a number or a (west, east) pair, keeps the taps off the
+        cell's ends; an end that abuts a neighbour takes 0, so that the two
+        cells' taps, implants and tap li join.
+        """
+        west, east = inset if isinstance(inset, (list, tuple)) else (inset, inset)
+        self.check()
         cell, x1 = self.cell, x1 or self.right()
         well_x0 = self.x0 if well_x0 is None else well_x0
         for net, xs in self.vias.items():
@@ -319,8 +351,10 @@ class Rows:
                 y = self.track[net]
                 rect(cell, MET2, min(xs) - 0.13, y - 0.15, max(xs) + 0.13, y + 0.15)
         rect(cell, MET1, self.x0, self.y0, x1, self.y0 + RAIL)
-        tap(cell, "p", self.x0 + 0.2, self.y0 + 0.125, x1 - 0.2, self.y0 + 0.535)
+        tap(cell, "p", self.x0 + west, self.y0 + 0.125, x1 - east, self.y0 + 0.535)
         rect(cell, MET1, well_x0, self.vdd_y - RAIL / 2, x1, self.vdd_y + RAIL / 2)
-        tap(cell, "n", well_x0 + 0.2, self.tap_y, x1 - 0.2, self.tap_y + 0.41)
+        tap(cell, "n", well_x0 + west, self.tap_y, x1 - east, self.tap_y + 0.41)
+        for y in (self.y0 + 0.33, self.tap_y + 0.205):
+            rect(cell, LI, self.x0 + west, y - CUT / 2, x1 - east, y + CUT / 2)
         rect(cell, NWELL, well_x0, self.yp - 0.18, x1, self.top)
         return x1

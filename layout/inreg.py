@@ -2,15 +2,15 @@
 # ============================================================================
 # inreg.py  layout of the input flip-flops and clock buffer
 # ============================================================================
-# The flip-flop is drawn once as the cell dff and placed 21 times in a row
-# that abuts, we first, then addr3 to addr0 and din15 to din0. Inside it the
+# The flip-flop is drawn once as the cell dff and placed 21 times, we
+# first, then addr3 to addr0 and din15 to din0, seven to a row from the
+# bottom row up. Inside it the
 # master sits in the west half and the slave in the east half, each n chain
 # under a p chain with the same nets on every column. The clock has two
 # tracks, clk_lo for the n gates below ckn and clk_hi for the p gates above
 # it, joined between the halves, so a transmission gate and a clocked
-# inverter can share columns. Both clock tracks run through the cell edge
-# and join the neighbours'. d enters from the bottom edge and q leaves at
-# the top edge in met2.
+# inverter can share columns. d enters at the cell's bottom edge and q
+# leaves at its top edge in met2.
 
 import os
 import sys
@@ -20,19 +20,22 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import MET1, MET2, NWELL, Rows, pin, rect, snap, via1, write  # noqa: E402
 
-DFF_NETS = ["d", "s", "sb", "clk_lo", "ckn", "clk_hi", "dn", "m", "mb", "mo", "q"]
+# clk_lo runs the length of the register, so it lies at the bottom next to
+# d, which is still at the clock edge, and ckn is kept clear of both clock
+# tracks: ckn moves against clk, and its coupling counted twice on clki.
+DFF_NETS = ["clk_lo", "d", "ckn", "dn", "m", "mb", "s", "sb", "clk_hi", "mo", "q"]
 N_HEIGHT = 1.26
 P_HEIGHT = 3.36
 REGISTER = ["we", "addr3", "addr2", "addr1", "addr0"] + [f"din{bit}" for bit in range(15, -1, -1)]
 
 # Clock buffer tracks, at the flip-flop's track positions: clki lies on the
 # flip-flop's clk_lo and runs on into it.
-BUFFER_NETS = ["clk", "slp_n", "clkb", "clki", "cb_1", "clki_p", "spare6", "spare7",
+BUFFER_NETS = ["clki", "clk", "slp_n", "clkb", "cb_1", "spare5", "spare6", "spare7",
                "spare8", "spare9", "spare10"]
 
 # ---------------------------------------------------------------- flip-flop
-D_COLUMN = 4           # master's internal mfn and mfp column, free of stubs
-Q_COLUMN = 4
+D_COLUMN = 4           # the master's mfn and mfp column, free of stubs
+Q_COLUMN = 22          # the slave's sfn and sfp column
 CLOCK_LINK = 13
 SLAVE = 14
 DFF_COLUMNS = 27
@@ -79,10 +82,9 @@ def dff():
     width = snap(rows.x(DFF_COLUMNS - 1) + 0.6)
     rect_q = (x_q - 0.13, snap(rows.yp - 0.52), x_q + 0.13, rows.top)
     pin(cell, "q", MET2, *rect_q)
-    for net in ("clk_lo", "clk_hi"):
-        rows.extend(net, 0.0)
-        rows.extend(net, width)
-    rows.finish(width, inset=0.0)
+    rows.extend("clk_lo", 0.0)
+    rows.extend("clk_lo", width)
+    rows.finish(width)
 
     # ports are labelled in the register, so the flip-flop keeps none
     for label in list(cell.labels):
@@ -93,7 +95,7 @@ def dff():
 # ---------------------------------------------------------------- clock buffer
 def clock_buffer(cell):
     """NAND2 of clk and slp_n, then the 12x driver, west of the register."""
-    rows = Rows(cell, 0.0, 0.0, BUFFER_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
+    rows = Rows(cell, 1.4, 0.0, BUFFER_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
     rows.pin_bottom("clk", 0)
     rows.pin_bottom("slp_n", 1)
 
@@ -115,27 +117,108 @@ def clock_buffer(cell):
     return rows, column
 
 
+# ---------------------------------------------------------------- register
+# Three rows of seven flip-flops. Between two columns of flip-flops runs a
+# corridor of four met2 lines: the q of the lower two rows of the west
+# column on its west side, the d of the upper two rows of the east column
+# on its east side, so that no two lines cross where they turn in the gaps
+# between rows. The clock runs on each flip-flop's clk_lo and hops the
+# corridors in met1; a met2 spine west of the first column feeds the rows.
+ROWS = 3
+COLUMNS = 7
+GAP = 0.60             # between a row's n-well and the next row's p tap
+CORRIDOR = 3.08
+HOP = 0.30             # clock via, in from a flip-flop's side
+LANES = {("q", 1): 0.80, ("q", 0): 1.26, ("d", 2): 1.72, ("d", 1): 2.18}
+STRAPS = (0.30, 0.90)  # vdd and vss straps that join the rows' rails
+
+
+def output_name(name):
+    if name == "we":
+        return "we_q"
+    return name.replace("din", "din_q") if name.startswith("din") else name.replace("addr", "addr_q")
+
+
+def vertical(cell, x, y0, y1):
+    rect(cell, MET2, x - 0.13, min(y0, y1), x + 0.13, max(y0, y1))
+
+
+def horizontal(cell, y, x0, x1, half=0.13):
+    rect(cell, MET2, min(x0, x1) - 0.13, y - half, max(x0, x1) + 0.13, y + half)
+
+
+def hop(cell, y, x0, x1):
+    """The clock across a corridor: via, met1, via."""
+    via1(cell, x0, y)
+    via1(cell, x1, y)
+    rect(cell, MET1, x0 - 0.13, y - 0.16, x1 + 0.13, y + 0.16)
+
+
 def main():
     flop, flop_rows, width = dff()
+    height = flop_rows.top
+    pitch_y = snap(height + GAP)
+    top = snap(ROWS * pitch_y - GAP)
     cell = gdstk.Cell("inreg")
     rows, column = clock_buffer(cell)
-    x0 = snap(rows.x(column + 2) + 0.6)
+    clock_y = flop_rows.track["clk_lo"]
+    x_d, x_q = flop_rows.x(D_COLUMN), flop_rows.x(Q_COLUMN)
 
-    # register, with its d and q ports labelled on the flip-flops' met2
-    x_d = flop_rows.x(D_COLUMN)
-    for index, name in enumerate(REGISTER):
-        x = snap(x0 + index * width)
-        cell.add(gdstk.Reference(flop, (x, 0.0)))
-        output = name.replace("din", "din_q") if name.startswith("din") else name.replace("addr", "addr_q")
-        output = "we_q" if name == "we" else output
-        pin(cell, name, MET2, x + x_d - 0.13, 0.0, x + x_d + 0.13, 0.5)
-        pin(cell, output, MET2, x + x_d - 0.13, rows.top - 0.5, x + x_d + 0.13, rows.top)
-    east = snap(x0 + len(REGISTER) * width)
-    rows.extend("clki", x0 + 0.3)
-    rows.finish(x0, inset=(0.2, 0.0))
-    rect(cell, NWELL, east - 0.2, rows.yp - 0.18, east + 0.2, rows.top)
+    # west corridor: clock spine, then the d lanes of the first column
+    spine = snap(rows.right() + 0.5)
+    first = snap(spine + CORRIDOR - LANES[("d", 2)] + 0.5)
+    pitch_x = snap(width + CORRIDOR)
+    east = snap(first + COLUMNS * pitch_x - CORRIDOR + LANES[("q", 0)] + 0.6)
+    rows.extend("clki", spine)
+    vertical(cell, spine, clock_y - 0.13, (ROWS - 1) * pitch_y + clock_y + 0.13)
+
+    for row in range(ROWS):
+        y = row * pitch_y
+        for slot in range(COLUMNS):
+            x = snap(first + slot * pitch_x)
+            name = REGISTER[row * COLUMNS + slot]
+            cell.add(gdstk.Reference(flop, (x, y)))
+
+            # clock from the west: the spine or the previous flip-flop
+            west = spine if slot == 0 else snap(x - CORRIDOR + HOP)
+            hop(cell, y + clock_y, west, x - HOP)
+            horizontal(cell, y + clock_y, x - HOP, x, half=0.16)
+            horizontal(cell, y + clock_y, x + width, x + width + HOP, half=0.16)
+
+            # d from the bottom edge, up the lane west of the column
+            if row == 0:
+                pin(cell, name, MET2, x + x_d - 0.13, 0.0, x + x_d + 0.13, 0.5)
+            else:
+                lane = snap(x - CORRIDOR + LANES[("d", row)])
+                turn = snap(y - GAP / 2)
+                vertical(cell, lane, 0.0, turn)
+                horizontal(cell, turn, lane, x + x_d)
+                vertical(cell, x + x_d, turn, y + 0.2)
+                pin(cell, name, MET2, lane - 0.13, 0.0, lane + 0.13, 0.5)
+
+            # q to the top edge, up the lane east of the column
+            if row == ROWS - 1:
+                pin(cell, output_name(name), MET2, x + x_q - 0.13, top - 0.5, x + x_q + 0.13, top)
+            else:
+                lane = snap(x + width + LANES[("q", row)])
+                turn = snap(y + height + GAP / 2)
+                vertical(cell, x + x_q, y + height - 0.2, turn)
+                horizontal(cell, turn, x + x_q, lane)
+                vertical(cell, lane, turn, top)
+                pin(cell, output_name(name), MET2, lane - 0.13, top - 0.5, lane + 0.13, top)
+
+        # rails across the corridors, joined by the straps at the west edge
+        rect(cell, MET1, 0.0, y, east, y + 0.64)
+        rect(cell, MET1, 0.0, y + flop_rows.vdd_y - 0.32, east, y + flop_rows.vdd_y + 0.32)
+        via1(cell, STRAPS[1], y + 0.32)
+        via1(cell, STRAPS[0], y + flop_rows.vdd_y)
+    for x, low, high in ((STRAPS[0], flop_rows.vdd_y, (ROWS - 1) * pitch_y + flop_rows.vdd_y),
+                         (STRAPS[1], 0.32, (ROWS - 1) * pitch_y + 0.32)):
+        vertical(cell, x, low - 0.16, high + 0.16)
+
+    rows.finish(rows.right())
     pin(cell, "vss", MET1, 0.0, 0.0, east, 0.64)
-    pin(cell, "vdd", MET1, 0.0, rows.vdd_y - 0.32, east, rows.vdd_y + 0.32)
+    pin(cell, "vdd", MET1, 0.0, flop_rows.vdd_y - 0.32, east, flop_rows.vdd_y + 0.32)
     write(cell)
     return cell
 

@@ -346,10 +346,12 @@ class Rows:
         cell, x1 = self.cell, x1 or self.right()
         well_x0 = self.x0 if well_x0 is None else well_x0
         for net, xs in self.vias.items():
-            xs = xs + self.ends.get(net, [])
-            if len(xs) > 1:
+            ends = self.ends.get(net, [])
+            if len(xs) + len(ends) > 1:
                 y = self.track[net]
-                rect(cell, MET2, min(xs) - 0.13, y - 0.15, max(xs) + 0.13, y + 0.15)
+                low = min([x - 0.13 for x in xs] + ends)
+                high = max([x + 0.13 for x in xs] + ends)
+                rect(cell, MET2, low, y - 0.15, high, y + 0.15)
         rect(cell, MET1, self.x0, self.y0, x1, self.y0 + RAIL)
         tap(cell, "p", self.x0 + west, self.y0 + 0.125, x1 - east, self.y0 + 0.535)
         rect(cell, MET1, well_x0, self.vdd_y - RAIL / 2, x1, self.vdd_y + RAIL / 2)

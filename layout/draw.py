@@ -229,14 +229,18 @@ RAIL = 0.64
 
 
 class Rows:
-    def __init__(self, cell, x0, y0, nets, n_height, p_height):
+    def __init__(self, cell, x0, y0, nets, n_height, p_height, joined=()):
+        """nets get a track each, bottom up; a net in joined has all its
+        terminals on one column, whose n and p stubs meet in the channel."""
         self.cell, self.x0, self.y0 = cell, x0, y0
+        self.joined = set(joined)
         self.yn = snap(y0 + 0.85)
         self.track = {}
         first = self.yn + n_height + 1.0
         for index, net in enumerate(nets):
             self.track[net] = snap(first + index * TRACK)
         self.yp = snap(first + (len(nets) - 1) * TRACK + 1.0)
+        self.middle = snap(first + (len(nets) - 1) * TRACK / 2)
         self.tap_y = snap(self.yp + p_height + 0.4)
         self.vdd_y = snap(self.tap_y + 0.205)
         self.top = snap(self.tap_y + 0.41 + 0.18)
@@ -256,6 +260,12 @@ class Rows:
         via1(self.cell, x, y)
         self.vias[net].append(x)
         self.stubs.append((x, min(y, y_from) - 0.16, max(y, y_from) + 0.16, net))
+
+    def join(self, net, x, y_from):
+        """Met1 from a terminal to the middle of the channel."""
+        low, high = sorted((y_from, self.middle))
+        rect(self.cell, MET1, x - 0.115, low, x + 0.115, high + 0.115)
+        self.stubs.append((x, low, high + 0.115, net))
 
     def device(self, kind, column, w, l, nets):
         """A chain on one diffusion: nets are source, gate, drain, gate, ...
@@ -282,7 +292,7 @@ class Rows:
                 # a column shared with an abutting chain is contacted once
                 if (kind, sd[index // 2]) not in self.contacted:
                     self.contacted.add((kind, sd[index // 2]))
-                    joined = net == rail or net in self.track
+                    joined = net == rail or net in self.track or net in self.joined
                     licon_column(cell, x, y + 0.06, y + w - 0.06, metal=joined)
                 low, high = y + 0.06, y + w - 0.06
                 if net == rail:
@@ -291,6 +301,8 @@ class Rows:
                     self.stubs.append((x, min(target, low), max(target, high), net))
                 elif net in self.track:
                     self.via_on_track(net, x, y + w / 2)
+                elif net in self.joined:
+                    self.join(net, x, y + w / 2)
             else:
                 gate = index // 2
                 x = self.x(sd[gate] + halves[gate])
@@ -303,6 +315,8 @@ class Rows:
                 self.stubs.append((x, pad_y - 0.145, pad_y + 0.145, net))
                 if net in self.track:
                     self.via_on_track(net, x, pad_y)
+                elif net in self.joined:
+                    self.join(net, x, pad_y)
         self.last = max(self.last, sd[-1])
         return sd[-1] + 2
 

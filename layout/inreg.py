@@ -2,15 +2,15 @@
 # ============================================================================
 # inreg.py  layout of the input flip-flops and clock buffer
 # ============================================================================
-# The flip-flop is drawn once as the cell dff and placed 21 times, we
-# first, then addr3 to addr0 and din15 to din0, seven to a row from the
-# bottom row up. Inside it the
-# master sits in the west half and the slave in the east half, each n chain
-# under a p chain with the same nets on every column. The clock has two
-# tracks, clk_lo for the n gates below ckn and clk_hi for the p gates above
-# it, joined between the halves, so a transmission gate and a clocked
-# inverter can share columns. d enters at the cell's bottom edge and q
-# leaves at its top edge in met2.
+# The flip-flop is drawn once as the cell dff and placed 21 times, seven
+# to a row from the bottom row up: we, addr3 to addr0, then din15 to din0.
+# Inside it the master sits in the west half and the slave in the east
+# half, each n chain under a p chain with the same nets on every column.
+# The clock has two tracks, clk_lo for the n gates below ckn and clk_hi for
+# the p gates above it, joined between the halves, so that a transmission
+# gate and a clocked inverter can share columns. d enters at the cell's
+# bottom edge on the d inverter's gate column, and q leaves at its top edge
+# from the q inverter's p drain, both in met2.
 
 import os
 import sys
@@ -20,22 +20,22 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import MET1, MET2, NWELL, Rows, pin, rect, snap, via1, write  # noqa: E402
 
-# clk_lo runs the length of the register, so it lies at the bottom next to
-# d, which is still at the clock edge, and ckn is kept clear of both clock
-# tracks: ckn moves against clk, and its coupling counted twice on clki.
-DFF_NETS = ["clk_lo", "d", "ckn", "dn", "m", "mb", "s", "sb", "clk_hi", "mo", "q"]
+# d, dn, mo and q have all their terminals on one column each and need no
+# track. clk_lo lies at the bottom beside the n gates it serves and clk_hi
+# at the top beside the p gates, with ckn between them.
+DFF_NETS = ["clk_lo", "m", "mb", "ckn", "s", "sb", "clk_hi"]
+DFF_JOINED = ["d", "dn", "mo", "q"]
 N_HEIGHT = 1.26
 P_HEIGHT = 3.36
 REGISTER = ["we", "addr3", "addr2", "addr1", "addr0"] + [f"din{bit}" for bit in range(15, -1, -1)]
 
 # Clock buffer tracks, at the flip-flop's track positions: clki lies on the
 # flip-flop's clk_lo and runs on into it.
-BUFFER_NETS = ["clki", "clk", "slp_n", "clkb", "cb_1", "spare5", "spare6", "spare7",
-               "spare8", "spare9", "spare10"]
+BUFFER_NETS = ["clki", "clk", "slp_n", "clkb", "cb_1", "spare5", "spare6"]
 
 # ---------------------------------------------------------------- flip-flop
-D_COLUMN = 4           # the master's mfn and mfp column, free of stubs
-Q_COLUMN = 22          # the slave's sfn and sfp column
+D_COLUMN = 9           # the d inverter's gates
+Q_COLUMN = 14          # the q inverter's drains
 CLOCK_LINK = 13
 SLAVE = 14
 DFF_COLUMNS = 27
@@ -49,7 +49,7 @@ def gate_nets(nets, kind):
 
 def dff():
     cell = gdstk.Cell("dff")
-    rows = Rows(cell, 0.0, 0.0, DFF_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
+    rows = Rows(cell, 0.0, 0.0, DFF_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT, joined=DFF_JOINED)
 
     def chain(kind, column, w, l, nets):
         rows.device(kind, column, w, l, gate_nets(nets, kind))
@@ -72,23 +72,23 @@ def dff():
     chain("p", SLAVE + 6, 0.42, [0.15, 0.25], ["s", "clk", "sfp", "sb", "vdd"])
     chain("p", SLAVE + 10, 0.42, 0.25, ["vdd", "s", "sb"])
 
-    # clock halves joined; d in from the bottom edge, q out to the top edge
+    # clock halves joined; d in from the bottom edge at its gate pad, q out
+    # to the top edge from the q inverter's p drain
     x = rows.x(CLOCK_LINK)
     rows.via_on_track("clk_hi", x, rows.track["clk_lo"])
     via1(cell, x, rows.track["clk_lo"])
     rows.vias["clk_lo"].append(x)
-    rows.pin_bottom("d", D_COLUMN)
-    x_q = rows.link("q", Q_COLUMN, snap(rows.yp - 0.52))
+    x_d, pad_y = rows.x(D_COLUMN), snap(rows.yn + 0.42 + 0.40)
+    via1(cell, x_d, pad_y)
+    rect(cell, MET2, x_d - 0.13, 0.0, x_d + 0.13, pad_y + 0.16)
+    x_q, drain_y = rows.x(Q_COLUMN), snap(rows.yp + P_HEIGHT / 2)
+    via1(cell, x_q, drain_y)
+    rect(cell, MET2, x_q - 0.13, drain_y - 0.16, x_q + 0.13, rows.top)
     width = snap(rows.x(DFF_COLUMNS - 1) + 0.6)
-    rect_q = (x_q - 0.13, snap(rows.yp - 0.52), x_q + 0.13, rows.top)
-    pin(cell, "q", MET2, *rect_q)
     rows.extend("clk_lo", 0.0)
     rows.extend("clk_lo", width)
     rows.finish(width)
 
-    # ports are labelled in the register, so the flip-flop keeps none
-    for label in list(cell.labels):
-        cell.remove(label)
     return cell, rows, width
 
 

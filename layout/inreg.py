@@ -3,7 +3,9 @@
 # inreg.py  layout of the input flip-flops and clock buffer
 # ============================================================================
 # The flip-flop is drawn once as the cell dff and placed 21 times, seven
-# to a row from the bottom row up: we, addr3 to addr0, then din15 to din0.
+# to a row from the top row down: we, addr3 to addr0, then din15 to din0.
+# The read path's we and addr flip-flops are in the top row, so that their
+# outputs leave at the top edge without a corridor lane.
 # Inside it the master sits in the west half and the slave in the east
 # half, each n chain under a p chain with the same nets on every column.
 # The clock has two tracks, clk_lo for the n gates below ckn and clk_hi for
@@ -176,7 +178,7 @@ def main():
         y = row * pitch_y
         for slot in range(COLUMNS):
             x = snap(first + slot * pitch_x)
-            name = REGISTER[row * COLUMNS + slot]
+            name = REGISTER[(ROWS - 1 - row) * COLUMNS + slot]
             cell.add(gdstk.Reference(flop, (x, y)))
 
             # clock from the west: the spine or the previous flip-flop

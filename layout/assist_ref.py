@@ -13,13 +13,14 @@
 # columns beside the gates added 45 fF of fringe to vtap, which slowed the
 # tap by 3%.
 
+import math
 import os
 import sys
 
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (LI, MCON, MET1, MET2, NWELL, POLY, Rows, licon_column, mcon, mos,  # noqa: E402
+from draw import (COLUMN, LI, MCON, MET1, MET2, NWELL, POLY, Rows, licon_column, mcon, mos,  # noqa: E402
                   pin, poly_contact, rect, snap, tap, via1, hipo_bar, hipo_cover, write)
 
 # ---------------------------------------------------------------- ladder
@@ -83,7 +84,7 @@ def main():
 
     # ---------------------------------------------------------------- logic rows
     rows = Rows(cell, 0.0, 0.0, NETS, n_height=2.0, p_height=4.2)
-    first = int((ladder_right + 1.2) / 0.46)
+    first = math.ceil((ladder_right + 1.2 - 0.5) / COLUMN)
 
     # met2 from the top junctions and to the decoupling gates
     col_tap01, col_tap11, col_vtap = first, first + 1, first + 2

@@ -221,9 +221,9 @@ def hipo_cover(cell, x0, y0, x1, y1):
 # ---------------------------------------------------------------- rows of logic
 # Two rows of transistors between a vss and a vdd rail, n below and p above,
 # with a channel of met2 tracks between them. Every terminal sits on its own
-# column of a 0.46 um grid and reaches its net's track by a met1 stub, so
+# column of a 0.43 um grid and reaches its net's track by a met1 stub, so
 # stubs never cross and a track meets only its own net's vias.
-COLUMN = 0.46
+COLUMN = 0.43
 TRACK = 0.48
 RAIL = 0.64
 
@@ -248,6 +248,7 @@ class Rows:
         self.ends = {}
         self.stubs = []
         self.contacted = set()
+        self.spans = {}
         self.last = 0
 
     def x(self, column):
@@ -285,7 +286,7 @@ class Rows:
             sd.append(sd[-1] + 2 * half)
         x0, x1 = self.x(sd[0]) - 0.145, self.x(sd[-1]) + 0.145
         rect(cell, DIFF, x0, y, x1, y + w)
-        rect(cell, NSDM if kind == "n" else PSDM, x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, y + w + IMPLANT)
+        self.spans.setdefault(kind, []).append((x0, x1, w))
         for index, net in enumerate(nets):
             if index % 2 == 0:
                 x = self.x(sd[index // 2])
@@ -358,6 +359,14 @@ class Rows:
         west, east = inset if isinstance(inset, (list, tuple)) else (inset, inset)
         self.check()
         cell, x1 = self.cell, x1 or self.right()
+
+        # one implant band a row, since devices one column apart are too
+        # close for two
+        for kind, spans in self.spans.items():
+            y = self.yn if kind == "n" else self.yp
+            high = max(w for _, _, w in spans)
+            rect(cell, NSDM if kind == "n" else PSDM, min(a for a, _, _ in spans) - IMPLANT, y - IMPLANT,
+                 max(b for _, b, _ in spans) + IMPLANT, y + high + IMPLANT)
         well_x0 = self.x0 if well_x0 is None else well_x0
         for net, xs in self.vias.items():
             ends = self.ends.get(net, [])

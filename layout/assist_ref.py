@@ -123,7 +123,7 @@ def main():
     # bottom junctions: met1 up between the bars to their tracks
     for net, k in (("tap00", 15), ("tap10", 17)):
         x = snap((bar_x(k) + bar_x(k + 1)) / 2)
-        _, y0, _, y1 = heads[k][0]
+        y0 = heads[k][0][1]
         mcon(cell, x, y0 + 0.4)
         rows.via_on_track(net, x, y0 + 0.25)
 
@@ -151,8 +151,7 @@ def main():
     right = x_decap
     bar_tops = []
     for row in range(DECAP_ROWS):
-        device = mos(cell, "p", x_decap, y_row, 5.0, 1.0, fingers=DECAP_FINGERS, metal=False,
-                     contacts=False)
+        device = mos(cell, "p", x_decap, y_row, 5.0, 1.0, fingers=DECAP_FINGERS, contacts=False)
         right = device["box"][2]
         rail_y = snap(y_row + 5.605)
         for x in device["sd"]:
@@ -172,8 +171,6 @@ def main():
     # ---------------------------------------------------------------- rails and edges
     east = snap(max(rows.right(), right + 1.6))
     well_x0 = snap(rows.x(col_tap01) - 0.4)
-    rows.extend("tap00", snap((bar_x(15) + bar_x(16)) / 2))
-    rows.extend("tap10", snap((bar_x(17) + bar_x(18)) / 2))
     rows.extend("vtap", east)
     rows.finish(east, well_x0=well_x0)
     rect(cell, NWELL, well_x0, rows.top - 0.2, east, decap_top)

@@ -349,14 +349,8 @@ class Rows:
     def right(self):
         return snap(self.x(self.last) + 0.6)
 
-    def finish(self, x1=None, well_x0=None, inset=0.2):
-        """Tracks, rails, taps and the n-well; all but the vss rail start at well_x0.
-
-        inset, a number or a (west, east) pair, keeps the taps off the
-        cell's ends; an end that abuts a neighbour takes 0, so that the two
-        cells' taps, implants and tap li join.
-        """
-        west, east = inset if isinstance(inset, (list, tuple)) else (inset, inset)
+    def finish(self, x1=None, well_x0=None):
+        """Tracks, rails, taps and the n-well; all but the vss rail start at well_x0."""
         self.check()
         cell, x1 = self.cell, x1 or self.right()
 
@@ -376,10 +370,8 @@ class Rows:
                 high = max([x + 0.13 for x in xs] + ends)
                 rect(cell, MET2, low, y - 0.15, high, y + 0.15)
         rect(cell, MET1, self.x0, self.y0, x1, self.y0 + RAIL)
-        tap(cell, "p", self.x0 + west, self.y0 + 0.125, x1 - east, self.y0 + 0.535)
+        tap(cell, "p", self.x0 + 0.2, self.y0 + 0.125, x1 - 0.2, self.y0 + 0.535)
         rect(cell, MET1, well_x0, self.vdd_y - RAIL / 2, x1, self.vdd_y + RAIL / 2)
-        tap(cell, "n", well_x0 + west, self.tap_y, x1 - east, self.tap_y + 0.41)
-        for y in (self.y0 + 0.33, self.tap_y + 0.205):
-            rect(cell, LI, self.x0 + west, y - CUT / 2, x1 - east, y + CUT / 2)
+        tap(cell, "n", well_x0 + 0.2, self.tap_y, x1 - 0.2, self.tap_y + 0.41)
         rect(cell, NWELL, well_x0, self.yp - 0.18, x1, self.top)
         return x1

@@ -20,7 +20,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import MET1, MET2, NWELL, Rows, pin, rect, snap, via1, write  # noqa: E402
+from draw import MET1, MET2, Rows, pin, rect, snap, via1, write  # noqa: E402
 
 # d, dn, mo and q have all their terminals on one column each and need no
 # track. clk_lo lies at the bottom beside the n gates it serves and clk_hi

@@ -6,7 +6,6 @@ import importlib.util
 import re
 from pathlib import Path
 
-import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -127,11 +127,12 @@ def via2(cell, x, y):
 
 
 # ---------------------------------------------------------------- devices
-def mos(cell, kind, x, y, w, l, fingers=1, metal=True, implant=True):
+def mos(cell, kind, x, y, w, l, fingers=1, metal=True, implant=True, contacts=True):
     """A transistor with vertical gates on a horizontal diffusion.
 
     (x, y) is the diffusion's lower left corner. Sources and drains alternate
-    from the left, each with a contact column. Returns the x of every contact
+    from the left, each with a contact column (contacts=False leaves them to
+    the caller). Returns the x of every contact
     column, the (x0, x1) of every gate and the diffusion box.
     """
     length = 2 * END + fingers * l + (fingers - 1) * GAP
@@ -151,7 +152,8 @@ def mos(cell, kind, x, y, w, l, fingers=1, metal=True, implant=True):
             edge += GAP
     columns.append(snap(edge + GATE_GAP + CUT / 2))
     for cx in columns:
-        licon_column(cell, cx, y + 0.06 - 0.0, y + w - 0.06, metal=metal)
+        if contacts:
+            licon_column(cell, cx, y + 0.06 - 0.0, y + w - 0.06, metal=metal)
     return {"sd": columns, "gates": gates, "box": (x, y, snap(x + length), snap(y + w))}
 
 
@@ -178,3 +180,198 @@ def write(cell, name=None):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
     library.write_gds(os.path.join(GDS_DIR, f"{name or cell.name}.gds"))
+
+
+# ---------------------------------------------------------------- poly resistor
+POLYRES = (66, 13)
+RPM     = (86, 20)
+RES_WIDTH = 0.35      # the kit's narrowest res_high_po
+RES_HEAD = 2.08       # poly past the body; with Magic's 0.08 um grow the contact end is 2.16
+RES_CUT = (0.19, 2.00)
+
+
+def hipo_bar(cell, x, y, length, width=RES_WIDTH):
+    """A vertical res_high_po bar, body from y to y + length, centred on x.
+
+    Draws poly, the body marker and the two 0.19 x 2.0 licons with their li.
+    The caller covers a row of bars with psdm, npc and rpm (hipo_cover).
+    Returns the li boxes of the bottom and top heads.
+    """
+    h = width / 2
+    rect(cell, POLY, x - h, y - RES_HEAD, x + h, y + length + RES_HEAD)
+    rect(cell, POLYRES, x - h, y, x + h, y + length)
+    heads = []
+    for outer, sign in ((y - RES_HEAD, 1), (y + length + RES_HEAD, -1)):
+        c0 = outer + sign * 0.08
+        c1 = c0 + sign * RES_CUT[1]
+        rect(cell, LICON, x - RES_CUT[0] / 2, c0, x + RES_CUT[0] / 2, c1)
+        box = (snap(x - h), snap(min(c0, c1) - 0.08), snap(x + h), snap(max(c0, c1) + 0.08))
+        rect(cell, LI, *box)
+        heads.append(box)
+    return heads
+
+
+def hipo_cover(cell, x0, y0, x1, y1):
+    """Psdm, npc and rpm over a row of bars whose poly spans (x0, y0, x1, y1)."""
+    rect(cell, NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    rect(cell, PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    rect(cell, RPM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+
+
+# ---------------------------------------------------------------- rows of logic
+# Two rows of transistors between a vss and a vdd rail, n below and p above,
+# with a channel of met2 tracks between them. Every terminal sits on its own
+# column of a 0.43 um grid and reaches its net's track by a met1 stub, so
+# stubs never cross and a track meets only its own net's vias.
+COLUMN = 0.43
+TRACK = 0.48
+RAIL = 0.64
+
+
+class Rows:
+    def __init__(self, cell, x0, y0, nets, n_height, p_height, joined=()):
+        """nets get a track each, bottom up; a net in joined has all its
+        terminals on one column, whose n and p stubs meet in the channel."""
+        self.cell, self.x0, self.y0 = cell, x0, y0
+        self.joined = set(joined)
+        self.yn = snap(y0 + 0.85)
+        self.track = {}
+        first = self.yn + n_height + 1.0
+        for index, net in enumerate(nets):
+            self.track[net] = snap(first + index * TRACK)
+        self.yp = snap(first + (len(nets) - 1) * TRACK + 1.0)
+        self.middle = snap(first + (len(nets) - 1) * TRACK / 2)
+        self.tap_y = snap(self.yp + p_height + 0.4)
+        self.vdd_y = snap(self.tap_y + 0.205)
+        self.top = snap(self.tap_y + 0.41 + 0.18)
+        self.vias = {net: [] for net in nets}
+        self.ends = {}
+        self.stubs = []
+        self.contacted = set()
+        self.spans = {}
+        self.last = 0
+
+    def x(self, column):
+        return snap(self.x0 + 0.5 + column * COLUMN)
+
+    def via_on_track(self, net, x, y_from):
+        """Met1 stub from y_from to the track of net, and the via there."""
+        y = self.track[net]
+        rect(self.cell, MET1, x - 0.115, min(y, y_from), x + 0.115, max(y, y_from))
+        via1(self.cell, x, y)
+        self.vias[net].append(x)
+        self.stubs.append((x, min(y, y_from) - 0.16, max(y, y_from) + 0.16, net))
+
+    def join(self, net, x, y_from):
+        """Met1 from a terminal to the middle of the channel."""
+        low, high = sorted((y_from, self.middle))
+        rect(self.cell, MET1, x - 0.115, low, x + 0.115, high + 0.115)
+        self.stubs.append((x, low, high + 0.115, net))
+
+    def device(self, kind, column, w, l, nets):
+        """A chain on one diffusion: nets are source, gate, drain, gate, ...
+
+        l is one length for every gate or a list, one a gate. A chain may
+        start on the last column of another with the same net there, and
+        the two diffusions join. Returns the next free column, one grid
+        column clear of this one.
+        """
+        cell = self.cell
+        lengths = l if isinstance(l, (list, tuple)) else [l] * (len(nets) // 2)
+        halves = [max(1, math.ceil((g / 2 + 0.15) / COLUMN - 1e-6)) for g in lengths]
+        y = self.yn if kind == "n" else self.yp
+        rail, pad_y = ("vss", snap(y + w + 0.40)) if kind == "n" else ("vdd", snap(y - 0.40))
+        sd = [column]
+        for half in halves:
+            sd.append(sd[-1] + 2 * half)
+        x0, x1 = self.x(sd[0]) - 0.145, self.x(sd[-1]) + 0.145
+        rect(cell, DIFF, x0, y, x1, y + w)
+        self.spans.setdefault(kind, []).append((x0, x1, w))
+        for index, net in enumerate(nets):
+            if index % 2 == 0:
+                x = self.x(sd[index // 2])
+                # a column shared with an abutting chain is contacted once
+                if (kind, sd[index // 2]) not in self.contacted:
+                    self.contacted.add((kind, sd[index // 2]))
+                    joined = net == rail or net in self.track or net in self.joined
+                    licon_column(cell, x, y + 0.06, y + w - 0.06, metal=joined)
+                low, high = y + 0.06, y + w - 0.06
+                if net == rail:
+                    target = self.y0 + RAIL / 2 if kind == "n" else self.vdd_y
+                    rect(cell, MET1, x - 0.115, min(target, low), x + 0.115, max(target, high))
+                    self.stubs.append((x, min(target, low), max(target, high), net))
+                elif net in self.track:
+                    self.via_on_track(net, x, y + w / 2)
+                elif net in self.joined:
+                    self.join(net, x, y + w / 2)
+            else:
+                gate = index // 2
+                x = self.x(sd[gate] + halves[gate])
+                g = lengths[gate]
+                if kind == "n":
+                    rect(cell, POLY, x - g / 2, y - ENDCAP, x + g / 2, pad_y)
+                else:
+                    rect(cell, POLY, x - g / 2, pad_y, x + g / 2, y + w + ENDCAP)
+                poly_contact(cell, x, pad_y, metal=True)
+                self.stubs.append((x, pad_y - 0.145, pad_y + 0.145, net))
+                if net in self.track:
+                    self.via_on_track(net, x, pad_y)
+                elif net in self.joined:
+                    self.join(net, x, pad_y)
+        self.last = max(self.last, sd[-1])
+        return sd[-1] + 2
+
+    def check(self):
+        """Raise if met1 stubs of two nets meet on one column."""
+        for index, (x, low, high, net) in enumerate(self.stubs):
+            for other_x, other_low, other_high, other in self.stubs[index + 1:]:
+                if net != other and abs(x - other_x) < 0.4 and low < other_high + 0.14 and other_low < high + 0.14:
+                    raise ValueError(f"stubs of {net} and {other} meet at x = {x}")
+
+    def link(self, net, column, y):
+        """A via at (column, y) joined to the track of net, for met2 beyond the channel."""
+        x = self.x(column)
+        self.via_on_track(net, x, y)
+        via1(self.cell, x, y)
+        self.last = max(self.last, column)
+        return x
+
+    def pin_bottom(self, net, column):
+        """An input on met2 from the bottom edge up into the channel."""
+        y = snap(min(self.track.values()) - 0.6)
+        x = self.link(net, column, y)
+        pin(self.cell, net, MET2, x - 0.13, self.y0, x + 0.13, y)
+        return x
+
+    def extend(self, net, x):
+        self.ends.setdefault(net, []).append(x)
+
+    def right(self):
+        return snap(self.x(self.last) + 0.6)
+
+    def finish(self, x1=None, well_x0=None):
+        """Tracks, rails, taps and the n-well; all but the vss rail start at well_x0."""
+        self.check()
+        cell, x1 = self.cell, x1 or self.right()
+
+        # one implant band a row, since devices one column apart are too
+        # close for two
+        for kind, spans in self.spans.items():
+            y = self.yn if kind == "n" else self.yp
+            high = max(w for _, _, w in spans)
+            rect(cell, NSDM if kind == "n" else PSDM, min(a for a, _, _ in spans) - IMPLANT, y - IMPLANT,
+                 max(b for _, b, _ in spans) + IMPLANT, y + high + IMPLANT)
+        well_x0 = self.x0 if well_x0 is None else well_x0
+        for net, xs in self.vias.items():
+            ends = self.ends.get(net, [])
+            if len(xs) + len(ends) > 1:
+                y = self.track[net]
+                low = min([x - 0.13 for x in xs] + ends)
+                high = max([x + 0.13 for x in xs] + ends)
+                rect(cell, MET2, low, y - 0.15, high, y + 0.15)
+        rect(cell, MET1, self.x0, self.y0, x1, self.y0 + RAIL)
+        tap(cell, "p", self.x0 + 0.2, self.y0 + 0.125, x1 - 0.2, self.y0 + 0.535)
+        rect(cell, MET1, well_x0, self.vdd_y - RAIL / 2, x1, self.vdd_y + RAIL / 2)
+        tap(cell, "n", well_x0 + 0.2, self.tap_y, x1 - 0.2, self.tap_y + 0.41)
+        rect(cell, NWELL, well_x0, self.yp - 0.18, x1, self.top)
+        return x1

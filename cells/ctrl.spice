@@ -22,7 +22,6 @@ xck1n    ckb      clk      ck_1     vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 
 xck1g    ck_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.252  as=0.4872 pd=3.66  ps=3.94
 xck2p    ck       ckb      vddp     vddp sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
 xck2n    ck       ckb      vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-cck      ck       vss      5f   $ wire to the chain and the gates
 
 * ---------------------------------------------------------------- timing chain
 * Minimum inverters, about 41 ps a stage at ss_cold. tap_set (stage 12) and
@@ -99,7 +98,6 @@ xwin2    win_n    tap_late vss      vss  sky130_fd_pr__nfet_01v8 w=0.63  l=0.15 
 * win is up long before sae, so its slow 0.25 um rise costs nothing.
 xwip     win      win_n    vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xwin     win      win_n    vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-cwin     win_n    vss      3f   $ wire
 
 * ---------------------------------------------------------------- write assist
 xadp     assist_en assist_dis vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26

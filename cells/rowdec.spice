@@ -23,22 +23,18 @@ xph0p1   high_n0  addr_n2  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 
 xph0p2   high_n0  addr_n3  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xph0n1   high_n0  addr_n2  ph0_1    vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.189  pd=3.1   ps=2.82
 xph0n2   ph0_1    addr_n3  vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.189  as=0.3654 pd=2.82  ps=3.1
-chigh0   high_n0  vss      5f   $ wire along 16 rows
 xph1p1   high_n1  addr_q2  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xph1p2   high_n1  addr_n3  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xph1n1   high_n1  addr_q2  ph1_1    vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.189  pd=3.1   ps=2.82
 xph1n2   ph1_1    addr_n3  vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.189  as=0.3654 pd=2.82  ps=3.1
-chigh1   high_n1  vss      5f   $ wire along 16 rows
 xph2p1   high_n2  addr_n2  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xph2p2   high_n2  addr_q3  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xph2n1   high_n2  addr_n2  ph2_1    vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.189  pd=3.1   ps=2.82
 xph2n2   ph2_1    addr_q3  vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.189  as=0.3654 pd=2.82  ps=3.1
-chigh2   high_n2  vss      5f   $ wire along 16 rows
 xph3p1   high_n3  addr_q2  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xph3p2   high_n3  addr_q3  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xph3n1   high_n3  addr_q2  ph3_1    vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.189  pd=3.1   ps=2.82
 xph3n2   ph3_1    addr_q3  vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.189  as=0.3654 pd=2.82  ps=3.1
-chigh3   high_n3  vss      5f   $ wire along 16 rows
 
 * ---------------------------------------------------------------- predecode addr_q[1:0] and wlen
 * wlen arrives last, so it sits next to the output. These gates set the
@@ -49,28 +45,24 @@ xpl0p3   low_n0   addr_n1  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 
 xpl0n1   low_n0   wlen     pl0_1    vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.378  pd=5.62  ps=5.34
 xpl0n2   pl0_1    addr_n0  pl0_2    vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.378  pd=5.34  ps=5.34
 xpl0n3   pl0_2    addr_n1  vss      vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
-clow0    low_n0   vss      5f   $ wire along 16 rows
 xpl1p1   low_n1   wlen     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xpl1p2   low_n1   addr_q0  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xpl1p3   low_n1   addr_n1  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xpl1n1   low_n1   wlen     pl1_1    vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.378  pd=5.62  ps=5.34
 xpl1n2   pl1_1    addr_q0  pl1_2    vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.378  pd=5.34  ps=5.34
 xpl1n3   pl1_2    addr_n1  vss      vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
-clow1    low_n1   vss      5f   $ wire along 16 rows
 xpl2p1   low_n2   wlen     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xpl2p2   low_n2   addr_n0  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xpl2p3   low_n2   addr_q1  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xpl2n1   low_n2   wlen     pl2_1    vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.378  pd=5.62  ps=5.34
 xpl2n2   pl2_1    addr_n0  pl2_2    vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.378  pd=5.34  ps=5.34
 xpl2n3   pl2_2    addr_q1  vss      vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
-clow2    low_n2   vss      5f   $ wire along 16 rows
 xpl3p1   low_n3   wlen     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xpl3p2   low_n3   addr_q0  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xpl3p3   low_n3   addr_q1  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xpl3n1   low_n3   wlen     pl3_1    vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.378  pd=5.62  ps=5.34
 xpl3n2   pl3_1    addr_q0  pl3_2    vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.378  pd=5.34  ps=5.34
 xpl3n3   pl3_2    addr_q1  vss      vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
-clow3    low_n3   vss      5f   $ wire along 16 rows
 
 * ---------------------------------------------------------------- sleep hold
 * The drivers lose their supply in sleep, so each wordline is held low

@@ -178,3 +178,54 @@ def write(cell, name=None):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
     library.write_gds(os.path.join(GDS_DIR, f"{name or cell.name}.gds"))
+
+
+# ---------------------------------------------------------------- gate rows
+def island(cell, gates, y0, w, contacted):
+    """A diffusion under vertical gates, each (centre x, length), from y0 and w tall.
+
+    contacted says for each source or drain from the left whether it gets a
+    licon column with li. The caller draws the poly and the implant. Returns
+    the x of every source or drain and the diffusion box.
+    """
+    x0 = gates[0][0] - gates[0][1] / 2 - END
+    x1 = gates[-1][0] + gates[-1][1] / 2 + END
+    columns = [x0 + DIFF_END + CUT / 2]
+    for (left, l_left), (right, l_right) in zip(gates, gates[1:]):
+        columns.append((left + l_left / 2 + right - l_right / 2) / 2)
+    columns.append(x1 - DIFF_END - CUT / 2)
+    columns = [snap(c) for c in columns]
+    rect(cell, DIFF, x0, y0, x1, y0 + w)
+    for cx, wanted in zip(columns, contacted):
+        if wanted:
+            licon_column(cell, cx, y0 + DIFF_END, y0 + w - DIFF_END, metal=False)
+    return columns, (snap(x0), snap(y0), snap(x1), snap(y0 + w))
+
+
+def mcon_column(cell, x, y0, y1):
+    """Mcons centred on x within [y0, y1], on li the caller drew, with met1 round them."""
+    ys = cuts(y0, y1, pitch=0.36)
+    for y in ys:
+        rect(cell, MCON, x - CUT / 2, y, x + CUT / 2, y + CUT)
+    rect(cell, MET1, x - CUT / 2 - 0.03, ys[0] - 0.06, x + CUT / 2 + 0.03, ys[-1] + CUT + 0.06)
+    return snap(ys[0] - 0.06), snap(ys[-1] + CUT + 0.06)
+
+
+def gate_contact(cell, x, y, metal=False):
+    """Poly contact centred at (x, y) whose li runs along x, so that li tracks can pass above and below."""
+    h = CUT / 2
+    rect(cell, POLY, x - h - 0.05, y - h - 0.08, x + h + 0.05, y + h + 0.08)
+    rect(cell, LICON, x - h, y - h, x + h, y + h)
+    rect(cell, NPC, x - h - 0.1, y - h - 0.1, x + h + 0.1, y + h + 0.1)
+    rect(cell, LI, x - h - 0.08, y - h, x + h + 0.08, y + h)
+    if metal:
+        rect(cell, MCON, x - h, y - h, x + h, y + h)
+        rect(cell, MET1, x - h - 0.06, y - h - 0.03, x + h + 0.06, y + h + 0.03)
+
+
+def via_stack(cell, x, y):
+    """Met2 down to li at (x, y): via, mcon and a met1 pad that holds both."""
+    rect(cell, VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    rect(cell, MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect(cell, MCON, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)

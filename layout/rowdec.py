@@ -419,7 +419,7 @@ def main():
     top_y = y0 + PAIRS * PAIR
 
     # vddp_off: the hold line, across the jogs in met1 and down the east side
-    east = max(end + 0.60, WIDTH - 0.60)
+    east = WIDTH - 0.25
     y = y0 - 0.55
     rect(top, MET2, OFF_X - BUS_HALF, y - 0.16, OFF_X + BUS_HALF, top_y - 1.0)
     via1(top, OFF_X, y)

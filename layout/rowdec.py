@@ -64,11 +64,15 @@ def tap_strip(cell, kind, x0, x1, y):
     rect(cell, TAP, x0, y - 0.145, x1, y + 0.145)
     implant = PSDM if kind == "p" else NSDM
     rect(cell, implant, x0 - 0.125, y - 0.27, x1 + 0.125, y + 0.27)
+    # Cut positions are put on the grid from one snapped start, so that
+    # rounding never brings two cuts closer than their pitch.
     xs = cuts(x0 + 0.12, x1 - 0.12)
+    xs = [snap(xs[0] + 0.34 * k) for k in range(len(xs))]
     for x in xs:
         rect(cell, LICON, x, y - CUT / 2, x + CUT, y + CUT / 2)
     rect(cell, LI, xs[0] - 0.08, y - CUT / 2, xs[-1] + CUT + 0.08, y + CUT / 2)
-    for x in cuts(xs[0], xs[-1] + CUT, pitch=0.36):
+    ms = cuts(xs[0], xs[-1] + CUT, pitch=0.36)
+    for x in [snap(ms[0] + 0.36 * k) for k in range(len(ms))]:
         rect(cell, MCON, x, y - CUT / 2, x + CUT, y + CUT / 2)
 
 

@@ -37,6 +37,9 @@ FED = 0.35             # diffusion gap before a cell fed by met1 from the west
 STUBBED = 0.55         # before a cell whose first input drops from a track
 
 
+TRACK_VIAS = {}         # x of the vias on each track, by its y
+
+
 def tap_strip(cell, kind, x0, x1, y):
     """Tap strip centred on a rail, contacted up to its rail."""
     rect(cell, TAP, x0, y - 0.145, x1, y + 0.145)
@@ -79,15 +82,16 @@ class Row:
     def box(self, layer, x0, y0, x1, y1):
         rect(self.cell, layer, x0, self.y(y0), x1, self.y(y1))
 
-    def nisland(self, gates, w, contacted):
-        y0 = min(self.y(N_BOTTOM), self.y(N_BOTTOM + w))
+    def nisland(self, gates, w, contacted, bottom=N_BOTTOM):
+        y0 = min(self.y(bottom), self.y(bottom + w))
         return island(self.cell, gates, y0, w, contacted)
 
-    def pisland(self, gates, w, contacted):
-        y0 = min(self.y(self.p_top), self.y(self.p_top - w))
+    def pisland(self, gates, w, contacted, bottom=None):
+        top = self.p_top if bottom is None else bottom + w
+        y0 = min(self.y(top), self.y(top - w))
         return island(self.cell, gates, y0, w, contacted)
 
-    def poly(self, gx, ln, lp):
+    def poly(self, gx, ln, lp, p_end=None, n_start=N_BOTTOM):
         # The wider part runs through the far contact level, so that no
         # narrow neck is left between a contact and the wider part.
         if abs(ln - lp) < 0.001:
@@ -96,14 +100,14 @@ class Row:
             split = self.l0 - 0.165
         else:
             split = self.l1 + 0.165
-        self.box(POLY, gx - ln / 2, N_BOTTOM - 0.13, gx + ln / 2, split)
-        self.box(POLY, gx - lp / 2, split, gx + lp / 2, self.p_top + 0.13)
+        self.box(POLY, gx - ln / 2, n_start - 0.13, gx + ln / 2, split)
+        self.box(POLY, gx - lp / 2, split, gx + lp / 2, (p_end or self.p_top) + 0.13)
 
-    def source(self, x, kind):
+    def source(self, x, kind, p_end=None, n_start=N_BOTTOM):
         if kind == "n":
-            self.box(LI, x - 0.085, 0.0, x + 0.085, N_BOTTOM + 0.2)
+            self.box(LI, x - 0.085, 0.0, x + 0.085, n_start + 0.2)
         else:
-            self.box(LI, x - 0.085, self.p_top - 0.2, x + 0.085, self.height)
+            self.box(LI, x - 0.085, (p_end or self.p_top) - 0.2, x + 0.085, self.height)
 
     def metal(self, x, box, low=None, high=None):
         """Mcons on a column, within [low, high] local if given; returns local ends."""
@@ -149,8 +153,15 @@ class Row:
     def drop(self, x, y, net):
         ty = self.tracks[net]
         rect(self.cell, MET2, x - 0.1, min(y, ty), x + 0.1, max(y, ty))
-        via1(self.cell, x, ty, vertical=False)
         self.drops.append((x, net))
+
+        # Two drops of one net this close share the first one's via.
+        for vx in TRACK_VIAS.get(ty, []):
+            if abs(vx - x) < 0.45:
+                rect(self.cell, MET2, min(x, vx) - 0.1, ty - 0.13, max(x, vx) + 0.1, ty + 0.13)
+                return
+        via1(self.cell, x, ty, vertical=False)
+        TRACK_VIAS.setdefault(ty, []).append(x)
 
     def out(self, x, local_y, net):
         """Output column to a track, through a via on its met1."""
@@ -164,29 +175,37 @@ class Row:
 
     # ------------------------------------------------------------ gates
     def inverter(self, net_in, fingers=1, wn=0.42, wp=0.84, ln=0.15, lp=0.15, mirrored=False,
-                 feed=None, out=None, track_y=None):
+                 feed=None, out=None, later=False, close=False, low=False):
         """Inverter of fingers with common gates; returns its output column.
 
         feed is the x of the output that drives it by met1, else net_in is a
-        track. A mirrored one has its output to the west and its input stub
-        to the east.
+        track, or with later the met1 comes from a cell drawn afterwards (its
+        contact is left in self.pad_x). A mirrored one has its output to the
+        west and its input stub to the east. A low one has its p device at
+        the foot of the p band and its n device at the top of the n band,
+        which shortens its gate and output.
         """
         lmax = max(ln, lp)
         pitch = lmax + 0.28
         if mirrored:
             start = self.x + 0.30
         else:
-            start = self.x + (FED if feed is not None else STUBBED)
+            start = self.x + (FED if feed is not None or later else STUBBED)
         centres = [start + 0.285 + lmax / 2 + pitch * k for k in range(fingers)]
-        n_cols, n_box = self.nisland([(c, ln) for c in centres], wn / fingers, [True] * (fingers + 1))
-        p_cols, p_box = self.pisland([(c, lp) for c in centres], wp / fingers, [True] * (fingers + 1))
+        bottom = self.l1 + 0.32 if low else None
+        p_end = bottom + wp / fingers if low else None
+        n_start = N_BOTTOM + self.n_max - wn / fingers if low else N_BOTTOM
+        n_cols, n_box = self.nisland([(c, ln) for c in centres], wn / fingers, [True] * (fingers + 1),
+                                     n_start)
+        p_cols, p_box = self.pisland([(c, lp) for c in centres], wp / fingers, [True] * (fingers + 1),
+                                     bottom)
         for c in centres:
-            self.poly(c, ln, lp)
+            self.poly(c, ln, lp, p_end, n_start)
         outs = [k for k in range(fingers + 1) if (k % 2 == 1) != mirrored]
         sources = [k for k in range(fingers + 1) if k not in outs]
         for k in sources:
-            self.source(n_cols[k], "n")
-            self.source(p_cols[k], "p")
+            self.source(n_cols[k], "n", n_start=n_start)
+            self.source(p_cols[k], "p", p_end)
         for k in outs:
             n = self.metal(n_cols[k], n_box)
             p = self.metal(p_cols[k], p_box)
@@ -208,17 +227,23 @@ class Row:
         else:
             x_pad = left - 0.275
             self.box(POLY, x_pad, self.l0 - 0.165, centres[-1] + lmax / 2, self.l0 + 0.165)
-        if feed is not None:
+        self.pad_x = x_pad
+        if feed is not None or later:
             self.link_pad(x_pad, 0, x_pad)
-            self.link(feed, x_pad)
+            if feed is not None:
+                self.link(feed, x_pad)
         else:
             gate_contact(self.cell, x_pad, self.y(self.l0))
             via_stack(self.cell, x_pad, self.y(self.l0))
             self.drop(x_pad, self.y(self.l0), net_in)
         x_out = n_cols[outs[-1]] if not mirrored else n_cols[outs[0]]
         if out is not None:
-            self.out(x_out, N_BOTTOM + min(wn / fingers, 0.42) / 2 + 0.0, out)
-        self.x = right if not mirrored else x_pad + 0.30
+            self.out(x_out, n_start + min(wn / fingers, 0.42) / 2, out)
+        if not mirrored:
+            self.x = right
+        else:
+            # A chain stage driven from the east closes up to its driver.
+            self.x = right + (0.12 if close else 0.575)
         return x_out
 
     def nor2(self, net_a, net_b, wn, wpa, wpb, lpa=0.15, lpb=0.15, out=None):
@@ -316,7 +341,7 @@ def clock_nand(row):
     return n_cols[0]
 
 
-def write_delay(row, feed_x):
+def write_delay(row):
     """wd1 (tap_set through a 3.0 um nmos), its MOS capacitor and the wd2 inverter."""
     wd1 = row.inverter("tap_set", wn=0.42, wp=0.42, ln=3.0, lp=0.15)
 
@@ -533,8 +558,8 @@ def merge_npc(cell):
 
 
 # ---------------------------------------------------------------- channels
-LOWER_TRACKS = ["clk", "slp_n", "win_n", "tap_late", "ck", "win", "tap_set", "tap_wl",
-                "tap_pch", "wd2", "wr_n", "wlen", "pch_n"]
+LOWER_TRACKS = ["clk", "slp_n", "win_n", "ck", "win", "tap_set", "wd2", "wr_n", "tap_wl", "tap_late",
+                "tap_pch", "wlen", "pch_n"]
 UPPER_TRACKS = ["assist_dis", "assist_en", "we_q", "wr_n", "win_n", "we_qn", "wa_b", "wen",
                 "vddp_off", "win", "wl_ok", "sae", "sae_i", "wa"]
 PINS_LOWER = {"clk": 0, "slp_n": 1}
@@ -570,6 +595,7 @@ def track_table(names, bottom):
 
 def main():
     cell = gdstk.Cell("ctrl")
+    TRACK_VIAS.clear()
 
     # rows and channels, bottom to top
     a_n, a_p = 1.68, 2.52
@@ -595,14 +621,17 @@ def main():
     row_c = Row(cell, c_vss, False, c_n, c_p, upper)
     row_d = Row(cell, d_vss, True, d_n, d_p, upper)
 
-    # row A: clock, first half of the chain, write delay, wordline enable
+    # Row A: clock, first half of the chain, wordline enable, write delay.
+    # Row B runs the second half back west above it, so that the taps stay
+    # short: tap_wl, tap_set and tap_late meet the wordline enable, the
+    # write delay and the window gate near the turn, tap_pch and ck the
+    # precharge gate at the west end.
     ckb = clock_nand(row_a)
     ck = row_a.inverter(None, fingers=2, wn=1.68, wp=3.36, feed=ckb, out="ck")
     x = ck
     for stage in range(1, 15):
         out = {12: "tap_set", 14: "tap_wl"}.get(stage)
-        x = row_a.inverter(None, feed=x, out=out)
-    write_delay(row_a, x)
+        x = row_a.inverter(None, feed=x, out=out, low=True)
     wlen_x = row_a.x
     row_a.x += 1.50
     wlen_n = wordline_enable(row_a)
@@ -610,17 +639,28 @@ def main():
     row_a.x = wlen_x
     row_a.inverter(None, wn=1.26, wp=2.52, mirrored=True, feed=wlen_n, out="wlen")
     row_a.x = end_a
+    write_delay(row_a)
 
-    # row B: access window, second half of the chain, precharge
-    win_n = row_b.nor2("tap_set", "tap_late", wn=0.63, wpa=2.52, wpb=2.52, out="win_n")
-    row_b.inverter(None, wn=0.84, wp=0.84, lp=0.25, feed=win_n, out="win")
-    x = row_b.inverter("tap_wl")
-    for stage in range(16, 29):
+    # row B, west to east: precharge, the chain from stage 28 back to 15,
+    # then the access window
+    pads, outs = [], []
+    outs.append(row_b.inverter(None, fingers=6, wn=3.36, wp=12.6, lp=0.20, mirrored=True,
+                               later=True, out="pch_n"))
+    pads.append(row_b.pad_x)
+    outs.append(precharge(row_b, "tap_pch"))
+    pads.append(None)
+    for stage in range(28, 15, -1):
         lp = 0.25 if stage % 2 == 0 else 0.15
         out = {16: "tap_late", 28: "tap_pch"}.get(stage)
-        x = row_b.inverter(None, lp=lp, feed=x, out=out)
-    pch_pre = precharge(row_b, "tap_pch")
-    row_b.inverter(None, fingers=6, wn=3.36, wp=12.6, lp=0.20, feed=pch_pre, out="pch_n")
+        outs.append(row_b.inverter(None, lp=lp, mirrored=True, later=True, close=True, out=out,
+                                   low=True))
+        pads.append(row_b.pad_x)
+    outs.append(row_b.inverter("tap_wl", mirrored=True, low=True))
+    for k, pad_x in enumerate(pads):
+        if pad_x is not None:
+            row_b.link(outs[k + 1], pad_x)
+    win_n = row_b.nor2("tap_set", "tap_late", wn=0.63, wpa=2.52, wpb=2.52, out="win_n")
+    row_b.inverter(None, wn=0.84, wp=0.84, lp=0.25, feed=win_n, out="win")
 
     # row C: write enables, assist, sense enable
     row_c.inverter("assist_dis", wn=0.42, wp=0.84, lp=0.25, out="assist_en")
@@ -667,31 +707,38 @@ def main():
         row.box(NSDM, CELL_X - 0.225, 0.29, x1 + 0.125, N_BOTTOM + row.n_max + 0.125)
         row.box(PSDM, CELL_X - 0.225, row.p_top - row.p_max - 0.125, x1 + 0.125, row.p_top + 0.125)
 
-    # channels: tracks, pins from the bottom, nets changing channel
-    for table in (lower, upper):
-        for name, y in table.items():
-            rect(cell, MET1, RISER_X[0] - 0.16, y - 0.085, riser_x + 1.0, y + 0.085)
+    # pins from the bottom, nets changing channel
+    def end_via(x, y):
+        via1(cell, x, y, vertical=False)
+        TRACK_VIAS.setdefault(y, []).append(x)
+
     for name, k in list(PINS_LOWER.items()) + list(PINS_UPPER.items()):
         x = RISER_X[k]
         ty = lower[name] if name in PINS_LOWER else upper[name]
         rect(cell, MET2, x - 0.1, 0.0, x + 0.1, ty)
-        via1(cell, x, ty, vertical=False)
+        end_via(x, ty)
         pin(cell, name, MET2, x - 0.1, 0.0, x + 0.1, 0.5)
     for name, k in CHANGE.items():
         x = RISER_X[k]
         rect(cell, MET2, x - 0.1, lower[name], x + 0.1, upper[name])
-        via1(cell, x, lower[name], vertical=False)
-        via1(cell, x, upper[name], vertical=False)
+        end_via(x, lower[name])
+        end_via(x, upper[name])
 
     # outputs to the east edge, wlen up to the top edge
     for name, side in EAST_PINS.items():
         y = (lower if side == "lower" else upper)[name]
-        via1(cell, riser_x + 0.85, y, vertical=False)
+        end_via(riser_x + 0.85, y)
         pin(cell, name, MET2, riser_x + 0.70, y - 0.13, width, y + 0.13)
     top = d_supply + RAIL
-    via1(cell, riser_x, lower["wlen"], vertical=False)
+    end_via(riser_x, lower["wlen"])
     rect(cell, MET2, riser_x - 0.1, lower["wlen"], riser_x + 0.1, top)
     pin(cell, "wlen", MET2, riser_x - 0.1, top - 0.5, riser_x + 0.1, top)
+
+    # each track only between its outermost vias
+    for table in (lower, upper):
+        for name, y in table.items():
+            xs = TRACK_VIAS[y]
+            rect(cell, MET1, min(xs) - 0.16, y - 0.085, max(xs) + 0.16, y + 0.085)
 
     # supply straps and rails as pins at the west edge
     rect(cell, MET2, STRAP_VSS[0], a_supply - RAIL, STRAP_VSS[1], d_vss + RAIL)

@@ -37,7 +37,7 @@ FED = 0.35             # diffusion gap before a cell fed by met1 from the west
 STUBBED = 0.55         # before a cell whose first input drops from a track
 
 
-TRACK_VIAS = {}         # x of the vias on each track, by its y
+TRACK_VIAS = {}         # x of the vias of each net on a track, by (net, y)
 
 
 def tap_strip(cell, kind, x0, x1, y):
@@ -156,12 +156,12 @@ class Row:
         self.drops.append((x, net))
 
         # Two drops of one net this close share the first one's via.
-        for vx in TRACK_VIAS.get(ty, []):
+        for vx in TRACK_VIAS.get((net, ty), []):
             if abs(vx - x) < 0.45:
                 rect(self.cell, MET2, min(x, vx) - 0.1, ty - 0.13, max(x, vx) + 0.1, ty + 0.13)
                 return
         via1(self.cell, x, ty, vertical=False)
-        TRACK_VIAS.setdefault(ty, []).append(x)
+        TRACK_VIAS.setdefault((net, ty), []).append(x)
 
     def out(self, x, local_y, net):
         """Output column to a track, through a via on its met1."""
@@ -558,10 +558,21 @@ def merge_npc(cell):
 
 
 # ---------------------------------------------------------------- channels
-LOWER_TRACKS = ["clk", "slp_n", "win_n", "ck", "win", "tap_set", "wd2", "wr_n", "tap_wl", "tap_late",
-                "tap_pch", "wlen", "pch_n"]
-UPPER_TRACKS = ["assist_dis", "assist_en", "we_q", "wr_n", "win_n", "we_qn", "wa_b", "wen",
-                "vddp_off", "win", "wl_ok", "sae", "sae_i", "wa"]
+# Track levels, bottom up. Nets whose spans do not overlap share a level,
+# and the order keeps every drop clear of those from the facing row.
+LOWER_TRACKS = {
+    "clk": 0, "ck": 0, "wd2": 0,
+    "slp_n": 1, "tap_pch": 1, "tap_set": 1,
+    "win_n": 2, "win": 3, "wr_n": 4, "pch_n": 5, "tap_wl": 6, "wlen": 7, "tap_late": 8,
+}
+UPPER_TRACKS = {
+    "we_q": 0, "we_qn": 0,
+    "assist_dis": 1, "assist_en": 1, "wa": 1,
+    "sae": 2, "sae_i": 2,
+    "wl_ok": 3, "vddp_off": 4,
+    "win_n": 5, "wen": 5,
+    "win": 6, "wr_n": 7, "wa_b": 7,
+}
 PINS_LOWER = {"clk": 0, "slp_n": 1}
 PINS_UPPER = {"we_q": 2, "assist_dis": 3, "sae": 4, "wl_ok": 5, "vddp_off": 6}
 CHANGE = {"win_n": 7, "win": 8, "wr_n": 9}
@@ -575,7 +586,7 @@ def clashes(below, above, order):
     own, so two drops of different nets closer than 0.40 um meet unless the
     upper one's track lies higher.
     """
-    index = {name: k for k, name in enumerate(order)}
+    index = order
     found = []
     for xb, nb in below:
         for xa, na in above:
@@ -589,8 +600,8 @@ def clashes(below, above, order):
     return found
 
 
-def track_table(names, bottom):
-    return {name: snap(bottom + TRACK_PITCH * k) for k, name in enumerate(names)}
+def track_table(levels, bottom):
+    return {name: snap(bottom + TRACK_PITCH * k) for name, k in levels.items()}
 
 
 def main():
@@ -708,37 +719,35 @@ def main():
         row.box(PSDM, CELL_X - 0.225, row.p_top - row.p_max - 0.125, x1 + 0.125, row.p_top + 0.125)
 
     # pins from the bottom, nets changing channel
-    def end_via(x, y):
+    def end_via(x, y, net):
         via1(cell, x, y, vertical=False)
-        TRACK_VIAS.setdefault(y, []).append(x)
+        TRACK_VIAS.setdefault((net, y), []).append(x)
 
     for name, k in list(PINS_LOWER.items()) + list(PINS_UPPER.items()):
         x = RISER_X[k]
         ty = lower[name] if name in PINS_LOWER else upper[name]
         rect(cell, MET2, x - 0.1, 0.0, x + 0.1, ty)
-        end_via(x, ty)
+        end_via(x, ty, name)
         pin(cell, name, MET2, x - 0.1, 0.0, x + 0.1, 0.5)
     for name, k in CHANGE.items():
         x = RISER_X[k]
         rect(cell, MET2, x - 0.1, lower[name], x + 0.1, upper[name])
-        end_via(x, lower[name])
-        end_via(x, upper[name])
+        end_via(x, lower[name], name)
+        end_via(x, upper[name], name)
 
     # outputs to the east edge, wlen up to the top edge
     for name, side in EAST_PINS.items():
         y = (lower if side == "lower" else upper)[name]
-        end_via(riser_x + 0.85, y)
+        end_via(riser_x + 0.85, y, name)
         pin(cell, name, MET2, riser_x + 0.70, y - 0.13, width, y + 0.13)
     top = d_supply + RAIL
-    end_via(riser_x, lower["wlen"])
+    end_via(riser_x, lower["wlen"], "wlen")
     rect(cell, MET2, riser_x - 0.1, lower["wlen"], riser_x + 0.1, top)
     pin(cell, "wlen", MET2, riser_x - 0.1, top - 0.5, riser_x + 0.1, top)
 
-    # each track only between its outermost vias
-    for table in (lower, upper):
-        for name, y in table.items():
-            xs = TRACK_VIAS[y]
-            rect(cell, MET1, min(xs) - 0.16, y - 0.085, max(xs) + 0.16, y + 0.085)
+    # each net's track only between its outermost vias
+    for (name, y), xs in TRACK_VIAS.items():
+        rect(cell, MET1, min(xs) - 0.16, y - 0.085, max(xs) + 0.16, y + 0.085)
 
     # supply straps and rails as pins at the west edge
     rect(cell, MET2, STRAP_VSS[0], a_supply - RAIL, STRAP_VSS[1], d_vss + RAIL)

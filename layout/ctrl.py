@@ -740,7 +740,7 @@ def main():
         y = (lower if side == "lower" else upper)[name]
         end_via(riser_x + 0.85, y, name)
         pin(cell, name, MET2, riser_x + 0.70, y - 0.13, width, y + 0.13)
-    top = d_supply + RAIL
+    top = d_supply + 0.33          # the n-well's top edge
     end_via(riser_x, lower["wlen"], "wlen")
     rect(cell, MET2, riser_x - 0.1, lower["wlen"], riser_x + 0.1, top)
     pin(cell, "wlen", MET2, riser_x - 0.1, top - 0.5, riser_x + 0.1, top)

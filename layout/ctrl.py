@@ -35,9 +35,7 @@ RISER_X = [snap(1.25 + 0.46 * k) for k in range(10)]
 CELL_X = 6.10
 FED = 0.35             # diffusion gap before a cell fed by met1 from the west
 STUBBED = 0.55         # before a cell whose first input drops from a track
-
-
-TRACK_VIAS = {}         # x of the vias of each net on a track, by (net, y)
+TRACK_VIAS = {}        # x of the vias of each net on a track, by (net, y)
 
 
 def tap_strip(cell, kind, x0, x1, y):
@@ -579,18 +577,17 @@ CHANGE = {"win_n": 7, "win": 8, "wr_n": 9}
 EAST_PINS = {"pch_n": "lower", "wen": "upper", "sae_i": "upper", "wa": "upper"}
 
 
-def clashes(below, above, order):
+def clashes(below, above, levels):
     """Drops of two facing rows that would meet in their channel.
 
     A drop from below runs up to its track and one from above down to its
     own, so two drops of different nets closer than 0.40 um meet unless the
-    upper one's track lies higher.
+    upper one's track level is higher.
     """
-    index = order
     found = []
     for xb, nb in below:
         for xa, na in above:
-            if na != nb and abs(xa - xb) < 0.40 and index[na] <= index[nb]:
+            if na != nb and abs(xa - xb) < 0.40 and levels[na] <= levels[nb]:
                 found.append((nb, xb, na, xa))
     for drops in (below, above):
         for i, (x0, n0) in enumerate(drops):
@@ -692,8 +689,8 @@ def main():
     write_assist_stage(row_d)
 
     rows = (row_a, row_b, row_c, row_d)
-    for below, above, order in ((row_a, row_b, LOWER_TRACKS), (row_c, row_d, UPPER_TRACKS)):
-        found = clashes(below.drops, above.drops, order)
+    for below, above, levels in ((row_a, row_b, LOWER_TRACKS), (row_c, row_d, UPPER_TRACKS)):
+        found = clashes(below.drops, above.drops, levels)
         if found:
             raise SystemExit(f"drops meet in a channel: {found}")
     end = max(r.x for r in rows) + 0.70

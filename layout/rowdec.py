@@ -12,8 +12,8 @@
 # met2 bus at the west edge and reach the NOR gates on li tracks across the
 # band. The sleep holds of a pair share one diffusion east of the chains,
 # fed by the vddp_off line in met2, which the wordlines cross in met1.
-# The address complements and predecoders form one taller gate row below,
-# fed from met1 tracks under it, and their outputs climb to the bus.
+# The address complements and predecoders form two gate rows below, facing
+# a channel of met1 tracks, and their outputs climb to the bus.
 
 import os
 import sys
@@ -263,6 +263,7 @@ class Pre:
         self.sign = 1 if up else -1
         self.inputs = inputs          # (x, pad y, track)
         self.outputs = outputs        # (x, via y), in bus order
+        self.drops = []               # met2 into the channel: (x, track)
 
     def y(self, local):
         return self.vss_y + self.sign * local
@@ -299,6 +300,7 @@ class Pre:
         gate_contact(self.cell, x, self.y(y), metal=False)
         self.box(POLY, min(x, gate_x - 0.075), y - 0.165, max(x, gate_x + 0.075), y + 0.165)
         self.inputs.append((x, self.y(y), track))
+        self.drops.append((x, track))
 
     def output_up(self, n_cols, n_box, p_cols, p_box, joined):
         x = n_cols[0]
@@ -327,6 +329,7 @@ class Pre:
         track = track_y(f"n{bit}")
         rect(self.cell, MET2, n_cols[1] - 0.1, min(y, track), n_cols[1] + 0.1, max(y, track))
         via1(self.cell, n_cols[1], track, vertical=False)
+        self.drops.append((n_cols[1], f"n{bit}"))
 
     def nand2(self, x, first, second):
         gates = [(x + 0.36, 0.15), (x + 0.79, 0.15)]
@@ -386,6 +389,13 @@ def predecoders(top, y0):
     upper.box(NPC, UPPER_X - 0.54, PRE_PAD[0] - 0.185, UPPER_X + 3 * 2.10 + 1.405, PRE_PAD[1] + 0.185)
     lower.frame(PRE_X - 0.60, lower_end)
     upper.frame(UPPER_X - 0.60, upper_end)
+
+    # A drop rising from the lower row and one falling from the NAND3 row
+    # overlap between their tracks when they sit closer than 0.40 um.
+    for xl, tl in lower.drops:
+        for xu, tu in upper.drops:
+            if tl != tu and abs(xl - xu) < 0.40 and TRACKS.index(tu) <= TRACKS.index(tl):
+                raise SystemExit(f"drops {tl} at {xl} and {tu} at {xu} meet in the channel")
 
     # inputs to their tracks
     for px, py, track in inputs:

@@ -695,7 +695,7 @@ def main():
             raise SystemExit(f"drops meet in a channel: {found}")
     end = max(r.x for r in rows) + 0.70
     riser_x = snap(end + 0.30)
-    width = snap(riser_x + 1.60)
+    width = snap(riser_x + 1.00)
 
     # rails and taps, once for each, then wells and implants of every row
     rails = {}
@@ -735,8 +735,8 @@ def main():
     # outputs to the east edge, wlen up to the top edge
     for name, side in EAST_PINS.items():
         y = (lower if side == "lower" else upper)[name]
-        end_via(riser_x + 0.85, y, name)
-        pin(cell, name, MET2, riser_x + 0.70, y - 0.13, width, y + 0.13)
+        end_via(riser_x + 0.55, y, name)
+        pin(cell, name, MET2, riser_x + 0.40, y - 0.13, width, y + 0.13)
     top = d_supply + 0.33          # the n-well's top edge
     end_via(riser_x, lower["wlen"], "wlen")
     rect(cell, MET2, riser_x - 0.1, lower["wlen"], riser_x + 0.1, top)

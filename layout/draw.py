@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# =====================================================================
+# ============================================================================
 # draw.py  layers, contacts and a transistor of the drawn periphery
 # ============================================================================
 # The rules are the kit's (sky130A_mr.drc and Magic's sky130A.tech): licon
@@ -375,7 +375,7 @@ class Rows:
         tap(cell, "n", well_x0 + 0.2, self.tap_y, x1 - 0.2, self.tap_y + 0.41)
         rect(cell, NWELL, well_x0, self.yp - 0.18, x1, self.top)
         return x1
-=======
+
 # ---------------------------------------------------------------- gate rows
 def island(cell, gates, y0, w, contacted):
     """A diffusion under vertical gates, each (centre x, length), from y0 and w tall.

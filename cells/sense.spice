@@ -62,11 +62,4 @@ xbfn   dout qb   vss  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3
 xiso   dout rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xrst   q    rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* ---------------------------------------------------------------- wiring
-* estimated, drawn symmetric
-cwla   la   vss  0.5f
-cwlb   lb   vss  0.5f
-cwq    q    vss  0.3f
-cwqb   qb   vss  0.3f
-
 .ends sense

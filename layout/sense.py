@@ -1,0 +1,517 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sense.py  StrongARM sense amplifier and output latch layout
+# ============================================================================
+# Drawn for an even column and built downwards from the top edge, then
+# raised so that the bottom edge sits at y = 0.
+#
+# The input pair and the NMOS latch pair are each drawn as a cross quad: two
+# rows, each holding one finger of both devices mirrored about the cell's
+# centre line, with the device order swapped between the rows. Every row is
+# closed by a shorted dummy (gate, source and drain on vss) at both ends, so
+# the pair is common-centroid and bl and blb see mirror images of one
+# layout. The crossings that the swap needs are made on met1 and li in the
+# gaps between the rows, where each net has the same wire length on its
+# own side.
+
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw  # noqa: E402
+from draw import DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, VIA  # noqa: E402
+
+WIDTH = 4.92
+CENTRE = WIDTH / 2
+
+# ---------------------------------------------------------------- met2 tracks
+BL_X  = 0.885          # bl, then la below the input pair
+BLB_X = 4.035          # blb, then lb
+IA_X  = 1.74
+IB_X  = WIDTH - IA_X
+SAE_X = CENTRE
+VSS_X = 0.24           # vss between the two vss rails
+
+cell = gdstk.Cell("sense")
+
+
+def box(layer, x0, y0, x1, y1):
+    draw.rect(cell, layer, x0, y0, x1, y1)
+
+
+def both(layer, x0, y0, x1, y1):
+    """A box and its mirror about the centre line."""
+    box(layer, x0, y0, x1, y1)
+    box(layer, WIDTH - x1, y0, WIDTH - x0, y1)
+
+
+def li_line(x, y0, y1, half=0.085):
+    box(LI, x - half, y0, x + half, y1)
+
+
+def met1_hop(y, x0, x1, half=0.13):
+    box(MET1, min(x0, x1) - 0.145, y - half, max(x0, x1) + 0.145, y + half)
+
+
+def met2_line(x, y0, y1, half=0.1):
+    box(MET2, x - half, y0, x + half, y1)
+
+
+def via(x, y):
+    draw.via1(cell, x, y, vertical=False)
+
+
+def mcon(x, y):
+    box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(MET1, x - 0.145, y - 0.13, x + 0.145, y + 0.13)
+    box(LI, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def gate_pad(gate, edge, y, metal=False):
+    """Poly from a gate's end at edge to a contact pad centred at y."""
+    x0, x1 = gate
+    box(POLY, x0, edge, x1, y)
+    draw.poly_contact(cell, (x0 + x1) / 2, y, metal=metal)
+
+
+def dummy(x, y, w, l, pad_y):
+    """A shorted dummy: its gate pad and both contacts joined on li."""
+    device = draw.mos(cell, "n", x, y, w, l, metal=False)
+    left, right = device["sd"]
+    edge = y + w if pad_y > y else y
+    inside = edge - 0.4 if pad_y > y else edge + 0.4
+    gate_pad(device["gates"][0], edge, pad_y)
+    for x in (left, right):
+        li_line(x, min(inside, pad_y), max(inside, pad_y))
+    box(LI, left - 0.085, pad_y - 0.165, right + 0.085, pad_y + 0.165)
+    return device
+
+
+def column_met1(x, y0, y1):
+    box(MET1, x - 0.115, y0, x + 0.115, y1)
+
+
+def strap(x, y0, y1, reach):
+    """Mcons on a contact column between y0 and y1, met1 on to reach."""
+    for y in draw.cuts(y0, y1, pitch=0.36):
+        box(MCON, x - 0.085, y, x + 0.085, y + 0.17)
+    column_met1(x, min(y0 - 0.06, reach), max(y1 + 0.06, reach))
+
+
+# ================================================================ top rails
+TOP = 0.0
+VSS_RAIL = (TOP - 0.58, TOP - 0.10)
+draw.pin(cell, "vss", MET1, 0.0, VSS_RAIL[0], WIDTH, VSS_RAIL[1])
+draw.tap(cell, "p", 0.30, TOP - 0.545, WIDTH - 0.30, TOP - 0.135)
+box(PSDM, 0.0, TOP - 0.67, WIDTH, TOP - 0.01)
+
+# ================================================================ tail
+# Two 0.75 um fingers round the tail node, sources out to the vss rail
+TAIL_W = 0.75
+TAIL_TOP = TOP - 0.93
+tail = draw.mos(cell, "n", CENTRE - 0.575, TAIL_TOP - TAIL_W, TAIL_W, 0.15, fingers=2)
+for x in (tail["sd"][0], tail["sd"][2]):
+    column_met1(x, TAIL_TOP - TAIL_W + 0.1, VSS_RAIL[0] + 0.05)
+
+# Both gates joined below the diffusion, contacted under the left source
+SAE_Y = TAIL_TOP - TAIL_W - 0.45
+(g0, g1), (g2, g3) = tail["gates"]
+pad_x = 1.76
+box(POLY, g0, SAE_Y, g1, TAIL_TOP - TAIL_W)
+box(POLY, g2, SAE_Y, g3, TAIL_TOP - TAIL_W)
+box(POLY, pad_x, SAE_Y - 0.165, g3, SAE_Y + 0.165)
+draw.poly_contact(cell, pad_x, SAE_Y, metal=True)
+SAE_RAIL = (SAE_Y - 0.15, SAE_Y + 0.15)
+draw.pin(cell, "sae", MET1, 0.0, SAE_RAIL[0], WIDTH, SAE_RAIL[1])
+
+# ================================================================ input pair
+# Row I1: bl finger left, blb finger right. Row I2 swaps them.
+IN_W, IN_L = 1.5, 0.4
+I1_HOP = SAE_Y - 0.55
+I1_TOP = I1_HOP - 0.44
+I1_BOT = I1_TOP - IN_W
+I2_BLB = I1_BOT - 0.36
+I2_HOP = I2_BLB - 0.40
+I2_TOP = I2_HOP - 0.44
+I2_BOT = I2_TOP - IN_W
+
+ACTIVE_IN = 1.635
+DUMMY_IN = (0.395, 3.555)
+
+
+def input_row(top, dummy_pad):
+    row = draw.mos(cell, "n", ACTIVE_IN, top - IN_W, IN_W, IN_L, fingers=2)
+    for x in DUMMY_IN:
+        dummy(x, top - IN_W, IN_W, IN_L, dummy_pad)
+    return row
+
+
+i1 = input_row(I1_TOP, I1_TOP + 0.44)
+i2 = input_row(I2_TOP, I2_BOT - 0.44)
+left_gate, right_gate = i1["gates"]
+ia_x, tail_x, ib_x = i1["sd"]
+
+# I1 gates from above: bl to the left finger, blb to the right
+gate_pad(left_gate, I1_TOP, I1_HOP)
+gate_pad(right_gate, I1_TOP, I1_HOP)
+for x in (sum(left_gate) / 2, sum(right_gate) / 2):
+    mcon(x, I1_HOP)
+met1_hop(I1_HOP, BL_X, sum(left_gate) / 2)
+met1_hop(I1_HOP, BLB_X, sum(right_gate) / 2)
+via(BL_X, I1_HOP)
+via(BLB_X, I1_HOP)
+
+# I2 gates from above: bl to the right finger on the lower track, blb to the
+# left finger on the upper track, dropping to its pad on li
+gate_pad(left_gate, I2_TOP, I2_HOP)
+gate_pad(right_gate, I2_TOP, I2_HOP)
+mcon(sum(right_gate) / 2, I2_HOP)
+met1_hop(I2_HOP, BL_X, sum(right_gate) / 2)
+via(BL_X, I2_HOP)
+li_line(sum(left_gate) / 2, I2_HOP, I2_BLB + 0.085)
+mcon(sum(left_gate) / 2, I2_BLB)
+met1_hop(I2_BLB, BLB_X, sum(left_gate) / 2)
+via(BLB_X, I2_BLB)
+
+# bitlines from the top edge
+box(MET2, BL_X - 0.13, I2_HOP - 0.13, BL_X + 0.13, TOP)
+box(MET2, BLB_X - 0.13, I2_BLB - 0.13, BLB_X + 0.13, TOP)
+draw.pin(cell, "bl", MET2, BL_X - 0.13, TOP - 0.30, BL_X + 0.13, TOP)
+draw.pin(cell, "blb", MET2, BLB_X - 0.13, TOP - 0.30, BLB_X + 0.13, TOP)
+
+# tail node: I2, I1 and the tail device on one li line
+li_line(tail_x, I2_TOP - 0.4, TAIL_TOP - 0.3)
+
+# ================================================================ latch pair
+# Row L2 (upper): [ib B lb][la A ia]. Row L1 (lower): [ia A la][lb B ib].
+LA_W, LA_L = 3.0, 0.2
+T_IA = I2_BOT - 0.36
+T_IB = T_IA - 0.40
+T_LA = T_IB - 0.40
+T_LB = T_LA - 0.40
+L2_TOP = T_LB - 0.35
+L2_BOT = L2_TOP - LA_W
+P2 = L2_BOT - 0.44
+T_C = P2 - 0.45
+P1 = T_C - 0.40
+L1_TOP = P1 - 0.44
+L1_BOT = L1_TOP - LA_W
+
+SLOT_A, SLOT_B = 1.555, 2.595
+DUMMY_LA = (0.515, 3.635)
+
+
+def latch_row(top, dummy_pad):
+    left = draw.mos(cell, "n", SLOT_A, top - LA_W, LA_W, LA_L)
+    right = draw.mos(cell, "n", SLOT_B, top - LA_W, LA_W, LA_L)
+    for x in DUMMY_LA:
+        dummy(x, top - LA_W, LA_W, 0.2, dummy_pad)
+    return left, right
+
+
+l2_left, l2_right = latch_row(L2_TOP, L2_TOP + 0.44)
+l1_left, l1_right = latch_row(L1_TOP, P1)
+outer_l, inner_l = l2_left["sd"]
+inner_r, outer_r = l2_right["sd"]
+gate_l = l2_left["gates"][0]
+gate_r = l2_right["gates"][0]
+gx_l, gx_r = sum(gate_l) / 2, sum(gate_r) / 2
+
+# I2 to L2: ib on the left and ia on the right, straight down on li
+box(LI, outer_l - 0.085, L2_TOP - 0.4, ia_x + 0.085, I2_BOT + 0.4)
+box(LI, ib_x - 0.085, L2_TOP - 0.4, outer_r + 0.085, I2_BOT + 0.4)
+ia_right = (ib_x + outer_r) / 2
+ib_left = (ia_x + outer_l) / 2
+
+# ia and ib across to their own spines
+mcon(ia_right, T_IA)
+met1_hop(T_IA, IA_X, ia_right)
+via(IA_X, T_IA)
+mcon(ib_left, T_IB)
+met1_hop(T_IB, IB_X, ib_left)
+via(IB_X, T_IB)
+
+# L2's la (inner right) and lb (inner left) up to their spines
+li_line(inner_r, L2_TOP - 0.4, T_LA + 0.085)
+mcon(inner_r, T_LA)
+met1_hop(T_LA, BL_X, inner_r)
+via(BL_X, T_LA)
+li_line(inner_l, L2_TOP - 0.4, T_LB + 0.085)
+mcon(inner_l, T_LB)
+met1_hop(T_LB, BLB_X, inner_l)
+via(BLB_X, T_LB)
+
+# L2 gates below (la left, lb right), L1 gates above (lb left, la right)
+gate_pad(gate_l, L2_BOT, P2)
+gate_pad(gate_r, L2_BOT, P2)
+mcon(gx_l, P2)
+mcon(gx_r, P2)
+met1_hop(P2, BL_X, gx_l)
+met1_hop(P2, BLB_X, gx_r)
+via(BL_X, P2)
+via(BLB_X, P2)
+gate_pad(gate_l, L1_TOP, P1)
+gate_pad(gate_r, L1_TOP, P1)
+mcon(gx_l, P1)
+met1_hop(P1, gx_l, BLB_X)
+via(BLB_X, P1)
+li_line(gx_r, P1, T_C + 0.085)
+mcon(gx_r, T_C)
+met1_hop(T_C, BL_X, gx_r)
+via(BL_X, T_C)
+
+# L1's ia (outer left) and ib (outer right) sit under their spines
+via(IA_X, L1_TOP - 0.5)
+via(IB_X, L1_TOP - 0.5)
+
+# ================================================================ pmos row
+# Reset and equalizer on one diffusion, all five gates on sae:
+# [ia RIA vdd RLA la EQ lb RLB vdd RIB ib]. The latch PMOS stand apart at
+# the row's ends, each right under its own drain's spine.
+T1 = L1_BOT - 0.37
+T2 = T1 - 0.40
+T3 = T2 - 0.40
+T4 = T3 - 0.40
+P_TOP = T4 - 0.35
+RESET_W, LATCH_P_W = 0.42, 1.0
+
+reset = draw.mos(cell, "p", 1.24, P_TOP - RESET_W, RESET_W, 0.15, fingers=5, metal=False)
+lpa = draw.mos(cell, "p", 0.25, P_TOP - LATCH_P_W, LATCH_P_W, 0.15)
+lpb = draw.mos(cell, "p", WIDTH - 0.97, P_TOP - LATCH_P_W, LATCH_P_W, 0.15)
+r_ia, r_vdd0, r_la, r_lb, r_vdd1, r_ib = reset["sd"]
+
+# L1 to the reset row: la and lb straight down on li, then out to the spines
+box(LI, l1_left["sd"][1] - 0.085, P_TOP - 0.3, r_la + 0.085, L1_BOT + 0.4)
+box(LI, r_lb - 0.085, P_TOP - 0.3, l1_right["sd"][0] + 0.085, L1_BOT + 0.4)
+mcon(r_la, T1)
+met1_hop(T1, BL_X, r_la)
+via(BL_X, T1)
+mcon(r_lb, T1)
+met1_hop(T1, BLB_X, r_lb)
+via(BLB_X, T1)
+
+# ia and ib of the resets
+li_line(r_ia, P_TOP - 0.3, T2 + 0.085)
+mcon(r_ia, T2)
+met1_hop(T2, r_ia, IA_X)
+via(IA_X, T2)
+li_line(r_ib, P_TOP - 0.3, T2 + 0.085)
+mcon(r_ib, T2)
+met1_hop(T2, r_ib, IB_X)
+via(IB_X, T2)
+
+# latch PMOS gates from above: lb to the left device, la to the right
+lpa_gate, lpb_gate = lpa["gates"][0], lpb["gates"][0]
+gate_pad(lpa_gate, P_TOP, T3)
+mcon(sum(lpa_gate) / 2, T3)
+met1_hop(T3, sum(lpa_gate) / 2, BLB_X)
+via(BLB_X, T3)
+gate_pad(lpb_gate, P_TOP, T4)
+mcon(sum(lpb_gate) / 2, T4)
+met1_hop(T4, BL_X, sum(lpb_gate) / 2)
+via(BL_X, T4)
+
+# spines
+met2_line(IA_X, T2 - 0.13, I1_BOT + 0.45)
+met2_line(IB_X, T2 - 0.13, I1_BOT + 0.45)
+
+# latch PMOS drains straight onto the la and lb spines
+via(BL_X, P_TOP - LATCH_P_W / 2)
+via(BLB_X, P_TOP - LATCH_P_W / 2)
+
+# dummies to the top vss tap on li, one line down each side
+box(LI, 0.455, L1_BOT + 0.4, 0.745, TOP - 0.3)
+box(LI, WIDTH - 0.745, L1_BOT + 0.4, WIDTH - 0.455, TOP - 0.3)
+via(IA_X, I1_BOT + 0.45)
+via(IB_X, I1_BOT + 0.45)
+
+# sae to the reset gates, joined below the row
+SAE_LOW = P_TOP - RESET_W - 0.43
+gates = reset["gates"]
+box(POLY, gates[0][0], SAE_LOW - 0.075, gates[-1][1], SAE_LOW + 0.075)
+for g in gates:
+    box(POLY, g[0], SAE_LOW, g[1], P_TOP - RESET_W)
+draw.poly_contact(cell, SAE_X, SAE_LOW, metal=True)
+via(SAE_X, SAE_LOW)
+met2_line(SAE_X, SAE_LOW, SAE_RAIL[1])
+via(SAE_X, SAE_Y)
+
+# ---------------------------------------------------------------- vdd rail
+VDD_TOP = min(SAE_LOW - 0.30, P_TOP - LATCH_P_W - 0.25)
+VDD_RAIL = (VDD_TOP - 0.50, VDD_TOP)
+draw.pin(cell, "vdd", MET1, 0.0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
+draw.tap(cell, "n", 0.30, VDD_RAIL[0] + 0.045, WIDTH - 0.30, VDD_RAIL[1] - 0.045)
+box(NSDM, 0.0, VDD_RAIL[0] - 0.08, WIDTH, VDD_RAIL[1] + 0.08)
+for x in (lpa["sd"][0], lpb["sd"][1]):
+    column_met1(x, VDD_RAIL[0] + 0.1, P_TOP - 0.3)
+for x in (r_vdd0, r_vdd1):
+    strap(x, P_TOP - RESET_W + 0.045, P_TOP - 0.045, VDD_RAIL[0] + 0.1)
+
+# ================================================================ sr latch
+# PMOS under the vdd rail, then one NMOS diffusion that holds both NAND
+# stacks, [q SQN1 sq SQN2 vss SBN2 sqb SBN1 qb]. Each NMOS gate shares its
+# poly column with the PMOS of the same input above it. The diffusion is
+# 0.84 um tall under SQN1 and SBN1 and steps down to 0.42 um in the middle
+# of the uncontacted sq and sqb nodes, so both stacks keep their sizes.
+PT = VDD_RAIL[0] - 0.30
+BX = 3.98
+DOUT_X = BX + 0.605
+SR_L = 0.18
+sqp2 = draw.mos(cell, "p", 0.24, PT - 0.42, 0.42, SR_L, metal=False)
+sp1 = draw.mos(cell, "p", 1.26, PT - 0.84, 0.84, SR_L, fingers=2)
+sbp2 = draw.mos(cell, "p", 2.74, PT - 0.42, 0.42, SR_L, metal=False)
+bfp = draw.mos(cell, "p", BX, PT - 2.52, 2.52, SR_L)
+for x in (sqp2["sd"][0], sbp2["sd"][1]):
+    strap(x, PT - 0.42 + 0.045, PT - 0.045, VDD_RAIL[0] + 0.1)
+for x in (sp1["sd"][1], bfp["sd"][0]):
+    column_met1(x, PT - 0.7, VDD_RAIL[0] + 0.1)
+
+# q and qb combs on li just below the PMOS
+Y1 = PT - 0.84 - 0.30
+Q_LEFT, QB_RIGHT = 0.385, 3.315
+box(LI, Q_LEFT - 0.085, Y1 - 0.085, sp1["sd"][0] + 0.085, Y1 + 0.085)
+box(LI, sp1["sd"][2] - 0.085, Y1 - 0.085, QB_RIGHT + 0.085, Y1 + 0.085)
+li_line(sqp2["sd"][1], Y1, PT - 0.3)
+li_line(sp1["sd"][0], Y1, PT - 0.5)
+li_line(sp1["sd"][2], Y1, PT - 0.5)
+li_line(sbp2["sd"][0], Y1, PT - 0.3)
+
+# la and lb pads, offset apart on their columns
+YA = Y1 - 0.45
+LA_PAD, LB_PAD = 1.585, 2.145
+(la0, la1), (lb0, lb1) = sp1["gates"]
+draw.poly_contact(cell, LA_PAD, YA, metal=True)
+draw.poly_contact(cell, LB_PAD, YA, metal=True)
+box(NPC, LA_PAD - 0.185, YA - 0.185, LB_PAD + 0.185, YA + 0.185)
+via(LA_PAD, YA)
+via(LB_PAD, YA)
+
+# nmos diffusion
+# q from the left comb across to the column of SBP2 and SBN1
+YQ2 = YA - 0.45
+Q_TURN = 2.80
+mcon(Q_LEFT, YQ2)
+met1_hop(YQ2, Q_LEFT, Q_TURN)
+mcon(Q_TURN, YQ2)
+box(LI, Q_TURN - 0.085, YQ2 - 0.085, 3.155, YQ2 + 0.085)
+
+ET = YQ2 - 0.45
+WIDE, NARROW = 0.84, 0.42
+E_VSS = 1.85
+columns = [sqp2["gates"][0], (la0, la1), (lb0, lb1), sbp2["gates"][0]]
+box(DIFF, 0.24, ET - WIDE, 1.11, ET)
+box(DIFF, 1.11, ET - NARROW, 2.59, ET)
+box(DIFF, 2.59, ET - WIDE, 3.46, ET)
+box(NSDM, 0.115, ET - WIDE - 0.125, 3.585, ET + 0.125)
+for x0, x1 in columns:
+    box(POLY, x0, ET - WIDE - 0.13, x0 + 0.15, PT - 0.42)
+box(POLY, la0, ET - NARROW - 0.13, la0 + 0.15, PT - 0.84)
+box(POLY, lb0, ET - NARROW - 0.13, lb0 + 0.15, PT - 0.84)
+for x, height in ((Q_LEFT, WIDE), (E_VSS, NARROW), (QB_RIGHT, WIDE)):
+    draw.licon_column(cell, x, ET - height + 0.06, ET - 0.06, metal=False)
+li_line(Q_LEFT, ET - 0.3, Y1)
+strap(QB_RIGHT, ET - WIDE + 0.06, ET - 0.06, Y1)
+mcon(QB_RIGHT, Y1)
+
+# qb to the left NMOS column and the buffer, below the NMOS
+YH = ET - WIDE - 0.45
+qb_col = columns[0]
+q_col = columns[3]
+box(POLY, qb_col[0], YH, qb_col[0] + 0.15, ET - WIDE)
+draw.poly_contact(cell, qb_col[0] + 0.075, YH, metal=True)
+bf_gate = bfp["gates"][0]
+box(POLY, bf_gate[0], YH, bf_gate[1], PT - 2.52)
+draw.poly_contact(cell, sum(bf_gate) / 2, YH, metal=True)
+column_met1(QB_RIGHT, YH, ET - 0.3)
+draw.poly_contact(cell, q_col[0] + 0.075, YQ2)
+met1_hop(YH, qb_col[0] + 0.075, sum(bf_gate) / 2)
+
+# q to the right NMOS column, down to the reset device
+YQ = YH - 0.45
+box(POLY, q_col[0], YQ, q_col[0] + 0.15, ET - WIDE)
+draw.poly_contact(cell, q_col[0] + 0.075, YQ)
+
+# output buffer NMOS under its PMOS, on the same gate
+BT = YH - 0.40
+bfn = draw.mos(cell, "n", BX, BT - 1.26, 1.26, 0.15)
+box(POLY, bfn["gates"][0][0], BT, bfn["gates"][0][1], YH)
+
+# reset and isolation
+NT = min(YQ - 0.40, BT - 1.26 - 0.50)
+rst = draw.mos(cell, "n", 2.58, NT - 0.42, 0.42, 0.15, metal=False)
+iso = draw.mos(cell, "n", DOUT_X + 0.145 - 0.72, NT - 0.42, 0.42, 0.15, metal=False)
+strap(DOUT_X, NT - 0.42 + 0.045, NT - 0.045, NT - 0.21)
+li_line(q_col[0] + 0.075, NT - 0.3, YQ)
+li_line(rst["sd"][1], NT - 0.3, YQ)
+YR = NT - 0.42 - 0.45
+# pads pushed off the vss side, whose li runs down past them
+for device in (rst, iso):
+    x0, x1 = device["gates"][0]
+    box(POLY, x0, YR, x1, NT - 0.42)
+    draw.poly_contact(cell, (x0 + x1) / 2 + 0.13, YR, metal=True)
+RST_RAIL = (YR - 0.15, YR + 0.15)
+draw.pin(cell, "rst", MET1, 0.0, RST_RAIL[0], WIDTH, RST_RAIL[1])
+
+# dout down the right side
+for y in (PT - 1.26, BT - 0.63, NT - 0.21):
+    via(DOUT_X, y)
+
+# vss rail and the paths into it
+VSS_LOW = (RST_RAIL[0] - 0.64, RST_RAIL[0] - 0.16)
+draw.pin(cell, "vss", MET1, 0.0, VSS_LOW[0], WIDTH, VSS_LOW[1])
+draw.tap(cell, "p", 0.30, VSS_LOW[0] + 0.035, WIDTH - 0.30, VSS_LOW[1] - 0.035)
+box(PSDM, 0.0, VSS_LOW[0] - 0.09, WIDTH, VSS_LOW[1] + 0.09)
+tap_li = (VSS_LOW[0] + 0.035 + 0.205)
+li_line(E_VSS, tap_li, ET - 0.3)
+li_line(rst["sd"][0], tap_li, NT - 0.1)
+li_line(iso["sd"][0], tap_li, NT - 0.1)
+li_line(bfn["sd"][0], NT - 0.3, BT - 0.3)
+BOTTOM = VSS_LOW[0] - 0.10
+box(MET2, DOUT_X - 0.1, BOTTOM, DOUT_X + 0.1, PT - 0.9)
+draw.pin(cell, "dout", MET2, DOUT_X - 0.1, BOTTOM, DOUT_X + 0.1, BOTTOM + 0.3)
+
+# ---------------------------------------------------------------- spines down
+# la and lb jog over their own PMOS gate columns under the vdd rail
+JOG = VDD_RAIL[0] + 0.25
+box(MET2, BL_X - 0.1, JOG - 0.1, BL_X + 0.1, T_LA + 0.13)
+box(MET2, BLB_X - 0.1, JOG - 0.1, BLB_X + 0.1, T_LB + 0.13)
+box(MET2, BL_X - 0.1, JOG - 0.1, LA_PAD + 0.1, JOG + 0.1)
+box(MET2, LB_PAD - 0.1, JOG - 0.1, BLB_X + 0.1, JOG + 0.1)
+met2_line(LA_PAD, YA, JOG + 0.1)
+met2_line(LB_PAD, YA, JOG + 0.1)
+
+# vss from the top rail to the bottom one
+met2_line(VSS_X, VSS_LOW[0] + 0.05, VSS_RAIL[1] - 0.05)
+via(VSS_X, (VSS_LOW[0] + VSS_LOW[1]) / 2)
+via(VSS_X, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
+
+# ================================================================ implants
+# The rows' own implant boxes leave slivers between them, so the NMOS
+# regions get one box each and the sae and I1 pads one npc.
+box(NSDM, 0.0, L1_BOT - 0.125, WIDTH, TAIL_TOP + 0.125)
+box(NSDM, 0.0, VSS_LOW[1] + 0.09, 3.585, ET + 0.125)
+box(NSDM, 0.0, VSS_LOW[1] + 0.09, WIDTH, PT - 2.52 - 0.125)
+box(NPC, pad_x - 0.185, I1_HOP - 0.185, sum(left_gate) / 2 + 0.185, SAE_Y + 0.185)
+box(PSDM, 0.0, P_TOP - RESET_W - 0.125, WIDTH, P_TOP + 0.125)
+box(PSDM, 0.0, P_TOP - LATCH_P_W - 0.125, 1.095, P_TOP)
+box(PSDM, WIDTH - 1.095, P_TOP - LATCH_P_W - 0.125, WIDTH, P_TOP)
+box(PSDM, 0.0, PT - 0.42 - 0.125, WIDTH, PT + 0.125)
+box(PSDM, BX - 0.125, PT - 2.52 - 0.125, WIDTH, PT)
+
+# ================================================================ wells
+box(NWELL, 0.0, PT - 0.84 - 0.18, WIDTH, P_TOP + 0.5)
+box(NWELL, BX - 0.18, PT - 2.52 - 0.18, WIDTH, PT - 0.84)
+
+
+def finish():
+    for polygon in cell.polygons:
+        polygon.translate(0, -BOTTOM)
+    for text in cell.labels:
+        text.origin = (text.origin[0], round(text.origin[1] - BOTTOM, 3))
+    draw.write(cell)
+
+
+if __name__ == "__main__":
+    finish()

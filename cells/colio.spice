@@ -22,8 +22,4 @@ xdbl   sbl  dinb  vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.15   as=0.
 xwblb  blb  wen   sblb vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.15   pd=2.58  ps=2.3
 xdblb  sblb din   vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.15   as=0.29   pd=2.3   ps=2.58
 
-* ---------------------------------------------------------------- wiring
-* estimated
-cwdinb dinb vss  0.3f
-
 .ends colio

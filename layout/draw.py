@@ -173,6 +173,39 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
         licon_column(cell, (x0 + x1) / 2, y0 + 0.06, y1 - 0.06, metal=metal)
 
 
+# ---------------------------------------------------------------- wiring
+def landing(cell, x, y):
+    """Mcon centred at (x, y) with li under it and met1 long along x, for a
+    horizontal met1 run of 0.26 um."""
+    h = CUT / 2
+    rect(cell, MCON, x - h, y - h, x + h, y + h)
+    rect(cell, LI, x - h, y - h, x + h, y + h)
+    rect(cell, MET1, x - 0.145, y - 0.13, x + 0.145, y + 0.13)
+
+
+def strap(cell, x, y0, y1, reach):
+    """Mcons up a contact column between y0 and y1, met1 on to y = reach."""
+    h = CUT / 2
+    for y in cuts(y0, y1, pitch=0.36):
+        rect(cell, MCON, x - h, y, x + h, y + CUT)
+    rect(cell, MET1, x - 0.115, min(y0 - 0.06, reach), x + 0.115, max(y1 + 0.06, reach))
+
+
+def gate_pad(cell, gate, edge, y, metal=False):
+    """Poly from a gate's end at y = edge to a contact pad centred at y."""
+    x0, x1 = gate
+    rect(cell, POLY, x0, edge, x1, y)
+    poly_contact(cell, (x0 + x1) / 2, y, metal=metal)
+
+
+def raise_by(cell, dy):
+    """Move every shape and label of a cell up by dy."""
+    for polygon in cell.polygons:
+        polygon.translate(0, dy)
+    for text in cell.labels:
+        text.origin = (text.origin[0], snap(text.origin[1] + dy))
+
+
 def write(cell, name=None):
     os.makedirs(GDS_DIR, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -64,16 +64,11 @@ def via(x, y):
 
 
 def mcon(x, y):
-    box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    box(MET1, x - 0.145, y - 0.13, x + 0.145, y + 0.13)
-    box(LI, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    draw.landing(cell, x, y)
 
 
 def gate_pad(gate, edge, y, metal=False):
-    """Poly from a gate's end at edge to a contact pad centred at y."""
-    x0, x1 = gate
-    box(POLY, x0, edge, x1, y)
-    draw.poly_contact(cell, (x0 + x1) / 2, y, metal=metal)
+    draw.gate_pad(cell, gate, edge, y, metal=metal)
 
 
 def dummy(x, y, w, l, pad_y):
@@ -94,10 +89,7 @@ def column_met1(x, y0, y1):
 
 
 def strap(x, y0, y1, reach):
-    """Mcons on a contact column between y0 and y1, met1 on to reach."""
-    for y in draw.cuts(y0, y1, pitch=0.36):
-        box(MCON, x - 0.085, y, x + 0.085, y + 0.17)
-    column_met1(x, min(y0 - 0.06, reach), max(y1 + 0.06, reach))
+    draw.strap(cell, x, y0, y1, reach)
 
 
 # ================================================================ top rails
@@ -506,10 +498,7 @@ box(NWELL, BX - 0.18, PT - 2.52 - 0.18, WIDTH, PT - 0.84)
 
 
 def finish():
-    for polygon in cell.polygons:
-        polygon.translate(0, -BOTTOM)
-    for text in cell.labels:
-        text.origin = (text.origin[0], round(text.origin[1] - BOTTOM, 3))
+    draw.raise_by(cell, -BOTTOM)
     draw.write(cell)
 
 

@@ -155,6 +155,35 @@ def mos(cell, kind, x, y, w, l, fingers=1, metal=True, implant=True):
     return {"sd": columns, "gates": gates, "box": (x, y, snap(x + length), snap(y + w))}
 
 
+def mos_across(cell, kind, x, y, w, l, metal=True, implant=True):
+    """A single transistor with its gate along x on a vertical diffusion.
+
+    (x, y) is the diffusion's lower left corner and w runs along x. The gate
+    poly ends ENDCAP past both diffusion edges, so a pad can be hung on
+    either end. Returns the y of the lower and upper contact rows, the gate's
+    (y0, y1) and the diffusion box.
+    """
+    height = 2 * END + l
+    rect(cell, DIFF, x, y, x + w, y + height)
+    if implant:
+        layer = NSDM if kind == "n" else PSDM
+        rect(cell, layer, x - IMPLANT, y - IMPLANT, x + w + IMPLANT, y + height + IMPLANT)
+    gate = (snap(y + END), snap(y + END + l))
+    rect(cell, POLY, x - ENDCAP, gate[0], x + w + ENDCAP, gate[1])
+    rows = [snap(y + DIFF_END + CUT / 2), snap(y + height - DIFF_END - CUT / 2)]
+    for yc in rows:
+        xs = cuts(x + 0.06, x + w - 0.06)
+        for cx in xs:
+            rect(cell, LICON, cx, yc - CUT / 2, cx + CUT, yc + CUT / 2)
+        rect(cell, LI, xs[0] - 0.08, yc - CUT / 2, xs[-1] + CUT + 0.08, yc + CUT / 2)
+        if metal:
+            ms = cuts(xs[0] - 0.08, xs[-1] + CUT + 0.08, pitch=0.36)
+            for cx in ms:
+                rect(cell, MCON, cx, yc - CUT / 2, cx + CUT, yc + CUT / 2)
+            rect(cell, MET1, ms[0] - 0.06, yc - CUT / 2 - 0.03, ms[-1] + CUT + 0.06, yc + CUT / 2 + 0.03)
+    return {"rows": rows, "gate": gate, "box": (x, y, snap(x + w), snap(y + height))}
+
+
 def tap(cell, kind, x0, y0, x1, y1, metal=True):
     """A well tap: "p" ties the substrate, "n" an n-well (the caller draws the well)."""
     rect(cell, TAP, x0, y0, x1, y1)

@@ -134,7 +134,7 @@ DUMMY_IN = (0.395, 3.555)
 
 
 def input_row(top, dummy_pad):
-    row = draw.mos(cell, "n", ACTIVE_IN, top - IN_W, IN_W, IN_L, fingers=2)
+    row = draw.mos(cell, "n", ACTIVE_IN, top - IN_W, IN_W, IN_L, fingers=2, metal=False)
     for x in DUMMY_IN:
         dummy(x, top - IN_W, IN_W, IN_L, dummy_pad)
     return row
@@ -196,8 +196,8 @@ DUMMY_LA = (0.515, 3.635)
 
 
 def latch_row(top, dummy_pad):
-    left = draw.mos(cell, "n", SLOT_A, top - LA_W, LA_W, LA_L)
-    right = draw.mos(cell, "n", SLOT_B, top - LA_W, LA_W, LA_L)
+    left = draw.mos(cell, "n", SLOT_A, top - LA_W, LA_W, LA_L, metal=False)
+    right = draw.mos(cell, "n", SLOT_B, top - LA_W, LA_W, LA_L, metal=False)
     for x in DUMMY_LA:
         dummy(x, top - LA_W, LA_W, 0.2, dummy_pad)
     return left, right
@@ -255,6 +255,8 @@ met1_hop(T_C, BL_X, gx_r)
 via(BL_X, T_C)
 
 # L1's ia (outer left) and ib (outer right) sit under their spines
+for x in (l1_left["sd"][0], l1_right["sd"][1]):
+    strap(x, L1_TOP - 0.7, L1_TOP - 0.3, L1_TOP - 0.5)
 via(IA_X, L1_TOP - 0.5)
 via(IB_X, L1_TOP - 0.5)
 
@@ -316,6 +318,8 @@ via(BLB_X, P_TOP - LATCH_P_W / 2)
 # dummies to the top vss tap on li, one line down each side
 box(LI, 0.455, L1_BOT + 0.4, 0.745, TOP - 0.3)
 box(LI, WIDTH - 0.745, L1_BOT + 0.4, WIDTH - 0.455, TOP - 0.3)
+for x in (ia_x, ib_x):
+    strap(x, I1_BOT + 0.25, I1_BOT + 0.65, I1_BOT + 0.45)
 via(IA_X, I1_BOT + 0.45)
 via(IB_X, I1_BOT + 0.45)
 

@@ -260,60 +260,49 @@ for x in (l1_left["sd"][0], l1_right["sd"][1]):
 via(IA_X, L1_TOP - 0.5)
 via(IB_X, L1_TOP - 0.5)
 
-# ================================================================ pmos row
-# Reset and equalizer on one diffusion, all five gates on sae:
-# [ia RIA vdd RLA la EQ lb RLB vdd RIB ib]. The latch PMOS stand apart at
-# the row's ends, each right under its own drain's spine.
+# ================================================================ pmos
+# The latch PMOS sit right under the NMOS latch pair on the same gate
+# columns, [vdd LPA la] and [lb LPB vdd], so la and lb drop straight down.
+# Below them the resets and the equalizer share one diffusion with all five
+# gates on sae: [ia RIA vdd RLA la EQ lb RLB vdd RIB ib].
 T1 = L1_BOT - 0.37
-T2 = T1 - 0.40
-T3 = T2 - 0.40
-T4 = T3 - 0.40
-P_TOP = T4 - 0.35
-RESET_W, LATCH_P_W = 0.42, 1.0
-
+PL_TOP = L1_BOT - 0.67
+LATCH_P_W, RESET_W = 1.0, 0.42
+PL_BOT = PL_TOP - LATCH_P_W
+P_TOP = PL_BOT - 0.50
+lpa = draw.mos(cell, "p", SLOT_A + 0.05, PL_BOT, LATCH_P_W, 0.15, metal=False)
+lpb = draw.mos(cell, "p", SLOT_B, PL_BOT, LATCH_P_W, 0.15, metal=False)
+for device in (lpa, lpb):
+    x0, x1 = device["gates"][0]
+    box(POLY, x0, PL_TOP, x1, L1_BOT)
 reset = draw.mos(cell, "p", 1.24, P_TOP - RESET_W, RESET_W, 0.15, fingers=5, metal=False)
-lpa = draw.mos(cell, "p", 0.25, P_TOP - LATCH_P_W, LATCH_P_W, 0.15)
-lpb = draw.mos(cell, "p", WIDTH - 0.97, P_TOP - LATCH_P_W, LATCH_P_W, 0.15)
 r_ia, r_vdd0, r_la, r_lb, r_vdd1, r_ib = reset["sd"]
 
-# L1 to the reset row: la and lb straight down on li, then out to the spines
-box(LI, l1_left["sd"][1] - 0.085, P_TOP - 0.3, r_la + 0.085, L1_BOT + 0.4)
-box(LI, r_lb - 0.085, P_TOP - 0.3, l1_right["sd"][0] + 0.085, L1_BOT + 0.4)
-mcon(r_la, T1)
-met1_hop(T1, BL_X, r_la)
+# la, lb and vdd down on li, stepping across in the gap above the resets
+MID = P_TOP + 0.25
+for upper, lower in ((lpa["sd"][0], r_vdd0), (lpa["sd"][1], r_la),
+                     (lpb["sd"][0], r_lb), (lpb["sd"][1], r_vdd1)):
+    li_line(upper, MID - 0.085, PL_BOT + 0.3)
+    li_line(lower, P_TOP - 0.3, MID + 0.085)
+    box(LI, min(upper, lower) - 0.085, MID - 0.085, max(upper, lower) + 0.085, MID + 0.085)
+for x in (lpa["sd"][1], lpb["sd"][0]):
+    li_line(x, PL_TOP - 0.3, L1_BOT + 0.4)
+
+# la and lb out to their spines
+mcon(lpa["sd"][1], T1)
+met1_hop(T1, BL_X, lpa["sd"][1])
 via(BL_X, T1)
-mcon(r_lb, T1)
-met1_hop(T1, BLB_X, r_lb)
+mcon(lpb["sd"][0], T1)
+met1_hop(T1, BLB_X, lpb["sd"][0])
 via(BLB_X, T1)
 
-# ia and ib of the resets
-li_line(r_ia, P_TOP - 0.3, T2 + 0.085)
-mcon(r_ia, T2)
-met1_hop(T2, r_ia, IA_X)
-via(IA_X, T2)
-li_line(r_ib, P_TOP - 0.3, T2 + 0.085)
-mcon(r_ib, T2)
-met1_hop(T2, r_ib, IB_X)
-via(IB_X, T2)
-
-# latch PMOS gates from above: lb to the left device, la to the right
-lpa_gate, lpb_gate = lpa["gates"][0], lpb["gates"][0]
-gate_pad(lpa_gate, P_TOP, T3)
-mcon(sum(lpa_gate) / 2, T3)
-met1_hop(T3, sum(lpa_gate) / 2, BLB_X)
-via(BLB_X, T3)
-gate_pad(lpb_gate, P_TOP, T4)
-mcon(sum(lpb_gate) / 2, T4)
-met1_hop(T4, BL_X, sum(lpb_gate) / 2)
-via(BL_X, T4)
-
-# spines
-met2_line(IA_X, T2 - 0.13, I1_BOT + 0.45)
-met2_line(IB_X, T2 - 0.13, I1_BOT + 0.45)
-
-# latch PMOS drains straight onto the la and lb spines
-via(BL_X, P_TOP - LATCH_P_W / 2)
-via(BLB_X, P_TOP - LATCH_P_W / 2)
+# ia and ib spines step out beside the latch PMOS to the resets
+for spine, contact in ((IA_X, r_ia), (IB_X, r_ib)):
+    met2_line(spine, T1, I1_BOT + 0.45)
+    box(MET2, min(spine, contact) - 0.1, T1 - 0.1, max(spine, contact) + 0.1, T1 + 0.1)
+    met2_line(contact, P_TOP - 0.21, T1)
+    strap(contact, P_TOP - RESET_W + 0.045, P_TOP - 0.045, P_TOP - 0.21)
+    via(contact, P_TOP - 0.21)
 
 # dummies to the top vss tap on li, one line down each side
 box(LI, 0.455, L1_BOT + 0.4, 0.745, TOP - 0.3)
@@ -335,13 +324,11 @@ met2_line(SAE_X, SAE_LOW, SAE_RAIL[1])
 via(SAE_X, SAE_Y)
 
 # ---------------------------------------------------------------- vdd rail
-VDD_TOP = min(SAE_LOW - 0.30, P_TOP - LATCH_P_W - 0.25)
+VDD_TOP = SAE_LOW - 0.30
 VDD_RAIL = (VDD_TOP - 0.50, VDD_TOP)
 draw.pin(cell, "vdd", MET1, 0.0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
 draw.tap(cell, "n", 0.30, VDD_RAIL[0] + 0.045, WIDTH - 0.30, VDD_RAIL[1] - 0.045)
 box(NSDM, 0.0, VDD_RAIL[0] - 0.08, WIDTH, VDD_RAIL[1] + 0.08)
-for x in (lpa["sd"][0], lpb["sd"][1]):
-    column_met1(x, VDD_RAIL[0] + 0.1, P_TOP - 0.3)
 for x in (r_vdd0, r_vdd1):
     strap(x, P_TOP - RESET_W + 0.045, P_TOP - 0.045, VDD_RAIL[0] + 0.1)
 
@@ -491,13 +478,12 @@ box(NSDM, 0.0, VSS_LOW[1] + 0.09, 3.585, ET + 0.125)
 box(NSDM, 0.0, VSS_LOW[1] + 0.09, WIDTH, PT - 2.52 - 0.125)
 box(NPC, pad_x - 0.185, I1_HOP - 0.185, sum(left_gate) / 2 + 0.185, SAE_Y + 0.185)
 box(PSDM, 0.0, P_TOP - RESET_W - 0.125, WIDTH, P_TOP + 0.125)
-box(PSDM, 0.0, P_TOP - LATCH_P_W - 0.125, 1.095, P_TOP)
-box(PSDM, WIDTH - 1.095, P_TOP - LATCH_P_W - 0.125, WIDTH, P_TOP)
+box(PSDM, SLOT_A + 0.05 - 0.125, P_TOP, SLOT_B + 0.845, PL_TOP + 0.125)
 box(PSDM, 0.0, PT - 0.42 - 0.125, WIDTH, PT + 0.125)
 box(PSDM, BX - 0.125, PT - 2.52 - 0.125, WIDTH, PT)
 
 # ================================================================ wells
-box(NWELL, 0.0, PT - 0.84 - 0.18, WIDTH, P_TOP + 0.5)
+box(NWELL, 0.0, PT - 0.84 - 0.18, WIDTH, PL_TOP + 0.18)
 box(NWELL, BX - 0.18, PT - 2.52 - 0.18, WIDTH, PT - 0.84)
 
 

@@ -404,12 +404,17 @@ qb_col = columns[0]
 q_col = columns[3]
 box(POLY, qb_col[0], YH, qb_col[0] + 0.15, ET - WIDE)
 draw.poly_contact(cell, qb_col[0] + 0.075, YH, metal=True)
-bf_gate = bfp["gates"][0]
-box(POLY, bf_gate[0], YH, bf_gate[1], PT - 2.52)
-draw.poly_contact(cell, sum(bf_gate) / 2, YH, metal=True)
 column_met1(QB_RIGHT, YH, ET - 0.3)
 draw.poly_contact(cell, q_col[0] + 0.075, YQ2)
-met1_hop(YH, qb_col[0] + 0.075, sum(bf_gate) / 2)
+met1_hop(YH, qb_col[0] + 0.075, QB_RIGHT)
+
+# the buffer's gate column is contacted between its PMOS and NMOS, level
+# with the NAND diffusion, and takes qb from there
+Y_BF = PT - 2.52 - 0.32
+bf_gate = bfp["gates"][0]
+box(POLY, bf_gate[0], Y_BF, bf_gate[1], PT - 2.52)
+draw.poly_contact(cell, sum(bf_gate) / 2, Y_BF, metal=True)
+met1_hop(Y_BF, QB_RIGHT, sum(bf_gate) / 2)
 
 # q to the right NMOS column, down to the reset device
 YQ = YH - 0.45
@@ -417,9 +422,9 @@ box(POLY, q_col[0], YQ, q_col[0] + 0.15, ET - WIDE)
 draw.poly_contact(cell, q_col[0] + 0.075, YQ)
 
 # output buffer NMOS under its PMOS, on the same gate
-BT = YH - 0.40
+BT = Y_BF - 0.30
 bfn = draw.mos(cell, "n", BX, BT - 1.26, 1.26, 0.15)
-box(POLY, bfn["gates"][0][0], BT, bfn["gates"][0][1], YH)
+box(POLY, bfn["gates"][0][0], BT, bfn["gates"][0][1], Y_BF)
 
 # reset and isolation
 NT = min(YQ - 0.40, BT - 1.26 - 0.50)

@@ -11,8 +11,8 @@
 # closed by a shorted dummy (gate, source and drain on vss) at both ends, so
 # the pair is common-centroid and bl and blb see mirror images of one
 # layout. The crossings that the swap needs are made on met1 and li in the
-# gaps between the rows, where each net has the same wire length on its
-# own side.
+# gaps between the rows, and each net's wiring mirrors its partner's
+# except for the track it crosses on.
 
 import os
 import sys
@@ -21,7 +21,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
-from draw import DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, VIA  # noqa: E402
+from draw import DIFF, LI, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM  # noqa: E402
 
 WIDTH = 4.92
 CENTRE = WIDTH / 2
@@ -39,12 +39,6 @@ cell = gdstk.Cell("sense")
 
 def box(layer, x0, y0, x1, y1):
     draw.rect(cell, layer, x0, y0, x1, y1)
-
-
-def both(layer, x0, y0, x1, y1):
-    """A box and its mirror about the centre line."""
-    box(layer, x0, y0, x1, y1)
-    box(layer, WIDTH - x1, y0, WIDTH - x0, y1)
 
 
 def li_line(x, y0, y1, half=0.085):
@@ -107,7 +101,7 @@ tail = draw.mos(cell, "n", CENTRE - 0.575, TAIL_TOP - TAIL_W, TAIL_W, 0.15, fing
 for x in (tail["sd"][0], tail["sd"][2]):
     column_met1(x, TAIL_TOP - TAIL_W + 0.1, VSS_RAIL[0] + 0.05)
 
-# Both gates joined below the diffusion, contacted under the left source
+# both gates joined below the diffusion and contacted left of it, in the rail
 SAE_Y = TAIL_TOP - TAIL_W - 0.45
 (g0, g1), (g2, g3) = tail["gates"]
 pad_x = 1.76
@@ -141,7 +135,7 @@ def input_row(top, dummy_pad):
 
 
 i1 = input_row(I1_TOP, I1_TOP + 0.44)
-i2 = input_row(I2_TOP, I2_BOT - 0.44)
+input_row(I2_TOP, I2_BOT - 0.44)
 left_gate, right_gate = i1["gates"]
 ia_x, tail_x, ib_x = i1["sd"]
 

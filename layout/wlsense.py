@@ -19,7 +19,6 @@ from draw import LI, MET1, MET2, NPC, NWELL, POLY  # noqa: E402
 
 ROWS = 16
 PITCH = 2.30
-HEIGHT = ROWS * PITCH
 
 # ---------------------------------------------------------------- x plan
 PAD_X = 0.55           # wordline pad and via
@@ -97,7 +96,7 @@ hop(Y_LO, LO_BUS, lo_pad)
 via(HI_BUS, Y_HI)
 via(LO_BUS, Y_LO)
 
-n_vss, n_mid, n_out = nand_n["sd"]
+n_vss, _, n_out = nand_n["sd"]
 p_vdd0, p_out, p_vdd1 = nand_p["sd"]
 via(n_vss, N_BOT + 0.42)
 via(n_out, N_BOT + 0.42)
@@ -111,8 +110,7 @@ PRE_BOT = 20.40
 pre = draw.mos(cell, "p", EAST, PRE_BOT, 0.84, 0.15, fingers=2)
 pre_lo, pre_vdd, pre_hi = pre["sd"]
 BAR = PRE_BOT + 0.84 + 0.32
-(a0, a1), (b0, b1) = pre["gates"]
-box(POLY, PCH_X, BAR - 0.075, b1, BAR + 0.075)
+box(POLY, PCH_X, BAR - 0.075, pre["gates"][1][1], BAR + 0.075)
 for x0, x1 in pre["gates"]:
     box(POLY, x0, PRE_BOT + 0.84, x1, BAR)
 draw.poly_contact(cell, PCH_X, BAR, metal=True)
@@ -132,8 +130,7 @@ K_BOT = BAR + 0.45
 keep = draw.mos(cell, "p", EAST, K_BOT, 0.42, 1.0, fingers=2, metal=False)
 k_lo, k_vdd, k_hi = keep["sd"]
 K_BAR = K_BOT + 0.42 + 0.33
-(c0, c1), (d0, d1) = keep["gates"]
-box(POLY, c0, K_BAR - 0.075, d1, K_BAR + 0.075)
+box(POLY, keep["gates"][0][0], K_BAR - 0.075, keep["gates"][1][1], K_BAR + 0.075)
 for x0, x1 in keep["gates"]:
     box(POLY, x0, K_BOT + 0.42, x1, K_BAR)
 draw.poly_contact(cell, p_out, K_BAR, metal=True)

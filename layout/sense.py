@@ -67,7 +67,7 @@ def gate_pad(gate, edge, y, metal=False):
 
 def dummy(x, y, w, l, pad_y):
     """A shorted dummy: its gate pad and both contacts joined on li."""
-    device = draw.mos(cell, "n", x, y, w, l, metal=False)
+    device = draw.mos(cell, "n", x, y, w, l, metal=False, implant=False)
     left, right = device["sd"]
     edge = y + w if pad_y > y else y
     inside = edge - 0.4 if pad_y > y else edge + 0.4
@@ -171,8 +171,11 @@ draw.pin(cell, "blb", MET2, BLB_X - 0.13, TOP - 0.30, BLB_X + 0.13, TOP)
 li_line(tail_x, I2_TOP - 0.4, TAIL_TOP - 0.3)
 
 # ================================================================ latch pair
-# Row L2 (upper): [ib B lb][la A ia]. Row L1 (lower): [ia A la][lb B ib].
-LA_W, LA_L = 3.0, 0.2
+# Two fingers of each device a row, 1.5 um wide, so the rows are short.
+# Row L2 (upper): [lb B ib B lb][la A ia A la]. Row L1 (lower) swaps the
+# devices: [la A ia A la][lb B ib B lb]. The dummies run onto the cell
+# edges, where they meet their mirror images, both on vss.
+LA_W, LA_L = 1.5, 0.2
 T_IA = I2_BOT - 0.36
 T_IB = T_IA - 0.40
 T_LA = T_IB - 0.40
@@ -185,31 +188,40 @@ P1 = T_C - 0.40
 L1_TOP = P1 - 0.44
 L1_BOT = L1_TOP - LA_W
 
-SLOT_A, SLOT_B = 1.555, 2.595
-DUMMY_LA = (0.515, 3.635)
+SLOT_A, SLOT_B = 1.075, 2.595
+DUMMY_LA = (0.035, WIDTH - 0.805)
 
 
 def latch_row(top, dummy_pad):
-    left = draw.mos(cell, "n", SLOT_A, top - LA_W, LA_W, LA_L, metal=False)
-    right = draw.mos(cell, "n", SLOT_B, top - LA_W, LA_W, LA_L, metal=False)
+    left = draw.mos(cell, "n", SLOT_A, top - LA_W, LA_W, LA_L, fingers=2, metal=False)
+    right = draw.mos(cell, "n", SLOT_B, top - LA_W, LA_W, LA_L, fingers=2, metal=False)
     for x in DUMMY_LA:
-        dummy(x, top - LA_W, LA_W, 0.2, dummy_pad)
+        dummy(x, top - LA_W, LA_W, LA_L, dummy_pad)
+    box(DIFF, 0.0, top - LA_W, DUMMY_LA[0], top)
+    box(DIFF, WIDTH - DUMMY_LA[0], top - LA_W, WIDTH, top)
     return left, right
+
+
+def gate_bar(device, edge, y, pad_x):
+    """Both gates of a device joined by a poly bar at y, with one pad."""
+    (a0, a1), (b0, b1) = device["gates"]
+    for x0, x1 in device["gates"]:
+        box(POLY, x0, edge, x1, y)
+    box(POLY, a0, y - 0.165, b1, y + 0.165)
+    draw.poly_contact(cell, pad_x, y)
 
 
 l2_left, l2_right = latch_row(L2_TOP, L2_TOP + 0.44)
 l1_left, l1_right = latch_row(L1_TOP, P1)
-outer_l, inner_l = l2_left["sd"]
-inner_r, outer_r = l2_right["sd"]
-gate_l = l2_left["gates"][0]
-gate_r = l2_right["gates"][0]
-gx_l, gx_r = sum(gate_l) / 2, sum(gate_r) / 2
+lb_outer, ib_l2, lb_l2 = l2_left["sd"]
+la_l2, ia_l2, la_outer = l2_right["sd"]
+gx_l, gx_r = ib_l2, ia_l2
 
 # I2 to L2: ib on the left and ia on the right, straight down on li
-box(LI, outer_l - 0.085, L2_TOP - 0.4, ia_x + 0.085, I2_BOT + 0.4)
-box(LI, ib_x - 0.085, L2_TOP - 0.4, outer_r + 0.085, I2_BOT + 0.4)
-ia_right = (ib_x + outer_r) / 2
-ib_left = (ia_x + outer_l) / 2
+box(LI, ib_l2 - 0.085, L2_TOP - 0.4, ia_x + 0.085, I2_BOT + 0.4)
+box(LI, ib_x - 0.085, L2_TOP - 0.4, ia_l2 + 0.085, I2_BOT + 0.4)
+ia_right = (ib_x + ia_l2) / 2
+ib_left = (ia_x + ib_l2) / 2
 
 # ia and ib across to their own spines
 mcon(ia_right, T_IA)
@@ -219,27 +231,33 @@ mcon(ib_left, T_IB)
 met1_hop(T_IB, IB_X, ib_left)
 via(IB_X, T_IB)
 
-# L2's la (inner right) and lb (inner left) up to their spines
-li_line(inner_r, L2_TOP - 0.4, T_LA + 0.085)
-mcon(inner_r, T_LA)
-met1_hop(T_LA, BL_X, inner_r)
+# L2's drains: outer and inner joined on met1 across the row's middle,
+# then the inner one up to its spine
+MIDROW = L2_TOP - LA_W / 2
+for outer, inner in ((la_outer, la_l2), (lb_outer, lb_l2)):
+    for x in (outer, inner):
+        strap(x, MIDROW - 0.2, MIDROW + 0.2, MIDROW)
+    met1_hop(MIDROW, outer, inner, half=0.115)
+li_line(la_l2, L2_TOP - 0.4, T_LA + 0.085)
+mcon(la_l2, T_LA)
+met1_hop(T_LA, BL_X, la_l2)
 via(BL_X, T_LA)
-li_line(inner_l, L2_TOP - 0.4, T_LB + 0.085)
-mcon(inner_l, T_LB)
-met1_hop(T_LB, BLB_X, inner_l)
+li_line(lb_l2, L2_TOP - 0.4, T_LB + 0.085)
+mcon(lb_l2, T_LB)
+met1_hop(T_LB, lb_l2, BLB_X)
 via(BLB_X, T_LB)
 
 # L2 gates below (la left, lb right), L1 gates above (lb left, la right)
-gate_pad(gate_l, L2_BOT, P2)
-gate_pad(gate_r, L2_BOT, P2)
+gate_bar(l2_left, L2_BOT, P2, gx_l)
+gate_bar(l2_right, L2_BOT, P2, gx_r)
 mcon(gx_l, P2)
 mcon(gx_r, P2)
 met1_hop(P2, BL_X, gx_l)
 met1_hop(P2, BLB_X, gx_r)
 via(BL_X, P2)
 via(BLB_X, P2)
-gate_pad(gate_l, L1_TOP, P1)
-gate_pad(gate_r, L1_TOP, P1)
+gate_bar(l1_left, L1_TOP, P1, gx_l)
+gate_bar(l1_right, L1_TOP, P1, gx_r)
 mcon(gx_l, P1)
 met1_hop(P1, gx_l, BLB_X)
 via(BLB_X, P1)
@@ -248,11 +266,18 @@ mcon(gx_r, T_C)
 met1_hop(T_C, BL_X, gx_r)
 via(BL_X, T_C)
 
-# L1's ia (outer left) and ib (outer right) sit under their spines
-for x in (l1_left["sd"][0], l1_right["sd"][1]):
-    strap(x, L1_TOP - 0.7, L1_TOP - 0.3, L1_TOP - 0.5)
-via(IA_X, L1_TOP - 0.5)
-via(IB_X, L1_TOP - 0.5)
+# L1's ia and ib sit under their spines; its outer drains join the inner
+# ones on li below the row
+for x in (l1_left["sd"][1], l1_right["sd"][1]):
+    strap(x, L1_TOP - 0.95, L1_TOP - 0.55, L1_TOP - 0.75)
+via(IA_X, L1_TOP - 0.75)
+via(IB_X, L1_TOP - 0.75)
+BRIDGE = L1_BOT - 0.30
+for device, outer, inner in ((l1_left, 0, 2), (l1_right, 2, 0)):
+    a, b = device["sd"][outer], device["sd"][inner]
+    li_line(a, BRIDGE - 0.085, L1_BOT + 0.4)
+    box(LI, min(a, b) - 0.085, BRIDGE - 0.085, max(a, b) + 0.085, BRIDGE + 0.085)
+    li_line(b, BRIDGE - 0.085, L1_BOT + 0.4)
 
 # ================================================================ pmos
 # The latch PMOS sit right under the NMOS latch pair on the same gate
@@ -262,10 +287,11 @@ via(IB_X, L1_TOP - 0.5)
 T1 = L1_BOT - 0.37
 PL_TOP = L1_BOT - 0.67
 LATCH_P_W, RESET_W = 1.0, 0.42
+PL_X = 1.605
 PL_BOT = PL_TOP - LATCH_P_W
 P_TOP = PL_BOT - 0.50
-lpa = draw.mos(cell, "p", SLOT_A + 0.05, PL_BOT, LATCH_P_W, 0.15, metal=False)
-lpb = draw.mos(cell, "p", SLOT_B, PL_BOT, LATCH_P_W, 0.15, metal=False)
+lpa = draw.mos(cell, "p", PL_X, PL_BOT, LATCH_P_W, 0.15, metal=False)
+lpb = draw.mos(cell, "p", WIDTH - PL_X - 0.72, PL_BOT, LATCH_P_W, 0.15, metal=False)
 for device in (lpa, lpb):
     x0, x1 = device["gates"][0]
     box(POLY, x0, PL_TOP, x1, L1_BOT)
@@ -477,7 +503,7 @@ box(NSDM, 0.0, VSS_LOW[1] + 0.09, 3.585, ET + 0.125)
 box(NSDM, 0.0, VSS_LOW[1] + 0.09, WIDTH, PT - 2.52 - 0.125)
 box(NPC, pad_x - 0.185, I1_HOP - 0.185, sum(left_gate) / 2 + 0.185, SAE_Y + 0.185)
 box(PSDM, 0.0, P_TOP - RESET_W - 0.125, WIDTH, P_TOP + 0.125)
-box(PSDM, SLOT_A + 0.05 - 0.125, P_TOP, SLOT_B + 0.845, PL_TOP + 0.125)
+box(PSDM, PL_X - 0.125, P_TOP, WIDTH - PL_X + 0.125, PL_TOP + 0.125)
 box(PSDM, 0.0, PT - 0.42 - 0.125, WIDTH, PT + 0.125)
 box(PSDM, BX - 0.125, PT - 2.52 - 0.125, WIDTH, PT)
 

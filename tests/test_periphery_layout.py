@@ -26,7 +26,8 @@ HALF = {
     draw.PSDM: 0.19, draw.NPC: 0.135,
 }
 # layers that may run onto an edge, where they meet their own mirror image
-SHARED = {draw.NWELL, draw.NSDM, draw.PSDM}
+# (the sense amplifier's vss dummies are diffusion)
+SHARED = {draw.NWELL, draw.NSDM, draw.PSDM, draw.DIFF}
 
 
 def load(name):

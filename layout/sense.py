@@ -176,11 +176,14 @@ li_line(tail_x, I2_TOP - 0.4, TAIL_TOP - 0.3)
 # devices: [la A ia A la][lb B ib B lb]. The dummies run onto the cell
 # edges, where they meet their mirror images, both on vss.
 LA_W, LA_L = 1.5, 0.2
+# Hop tracks above L2 run ia, la, lb, ib from the top, so that la and lb
+# each lie next to their own side's input node. With la next to ib the
+# extracted layout showed 4.6 mV of offset at ss_cold.
 T_IA = I2_BOT - 0.36
-T_IB = T_IA - 0.40
-T_LA = T_IB - 0.40
+T_LA = T_IA - 0.40
 T_LB = T_LA - 0.40
-L2_TOP = T_LB - 0.35
+T_IB = T_LB - 0.40
+L2_TOP = T_IB - 0.35
 L2_BOT = L2_TOP - LA_W
 P2 = L2_BOT - 0.44
 T_C = P2 - 0.45
@@ -494,6 +497,13 @@ met2_line(LB_PAD, YA, JOG + 0.1)
 met2_line(VSS_X, VSS_LOW[0] + 0.05, VSS_RAIL[1] - 0.05)
 via(VSS_X, (VSS_LOW[0] + VSS_LOW[1]) / 2)
 via(VSS_X, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
+
+# Its mirror image from the top rail balances the load on la and lb. It
+# stops at the top of the lower latch row: run down to the vdd rail it
+# overloads lb, and the extracted layout then shows about 6 mV of offset,
+# where this length leaves about 1 mV at tt, ss_cold and ff_hot.
+met2_line(WIDTH - VSS_X, L1_TOP, VSS_RAIL[1] - 0.05)
+via(WIDTH - VSS_X, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
 
 # ================================================================ implants
 # The rows' own implant boxes leave slivers between them, so the NMOS

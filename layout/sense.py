@@ -6,13 +6,14 @@
 # raised so that the bottom edge sits at y = 0.
 #
 # The input pair and the NMOS latch pair are each drawn as a cross quad: two
-# rows, each holding one finger of both devices mirrored about the cell's
-# centre line, with the device order swapped between the rows. Every row is
-# closed by a shorted dummy (gate, source and drain on vss) at both ends, so
-# the pair is common-centroid and bl and blb see mirror images of one
-# layout. The crossings that the swap needs are made on met1 and li in the
-# gaps between the rows, and each net's wiring mirrors its partner's
-# except for the track it crosses on.
+# rows, each holding the fingers of both devices mirrored about the cell's
+# centre line (one finger each for the input pair, two for the latch pair),
+# with the device order swapped between the rows. Every row is closed by a
+# shorted dummy (gate, source and drain on vss) at both ends, so the pair is
+# common-centroid and bl and blb see mirror images of one layout. The
+# crossings that the swap needs are made on met1 and li in the gaps between
+# the rows, and each net's wiring mirrors its partner's except for the
+# track it crosses on.
 
 import os
 import sys

@@ -157,6 +157,35 @@ def mos(cell, kind, x, y, w, l, fingers=1, metal=True, implant=True, contacts=Tr
     return {"sd": columns, "gates": gates, "box": (x, y, snap(x + length), snap(y + w))}
 
 
+def mos_across(cell, kind, x, y, w, l, metal=True, implant=True):
+    """A single transistor with its gate along x on a vertical diffusion.
+
+    (x, y) is the diffusion's lower left corner and w runs along x. The gate
+    poly ends ENDCAP past both diffusion edges, so a pad can be hung on
+    either end. Returns the y of the lower and upper contact rows, the gate's
+    (y0, y1) and the diffusion box.
+    """
+    height = 2 * END + l
+    rect(cell, DIFF, x, y, x + w, y + height)
+    if implant:
+        layer = NSDM if kind == "n" else PSDM
+        rect(cell, layer, x - IMPLANT, y - IMPLANT, x + w + IMPLANT, y + height + IMPLANT)
+    gate = (snap(y + END), snap(y + END + l))
+    rect(cell, POLY, x - ENDCAP, gate[0], x + w + ENDCAP, gate[1])
+    rows = [snap(y + DIFF_END + CUT / 2), snap(y + height - DIFF_END - CUT / 2)]
+    for yc in rows:
+        xs = cuts(x + 0.06, x + w - 0.06)
+        for cx in xs:
+            rect(cell, LICON, cx, yc - CUT / 2, cx + CUT, yc + CUT / 2)
+        rect(cell, LI, xs[0] - 0.08, yc - CUT / 2, xs[-1] + CUT + 0.08, yc + CUT / 2)
+        if metal:
+            ms = cuts(xs[0] - 0.08, xs[-1] + CUT + 0.08, pitch=0.36)
+            for cx in ms:
+                rect(cell, MCON, cx, yc - CUT / 2, cx + CUT, yc + CUT / 2)
+            rect(cell, MET1, ms[0] - 0.06, yc - CUT / 2 - 0.03, ms[-1] + CUT + 0.06, yc + CUT / 2 + 0.03)
+    return {"rows": rows, "gate": gate, "box": (x, y, snap(x + w), snap(y + height))}
+
+
 def tap(cell, kind, x0, y0, x1, y1, metal=True):
     """A well tap: "p" ties the substrate, "n" an n-well (the caller draws the well)."""
     rect(cell, TAP, x0, y0, x1, y1)
@@ -173,6 +202,39 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
                 rect(cell, MCON, cx, ys, cx + CUT, ys + CUT)
     else:
         licon_column(cell, (x0 + x1) / 2, y0 + 0.06, y1 - 0.06, metal=metal)
+
+
+# ---------------------------------------------------------------- wiring
+def landing(cell, x, y):
+    """Mcon centred at (x, y) with li under it and met1 long along x, for a
+    horizontal met1 run of 0.26 um."""
+    h = CUT / 2
+    rect(cell, MCON, x - h, y - h, x + h, y + h)
+    rect(cell, LI, x - h, y - h, x + h, y + h)
+    rect(cell, MET1, x - 0.145, y - 0.13, x + 0.145, y + 0.13)
+
+
+def strap(cell, x, y0, y1, reach):
+    """Mcons up a contact column between y0 and y1, met1 on to y = reach."""
+    h = CUT / 2
+    for y in cuts(y0, y1, pitch=0.36):
+        rect(cell, MCON, x - h, y, x + h, y + CUT)
+    rect(cell, MET1, x - 0.115, min(y0 - 0.06, reach), x + 0.115, max(y1 + 0.06, reach))
+
+
+def gate_pad(cell, gate, edge, y, metal=False):
+    """Poly from a gate's end at y = edge to a contact pad centred at y."""
+    x0, x1 = gate
+    rect(cell, POLY, x0, edge, x1, y)
+    poly_contact(cell, (x0 + x1) / 2, y, metal=metal)
+
+
+def raise_by(cell, dy):
+    """Move every shape and label of a cell up by dy."""
+    for polygon in cell.polygons:
+        polygon.translate(0, dy)
+    for text in cell.labels:
+        text.origin = (text.origin[0], snap(text.origin[1] + dy))
 
 
 def write(cell, name=None):

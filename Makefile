@@ -2,6 +2,7 @@
 # Makefile  sram16x16 set-up, main job, tests and tables
 # ============================================================================
 
+SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/sram16x16.toml
@@ -27,8 +28,12 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ---------------------------------------------------------------- layout
+LEAVES := rowdec wlsense colio sense ctrl inreg sleepctl assist_ref
+
 layout: deps
 	$(PYTHON) layout/core.py
+	for leaf in $(LEAVES); do $(PYTHON) layout/$$leaf.py || exit 1; done
+	$(PYTHON) layout/macro.py
 
 # The kit's density deck and Magic's antenna check on the drawn cells, which
 # the sign-off DRC leaves out.
@@ -52,14 +57,24 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in turn, with its wall and CPU time and the total
+# The block configurations are short and run side by side, one run each;
+# the macro's models configuration then takes every core.
 signoff: layout
 	@mkdir -p build
 	@echo "signoff: $(JOBS) parallel runs ($(MEM_MB) MB available)"
-	@rm -f build/signoff.times; status=0; \
-	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	    name=$$(basename $$config .toml); \
+	@rm -f build/signoff.times; start=$$(date +%s); status=0; \
+	blocks="$(filter-out $(LIMITS) $(CONFIG),$(CONFIGS))"; \
+	run() { name=$$(basename $$1 .toml); \
 	    /usr/bin/time -f "%e %U %S %M" -o build/signoff.$$name.time \
-	        $(SIGNOFF) run $$config -j $(JOBS) > build/signoff.$$name.log 2>&1; \
+	        $(SIGNOFF) run $$1 -j $$2 > build/signoff.$$name.log 2>&1; }; \
+	running=0; \
+	for config in $$blocks; do \
+	    run $$config 1 & running=$$((running + 1)); \
+	    if [ $$running -ge $(JOBS) ]; then wait -n; running=$$((running - 1)); fi; \
+	done; wait; \
+	run $(CONFIG) $(JOBS); \
+	for config in $$blocks $(CONFIG); do \
+	    name=$$(basename $$config .toml); \
 	    cat build/signoff.$$name.log; \
 	    set -- $$(tail -n 1 build/signoff.$$name.time); wall=$$1; user=$$2; system=$$3; peak=$$4; \
 	    echo "$$name $$wall $$user $$system $$peak" >> build/signoff.times; \
@@ -68,13 +83,15 @@ signoff: layout
 	    tail -n 1 build/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	        { echo "sign-off of $$name did not end in PASS or OPEN"; status=1; }; \
 	done; \
-	awk '{ wall += $$2; cpu += $$3 + $$4; if ($$5 > peak) peak = $$5 } END { printf "sign-off total: %.0f s wall, %.1f CPU-minutes, largest run %.0f MB (%d MB reserved a run)\n", wall, cpu / 60, peak / 1024, $(RUN_MB) }' build/signoff.times; \
+	awk -v wall=$$(( $$(date +%s) - start )) '{ cpu += $$3 + $$4; if ($$5 > peak) peak = $$5 } END { printf "sign-off total: %.0f s wall, %.1f CPU-minutes, largest run %.0f MB (%d MB reserved a run)\n", wall, cpu / 60, peak / 1024, $(RUN_MB) }' build/signoff.times; \
 	exit $$status
 
 # ---------------------------------------------------------------- generated files
-generated:
+generated: layout
 	$(PYTHON) netlist/make_array.py
 	$(PYTHON) -m measure.stimulus
+	$(PYTHON) layout/macro.py --loads
+	mkdir -p lef && cp build/lef/sram16x16.lef lef/sram16x16.lef
 
 tables: deps
 	$(PYTHON) tables/make_tables.py devices

@@ -47,12 +47,12 @@ xsram clk we addr3 addr2 addr1 addr0
 let f = 10e6
 foreach pin clk we a0 d0 sae adis sleep
   foreach other clk we a0 d0 sae adis sleep
-    alter @v$other[acmag] = 0
+    alter v{$other} acmag = 0
   end
-  alter @v$pin[acmag] = 1
+  alter v{$pin} acmag = 1
   ac lin 1 $&f $&f
-  let c = -imag(i(v$pin)) / (2 * pi * f) * 1e15
-  echo "$pin""_ff = $&c[0]"
+  let cap = -imag(i(v{$pin})) / (2 * pi * const.f) * 1e15
+  echo "{$pin}_ff = $&cap"
   destroy all
 end
 .endc

@@ -1035,9 +1035,6 @@ def rewrite_tail(path, section, subckt):
     open(path, "w").write(f"{head}{body}\n\n.ends {subckt}\n")
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 # ---------------------------------------------------------------- loads from an extraction
 def net_capacitance(path):
@@ -1084,3 +1081,7 @@ def extracted_loads(folder):
         for port, net in zip(ports, nets):
             own[net] = own.get(net, 0.0) - totals.get(port, 0.0)
     return own
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -90,7 +90,9 @@ signoff: layout
 generated: layout
 	$(PYTHON) netlist/make_array.py
 	$(PYTHON) -m measure.stimulus
-	$(PYTHON) layout/macro.py --loads
+	for cell in $(LEAVES) core16x16; do $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
+	$(SIGNOFF) extract signoff/macro.toml sram16x16
+	$(PYTHON) layout/macro.py --extracted
 	mkdir -p lef && cp build/lef/sram16x16.lef lef/sram16x16.lef
 
 tables: deps

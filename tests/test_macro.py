@@ -140,11 +140,41 @@ def test_lef_gives_the_size_and_every_pin(macro, built, tmp_path):
 def test_committed_netlists_match_the_drawn_macro(macro, built):
     assembly, cell = built
     assert (ROOT / "netlist/sram16x16_cells.spice").read_text() == macro.lvs_netlist()
-    loads = assembly.loads(cell)
+    squares = macro.strap_squares(assembly)
     for path, subckt, nets in macro.tail_targets(assembly):
         text = Path(path).read_text()
-        section = "\n".join(macro.loads_section(assembly, loads, nets))
-        assert section in text, path
+        tail = text[text.index(macro.LOADS_TITLE):]
+        for part in ("core", "ref", "per"):
+            assert f"{{{squares[part]:.1f}*sw_sky130_fd_pr__res_generic_m3_rs}}" in tail, (path, part)
+        loaded = {line.split()[1] for line in tail.splitlines() if line.startswith("cw_")}
+        assert set(nets) <= loaded, path
+
+
+def test_extracted_loads_take_the_leaves_share_off(macro, tmp_path):
+    folder = tmp_path
+    (folder / "sram16x16.spice").write_text(
+        ".subckt sram16x16 a b\nC0 a vss 10f\nC1 a b 2e-15\nC2 b vss 1f\n.ends\n")
+    leaf = ".subckt {cell} {ports}\nC0 {first} vss 3f\n.ends\n"
+    lines = [line.split() for line in macro.lvs_netlist().replace("\n+ ", " ").splitlines()]
+    for words in lines:
+        if words and words[0].startswith("x"):
+            ports = " ".join(f"p{i}" for i in range(len(words) - 2))
+            (folder / f"{words[-1]}.spice").write_text(leaf.format(cell=words[-1], ports=ports, first="p0"))
+    loads = macro.extracted_loads(str(folder))
+    assert loads["b"] == pytest.approx(3.0)
+    first_nets = {words[1] for words in lines if words and words[0].startswith("x")}
+    assert "a" not in first_nets
+    assert loads["a"] == pytest.approx(12.0)
+    assert loads["sleep"] == pytest.approx(-3.0)
+    assert loads["bl0"] == pytest.approx(-9.0)
+
+
+def test_extracted_loads_refuse_a_garbled_capacitor(macro, tmp_path):
+    (tmp_path / "sram16x16.spice").write_text(".subckt sram16x16 a\nC0 a vss ten\n.ends\n")
+    with pytest.raises(SystemExit):
+        macro.net_capacitance(str(tmp_path / "sram16x16.spice"))
+    with pytest.raises(SystemExit):
+        macro.net_capacitance(str(tmp_path / "missing.spice"))
 
 
 def test_core_strap_is_longer_than_the_periphery_strap(macro, built):

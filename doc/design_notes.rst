@@ -699,3 +699,97 @@ to every printed digit (``far_corner`` at tt and ``slice_far`` at
 ss_cold, each run both ways). The whole sign-off then took 155.7
 CPU-minutes and 1411 s on 8 cores. The largest run held 2.48 GB, so 2.72 GB
 is reserved a run and eight runs share the machine.
+
+51. Wire estimates that the drawn periphery did not meet
+=========================================================
+
+Drawing the periphery showed how far the schematics' wire estimates were
+from the drawn wires. The input register's clock net carries 149 fF where
+15 fF was assumed, the sense amplifier's latch nodes 6.7 fF where 0.5 fF
+was assumed, a timing-chain node of the control block 0.8 fF on a minimum
+inverter (59 ps a stage at ss_cold against 42 ps), and the top level's
+``wl_ok`` line from the detector on the east edge back to the control
+block 32 fF where 8 fF was assumed. Each leaf's own row held on its
+extracted layout except the register's clock-to-output time (0.867 ns at
+ss_cold against 0.5 ns), but the read path of the whole macro slipped:
+``far_corner`` at ss_cold on the extracted leaves (first cut, before the
+retune below) put the far wordline at 2.21 ns after ``clk`` against 1.51
+ns, ``wl_ok`` 0.58 ns behind the external ``sae`` and the access at 3.88
+ns, so the interlock and sense-enable-lag rows failed. The estimates are
+gone from the schematics, each drawn leaf is simulated from its extraction
+and the top level's loads come from the extraction of the whole macro.
+
+52. A tap time-constant row that the extraction missed by 0.4 %
+================================================================
+
+The drawn tap ladder was first given a row on its time constant, at most
+260 ns, five of which make the trim sequencer's 1.3 us wait. The extracted
+ladder gave 261.1 ns at ss_cold, because the decoupling's gate fringe and
+35 fF of wiring on ``vtap`` are seen only by the extraction. The row was
+not widened. The ladder's configuration now holds the requirement that the
+wait stands for, the tap within 2 mV of its code 1.3 us after a step
+(``unit_assist_ref.tap_step_mv``), which the extracted ladder meets with
+0.60 mV at ss_cold (``signoff run signoff/assist_ref.toml``). The time
+constant is still printed by its own bench.
+
+53. Schematic slips that a drawn block no longer simulates
+============================================================
+
+Two planted faults changed a schematic only: a copy slip in the detector's
+row 14 input and a decimal slip in the length of row 15's wordline driver.
+With every leaf drawn, the macro's benches simulate the extracted layout,
+so a slip in a schematic alone no longer reaches a simulation; it makes the
+schematic disagree with the layout. Both faults now sit in their leaf's own
+configuration and are caught by its LVS, and a new fault, the sense
+amplifier's bitline pins labelled the wrong way round in the layout,
+fails the LVS of ``sense``.
+
+54. Nets merged where two drops met
+===================================
+
+Three shorts of the first drawn leaves came from met2 drops of different
+nets that met between their tracks: ``addr_q1`` with ``addr_n0`` in the row
+decoder's predecoder channel, ``ck`` with ``win`` in the control block, and
+the register's clock with ``vss`` where the clock buffer's last PMOS finger
+lay outside its n-well and Magic read it as a substrate tap. DRC saw none
+of them, because the shapes merged; LVS did. The decoder and control
+scripts now refuse any pair of drops that would meet, and the register's
+well and rails end past its last column.
+
+55. Systematic offset from unequal latch wiring
+================================================
+
+The first drawn sense amplifier showed -4.6 mV of offset with no mismatch
+(``sense_offset`` at ss_cold on a scratch copy of ``signoff/sense.toml``),
+because ``la`` and ``lb`` were wired unequally; the offset moves about
+25 mV per femtofarad of imbalance on those nodes. Reordering the hop tracks
+(``ia``, ``la``, ``lb``, ``ib``) and mirroring a ``vss`` strap down to the
+lower latch row brought it within 1.1 mV at tt, ss_cold and ff_hot.
+
+56. Via pads that could not stand at the pin pitch
+===================================================
+
+The top level lands its met3 and met4 on the leaves' met2 pins, which sit
+0.43 to 0.46 um apart. A lone met3 pad must have 0.24 um2 (m3.6), so it is
+0.38 x 0.64 um, and two such pads on neighbouring pins clash unless their
+landings are at least 1.0 um apart in height. Close pins now drop to
+landing levels 1.0 um apart, or jog sideways below the leaf, and where a
+short segment joins two pads of one net the gap between them is filled, to
+avoid the notch narrower than the spacing that KLayout flagged. The
+assembly script checks its own wires and pads for spacing before it
+writes the GDS, and picks each landing from a short fixed list of offsets.
+
+57. Wire loads computed from the drawing against the extraction
+================================================================
+
+The top level's wire loads were first computed from the drawn shapes: area
+over the metal below and perimeter to substrate at Magic's rules. Magic's
+extraction of the whole macro, less what the leaves' own extractions hold,
+gave 1.5 to 4 times as much on the long lines (``sae_i`` 19.5 against 4.7
+fF, ``wl_ok`` 31.6 against 21.2 fF, ``addr0`` 25.9 against 11.0 fF),
+mostly the sidewall coupling of parallel tracks that the computation
+leaves out. One ``far_corner`` run at ss_cold with each set, on the same
+leaves, gave an access of 3.883 and 3.974 ns, an interlock slack of -0.585
+and -0.648 ns and a ``sae`` lag of 0.953 and 1.026 ns, in the same CPU time.
+The extracted loads are used: they include the coupling and are the more
+pessimistic.

@@ -12,13 +12,14 @@ LAYER_PROPERTIES = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "te
 
 # drawn layers shown; implants and labels are left out for legibility
 SHOWN = {"64/20", "65/20", "65/44", "66/20", "66/44", "67/20", "67/44",
-         "68/20", "68/44", "69/20", "69/44", "70/20"}
+         "68/20", "68/44", "69/20", "69/44", "70/20", "70/44", "71/20"}
 
 VIEWS = [
     ("build/gds/bitcell.gds", "doc/layout_bitcell.png", 800, 400),
     ("build/gds/array16x16.gds", "doc/layout_array.png", 1000, 480),
     ("build/gds/colhead.gds", "doc/layout_colhead.png", 600, 860),
     ("build/gds/core16x16.gds", "doc/layout_core.png", 1100, 620),
+    ("build/gds/sram16x16.gds", "doc/layout_macro.png", 1200, 840),
 ]
 
 

@@ -8,8 +8,11 @@
 
 * The register clock is the true phase. The slave starts to open as clk
 * rises, and the master is fully shut one stage later when ckn falls.
+* The ckn fall lets the slave's pass PMOS help and cuts its keeper, so it
+* is on the clock to output. Drawn, ckn carries about 6 fF of wire besides
+* its four gates, so the NMOS is 0.84 um.
 xcknp    ckn      clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xcknn    ckn      clk      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xcknn    ckn      clk      vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * input inverter
 * The pin sees gates only, so an input held high while vddp is off drives no
@@ -64,42 +67,47 @@ xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 
 + din_q8 din_q7 din_q6 din_q5 din_q4 din_q3 din_q2 din_q1 din_q0 vdd vss
 
 * local clock buffer
-* The pin sees one 3x NAND2 with slp_n, which blocks the clock from the
-* sleep rise. The 12x stage drives 21 flip-flops of about 4.4 fF each and
-* the wire along the register. Its PMOS is off at rest, so it is 0.2 um
-* long and 16 um wide, which keeps the 0.15 um drive at ss_cold, and the
-* first stage's NMOS pair is widened for the larger gate. clk sits next to
-* the output. The slp_n PMOS only holds clkb high in sleep, so it is small
-* and 0.25 um long.
-xcb1p    clkb     clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+* The pin sees one NAND2 with slp_n, which blocks the clock from the sleep
+* rise. Each row of seven flip-flops has its own 12x stage, because a drawn
+* row carries about 52 fF of wire besides its seven flip-flops, and one
+* stage for all three took 0.24 ns at ss_cold. The stages' PMOS are off at
+* rest, so they are 0.2 um long (about 15 nA for the three at ff_hot). The
+* NAND2 drives all three stages and the clkb wire up to them, so its clk
+* PMOS and its series pair are about twice the former size. The slp_n PMOS
+* only holds clkb high in sleep, so it is small and 0.25 um long.
+xcb1p    clkb     clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xcb1s    clkb     slp_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xcb1n    clkb     clk      cb_1     vss  sky130_fd_pr__nfet_01v8 w=4.2   l=0.15 ad=1.218  as=0.63   pd=8.98  ps=8.7
-xcb1g    cb_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=4.2   l=0.15 ad=0.63   as=1.218  pd=8.7   ps=8.98
-xcb2p    clki     clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=16.0  l=0.2  ad=4.64   as=4.64   pd=32.58 ps=32.58
-xcb2n    clki     clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xcb1n    clkb     clk      cb_1     vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=2.1924 as=1.134  pd=15.7  ps=15.12
+xcb1g    cb_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=1.134  as=2.1924 pd=15.12 ps=15.7
+xcb2p    clki0    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=16.0  l=0.2  ad=4.64   as=4.64   pd=32.58 ps=32.58
+xcb2n    clki0    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xcb3p    clki1    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=16.0  l=0.2  ad=4.64   as=4.64   pd=32.58 ps=32.58
+xcb3n    clki1    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xcb4p    clki2    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=16.0  l=0.2  ad=4.64   as=4.64   pd=32.58 ps=32.58
+xcb4n    clki2    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 
 * write enable and address
-xwe      we       clki   we_q     vdd vss dff
-xaddr3   addr3    clki   addr_q3  vdd vss dff
-xaddr2   addr2    clki   addr_q2  vdd vss dff
-xaddr1   addr1    clki   addr_q1  vdd vss dff
-xaddr0   addr0    clki   addr_q0  vdd vss dff
+xwe      we       clki2  we_q     vdd vss dff
+xaddr3   addr3    clki2  addr_q3  vdd vss dff
+xaddr2   addr2    clki2  addr_q2  vdd vss dff
+xaddr1   addr1    clki2  addr_q1  vdd vss dff
+xaddr0   addr0    clki2  addr_q0  vdd vss dff
 
 * data
-xdin15   din15    clki   din_q15  vdd vss dff
-xdin14   din14    clki   din_q14  vdd vss dff
-xdin13   din13    clki   din_q13  vdd vss dff
-xdin12   din12    clki   din_q12  vdd vss dff
-xdin11   din11    clki   din_q11  vdd vss dff
-xdin10   din10    clki   din_q10  vdd vss dff
-xdin9    din9     clki   din_q9   vdd vss dff
-xdin8    din8     clki   din_q8   vdd vss dff
-xdin7    din7     clki   din_q7   vdd vss dff
-xdin6    din6     clki   din_q6   vdd vss dff
-xdin5    din5     clki   din_q5   vdd vss dff
-xdin4    din4     clki   din_q4   vdd vss dff
-xdin3    din3     clki   din_q3   vdd vss dff
-xdin2    din2     clki   din_q2   vdd vss dff
-xdin1    din1     clki   din_q1   vdd vss dff
-xdin0    din0     clki   din_q0   vdd vss dff
+xdin15   din15    clki2  din_q15  vdd vss dff
+xdin14   din14    clki2  din_q14  vdd vss dff
+xdin13   din13    clki1  din_q13  vdd vss dff
+xdin12   din12    clki1  din_q12  vdd vss dff
+xdin11   din11    clki1  din_q11  vdd vss dff
+xdin10   din10    clki1  din_q10  vdd vss dff
+xdin9    din9     clki1  din_q9   vdd vss dff
+xdin8    din8     clki1  din_q8   vdd vss dff
+xdin7    din7     clki1  din_q7   vdd vss dff
+xdin6    din6     clki0  din_q6   vdd vss dff
+xdin5    din5     clki0  din_q5   vdd vss dff
+xdin4    din4     clki0  din_q4   vdd vss dff
+xdin3    din3     clki0  din_q3   vdd vss dff
+xdin2    din2     clki0  din_q2   vdd vss dff
+xdin1    din1     clki0  din_q1   vdd vss dff
+xdin0    din0     clki0  din_q0   vdd vss dff
 .ends inreg

@@ -58,7 +58,8 @@ def dff():
 
     # master: mb inverter, clocked feedback, transmission gate, d and ckn inverters
     chain("n", 0, 0.63, 0.15, ["mb", "m", "vss"])
-    chain("n", 2, 0.42, 0.15, ["vss", "mb", "mfn", "clk", "m", "ckn", "dn", "d", "vss", "clk", "ckn"])
+    chain("n", 2, 0.42, 0.15, ["vss", "mb", "mfn", "clk", "m", "ckn", "dn", "d", "vss"])
+    chain("n", 10, 0.84, 0.15, ["vss", "clk", "ckn"])
     chain("p", 0, 1.26, 0.2, ["mb", "m", "vdd"])
     chain("p", 2, 0.42, 0.15, ["vdd", "mb", "mfp", "ckn", "m"])
     chain("p", 6, 0.42, 0.15, ["m", "clk", "dn"])
@@ -95,28 +96,33 @@ def dff():
 
 
 # ---------------------------------------------------------------- clock buffer
-def clock_buffer(cell):
-    """NAND2 of clk and slp_n, then the 12x driver, west of the register."""
-    rows = Rows(cell, 1.4, 0.0, BUFFER_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
-    rows.pin_bottom("clk", 0)
-    rows.pin_bottom("slp_n", 1)
+DRIVER = 29            # first column of each row's 12x stage
+RISER = 1.4            # clkb up to the upper rows' stages
 
-    # NAND2: the 4.2 um series pair as four fingers of 1.05 um each, with
-    # the p pair over the first two fingers
-    column = 3
-    rows.device("p", column + 2, 2.52, 0.15, ["vdd", "clk", "clkb"])
-    rows.device("p", column + 4, 0.42, 0.25, ["clkb", "slp_n", "vdd"])
-    column = rows.device("n", column, 1.05, 0.15,
-                         ["vss", "slp_n", "cb_1", "clk", "clkb", "clk", "cb_1", "slp_n", "vss",
-                          "slp_n", "cb_1", "clk", "clkb", "clk", "cb_1", "slp_n", "vss"])
 
-    # driver: 16 um p as five fingers of 3.2 um, 5.04 um n as four of 1.26 um
-    rows.device("p", column, 3.2, 0.2,
+def clock_buffer(cell, y, nand):
+    """A row's 12x stage west of its flip-flops, after the NAND2 of clk and
+    slp_n in the bottom row."""
+    rows = Rows(cell, 1.4, y, BUFFER_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
+    if nand:
+        rows.pin_bottom("clk", 0)
+        rows.pin_bottom("slp_n", 1)
+
+        # NAND2: each 7.56 um of the series pair as six fingers of 1.26 um,
+        # the 5.04 um clk PMOS as two fingers
+        rows.device("p", 5, 2.52, 0.15, ["vdd", "clk", "clkb", "clk", "vdd"])
+        rows.device("p", 9, 0.42, 0.25, ["vdd", "slp_n", "clkb"])
+        rows.device("n", 3, 1.26, 0.15,
+                    ["vss", "slp_n", "cb_1", "clk", "clkb", "clk", "cb_1", "slp_n"] * 3 + ["vss"])
+
+    # 12x stage: 16 um p as five fingers of 3.2 um, 5.04 um n as four of 1.26 um
+    rows.device("p", DRIVER, 3.2, 0.2,
                 ["vdd", "clkb", "clki", "clkb", "vdd", "clkb", "clki", "clkb", "vdd",
                  "clkb", "clki"])
-    column = rows.device("n", column, 1.26, 0.15,
-                         ["vss", "clkb", "clki", "clkb", "vss", "clkb", "clki", "clkb", "vss"])
-    return rows, column
+    rows.device("n", DRIVER, 1.26, 0.15,
+                ["vss", "clkb", "clki", "clkb", "vss", "clkb", "clki", "clkb", "vss"])
+    rows.extend("clkb", RISER - 0.13)
+    return rows
 
 
 # ---------------------------------------------------------------- register
@@ -125,7 +131,8 @@ def clock_buffer(cell):
 # column on its west side, the d of the upper two rows of the east column
 # on its east side, so that no two lines cross where they turn in the gaps
 # between rows. The clock runs on each flip-flop's clk_lo and hops the
-# corridors in met1; a met2 spine west of the first column feeds the rows.
+# corridors in met1. Each row has its own clock stage west of the first
+# column, and clkb rises to the upper two on a met2 line at the west edge.
 ROWS = 3
 COLUMNS = 7
 GAP = 0.60             # between a row's n-well and the next row's p tap
@@ -162,17 +169,18 @@ def main():
     pitch_y = snap(height + GAP)
     top = snap(ROWS * pitch_y - GAP)
     cell = gdstk.Cell("inreg")
-    rows, column = clock_buffer(cell)
+    buffers = [clock_buffer(cell, row * pitch_y, row == 0) for row in range(ROWS)]
     clock_y = flop_rows.track["clk_lo"]
     x_d, x_q = flop_rows.x(D_COLUMN), flop_rows.x(Q_COLUMN)
 
-    # west corridor: clock spine, then the d lanes of the first column
-    spine = snap(rows.right() + 0.5)
+    # west corridor: the row clocks' hops, then the d lanes of the first column
+    spine = snap(max(rows.right() for rows in buffers) + 0.5)
     first = snap(spine + CORRIDOR - LANES[("d", 2)] + 0.5)
     pitch_x = snap(width + CORRIDOR)
     east = snap(first + COLUMNS * pitch_x - CORRIDOR + LANES[("q", 0)] + 0.6)
-    rows.extend("clki", spine)
-    vertical(cell, spine, clock_y - 0.13, (ROWS - 1) * pitch_y + clock_y + 0.13)
+    for rows in buffers:
+        rows.extend("clki", spine)
+    vertical(cell, RISER, buffers[0].track["clkb"] - 0.15, buffers[-1].track["clkb"] + 0.15)
 
     for row in range(ROWS):
         y = row * pitch_y
@@ -218,7 +226,8 @@ def main():
                          (STRAPS[1], 0.32, (ROWS - 1) * pitch_y + 0.32)):
         vertical(cell, x, low - 0.16, high + 0.16)
 
-    rows.finish(rows.right())
+    for rows in buffers:
+        rows.finish(rows.right())
     pin(cell, "vss", MET1, 0.0, 0.0, east, 0.64)
     pin(cell, "vdd", MET1, 0.0, flop_rows.vdd_y - 0.32, east, flop_rows.vdd_y + 0.32)
     write(cell)

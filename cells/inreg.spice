@@ -35,17 +35,18 @@ xmfn1    mfn      mb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 
 
 * master output
 * A third inversion restores the polarity that the input inverter takes
-* away. It sits on the setup path, so the slave and the clock to output are
-* as before. Its PMOS is off while d is high, so it is 0.18 um long and
-* wider to keep the drive into the slave.
-xmop     mo       mb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.31  l=0.18 ad=0.6699 as=0.6699 pd=5.2   ps=5.2
-xmon     mo       mb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* away. It drives the slave node through the transmission gate, which
+* carries about 5 fF of wire as drawn, so both are half as wide again as
+* the schematic alone needs. Its PMOS is off while d is high, so it is
+* 0.18 um long and wider to keep the drive into the slave.
+xmop     mo       mb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.36  l=0.18 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
+xmon     mo       mb       vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 
 * slave, transparent while clk is high
 * The pass PMOS is off at rest whenever d differs from q, so it is 0.18 um
 * long and wider. The keeper PMOS only hold s between edges and are 0.25 um.
-xtsn     mo       clk      s        vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xtsp     mo       ckn      s        vdd  sky130_fd_pr__pfet_01v8 w=1.12  l=0.18 ad=0.3248 as=0.3248 pd=2.82  ps=2.82
+xtsn     mo       clk      s        vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xtsp     mo       ckn      s        vdd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xsip     sb       s        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xsin     sb       s        vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xsfp1    sfp      sb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.25 ad=0.063  as=0.1218 pd=1.14  ps=1.42
@@ -68,23 +69,24 @@ xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 
 
 * local clock buffer
 * The pin sees one NAND2 with slp_n, which blocks the clock from the sleep
-* rise. Each row of seven flip-flops has its own 12x stage, because a drawn
+* rise. Each row of seven flip-flops has its own 16x stage, because a drawn
 * row carries about 52 fF of wire besides its seven flip-flops, and one
 * stage for all three took 0.24 ns at ss_cold. The stages' PMOS are off at
-* rest, so they are 0.2 um long (about 15 nA for the three at ff_hot). The
-* NAND2 drives all three stages and the clkb wire up to them, so its clk
-* PMOS and its series pair are about twice the former size. The slp_n PMOS
-* only holds clkb high in sleep, so it is small and 0.25 um long.
-xcb1p    clkb     clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+* rest, so they are 0.2 um long (about 25 nA for the three at ff_hot). The
+* NAND2 drives all three stages and the clkb wire up to them, and its
+* series pair sets the clkb fall, so the pair is 15 um. The clk PMOS only
+* times the clock fall. The slp_n PMOS only holds clkb high in sleep, so it
+* is small and 0.25 um long.
+xcb1p    clkb     clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=4.86  l=0.15 ad=1.4094 as=1.4094 pd=10.3  ps=10.3
 xcb1s    clkb     slp_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xcb1n    clkb     clk      cb_1     vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=2.1924 as=1.134  pd=15.7  ps=15.12
-xcb1g    cb_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=1.134  as=2.1924 pd=15.12 ps=15.7
-xcb2p    clki0    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=16.0  l=0.2  ad=4.64   as=4.64   pd=32.58 ps=32.58
-xcb2n    clki0    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xcb3p    clki1    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=16.0  l=0.2  ad=4.64   as=4.64   pd=32.58 ps=32.58
-xcb3n    clki1    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xcb4p    clki2    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=16.0  l=0.2  ad=4.64   as=4.64   pd=32.58 ps=32.58
-xcb4n    clki2    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xcb1n    clkb     clk      cb_1     vss  sky130_fd_pr__nfet_01v8 w=15.0  l=0.15 ad=4.35   as=2.25   pd=30.58 ps=30.3
+xcb1g    cb_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=15.0  l=0.15 ad=2.25   as=4.35   pd=30.3  ps=30.58
+xcb2p    clki0    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=26.88 l=0.2  ad=7.7952 as=7.7952 pd=54.3  ps=54.3
+xcb2n    clki0    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=2.1924 as=2.1924 pd=15.7  ps=15.7
+xcb3p    clki1    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=26.88 l=0.2  ad=7.7952 as=7.7952 pd=54.3  ps=54.3
+xcb3n    clki1    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=2.1924 as=2.1924 pd=15.7  ps=15.7
+xcb4p    clki2    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=26.88 l=0.2  ad=7.7952 as=7.7952 pd=54.3  ps=54.3
+xcb4n    clki2    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=2.1924 as=2.1924 pd=15.7  ps=15.7
 
 * write enable and address
 xwe      we       clki2  we_q     vdd vss dff

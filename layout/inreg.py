@@ -20,7 +20,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import MET1, MET2, Rows, pin, rect, snap, via1, write  # noqa: E402
+from draw import IMPLANT, MET1, MET2, NSDM, PSDM, Rows, pin, rect, snap, via1, write  # noqa: E402
 
 # d, dn, mo and q have all their terminals on one column each and need no
 # track. clk_lo lies at the bottom beside the n gates it serves and clk_hi
@@ -67,11 +67,11 @@ def dff():
 
     # slave: q and mo inverters, transmission gate, clocked feedback, sb inverter
     chain("n", SLAVE, 1.26, 0.15, ["q", "s", "vss"])
-    chain("n", SLAVE + 2, 0.84, 0.15, ["vss", "mb", "mo", "clk", "s"])
+    chain("n", SLAVE + 2, 1.26, 0.15, ["vss", "mb", "mo", "clk", "s"])
     chain("n", SLAVE + 6, 0.42, 0.15, ["s", "ckn", "sfn", "sb", "vss", "s", "sb"])
     chain("p", SLAVE, 3.36, 0.2, ["q", "s", "vdd"])
-    chain("p", SLAVE + 2, 2.31, 0.18, ["vdd", "mb", "mo"])
-    chain("p", SLAVE + 4, 1.12, 0.18, ["mo", "ckn", "s"])
+    chain("p", SLAVE + 2, 3.36, 0.18, ["vdd", "mb", "mo"])
+    chain("p", SLAVE + 4, 1.68, 0.18, ["mo", "ckn", "s"])
     chain("p", SLAVE + 6, 0.42, [0.15, 0.25], ["s", "clk", "sfp", "sb", "vdd"])
     chain("p", SLAVE + 10, 0.42, 0.25, ["vdd", "s", "sb"])
 
@@ -96,32 +96,33 @@ def dff():
 
 
 # ---------------------------------------------------------------- clock buffer
-DRIVER = 29            # first column of each row's 12x stage
-RISER = 1.4            # clkb up to the upper rows' stages
+# The NAND2 gets a row of its own with a 3.0 um n row and a short p row, so
+# that its 15 um series pair fits in 20 columns. Its rails match the
+# flip-flops'. Each row's 12x stage sits east of it on the usual heights,
+# and clkb reaches the bottom stage by a jog and the upper two by a riser.
+NAND_N = 3.0
+RISER = 1.4
 
 
-def clock_buffer(cell, y, nand):
-    """A row's 12x stage west of its flip-flops, after the NAND2 of clk and
-    slp_n in the bottom row."""
-    rows = Rows(cell, 1.4, y, BUFFER_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
-    if nand:
-        rows.pin_bottom("clk", 0)
-        rows.pin_bottom("slp_n", 1)
-
-        # NAND2: each 7.56 um of the series pair as six fingers of 1.26 um,
-        # the 5.04 um clk PMOS as two fingers
-        rows.device("p", 5, 2.52, 0.15, ["vdd", "clk", "clkb", "clk", "vdd"])
-        rows.device("p", 9, 0.42, 0.25, ["vdd", "slp_n", "clkb"])
-        rows.device("n", 3, 1.26, 0.15,
-                    ["vss", "slp_n", "cb_1", "clk", "clkb", "clk", "cb_1", "slp_n"] * 3 + ["vss"])
-
-    # 12x stage: 16 um p as five fingers of 3.2 um, 5.04 um n as four of 1.26 um
-    rows.device("p", DRIVER, 3.2, 0.2,
-                ["vdd", "clkb", "clki", "clkb", "vdd", "clkb", "clki", "clkb", "vdd",
-                 "clkb", "clki"])
-    rows.device("n", DRIVER, 1.26, 0.15,
-                ["vss", "clkb", "clki", "clkb", "vss", "clkb", "clki", "clkb", "vss"])
+def nand(cell):
+    rows = Rows(cell, 1.4, 0.0, BUFFER_NETS, n_height=NAND_N, p_height=N_HEIGHT + P_HEIGHT - NAND_N)
+    rows.pin_bottom("clk", 0)
+    rows.pin_bottom("slp_n", 1)
+    rows.device("p", 5, 1.62, 0.15, ["vdd", "clk", "clkb", "clk", "vdd"])
+    rows.device("p", 9, 0.42, 0.25, ["vdd", "slp_n", "clkb"])
+    rows.device("p", 15, 1.62, 0.15, ["clkb", "clk", "vdd"])
+    pair = ["vss", "slp_n", "cb_1", "clk", "clkb", "clk", "cb_1", "slp_n"]
+    rows.device("n", 3, NAND_N, 0.15, pair * 2 + pair[:5])
     rows.extend("clkb", RISER - 0.13)
+    return rows
+
+
+def driver(cell, x, y, west):
+    """A row's 12x stage: 26.88 um p as eight fingers, 7.56 um n as six."""
+    rows = Rows(cell, x, y, BUFFER_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
+    rows.device("p", 0, 3.36, 0.2, ["vdd", "clkb", "clki", "clkb"] * 4 + ["vdd"])
+    rows.device("n", 0, 1.26, 0.15, ["vss", "clkb", "clki", "clkb"] * 3 + ["vss"])
+    rows.extend("clkb", west - 0.13)
     return rows
 
 
@@ -169,7 +170,11 @@ def main():
     pitch_y = snap(height + GAP)
     top = snap(ROWS * pitch_y - GAP)
     cell = gdstk.Cell("inreg")
-    buffers = [clock_buffer(cell, row * pitch_y, row == 0) for row in range(ROWS)]
+    gate = nand(cell)
+    gate_x = gate.right()
+    gate.extend("clkb", gate_x + 0.13)
+    buffers = [driver(cell, gate_x, row * pitch_y, gate_x if row == 0 else RISER) for row in range(ROWS)]
+    vertical(cell, gate_x, buffers[0].track["clkb"] - 0.15, gate.track["clkb"] + 0.15)
     clock_y = flop_rows.track["clk_lo"]
     x_d, x_q = flop_rows.x(D_COLUMN), flop_rows.x(Q_COLUMN)
 
@@ -180,7 +185,7 @@ def main():
     east = snap(first + COLUMNS * pitch_x - CORRIDOR + LANES[("q", 0)] + 0.6)
     for rows in buffers:
         rows.extend("clki", spine)
-    vertical(cell, RISER, buffers[0].track["clkb"] - 0.15, buffers[-1].track["clkb"] + 0.15)
+    vertical(cell, RISER, gate.track["clkb"] - 0.15, buffers[-1].track["clkb"] + 0.15)
 
     for row in range(ROWS):
         y = row * pitch_y
@@ -226,6 +231,11 @@ def main():
                          (STRAPS[1], 0.32, (ROWS - 1) * pitch_y + 0.32)):
         vertical(cell, x, low - 0.16, high + 0.16)
 
+    gate.finish(gate_x)
+
+    # tap implants joined where the NAND2's row meets the bottom stage
+    rect(cell, PSDM, gate_x - 0.3, 0.125 - IMPLANT, gate_x + 0.3, 0.535 + IMPLANT)
+    rect(cell, NSDM, gate_x - 0.3, gate.tap_y - IMPLANT, gate_x + 0.3, gate.tap_y + 0.41 + IMPLANT)
     for rows in buffers:
         rows.finish(rows.right())
     pin(cell, "vss", MET1, 0.0, 0.0, east, 0.64)

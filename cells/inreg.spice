@@ -10,24 +10,26 @@
 * rises, and the master is fully shut one stage later when ckn falls.
 * The ckn fall lets the slave's pass PMOS help and cuts its keeper, so it
 * is on the clock to output. Drawn, ckn carries about 6 fF of wire besides
-* its four gates, so the NMOS is 0.84 um.
+* its four gates, so the NMOS is 1.26 um.
 xcknp    ckn      clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xcknn    ckn      clk      vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xcknn    ckn      clk      vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 
 * input inverter
 * The pin sees gates only, so an input held high while vddp is off drives no
 * junction of the gated well. The PMOS is off while d is high and times only
-* the setup of a falling d, so it is 0.2 um long.
-xdip     dn       d        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.2  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* the setup of a falling d, so it is 0.2 um long. It is 1.26 um wide because
+* the row clock stages shut the master about 0.12 ns sooner after clk.
+xdip     dn       d        vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.2  ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xdin     dn       d        vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * master, transparent while clk is low
 * xmip is off while the master holds a 1 and sits on the setup path alone,
-* so it is 0.2 um long.
+* so it is 0.2 um long. xmin pulls mb down through the master output's
+* gates before ckn shuts the master, so it is 1.26 um.
 xtmn     dn       ckn      m        vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xtmp     dn       clk      m        vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xmip     mb       m        vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26  l=0.2  ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xmin     mb       m        vss      vss  sky130_fd_pr__nfet_01v8 w=0.63  l=0.15 ad=0.1827 as=0.1827 pd=1.84  ps=1.84
+xmin     mb       m        vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xmfp1    mfp      mb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.063  as=0.1218 pd=1.14  ps=1.42
 xmfp2    m        ckn      mfp      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.063  pd=1.42  ps=1.14
 xmfn2    m        clk      mfn      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.063  pd=1.42  ps=1.14
@@ -56,9 +58,10 @@ xsfn1    sfn      sb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 
 
 * output, 3x for 15 fF of column wire, straight off the slave node
 * The PMOS is off whenever q is 0. At 0.2 um it leaks about 1 nA at ff_hot,
-* and 3.36 um keeps the q rise behind the q fall at every corner.
+* and 3.36 um keeps the q rise behind the q fall at every corner. The q fall
+* is the slower edge as drawn, so the NMOS is 1.68 um.
 xqp      q        s        vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.36  l=0.2  ad=0.9744 as=0.9744 pd=7.3   ps=7.3
-xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 .ends dff
 
 * ---------------------------------------------------------------- register

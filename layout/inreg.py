@@ -27,7 +27,7 @@ from draw import IMPLANT, MET1, MET2, NSDM, PSDM, Rows, pin, rect, snap, via1, w
 # at the top beside the p gates, with ckn between them.
 DFF_NETS = ["clk_lo", "m", "mb", "ckn", "s", "sb", "clk_hi"]
 DFF_JOINED = ["d", "dn", "mo", "q"]
-N_HEIGHT = 1.26
+N_HEIGHT = 1.68
 P_HEIGHT = 3.36
 REGISTER = ["we", "addr3", "addr2", "addr1", "addr0"] + [f"din{bit}" for bit in range(15, -1, -1)]
 
@@ -57,16 +57,17 @@ def dff():
         rows.device(kind, column, w, l, gate_nets(nets, kind))
 
     # master: mb inverter, clocked feedback, transmission gate, d and ckn inverters
-    chain("n", 0, 0.63, 0.15, ["mb", "m", "vss"])
+    chain("n", 0, 1.26, 0.15, ["mb", "m", "vss"])
     chain("n", 2, 0.42, 0.15, ["vss", "mb", "mfn", "clk", "m", "ckn", "dn", "d", "vss"])
-    chain("n", 10, 0.84, 0.15, ["vss", "clk", "ckn"])
+    chain("n", 10, 1.26, 0.15, ["vss", "clk", "ckn"])
     chain("p", 0, 1.26, 0.2, ["mb", "m", "vdd"])
     chain("p", 2, 0.42, 0.15, ["vdd", "mb", "mfp", "ckn", "m"])
     chain("p", 6, 0.42, 0.15, ["m", "clk", "dn"])
-    chain("p", 8, 0.84, [0.2, 0.15], ["dn", "d", "vdd", "clk", "ckn"])
+    chain("p", 8, 1.26, 0.2, ["dn", "d", "vdd"])
+    chain("p", 10, 0.84, 0.15, ["vdd", "clk", "ckn"])
 
     # slave: q and mo inverters, transmission gate, clocked feedback, sb inverter
-    chain("n", SLAVE, 1.26, 0.15, ["q", "s", "vss"])
+    chain("n", SLAVE, 1.68, 0.15, ["q", "s", "vss"])
     chain("n", SLAVE + 2, 1.26, 0.15, ["vss", "mb", "mo", "clk", "s"])
     chain("n", SLAVE + 6, 0.42, 0.15, ["s", "ckn", "sfn", "sb", "vss", "s", "sb"])
     chain("p", SLAVE, 3.36, 0.2, ["q", "s", "vdd"])

@@ -75,20 +75,20 @@ xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 
 * rise. Each row of seven flip-flops has its own 16x stage, because a drawn
 * row carries about 52 fF of wire besides its seven flip-flops, and one
 * stage for all three took 0.24 ns at ss_cold. The stages' PMOS are off at
-* rest, so they are 0.2 um long (about 25 nA for the three at ff_hot). The
+* rest, so they are 0.2 um long (about 30 nA for the three at ff_hot). The
 * NAND2 drives all three stages and the clkb wire up to them, and its
-* series pair sets the clkb fall, so the pair is 15 um. The clk PMOS only
+* series pair sets the clkb fall, so the pair is 18 um. The clk PMOS only
 * times the clock fall. The slp_n PMOS only holds clkb high in sleep, so it
 * is small and 0.25 um long.
 xcb1p    clkb     clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=4.86  l=0.15 ad=1.4094 as=1.4094 pd=10.3  ps=10.3
 xcb1s    clkb     slp_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xcb1n    clkb     clk      cb_1     vss  sky130_fd_pr__nfet_01v8 w=15.0  l=0.15 ad=4.35   as=2.25   pd=30.58 ps=30.3
-xcb1g    cb_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=15.0  l=0.15 ad=2.25   as=4.35   pd=30.3  ps=30.58
-xcb2p    clki0    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=26.88 l=0.2  ad=7.7952 as=7.7952 pd=54.3  ps=54.3
+xcb1n    clkb     clk      cb_1     vss  sky130_fd_pr__nfet_01v8 w=18.0  l=0.15 ad=5.22   as=2.7    pd=36.58 ps=36.3
+xcb1g    cb_1     slp_n    vss      vss  sky130_fd_pr__nfet_01v8 w=18.0  l=0.15 ad=2.7    as=5.22   pd=36.3  ps=36.58
+xcb2p    clki0    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=33.6  l=0.2  ad=9.744  as=9.744  pd=67.78 ps=67.78
 xcb2n    clki0    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=2.1924 as=2.1924 pd=15.7  ps=15.7
-xcb3p    clki1    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=26.88 l=0.2  ad=7.7952 as=7.7952 pd=54.3  ps=54.3
+xcb3p    clki1    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=33.6  l=0.2  ad=9.744  as=9.744  pd=67.78 ps=67.78
 xcb3n    clki1    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=2.1924 as=2.1924 pd=15.7  ps=15.7
-xcb4p    clki2    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=26.88 l=0.2  ad=7.7952 as=7.7952 pd=54.3  ps=54.3
+xcb4p    clki2    clkb     vdd      vdd  sky130_fd_pr__pfet_01v8 w=33.6  l=0.2  ad=9.744  as=9.744  pd=67.78 ps=67.78
 xcb4n    clki2    clkb     vss      vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=2.1924 as=2.1924 pd=15.7  ps=15.7
 
 * write enable and address

@@ -28,7 +28,7 @@ from draw import IMPLANT, MET1, MET2, NSDM, PSDM, Rows, pin, rect, snap, via1, w
 DFF_NETS = ["clk_lo", "m", "mb", "ckn", "s", "sb", "clk_hi"]
 DFF_JOINED = ["d", "dn", "mo", "q"]
 N_HEIGHT = 1.68
-P_HEIGHT = 3.36
+P_HEIGHT = 4.2
 REGISTER = ["we", "addr3", "addr2", "addr1", "addr0"] + [f"din{bit}" for bit in range(15, -1, -1)]
 
 # Clock buffer tracks, at the flip-flop's track positions: clki lies on the
@@ -98,10 +98,10 @@ def dff():
 
 # ---------------------------------------------------------------- clock buffer
 # The NAND2 gets a row of its own with a 3.0 um n row and a short p row, so
-# that its 15 um series pair fits in 20 columns. Its rails match the
+# that its 18 um series pair fits in 20 columns. Its rails match the
 # flip-flops'. Each row's 12x stage sits east of it on the usual heights,
 # and clkb reaches the bottom stage by a jog and the upper two by a riser.
-NAND_N = 3.0
+NAND_N = 3.6
 RISER = 1.4
 
 
@@ -119,9 +119,9 @@ def nand(cell):
 
 
 def driver(cell, x, y, west):
-    """A row's 12x stage: 26.88 um p as eight fingers, 7.56 um n as six."""
+    """A row's 12x stage: 33.6 um p as eight fingers, 7.56 um n as six."""
     rows = Rows(cell, x, y, BUFFER_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
-    rows.device("p", 0, 3.36, 0.2, ["vdd", "clkb", "clki", "clkb"] * 4 + ["vdd"])
+    rows.device("p", 0, P_HEIGHT, 0.2, ["vdd", "clkb", "clki", "clkb"] * 4 + ["vdd"])
     rows.device("n", 0, 1.26, 0.15, ["vss", "clkb", "clki", "clkb"] * 3 + ["vss"])
     rows.extend("clkb", west - 0.13)
     return rows

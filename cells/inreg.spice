@@ -72,11 +72,10 @@ xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 
 
 * local clock buffer
 * The pin sees one NAND2 with slp_n, which blocks the clock from the sleep
-* rise. Each row of seven flip-flops has its own 16x stage, because a drawn
+* rise. Each row of seven flip-flops has its own stage, because a drawn
 * row carries about 52 fF of wire besides its seven flip-flops, and one
 * stage for all three took 0.24 ns at ss_cold. The stages' PMOS are off at
-* rest, so they are 0.2 um long (about 30 nA for the three at ff_hot). The
-* NAND2 drives all three stages and the clkb wire up to them, and its
+* rest, so they are 0.2 um long. The NAND2 drives all three stages and the clkb wire up to them, and its
 * series pair sets the clkb fall, so the pair is 18 um. The clk PMOS only
 * times the clock fall. The slp_n PMOS only holds clkb high in sleep, so it
 * is small and 0.25 um long.

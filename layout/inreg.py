@@ -97,10 +97,10 @@ def dff():
 
 
 # ---------------------------------------------------------------- clock buffer
-# The NAND2 gets a row of its own with a 3.0 um n row and a short p row, so
+# The NAND2 has a row of its own with a 3.6 um n row and a short p row, so
 # that its 18 um series pair fits in 20 columns. Its rails match the
-# flip-flops'. Each row's 12x stage sits east of it on the usual heights,
-# and clkb reaches the bottom stage by a jog and the upper two by a riser.
+# flip-flops'. Each row's stage sits east of it on the usual heights, and
+# clkb reaches the bottom stage by a jog and the upper two by a riser.
 NAND_N = 3.6
 RISER = 1.4
 
@@ -119,7 +119,7 @@ def nand(cell):
 
 
 def driver(cell, x, y, west):
-    """A row's 12x stage: 33.6 um p as eight fingers, 7.56 um n as six."""
+    """A row's stage: 33.6 um p as eight fingers, 7.56 um n as six."""
     rows = Rows(cell, x, y, BUFFER_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
     rows.device("p", 0, P_HEIGHT, 0.2, ["vdd", "clkb", "clki", "clkb"] * 4 + ["vdd"])
     rows.device("n", 0, 1.26, 0.15, ["vss", "clkb", "clki", "clkb"] * 3 + ["vss"])

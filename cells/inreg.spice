@@ -72,13 +72,13 @@ xqn      q        s        vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 
 
 * local clock buffer
 * The pin sees one NAND2 with slp_n, which blocks the clock from the sleep
-* rise. Each row of seven flip-flops has its own stage, because a drawn
-* row carries about 52 fF of wire besides its seven flip-flops, and one
-* stage for all three took 0.24 ns at ss_cold. The stages' PMOS are off at
-* rest, so they are 0.2 um long. The NAND2 drives all three stages and the clkb wire up to them, and its
-* series pair sets the clkb fall, so the pair is 18 um. The clk PMOS only
-* times the clock fall. The slp_n PMOS only holds clkb high in sleep, so it
-* is small and 0.25 um long.
+* rise. Each row of seven flip-flops has its own stage, because a drawn row
+* carries about 52 fF of wire besides its seven flip-flops, and one stage
+* for all three took 0.24 ns at ss_cold. The stages' PMOS are off at rest,
+* so they are 0.2 um long. The NAND2 drives all three stages and the clkb
+* wire up to them, and its series pair sets the clkb fall, so the pair is
+* 18 um. The clk PMOS only times the clock fall. The slp_n PMOS only holds
+* clkb high in sleep, so it is small and 0.25 um long.
 xcb1p    clkb     clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=4.86  l=0.15 ad=1.4094 as=1.4094 pd=10.3  ps=10.3
 xcb1s    clkb     slp_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xcb1n    clkb     clk      cb_1     vss  sky130_fd_pr__nfet_01v8 w=18.0  l=0.15 ad=5.22   as=2.7    pd=36.58 ps=36.3

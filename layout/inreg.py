@@ -20,15 +20,15 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import MET1, MET2, Rows, pin, rect, snap, via1, write  # noqa: E402
+from draw import IMPLANT, MET1, MET2, NSDM, PSDM, Rows, pin, rect, snap, via1, write  # noqa: E402
 
 # d, dn, mo and q have all their terminals on one column each and need no
 # track. clk_lo lies at the bottom beside the n gates it serves and clk_hi
 # at the top beside the p gates, with ckn between them.
 DFF_NETS = ["clk_lo", "m", "mb", "ckn", "s", "sb", "clk_hi"]
 DFF_JOINED = ["d", "dn", "mo", "q"]
-N_HEIGHT = 1.26
-P_HEIGHT = 3.36
+N_HEIGHT = 1.68
+P_HEIGHT = 4.2
 REGISTER = ["we", "addr3", "addr2", "addr1", "addr0"] + [f"din{bit}" for bit in range(15, -1, -1)]
 
 # Clock buffer tracks, at the flip-flop's track positions: clki lies on the
@@ -57,20 +57,22 @@ def dff():
         rows.device(kind, column, w, l, gate_nets(nets, kind))
 
     # master: mb inverter, clocked feedback, transmission gate, d and ckn inverters
-    chain("n", 0, 0.63, 0.15, ["mb", "m", "vss"])
-    chain("n", 2, 0.42, 0.15, ["vss", "mb", "mfn", "clk", "m", "ckn", "dn", "d", "vss", "clk", "ckn"])
+    chain("n", 0, 1.26, 0.15, ["mb", "m", "vss"])
+    chain("n", 2, 0.42, 0.15, ["vss", "mb", "mfn", "clk", "m", "ckn", "dn", "d", "vss"])
+    chain("n", 10, 1.26, 0.15, ["vss", "clk", "ckn"])
     chain("p", 0, 1.26, 0.2, ["mb", "m", "vdd"])
     chain("p", 2, 0.42, 0.15, ["vdd", "mb", "mfp", "ckn", "m"])
     chain("p", 6, 0.42, 0.15, ["m", "clk", "dn"])
-    chain("p", 8, 0.84, [0.2, 0.15], ["dn", "d", "vdd", "clk", "ckn"])
+    chain("p", 8, 1.26, 0.2, ["dn", "d", "vdd"])
+    chain("p", 10, 0.84, 0.15, ["vdd", "clk", "ckn"])
 
     # slave: q and mo inverters, transmission gate, clocked feedback, sb inverter
-    chain("n", SLAVE, 1.26, 0.15, ["q", "s", "vss"])
-    chain("n", SLAVE + 2, 0.84, 0.15, ["vss", "mb", "mo", "clk", "s"])
+    chain("n", SLAVE, 1.68, 0.15, ["q", "s", "vss"])
+    chain("n", SLAVE + 2, 1.26, 0.15, ["vss", "mb", "mo", "clk", "s"])
     chain("n", SLAVE + 6, 0.42, 0.15, ["s", "ckn", "sfn", "sb", "vss", "s", "sb"])
     chain("p", SLAVE, 3.36, 0.2, ["q", "s", "vdd"])
-    chain("p", SLAVE + 2, 2.31, 0.18, ["vdd", "mb", "mo"])
-    chain("p", SLAVE + 4, 1.12, 0.18, ["mo", "ckn", "s"])
+    chain("p", SLAVE + 2, 3.36, 0.18, ["vdd", "mb", "mo"])
+    chain("p", SLAVE + 4, 1.68, 0.18, ["mo", "ckn", "s"])
     chain("p", SLAVE + 6, 0.42, [0.15, 0.25], ["s", "clk", "sfp", "sb", "vdd"])
     chain("p", SLAVE + 10, 0.42, 0.25, ["vdd", "s", "sb"])
 
@@ -95,28 +97,34 @@ def dff():
 
 
 # ---------------------------------------------------------------- clock buffer
-def clock_buffer(cell):
-    """NAND2 of clk and slp_n, then the 12x driver, west of the register."""
-    rows = Rows(cell, 1.4, 0.0, BUFFER_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
+# The NAND2 has a row of its own with a 3.6 um n row and a short p row, so
+# that its 18 um series pair fits in 20 columns. Its rails match the
+# flip-flops'. Each row's stage sits east of it on the usual heights, and
+# clkb reaches the bottom stage by a jog and the upper two by a riser.
+NAND_N = 3.6
+RISER = 1.4
+
+
+def nand(cell):
+    rows = Rows(cell, 1.4, 0.0, BUFFER_NETS, n_height=NAND_N, p_height=N_HEIGHT + P_HEIGHT - NAND_N)
     rows.pin_bottom("clk", 0)
     rows.pin_bottom("slp_n", 1)
+    rows.device("p", 5, 1.62, 0.15, ["vdd", "clk", "clkb", "clk", "vdd"])
+    rows.device("p", 9, 0.42, 0.25, ["vdd", "slp_n", "clkb"])
+    rows.device("p", 15, 1.62, 0.15, ["clkb", "clk", "vdd"])
+    pair = ["vss", "slp_n", "cb_1", "clk", "clkb", "clk", "cb_1", "slp_n"]
+    rows.device("n", 3, NAND_N, 0.15, pair * 2 + pair[:5])
+    rows.extend("clkb", RISER - 0.13)
+    return rows
 
-    # NAND2: the 4.2 um series pair as four fingers of 1.05 um each, with
-    # the p pair over the first two fingers
-    column = 3
-    rows.device("p", column + 2, 2.52, 0.15, ["vdd", "clk", "clkb"])
-    rows.device("p", column + 4, 0.42, 0.25, ["clkb", "slp_n", "vdd"])
-    column = rows.device("n", column, 1.05, 0.15,
-                         ["vss", "slp_n", "cb_1", "clk", "clkb", "clk", "cb_1", "slp_n", "vss",
-                          "slp_n", "cb_1", "clk", "clkb", "clk", "cb_1", "slp_n", "vss"])
 
-    # driver: 16 um p as five fingers of 3.2 um, 5.04 um n as four of 1.26 um
-    rows.device("p", column, 3.2, 0.2,
-                ["vdd", "clkb", "clki", "clkb", "vdd", "clkb", "clki", "clkb", "vdd",
-                 "clkb", "clki"])
-    column = rows.device("n", column, 1.26, 0.15,
-                         ["vss", "clkb", "clki", "clkb", "vss", "clkb", "clki", "clkb", "vss"])
-    return rows, column
+def driver(cell, x, y, west):
+    """A row's stage: 33.6 um p as eight fingers, 7.56 um n as six."""
+    rows = Rows(cell, x, y, BUFFER_NETS, n_height=N_HEIGHT, p_height=P_HEIGHT)
+    rows.device("p", 0, P_HEIGHT, 0.2, ["vdd", "clkb", "clki", "clkb"] * 4 + ["vdd"])
+    rows.device("n", 0, 1.26, 0.15, ["vss", "clkb", "clki", "clkb"] * 3 + ["vss"])
+    rows.extend("clkb", west - 0.13)
+    return rows
 
 
 # ---------------------------------------------------------------- register
@@ -125,7 +133,8 @@ def clock_buffer(cell):
 # column on its west side, the d of the upper two rows of the east column
 # on its east side, so that no two lines cross where they turn in the gaps
 # between rows. The clock runs on each flip-flop's clk_lo and hops the
-# corridors in met1; a met2 spine west of the first column feeds the rows.
+# corridors in met1. Each row has its own clock stage west of the first
+# column, and clkb rises to the upper two on a met2 line at the west edge.
 ROWS = 3
 COLUMNS = 7
 GAP = 0.60             # between a row's n-well and the next row's p tap
@@ -162,17 +171,22 @@ def main():
     pitch_y = snap(height + GAP)
     top = snap(ROWS * pitch_y - GAP)
     cell = gdstk.Cell("inreg")
-    rows, column = clock_buffer(cell)
+    gate = nand(cell)
+    gate_x = gate.right()
+    gate.extend("clkb", gate_x + 0.13)
+    buffers = [driver(cell, gate_x, row * pitch_y, gate_x if row == 0 else RISER) for row in range(ROWS)]
+    vertical(cell, gate_x, buffers[0].track["clkb"] - 0.15, gate.track["clkb"] + 0.15)
     clock_y = flop_rows.track["clk_lo"]
     x_d, x_q = flop_rows.x(D_COLUMN), flop_rows.x(Q_COLUMN)
 
-    # west corridor: clock spine, then the d lanes of the first column
-    spine = snap(rows.right() + 0.5)
+    # west corridor: the row clocks' hops, then the d lanes of the first column
+    spine = snap(max(rows.right() for rows in buffers) + 0.5)
     first = snap(spine + CORRIDOR - LANES[("d", 2)] + 0.5)
     pitch_x = snap(width + CORRIDOR)
     east = snap(first + COLUMNS * pitch_x - CORRIDOR + LANES[("q", 0)] + 0.6)
-    rows.extend("clki", spine)
-    vertical(cell, spine, clock_y - 0.13, (ROWS - 1) * pitch_y + clock_y + 0.13)
+    for rows in buffers:
+        rows.extend("clki", spine)
+    vertical(cell, RISER, gate.track["clkb"] - 0.15, buffers[-1].track["clkb"] + 0.15)
 
     for row in range(ROWS):
         y = row * pitch_y
@@ -218,7 +232,13 @@ def main():
                          (STRAPS[1], 0.32, (ROWS - 1) * pitch_y + 0.32)):
         vertical(cell, x, low - 0.16, high + 0.16)
 
-    rows.finish(rows.right())
+    gate.finish(gate_x)
+
+    # tap implants joined where the NAND2's row meets the bottom stage
+    rect(cell, PSDM, gate_x - 0.3, 0.125 - IMPLANT, gate_x + 0.3, 0.535 + IMPLANT)
+    rect(cell, NSDM, gate_x - 0.3, gate.tap_y - IMPLANT, gate_x + 0.3, gate.tap_y + 0.41 + IMPLANT)
+    for rows in buffers:
+        rows.finish(rows.right())
     pin(cell, "vss", MET1, 0.0, 0.0, east, 0.64)
     pin(cell, "vdd", MET1, 0.0, flop_rows.vdd_y - 0.32, east, flop_rows.vdd_y + 0.32)
     write(cell)

@@ -307,10 +307,11 @@ STRAP_GAP = 0.6
 CORRIDOR_WEST = 10.0
 CORRIDOR_EAST = 9.0
 GAP = 1.0              # stacked column blocks
-BAND = 9.0             # pin band under ctrl and inreg
-CHANNEL = 17.0         # met4 tracks between inreg and the sense amplifiers
+BAND = 7.8             # pin band under ctrl and inreg
+CHANNEL = 15.4         # met4 tracks between inreg and the sense amplifiers
 ROW_PART = 21.50       # bottom of rowdec's row part in its own cell
-TRACK = 0.70           # met4 track pitch in a channel
+TRACK = 0.70           # met4 track pitch over the register
+CHANNEL_TRACK = 0.65   # met4 track pitch above it
 SIGNAL = 0.30          # met3 and met4 signal width
 
 
@@ -638,8 +639,8 @@ class Macro:
         xk = {net: snap(self.xw + 0.6 + 0.7 * k) for k, net in enumerate(east_pins + ["vddp_off", "slp_late"])}
         east = snap(self.x0 + COLUMNS * PITCH)
         xe = {"vtap": snap(east + 0.6), "pch_n": snap(east + 1.3), "wl_ok": snap(east + 2.0)}
-        band = {"clk": 6.8, "slp_n": 5.8, "we_q": 4.8, "assist_dis": 3.8, "sae": 2.8,
-                "wl_ok": 1.8, "vddp_off": 0.8}
+        order = ("clk", "slp_n", "we_q", "assist_dis", "sae", "wl_ok", "vddp_off")
+        band = {net: snap(BAND - 1.0 - 1.0 * k) for k, net in enumerate(order)}
         ctrl_pin = {net: self.drop(net, self.ctrl, net, band[net], upper=MET4) for net in band}
 
         # ctrl outputs to the column rails, through the west corridor
@@ -838,7 +839,7 @@ class Macro:
             # jog only away from the neighbour in the mirrored pair
             near = math.floor(step) if c % 2 == 0 else math.ceil(step)
             away = -1 if c % 2 == 0 else 1
-            for k in [near + away * n for n in range(5)]:
+            for k in [near + away * n for n in range(8)]:
                 pin = snap(0.34 + 0.68 * k)
                 level = snap(self.ys - 0.45)
                 boxes = [(MET3, (pin - 0.19, 0.0, pin + 0.19, level + 0.32)),
@@ -864,9 +865,9 @@ class Macro:
         pins = [net for net in nets if net in inreg.leaf.pins]
         pins.sort(key=lambda net: inreg.pin(net, MET2)[1][0])
         count = len(nets)
-        level = {"vtap": snap(base + TRACK * (count - 1)), "slp_late": snap(base + TRACK * (count - 2))}
+        level = {"vtap": snap(base + CHANNEL_TRACK * (count - 1)), "slp_late": snap(base + CHANNEL_TRACK * (count - 2))}
         for rank, net in enumerate(pins):
-            level[net] = snap(base + TRACK * ((2 * rank) % (count - 2)))
+            level[net] = snap(base + CHANNEL_TRACK * ((2 * rank) % (count - 2)))
         if max(level.values()) + 0.5 > self.ys:
             raise SystemExit("the channel is too low for its tracks")
 

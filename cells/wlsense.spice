@@ -37,11 +37,15 @@ xkeeplo dyn_lo  wl_ok  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.0  ad=0.1218
 xkeephi dyn_hi  wl_ok  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- output NAND2
-* Skewed high, so wl_ok rises while its half is still falling. It drives
-* 50 um of wire back to ctrl and one NAND4 input, about 20 fF.
-xop1    wl_ok   dyn_lo vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xop2    wl_ok   dyn_hi vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xon1    wl_ok   dyn_lo mid  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126  pd=2.26 ps=1.98
-xon2    mid     dyn_hi vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126  as=0.2436 pd=1.98 ps=2.26
+* Skewed high, so wl_ok rises while its half is still falling. The drawn
+* macro loads wl_ok with about 50 fF (21 fF of top-level wire, the track
+* through ctrl and two fingers of each NAND4 input), which took 0.24 ns at
+* ss_cold through 2.52/0.15 um. Each PMOS is 5.04/0.18 um: it is off at
+* rest, and at 0.18 um it leaks about 4.8 nA/um at ff_hot against 90. The
+* NMOS share the gate columns, so they are 0.18 um long too.
+xop1    wl_ok   dyn_lo vdd  vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xop2    wl_ok   dyn_hi vdd  vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xon1    wl_ok   dyn_lo mid  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.126  pd=2.26 ps=1.98
+xon2    mid     dyn_hi vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.126  as=0.2436 pd=1.98 ps=2.26
 
 .ends wlsense

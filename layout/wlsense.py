@@ -78,9 +78,10 @@ box(MET1, 0.10, VSS_RAIL[0], 5.0, VSS_RAIL[1])
 # columns: dyn_hi on the left column, dyn_lo on the right. Skewed high, so
 # wl_ok rises while its half is still falling.
 N_BOT = 15.00
-nand_n = draw.mos(cell, "n", EAST, N_BOT, 0.84, 0.15, fingers=2)
+nand_n = draw.mos(cell, "n", EAST, N_BOT, 0.84, 0.18, fingers=2)
 P_BOT = 17.10
-nand_p = draw.mos(cell, "p", EAST, P_BOT, 2.52, 0.15, fingers=2)
+P_W = 5.04
+nand_p = draw.mos(cell, "p", EAST, P_BOT, P_W, 0.18, fingers=2)
 (h0, h1), (l0, l1) = nand_n["gates"]
 for x0, x1 in ((h0, h1), (l0, l1)):
     box(POLY, x0, N_BOT + 0.84, x1, P_BOT)
@@ -106,7 +107,7 @@ box(MET2, p_out - 0.1, 17.40, n_out + 0.1, 17.60)
 
 # ================================================================ precharge
 # [dyn_lo PL vdd PH dyn_hi], both gates on pch_n, joined above
-PRE_BOT = 20.40
+PRE_BOT = P_BOT + P_W + 0.78
 pre = draw.mos(cell, "p", EAST, PRE_BOT, 0.84, 0.15, fingers=2)
 pre_lo, pre_vdd, pre_hi = pre["sd"]
 BAR = PRE_BOT + 0.84 + 0.32
@@ -151,12 +152,12 @@ draw.landing(cell, k_hi, Y_TOP_HI)
 
 # ================================================================ vdd
 # the well tap sits beside the NAND PMOS, on the hop from its sources
-Y_VDD = (P_BOT + 2.52 + PRE_BOT) / 2
+Y_VDD = (P_BOT + P_W + PRE_BOT) / 2
 TAP = (6.0, 6.41)
-draw.tap(cell, "n", TAP[0], P_BOT + 0.2, TAP[1], P_BOT + 2.4)
-draw.strap(cell, sum(TAP) / 2, P_BOT + 0.26, P_BOT + 2.34, Y_VDD)
+draw.tap(cell, "n", TAP[0], P_BOT + 0.2, TAP[1], P_BOT + P_W - 0.12)
+draw.strap(cell, sum(TAP) / 2, P_BOT + 0.26, P_BOT + P_W - 0.18, Y_VDD)
 for x in (p_vdd0, p_vdd1):
-    box(MET1, x - 0.115, P_BOT + 2.0, x + 0.115, Y_VDD)
+    box(MET1, x - 0.115, P_BOT + P_W - 0.52, x + 0.115, Y_VDD)
 box(MET1, pre_vdd - 0.115, Y_VDD, pre_vdd + 0.115, PRE_BOT + 0.3)
 hop(Y_VDD, p_vdd0, VDD_X)
 Y_KVDD = K_BOT - 0.25

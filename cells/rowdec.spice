@@ -7,14 +7,19 @@
 + vddp_off vdd vss
 
 * ---------------------------------------------------------------- address complements
-xan3p    addr_n3  addr_q3  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xan3n    addr_n3  addr_q3  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xan2p    addr_n2  addr_q2  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xan2n    addr_n2  addr_q2  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xan1p    addr_n1  addr_q1  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xan1n    addr_n1  addr_q1  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xan0p    addr_n0  addr_q0  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xan0n    addr_n0  addr_q0  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* The wordline may open only once addr_n has settled, and its rise after a
+* falling addr_q sets that time. Two fingers of 1.26/0.18 um PMOS settle
+* the NAND inputs about 0.2 ns earlier at ss_cold than 0.84/0.15 um, and
+* at 0.18 um the one that is off at rest leaks about 12 nA at ff_hot
+* instead of 75. The NMOS share the gate columns.
+xan3p    addr_n3  addr_q3  vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xan3n    addr_n3  addr_q3  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xan2p    addr_n2  addr_q2  vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xan2n    addr_n2  addr_q2  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xan1p    addr_n1  addr_q1  vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xan1n    addr_n1  addr_q1  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xan0p    addr_n0  addr_q0  vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xan0n    addr_n0  addr_q0  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * ---------------------------------------------------------------- predecode addr_q[3:2]
 * active low, each line drives four row gates and the wire along the rows

@@ -315,11 +315,13 @@ class Pre:
         self.outputs.append((x, y))
 
     def inverter(self, x, bit):
-        gate = x + 0.36
-        n_cols, n_box, p_cols, p_box = self.devices([(gate, 0.15)], 0.42, [True, True], 0.84)
-        self.source(n_cols[0], "n")
-        self.source(p_cols[0], "p")
-        self.pad(x - 0.14, PRE_PAD[0], gate, f"q{bit}")
+        """Two fingers at 0.18 um, their gates joined on the input stub."""
+        gates = [(x + 0.36, 0.18), (x + 0.82, 0.18)]
+        n_cols, n_box, p_cols, p_box = self.devices(gates, 0.42, [True] * 3, 1.26)
+        for k in (0, 2):
+            self.source(n_cols[k], "n")
+            self.source(p_cols[k], "p")
+        self.pad(x - 0.14, PRE_PAD[0], gates[1][0], f"q{bit}")
         n_metal = self.metal(n_cols[1], n_box)
         p_metal = self.metal(p_cols[1], p_box)
         ends = list(n_metal) + list(p_metal)
@@ -372,11 +374,12 @@ def predecoders(top, y0):
     for k in range(4):
         lower.nand2(x, "n2" if k in (0, 2) else "q2", "n3" if k in (0, 1) else "q3")
         x += 1.65
-    x += 0.40
-    for bit in (3, 2, 1, 0):
+
+    # The complements sit where their drops clear the NAND3 row's pads.
+    for bit, offset in zip((3, 2, 0, 1), (0.40, 1.95, 3.70, 5.35)):
+        x = PRE_X + 4 * 1.65 + offset
         lower.inverter(x, bit)
-        x += 1.30
-    lower_end = x - 0.40
+    lower_end = x + 1.20
     x = UPPER_X
     for k in range(4):
         upper.nand3(x, "n0" if k in (0, 2) else "q0", "n1" if k in (0, 1) else "q1")

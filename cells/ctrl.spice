@@ -24,9 +24,13 @@ xck2p    ck       ckb      vddp     vddp sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 
 xck2n    ck       ckb      vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 
 * ---------------------------------------------------------------- timing chain
-* Minimum inverters, about 41 ps a stage at ss_cold. tap_set (stage 12) and
-* tap_wl (stage 14) must come after the slowest flip-flop output has settled
-* at ss_cold, so the last cycle's we_q or addr_q never opens an enable.
+* Minimum inverters, about 60 ps a stage at ss_cold as drawn. tap_set
+* (stage 12) and tap_wl (stage 14) must come after the slowest flip-flop
+* output has settled at every corner, so the last cycle's we_q or addr_q
+* never opens an enable. Stages 13 and 14 are twice the minimum because
+* tap_set (the window NOR and the 3 um write delay gate) and tap_wl (the
+* wlen gate and its track) each carry about 8 fF, which made them about
+* 145 ps a stage at ss_cold.
 * tap_late (stage 16) and tap_pch (stage 28) order the falls.
 * Past tap_wl only the falls are timed, so the even stages there have
 * 0.25 um PMOS. Their larger gates also delay tap_pch a little more than
@@ -55,10 +59,10 @@ xd11p    d11      d10      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 
 xd11n    d11      d10      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xd12p    tap_set  d11      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd12n    tap_set  d11      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd13p    d13      tap_set  vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd13n    d13      tap_set  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd14p    tap_wl   d13      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd14n    tap_wl   d13      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd13p    d13      tap_set  vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xd13n    d13      tap_set  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd14p    tap_wl   d13      vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xd14n    tap_wl   d13      vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd15p    d15      tap_wl   vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd15n    d15      tap_wl   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xd16p    tap_late d15      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -102,10 +106,18 @@ xwin     win      win_n    vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 
 * ---------------------------------------------------------------- write assist
 xadp     assist_en assist_dis vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xadn     assist_en assist_dis vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwrp1    wr_n     we_q     vddp     vddp sky130_fd_pr__pfet_01v8 w=1.26  l=0.18 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xwrp2    wr_n     assist_en vddp     vddp sky130_fd_pr__pfet_01v8 w=1.26  l=0.18 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+* wr_n rises with the we_q fall in a read after a write, and must settle
+* before the window opens and tap_wl rises. It carries about 22 fF, so the
+* gate is two NAND2 of 2.52/0.18 um PMOS in parallel, which brings its
+* rise at ss_cold from 0.30 to 0.19 ns after the we_q fall.
+xwrp1    wr_n     we_q     vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xwrp2    wr_n     assist_en vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xwrn1    wr_n     we_q     wr_1     vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.126  pd=2.26  ps=1.98
 xwrn2    wr_1     assist_en vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.126  as=0.2436 pd=1.98  ps=2.26
+xwrp3    wr_n     we_q     vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xwrp4    wr_n     assist_en vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xwrn3    wr_n     we_q     wr_2     vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.126  pd=2.26  ps=1.98
+xwrn4    wr_2     assist_en vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.126  as=0.2436 pd=1.98  ps=2.26
 * 120 fF of headers and clamp switches, last stage 4.2/18.9 um. The last
 * stage runs from the always-on vdd, so wa is held high in sleep, when wa_b
 * falls with vddp, and the headers stay off. Its PMOS is 0.2 um long and
@@ -155,17 +167,22 @@ xwd2n    wd2      wd1      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 
 * ---------------------------------------------------------------- wordline enable
 * wlen_n = not(tap_wl and ck and (wr_n or wd2)). The wordline rises with
 * tap_wl in a read or an unassisted write and with wd2 in an assisted write.
-* It falls straight from the clock. 20 fF of decoder NAND3 inputs.
+* It falls straight from the clock. wlen carries about 40 fF as drawn (the
+* four decoder NAND3 inputs and 11 fF of wire), and its slow edge also
+* slowed the NAND3s, so the stack is 1.68 um and the last stage
+* 1.68/5.04 um. With stages 13 and 14 this brings the far wordline 0.18 ns
+* earlier at ss_cold. The wider last PMOS leaks about 0.23 uA more at
+* ff_hot.
 xwlp1    wlen_n   tap_wl   vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xwlp2    wlen_n   ck       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xwlp3    wlen_n   wr_n     wl_p     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.252  pd=3.94  ps=3.66
 xwlp4    wl_p     wd2      vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.252  as=0.4872 pd=3.66  ps=3.94
-xwln1    wlen_n   tap_wl   wl_1     vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.189  pd=3.1   ps=2.82
-xwln2    wl_1     ck       wl_2     vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.189  as=0.3654 pd=2.82  ps=3.1
-xwln3    wl_2     wr_n     vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xwln4    wl_2     wd2      vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xwlp     wlen     wlen_n   vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xwln     wlen     wlen_n   vss      vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xwln1    wlen_n   tap_wl   wl_1     vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.252  pd=3.94  ps=3.66
+xwln2    wl_1     ck       wl_2     vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.252  as=0.4872 pd=3.66  ps=3.94
+xwln3    wl_2     wr_n     vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xwln4    wl_2     wd2      vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xwlp     wlen     wlen_n   vddp     vddp sky130_fd_pr__pfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xwln     wlen     wlen_n   vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 
 * ---------------------------------------------------------------- precharge
 * pch_n rises with the clock and falls with tap_pch, after wen. 100 fF of
@@ -182,20 +199,21 @@ xpcn     pch_n    pch_pre  vss      vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15 
 * ---------------------------------------------------------------- sense enable
 * sae is blocked in a write, outside the window and until wl_ok reports a
 * far wordline end. sae arrives last, so it sits next to the output, and
-* wl_ok next to it. 100 fF of sense amplifier tails, last stage
-* 3.36/13.44 um. Its PMOS is 0.18 um long and a third wider, which keeps
-* the sae_i edge. A longer one would load sae_n and add to the sae lag.
+* wl_ok next to it. The drawn macro puts about 110 fF on sae_i (the 16
+* sense amplifier rails and their wire), last stage 5.04/20.16 um. Its
+* PMOS is 0.18 um long, which keeps its leakage low while sae_i rests low.
 xsap1    sae_n    sae      vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xsap2    sae_n    wl_ok    vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xsap3    sae_n    win      vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xsap4    sae_n    we_qn    vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-* four in series, so 5.04 um
-xsan1    sae_n    sae      sa_1     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=0.756  pd=10.66 ps=10.38
-xsan2    sa_1     wl_ok    sa_2     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=0.756  pd=10.38 ps=10.38
-xsan3    sa_2     win      sa_3     vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=0.756  pd=10.38 ps=10.38
-xsan4    sa_3     we_qn    vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=0.756  as=1.4616 pd=10.38 ps=10.66
-xsap     sae_i    sae_n    vddp     vddp sky130_fd_pr__pfet_01v8 w=13.44 l=0.18 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xsan     sae_i    sae_n    vss      vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3
+* Four in series, 7.56 um each, so that sae_n falls in about 0.1 ns at
+* ss_cold into the larger last stage.
+xsan1    sae_n    sae      sa_1     vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=2.1924 as=1.134  pd=15.7  ps=15.42
+xsan2    sa_1     wl_ok    sa_2     vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=1.134  as=1.134  pd=15.42 ps=15.42
+xsan3    sa_2     win      sa_3     vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=1.134  as=1.134  pd=15.42 ps=15.42
+xsan4    sa_3     we_qn    vss      vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=1.134  as=2.1924 pd=15.42 ps=15.7
+xsap     sae_i    sae_n    vddp     vddp sky130_fd_pr__pfet_01v8 w=20.16 l=0.18 ad=5.8464 as=5.8464 pd=40.9  ps=40.9
+xsan     sae_i    sae_n    vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 * held low from the sleep rise until vddp is back
 xsaeh    sae_i    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 

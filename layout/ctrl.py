@@ -369,7 +369,7 @@ def wordline_enable(row):
     g.append(g[0] + 0.43)                                  # ck
     g.append(g[1] + 0.075 + 0.285 + 0.27 + 0.285 + 0.075)  # wr_n, past the p break
     g.append(g[2] + 0.43)                                  # wd2
-    n_cols, n_box = row.nisland([(c, 0.15) for c in g], 1.26, [True, False, True, True, True])
+    n_cols, n_box = row.nisland([(c, 0.15) for c in g], 1.68, [True, False, True, True, True])
     p1_cols, p1_box = row.pisland([(g[0], 0.15), (g[1], 0.15)], 0.84, [True, True, True])
     p2_cols, p2_box = row.pisland([(g[2], 0.15), (g[3], 0.15)], 1.68, [True, False, True])
     for c in g:
@@ -444,7 +444,7 @@ def sense_nand(row):
     start = row.x + STUBBED
     g = [start + 0.36 + 0.43 * k for k in range(8)]
     nets = ["sae", "wl_ok", "win", "we_qn", "we_qn", "win", "wl_ok", "sae"]
-    n_cols, n_box = row.nisland([(c, 0.15) for c in g], 2.52, [True] * 9)
+    n_cols, n_box = row.nisland([(c, 0.15) for c in g], 3.78, [True] * 9)
     p_cols, p_box = row.pisland([(c, 0.15) for c in g], 1.26, [True] * 9)
     for c in g:
         row.poly(c, 0.15, 0.15)
@@ -608,7 +608,7 @@ def main():
     # rows and channels, bottom to top
     a_n, a_p = 1.68, 2.52
     b_n, b_p = 0.84, 2.52
-    c_n, c_p = 2.52, 2.52
+    c_n, c_p = 3.78, 2.52
     d_n, d_p = 2.10, 2.10
     height = {}
     for name, n, p in (("a", a_n, a_p), ("b", b_n, b_p), ("c", c_n, c_p), ("d", d_n, d_p)):
@@ -639,13 +639,14 @@ def main():
     x = ck
     for stage in range(1, 15):
         out = {12: "tap_set", 14: "tap_wl"}.get(stage)
-        x = row_a.inverter(None, feed=x, out=out, low=True)
+        size = {"wn": 0.84, "wp": 1.68} if stage in (13, 14) else {}
+        x = row_a.inverter(None, feed=x, out=out, low=True, **size)
     wlen_x = row_a.x
-    row_a.x += 1.50
+    row_a.x += 2.10
     wlen_n = wordline_enable(row_a)
     end_a = row_a.x
     row_a.x = wlen_x
-    row_a.inverter(None, wn=1.26, wp=2.52, mirrored=True, feed=wlen_n, out="wlen")
+    row_a.inverter(None, fingers=2, wn=1.68, wp=5.04, mirrored=True, feed=wlen_n, out="wlen")
     row_a.x = end_a
     write_delay(row_a)
 
@@ -672,7 +673,8 @@ def main():
 
     # row C: write enables, assist, sense enable
     row_c.inverter("assist_dis", wn=0.42, wp=0.84, lp=0.25, out="assist_en")
-    row_c.nand2("we_q", "assist_en", wn=0.84, wp=1.26, lpa=0.18, lpb=0.18, out="wr_n")
+    for _ in range(2):
+        row_c.nand2("we_q", "assist_en", wn=0.84, wp=2.52, lpa=0.18, lpb=0.18, out="wr_n")
     row_c.inverter("we_q", wn=0.84, wp=2.31, lp=0.18, out="we_qn")
     wa_pre = row_c.nor2("win_n", "wr_n", wn=0.42, wpa=2.31, wpb=1.68, lpa=0.18)
     row_c.inverter(None, wn=2.10, wp=2.52, feed=wa_pre, out="wa_b")
@@ -681,11 +683,11 @@ def main():
     row_c.inverter(None, fingers=6, wn=2.94, wp=12.6, lp=0.20, feed=x, out="wen")
     hold(row_c, "wen")
     sae_n = sense_nand(row_c)
-    row_c.inverter(None, fingers=6, wn=3.36, wp=13.44, lp=0.18, feed=sae_n, out="sae_i")
+    row_c.inverter(None, fingers=9, wn=5.04, wp=20.16, lp=0.18, feed=sae_n, out="sae_i")
     hold(row_c, "sae_i")
 
     # row D: last wa stage
-    row_d.x = 15.0
+    row_d.x = 16.5
     write_assist_stage(row_d)
 
     rows = (row_a, row_b, row_c, row_d)

@@ -25,13 +25,14 @@ xck2n    ck       ckb      vss      vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 
 
 * ---------------------------------------------------------------- timing chain
 * Minimum inverters, about 60 ps a stage at ss_cold as drawn. tap_set
-* (stage 12) and tap_wl (stage 14) must come after the slowest flip-flop
+* (stage 6) and tap_wl (stage 8) must come after the slowest flip-flop
 * output has settled at every corner, so the last cycle's we_q or addr_q
-* never opens an enable. Stages 13 and 14 are twice the minimum because
-* tap_set (the window NOR and the 3 um write delay gate) and tap_wl (the
-* wlen gate and its track) each carry about 8 fF, which made them about
-* 145 ps a stage at ss_cold.
-* tap_late (stage 16) and tap_pch (stage 28) order the falls.
+* never opens an enable; the drawn register settles 0.48 ns after clk at
+* ss_cold. Stages 7 and 8 are twice the minimum because tap_set (the
+* window NOR and the 3 um write delay gate) and tap_wl (the wlen gate and
+* its track) each carry about 8 fF, which made them about 145 ps a stage
+* at ss_cold.
+* tap_late (stage 10) and tap_pch (stage 22) order the falls.
 * Past tap_wl only the falls are timed, so the even stages there have
 * 0.25 um PMOS. Their larger gates also delay tap_pch a little more than
 * tap_late, which widens the gap from the wen fall to the pch_n fall.
@@ -45,30 +46,30 @@ xd4p     d4       d3       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 
 xd4n     d4       d3       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xd5p     d5       d4       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd5n     d5       d4       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd6p     d6       d5       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd6n     d6       d5       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd7p     d7       d6       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd7n     d7       d6       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd8p     d8       d7       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd8n     d8       d7       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd9p     d9       d8       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd9n     d9       d8       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd10p    d10      d9       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd10n    d10      d9       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd11p    d11      d10      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd11n    d11      d10      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd12p    tap_set  d11      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd12n    tap_set  d11      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd13p    d13      tap_set  vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xd13n    d13      tap_set  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd14p    tap_wl   d13      vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xd14n    tap_wl   d13      vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd15p    d15      tap_wl   vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd15n    d15      tap_wl   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd16p    tap_late d15      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd16n    tap_late d15      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd17p    d17      tap_late vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd17n    d17      tap_late vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd6p     tap_set  d5       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd6n     tap_set  d5       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd7p     d7       tap_set  vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xd7n     d7       tap_set  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd8p     tap_wl   d7       vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xd8n     tap_wl   d7       vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd9p     d9       tap_wl   vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd9n     d9       tap_wl   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd10p    tap_late d9       vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd10n    tap_late d9       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd11p    d11      tap_late vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd11n    d11      tap_late vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd12p    d12      d11      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd12n    d12      d11      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd13p    d13      d12      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd13n    d13      d12      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd14p    d14      d13      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd14n    d14      d13      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd15p    d15      d14      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd15n    d15      d14      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd16p    d16      d15      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd16n    d16      d15      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd17p    d17      d16      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd17n    d17      d16      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xd18p    d18      d17      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd18n    d18      d17      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xd19p    d19      d18      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -77,20 +78,8 @@ xd20p    d20      d19      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 
 xd20n    d20      d19      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xd21p    d21      d20      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xd21n    d21      d20      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd22p    d22      d21      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd22n    d22      d21      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd23p    d23      d22      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd23n    d23      d22      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd24p    d24      d23      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd24n    d24      d23      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd25p    d25      d24      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd25n    d25      d24      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd26p    d26      d25      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd26n    d26      d25      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd27p    d27      d26      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd27n    d27      d26      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd28p    tap_pch  d27      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd28n    tap_pch  d27      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd22p    tap_pch  d21      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd22n    tap_pch  d21      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- access window
 * win_n is low from the tap_set rise to the tap_late fall, so the write
@@ -198,21 +187,43 @@ xpcn     pch_n    pch_pre  vss      vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15 
 
 * ---------------------------------------------------------------- sense enable
 * sae is blocked in a write, outside the window and until wl_ok reports a
-* far wordline end. sae arrives last, so it sits next to the output, and
-* wl_ok next to it. The drawn macro puts about 110 fF on sae_i (the 16
-* sense amplifier rails and their wire), last stage 5.04/20.16 um. Its
-* PMOS is 0.18 um long, which keeps its leakage low while sae_i rests low.
-xsap1    sae_n    sae      vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xsap2    sae_n    wl_ok    vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xsap3    sae_n    win      vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xsap4    sae_n    we_qn    vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-* Four in series, 7.56 um each, so that sae_n falls in about 0.1 ns at
-* ss_cold into the larger last stage.
-xsan1    sae_n    sae      sa_1     vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=2.1924 as=1.134  pd=15.7  ps=15.42
-xsan2    sa_1     wl_ok    sa_2     vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=1.134  as=1.134  pd=15.42 ps=15.42
-xsan3    sa_2     win      sa_3     vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=1.134  as=1.134  pd=15.42 ps=15.42
-xsan4    sa_3     we_qn    vss      vss  sky130_fd_pr__nfet_01v8 w=7.56  l=0.15 ad=1.134  as=2.1924 pd=15.42 ps=15.7
-xsap     sae_i    sae_n    vddp     vddp sky130_fd_pr__pfet_01v8 w=20.16 l=0.18 ad=5.8464 as=5.8464 pd=40.9  ps=40.9
+* far wordline end. ok = wl_ok and win and we_qn is formed ahead of sae, so
+* sae itself passes one NAND2 and the last stage. ok_n and ok are small:
+* wl_ok leads sae in range, and a late wl_ok only makes the read slower.
+xokp1    ok_n     wl_ok    vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xokp2    ok_n     win      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xokn1    ok_n     wl_ok    ok_1     vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.126  pd=2.26  ps=1.98
+xokn2    ok_1     win      vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.126  as=0.2436 pd=1.98  ps=2.26
+* ok = nor(ok_n, we_q), small so that we_q keeps its load; two inverters
+* then drive okd into the three NAND2 gates. okd rests low, so its PMOS is
+* 0.18 um long, which leaks 24 nA at ff_hot against 0.45 uA at 0.15 um.
+xorp1    ok       ok_n     or_1     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.378  pd=5.62  ps=5.34
+xorp2    or_1     we_q     vddp     vddp sky130_fd_pr__pfet_01v8 w=2.52  l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xorn1    ok       ok_n     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xorn2    ok       we_q     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xob1p    okb      ok       vddp     vddp sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xob1n    okb      ok       vss      vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xob2p    okd      okb      vddp     vddp sky130_fd_pr__pfet_01v8 w=5.04  l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xob2n    okd      okb      vss      vss  sky130_fd_pr__nfet_01v8 w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+* sae_n = nand(sae, okd), three gates in parallel with sae next to the
+* output, 3.78 um a device, so sae_n falls fast into the last stage. Their
+* PMOS only restore sae_n after sae falls, so they are small.
+xsap1    sae_n    sae      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xsap2    sae_n    okd      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xsan1    sae_n    sae      sa_1     vss  sky130_fd_pr__nfet_01v8 w=3.78  l=0.15 ad=1.0962 as=0.567  pd=8.14  ps=7.86
+xsan2    sa_1     okd      vss      vss  sky130_fd_pr__nfet_01v8 w=3.78  l=0.15 ad=0.567  as=1.0962 pd=7.86  ps=8.14
+xsap3    sae_n    sae      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xsap4    sae_n    okd      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xsan3    sae_n    sae      sa_2     vss  sky130_fd_pr__nfet_01v8 w=3.78  l=0.15 ad=1.0962 as=0.567  pd=8.14  ps=7.86
+xsan4    sa_2     okd      vss      vss  sky130_fd_pr__nfet_01v8 w=3.78  l=0.15 ad=0.567  as=1.0962 pd=7.86  ps=8.14
+xsap5    sae_n    sae      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xsap6    sae_n    okd      vddp     vddp sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xsan5    sae_n    sae      sa_3     vss  sky130_fd_pr__nfet_01v8 w=3.78  l=0.15 ad=1.0962 as=0.567  pd=8.14  ps=7.86
+xsan6    sa_3     okd      vss      vss  sky130_fd_pr__nfet_01v8 w=3.78  l=0.15 ad=0.567  as=1.0962 pd=7.86  ps=8.14
+* The drawn macro puts about 110 fF on sae_i (the 16 sense amplifier rails
+* and their wire), and its rise sets the lag behind sae. Its PMOS is 0.18
+* um long, which keeps its leakage low while sae_i rests low.
+xsap     sae_i    sae_n    vddp     vddp sky130_fd_pr__pfet_01v8 w=26.88 l=0.18 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
 xsan     sae_i    sae_n    vss      vss  sky130_fd_pr__nfet_01v8 w=5.04  l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 * held low from the sleep rise until vddp is back
 xsaeh    sae_i    vddp_off vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42

@@ -564,12 +564,13 @@ LOWER_TRACKS = {
     "win_n": 2, "win": 3, "wr_n": 4, "pch_n": 5, "tap_wl": 6, "wlen": 7, "tap_late": 8,
 }
 UPPER_TRACKS = {
-    "we_q": 0, "we_qn": 0,
+    "we_qn": 0, "we_q": 11,
     "assist_dis": 1, "assist_en": 1, "wa": 1,
     "sae": 2, "sae_i": 2,
     "wl_ok": 3, "vddp_off": 4,
     "win_n": 5, "wen": 5,
     "win": 6, "wr_n": 7, "wa_b": 7,
+    "ok_n": 8, "okb": 8, "ok": 9, "okd": 9, "sae_n": 10,
 }
 PINS_LOWER = {"clk": 0, "slp_n": 1}
 PINS_UPPER = {"we_q": 2, "assist_dis": 3, "sae": 4, "wl_ok": 5, "vddp_off": 6}
@@ -637,9 +638,9 @@ def main():
     ckb = clock_nand(row_a)
     ck = row_a.inverter(None, fingers=2, wn=1.68, wp=3.36, feed=ckb, out="ck")
     x = ck
-    for stage in range(1, 15):
-        out = {12: "tap_set", 14: "tap_wl"}.get(stage)
-        size = {"wn": 0.84, "wp": 1.68} if stage in (13, 14) else {}
+    for stage in range(1, 9):
+        out = {6: "tap_set", 8: "tap_wl"}.get(stage)
+        size = {"wn": 0.84, "wp": 1.68} if stage in (7, 8) else {}
         x = row_a.inverter(None, feed=x, out=out, low=True, **size)
     wlen_x = row_a.x
     row_a.x += 2.10
@@ -650,7 +651,7 @@ def main():
     row_a.x = end_a
     write_delay(row_a)
 
-    # row B, west to east: precharge, the chain from stage 28 back to 15,
+    # row B, west to east: precharge, the chain from stage 22 back to 9,
     # then the access window
     pads, outs = [], []
     outs.append(row_b.inverter(None, fingers=6, wn=3.36, wp=12.6, lp=0.20, mirrored=True,
@@ -658,9 +659,9 @@ def main():
     pads.append(row_b.pad_x)
     outs.append(precharge(row_b, "tap_pch"))
     pads.append(None)
-    for stage in range(28, 15, -1):
+    for stage in range(22, 9, -1):
         lp = 0.25 if stage % 2 == 0 else 0.15
-        out = {16: "tap_late", 28: "tap_pch"}.get(stage)
+        out = {10: "tap_late", 22: "tap_pch"}.get(stage)
         outs.append(row_b.inverter(None, lp=lp, mirrored=True, later=True, close=True, out=out,
                                    low=True))
         pads.append(row_b.pad_x)
@@ -682,8 +683,13 @@ def main():
     x = row_c.inverter(None, wn=2.10, wp=2.52, feed=wen_pre)
     row_c.inverter(None, fingers=6, wn=2.94, wp=12.6, lp=0.20, feed=x, out="wen")
     hold(row_c, "wen")
-    sae_n = sense_nand(row_c)
-    row_c.inverter(None, fingers=9, wn=5.04, wp=20.16, lp=0.18, feed=sae_n, out="sae_i")
+    row_c.nand2("wl_ok", "win", wn=0.84, wp=0.84, out="ok_n")
+    row_c.nor2("ok_n", "we_q", wn=0.84, wpa=2.52, wpb=2.52, out="ok")
+    row_c.inverter("ok", wn=0.84, wp=1.68, out="okb")
+    row_c.inverter("okb", fingers=2, wn=2.52, wp=5.04, lp=0.18, out="okd")
+    for _ in range(3):
+        row_c.nand2("sae", "okd", wn=3.78, wp=0.84, out="sae_n")
+    row_c.inverter("sae_n", fingers=12, wn=5.04, wp=26.88, lp=0.18, out="sae_i")
     hold(row_c, "sae_i")
 
     # row D: last wa stage

@@ -302,16 +302,16 @@ def lvs_netlist():
 # (east-west) over every leaf, which use met2 and below; only the array
 # carries met3 (its vss straps), so nothing but met4 crosses it.
 PITCH = 4.92
-STRAP = 2.0            # west power straps, met3
+STRAP = 1.8            # west power straps, met3
 STRAP_GAP = 0.6
-CORRIDOR_WEST = 10.0
-CORRIDOR_EAST = 9.0
+CORRIDOR_WEST = 9.8
+CORRIDOR_EAST = 8.5
 GAP = 1.0              # stacked column blocks
-BAND = 7.8             # pin band under ctrl and inreg
-CHANNEL = 15.4         # met4 tracks between inreg and the sense amplifiers
+BAND = 7.5             # pin band under ctrl and inreg
+CHANNEL = 15.0         # met4 tracks between inreg and the sense amplifiers
 ROW_PART = 21.50       # bottom of rowdec's row part in its own cell
 TRACK = 0.70           # met4 track pitch over the register
-CHANNEL_TRACK = 0.65   # met4 track pitch above it
+CHANNEL_TRACK = 0.63   # met4 track pitch above it
 SIGNAL = 0.30          # met3 and met4 signal width
 
 
@@ -425,7 +425,15 @@ class Macro:
         self.strap = {"vss": (1.0, 1.0 + STRAP), "vdd": (1.0 + STRAP + STRAP_GAP, 1.0 + 2 * STRAP + STRAP_GAP),
                       "vddp": (1.0 + 2 * (STRAP + STRAP_GAP), 1.0 + 3 * STRAP + 2 * STRAP_GAP)}
         self.xm = snap(self.strap["vddp"][1] + 0.8)
-        west = max(leaf["ctrl"].width, leaf["sleepctl"].width)
+        # risers east of sleepctl: four addresses, slp_n and we_q, clear of
+        # ctrl's wlen pin, which rises there too
+        wlen_x = self.xm + sum(leaf["ctrl"].pins["wlen"][0][1][0::2]) / 2
+        self.risers, x = [], snap(self.xm + leaf["sleepctl"].width + 0.9)
+        while len(self.risers) < 6:
+            if abs(x - wlen_x) >= 0.7:
+                self.risers.append(x)
+            x = snap(x + 0.7)
+        west = max(leaf["ctrl"].width, self.risers[-1] + 0.9 - self.xm)
         self.xw = snap(self.xm + west)
         self.x0 = snap(self.xw + CORRIDOR_WEST)
         self.ctrl = Placed(leaf["ctrl"], self.xm, BAND)
@@ -443,7 +451,7 @@ class Macro:
             raise SystemExit("sleepctl does not fit under the row decoder")
         self.xe = snap(self.x0 + COLUMNS * PITCH + CORRIDOR_EAST)
         self.wlsense = Placed(leaf["wlsense"], self.xe, self.yrow)
-        self.assist = Placed(leaf["assist_ref"], snap(self.wlsense.box[2] + 2.0), snap(self.ys + 3.0))
+        self.assist = Placed(leaf["assist_ref"], snap(self.wlsense.box[2] + 1.0), snap(self.ys + 3.0))
         self.width = snap(max(self.inreg.box[2], self.assist.box[2], self.wlsense.box[2]) + 1.0)
         self.height = snap(max(self.core.box[3], self.rowdec.box[3], self.wlsense.box[3]) + 1.0)
         for placed in ([self.ctrl, self.inreg, self.core, self.rowdec, self.sleepctl, self.wlsense, self.assist]
@@ -548,9 +556,9 @@ class Macro:
                 self.top.port(net, MET3, a, 0.0, b, 1.0)
         for (net, where), x in self.straps.items():
             wiring.vertical(net, x, BAND if where == "west" else snap(self.ys - 0.5), high, width=1.2)
-        self.x_east = {"vss": snap(self.assist.box[2] + 1.5), "vdd": snap(self.assist.box[2] + 2.7)}
+        self.x_east = {"vss": snap(self.assist.box[2] + 1.5), "vdd": snap(self.assist.box[2] + 2.6)}
         for (net, tag), y in self.stripes.items():
-            wiring.horizontal(net, y, self.strap["vss"][0], snap(self.assist.box[2] + 3.1), width=2.0)
+            wiring.horizontal(net, y, self.strap["vss"][0], snap(self.assist.box[2] + 3.0), width=2.0)
             xs = [(self.strap[net][0] + self.strap[net][1]) / 2, self.straps[(net, "west")], self.straps[(net, "east")]]
             for x in xs:
                 for dy in (-0.6, 0.0, 0.6):
@@ -682,7 +690,7 @@ class Macro:
         xr, _ = self.drop("vddp_off", self.rowdec, "vddp_off", level)
         wiring.path("vddp_off", [(xr, level), (x, level), (x, band["vddp_off"]), ctrl_pin["vddp_off"]])
 
-        x_slp = snap(self.sleepctl.box[2] + 3.9)
+        x_slp = self.risers[4]
         x, y = self.side("slp_n", self.sleepctl, "slp_n", x_slp, upper=MET3)
         xi, yi = self.drop("slp_n", self.inreg, "slp_n", band["slp_n"])
         wiring.path("slp_n", [(x, y), (x, band["slp_n"]), ctrl_pin["slp_n"]])
@@ -755,8 +763,16 @@ class Macro:
         for net in inputs:
             wiring.reserve(net, MET2, (xs[net] - 0.13, BAND - 1.5, xs[net] + 0.13, BAND))
         landing = {}
-        for net in sorted(inputs, key=lambda name: xs[name]):
-            for jog in (0.0, -0.35, 0.35, -0.7, 0.7, -1.05, 1.05, -1.4, 1.4):
+        order = sorted(inputs, key=lambda name: xs[name])
+        for k, net in enumerate(order):
+            # a pin with a close neighbour moves away from it first
+            right = k + 1 < len(order) and xs[order[k + 1]] - xs[net] < 1.0
+            left = k > 0 and xs[net] - xs[order[k - 1]] < 1.0
+            sign = -1.0 if right and not left else 1.0
+            jogs = [0.0] + [sign * d * j for d in (0.35, 0.7, 1.05, 1.4) for j in (1, -1)]
+            if right and not left:
+                jogs = jogs[1:] + [0.0]
+            for jog in jogs:
                 for level in (snap(BAND - 0.45), snap(BAND - 1.15)):
                     x = snap(xs[net] + jog)
                     boxes = [(MET3, (x - 0.19, level - 0.32, x + 0.19, tracks[net] + 0.32)),
@@ -893,13 +909,13 @@ class Macro:
 
         # we_q down to ctrl's band track
         x, y = self.drop("we_q", inreg, "we_q", level["we_q"])
-        xv = snap(self.sleepctl.box[2] + 4.6)
+        xv = self.risers[5]
         wiring.path("we_q", [(x, y), (xv, y), (xv, self.band["we_q"]), self.ctrl_pin["we_q"]])
 
         # addresses up to the row decoder
         for i, net in enumerate(("addr_q3", "addr_q2", "addr_q1", "addr_q0")):
             x, y = self.drop(net, inreg, net, level[net])
-            xv = snap(self.sleepctl.box[2] + 0.9 + 0.7 * i)
+            xv = self.risers[i]
             xr, yr = self.drop(net, self.rowdec, net, snap(self.levels[net]))
             wiring.path(net, [(x, y), (xv, y), (xv, yr), (xr, yr)])
 
@@ -927,8 +943,8 @@ class Macro:
         (x0, y0), (x1, y1) = self.top.cell.bounding_box()
         if x0 < -1e-6 or y0 < -1e-6:
             raise SystemExit(f"macro shapes below its origin at ({x0}, {y0})")
-        self.width = snap(math.ceil((x1 + 0.5) / 0.46) * 0.46)
-        self.height = snap(math.ceil((y1 + 0.5) / 0.34) * 0.34)
+        self.width = snap(math.ceil((x1 + 0.3) / 0.46) * 0.46)
+        self.height = snap(math.ceil((y1 + 0.29) / 0.34) * 0.34)
         rect(self.top.cell, (235, 4), 0.0, 0.0, self.width, self.height)
         return self.top.cell
 

@@ -140,87 +140,87 @@ csae_others sae_i vss 90f
 * whole macro less the part that the leaves' own extractions hold.
 * The straps are the met3 and met4 squares of the main path from the vdd
 * pin to each part.
-rstrap_core vdd vdd_core {98.4*sw_sky130_fd_pr__res_generic_m3_rs}
-rstrap_ref  vdd vdd_ref {163.1*sw_sky130_fd_pr__res_generic_m3_rs}
-rstrap_per  vdd vdd_per {29.7*sw_sky130_fd_pr__res_generic_m3_rs}
+rstrap_core vdd vdd_core {103.2*sw_sky130_fd_pr__res_generic_m3_rs}
+rstrap_ref  vdd vdd_ref {171.2*sw_sky130_fd_pr__res_generic_m3_rs}
+rstrap_per  vdd vdd_per {33.8*sw_sky130_fd_pr__res_generic_m3_rs}
 
-cw_pch_n      pch_n      vss 17.73f
-cw_wen        wen        vss 12.13f
-cw_wa         wa         vss 14.87f
-cw_sae_i      sae_i      vss 19.47f
-cw_vtap       vtap       vss 14.88f
-cw_wlen       wlen       vss 7.30f
-cw_wl_ok      wl_ok      vss 31.63f
-cw_vddp_off   vddp_off   vss 25.08f
-cw_slp_late   slp_late   vss 29.78f
-cw_slp_n      slp_n      vss 18.59f
-cw_we_q       we_q       vss 18.33f
-cw_clk        clk        vss 9.45f
-cw_sae        sae        vss 3.30f
-cw_we         we         vss 15.19f
-cw_assist_dis assist_dis vss 37.50f
-cw_trim1      trim1      vss 46.33f
-cw_trim0      trim0      vss 41.27f
-cw_sleep      sleep      vss 7.62f
-cw_addr0      addr0      vss 25.89f
-cw_addr1      addr1      vss 24.87f
-cw_addr2      addr2      vss 21.46f
-cw_addr3      addr3      vss 18.37f
-cw_addr_q0    addr_q0    vss 22.70f
-cw_addr_q1    addr_q1    vss 24.47f
-cw_addr_q2    addr_q2    vss 20.80f
-cw_addr_q3    addr_q3    vss 15.49f
-cw_din15      din15      vss 9.76f
-cw_din_q0     din_q0     vss 26.63f
-cw_din_q1     din_q1     vss 21.21f
-cw_din_q2     din_q2     vss 17.98f
-cw_din_q3     din_q3     vss 15.50f
-cw_din_q4     din_q4     vss 13.50f
-cw_din_q5     din_q5     vss 9.92f
-cw_din_q6     din_q6     vss 6.75f
-cw_din_q7     din_q7     vss 20.36f
-cw_din_q8     din_q8     vss 15.53f
-cw_din_q9     din_q9     vss 13.32f
-cw_din_q10    din_q10    vss 11.86f
-cw_din_q11    din_q11    vss 8.38f
-cw_din_q12    din_q12    vss 9.66f
-cw_din_q13    din_q13    vss 14.10f
-cw_din_q14    din_q14    vss 11.67f
-cw_din_q15    din_q15    vss 8.95f
-cw_dout15     dout15     vss 10.45f
+cw_pch_n      pch_n      vss 17.88f
+cw_wen        wen        vss 12.11f
+cw_wa         wa         vss 14.90f
+cw_sae_i      sae_i      vss 19.74f
+cw_vtap       vtap       vss 15.09f
+cw_wlen       wlen       vss 6.91f
+cw_wl_ok      wl_ok      vss 31.97f
+cw_vddp_off   vddp_off   vss 26.68f
+cw_slp_late   slp_late   vss 32.05f
+cw_slp_n      slp_n      vss 19.19f
+cw_we_q       we_q       vss 20.32f
+cw_clk        clk        vss 10.34f
+cw_sae        sae        vss 3.16f
+cw_we         we         vss 17.10f
+cw_assist_dis assist_dis vss 37.71f
+cw_trim1      trim1      vss 46.63f
+cw_trim0      trim0      vss 41.81f
+cw_sleep      sleep      vss 7.89f
+cw_addr0      addr0      vss 27.67f
+cw_addr1      addr1      vss 26.74f
+cw_addr2      addr2      vss 23.59f
+cw_addr3      addr3      vss 20.02f
+cw_addr_q0    addr_q0    vss 23.67f
+cw_addr_q1    addr_q1    vss 26.14f
+cw_addr_q2    addr_q2    vss 21.58f
+cw_addr_q3    addr_q3    vss 16.55f
+cw_din15      din15      vss 11.64f
+cw_din_q0     din_q0     vss 28.46f
+cw_din_q1     din_q1     vss 23.58f
+cw_din_q2     din_q2     vss 19.28f
+cw_din_q3     din_q3     vss 16.52f
+cw_din_q4     din_q4     vss 14.24f
+cw_din_q5     din_q5     vss 10.41f
+cw_din_q6     din_q6     vss 7.19f
+cw_din_q7     din_q7     vss 22.13f
+cw_din_q8     din_q8     vss 17.64f
+cw_din_q9     din_q9     vss 13.68f
+cw_din_q10    din_q10    vss 13.27f
+cw_din_q11    din_q11    vss 8.78f
+cw_din_q12    din_q12    vss 8.55f
+cw_din_q13    din_q13    vss 13.89f
+cw_din_q14    din_q14    vss 12.47f
+cw_din_q15    din_q15    vss 10.20f
+cw_dout15     dout15     vss 11.17f
 cw_bl15       bl15       vss 0.46f
 cw_blb15      blb15      vss 0.35f
-cw_wlf0       wlf0       vss 1.25f
-cw_wl0        wl0        vss 1.25f
-cw_wlf1       wlf1       vss 1.23f
-cw_wl1        wl1        vss 1.23f
-cw_wlf2       wlf2       vss 1.30f
-cw_wl2        wl2        vss 1.30f
-cw_wlf3       wlf3       vss 1.74f
-cw_wl3        wl3        vss 1.74f
-cw_wlf4       wlf4       vss 1.89f
-cw_wl4        wl4        vss 1.89f
-cw_wlf5       wlf5       vss 1.85f
-cw_wl5        wl5        vss 1.85f
-cw_wlf6       wlf6       vss 1.91f
-cw_wl6        wl6        vss 1.91f
-cw_wlf7       wlf7       vss 1.06f
-cw_wl7        wl7        vss 1.06f
-cw_wlf8       wlf8       vss 0.82f
-cw_wl8        wl8        vss 0.82f
-cw_wlf9       wlf9       vss 0.78f
-cw_wl9        wl9        vss 0.78f
-cw_wlf10      wlf10      vss 0.75f
-cw_wl10       wl10       vss 0.75f
-cw_wlf11      wlf11      vss 0.75f
-cw_wl11       wl11       vss 0.75f
-cw_wlf12      wlf12      vss 0.75f
-cw_wl12       wl12       vss 0.75f
-cw_wlf13      wlf13      vss 0.75f
-cw_wl13       wl13       vss 0.75f
-cw_wlf14      wlf14      vss 0.75f
-cw_wl14       wl14       vss 0.75f
-cw_wlf15      wlf15      vss 0.76f
-cw_wl15       wl15       vss 0.76f
+cw_wlf0       wlf0       vss 1.22f
+cw_wl0        wl0        vss 1.22f
+cw_wlf1       wlf1       vss 1.20f
+cw_wl1        wl1        vss 1.20f
+cw_wlf2       wlf2       vss 1.27f
+cw_wl2        wl2        vss 1.27f
+cw_wlf3       wlf3       vss 1.70f
+cw_wl3        wl3        vss 1.70f
+cw_wlf4       wlf4       vss 1.86f
+cw_wl4        wl4        vss 1.86f
+cw_wlf5       wlf5       vss 1.82f
+cw_wl5        wl5        vss 1.82f
+cw_wlf6       wlf6       vss 1.87f
+cw_wl6        wl6        vss 1.87f
+cw_wlf7       wlf7       vss 1.03f
+cw_wl7        wl7        vss 1.03f
+cw_wlf8       wlf8       vss 0.79f
+cw_wl8        wl8        vss 0.79f
+cw_wlf9       wlf9       vss 0.75f
+cw_wl9        wl9        vss 0.75f
+cw_wlf10      wlf10      vss 0.72f
+cw_wl10       wl10       vss 0.72f
+cw_wlf11      wlf11      vss 0.72f
+cw_wl11       wl11       vss 0.72f
+cw_wlf12      wlf12      vss 0.72f
+cw_wl12       wl12       vss 0.72f
+cw_wlf13      wlf13      vss 0.72f
+cw_wl13       wl13       vss 0.72f
+cw_wlf14      wlf14      vss 0.72f
+cw_wl14       wl14       vss 0.72f
+cw_wlf15      wlf15      vss 0.73f
+cw_wl15       wl15       vss 0.73f
 
 .ends slice15

@@ -8,7 +8,7 @@ cosim  March C- sequencer in Icarus on the far-column slice
 
 .param period     = 20n
 .param first_rise = 5n
-.param sae_delay  = 2.0n
+.param sae_delay  = 2.6n
 
 .include netlist/array_slice.spice
 .include netlist/slice15.spice

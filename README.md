@@ -1,6 +1,6 @@
 # obelus-sram
 
-obelus-sram is a 256-bit (16 words of 16 bits) single-port 6T SRAM macro on SKY130, for the flow and counter state of a network switch's packet classifier. Its bitcell is sized for read stability, and a column-based write assist adds write margin: during the high phase of a write each column's PMOS header turns off and a PMOS clamp pulls the column's cell supply `vddc` down to one threshold above a trimmed tap of a poly resistor ladder (four codes, 2 bits). Reads and idle cycles always see the full supply. Inputs are captured on the rising edge of `clk`, the selected row is read or written while `clk` is high, and the bitlines are precharged while it is low. The sense amplifiers fire on the external sense enable `sae`, but never before a detector at the array's far edge has seen the selected wordline arrive. A static `sleep` pin holds the data at the lowest current: the clock is blocked at once, the periphery is switched off behind a long-channel PMOS, the ladder turns off, and each column's supply is held at its retention level by a switched PMOS diode from `vdd` with the header off. The macro runs from 1.62 to 1.98 V and -40 to 100 C. The bitcell, the 16 x 16 array and the 16 column headers are drawn by one gdstk script and pass DRC and LVS, and every macro bench simulates the extracted cells. The periphery (input register, control, decoder, sense amplifiers, column I/O, tap ladder and wordline detector) is hand-written SPICE on the schematic.
+obelus-sram is a 256-bit (16 words of 16 bits) single-port 6T SRAM macro on SKY130, for the flow and counter state of a network switch's packet classifier. Its bitcell is sized for read stability, and a column-based write assist adds write margin: during the high phase of a write each column's PMOS header turns off and a PMOS clamp pulls the column's cell supply `vddc` down to one threshold above a trimmed tap of a poly resistor ladder (four codes, 2 bits). Reads and idle cycles always see the full supply. Inputs are captured on the rising edge of `clk`, the selected row is read or written while `clk` is high, and the bitlines are precharged while it is low. The sense amplifiers fire on the external sense enable `sae`, but never before a detector at the array's far edge has seen the selected wordline arrive. A static `sleep` pin holds the data at the lowest current: the clock is blocked at once, the periphery is switched off behind a long-channel PMOS, the ladder turns off, and each column's supply is held at its retention level by a switched PMOS diode from `vdd` with the header off. The macro runs from 1.62 to 1.98 V and -40 to 100 C. Every leaf is drawn, one gdstk script a block, and the macro is assembled from them with its pins on the edge and its LEF: the bitcell, the 16 x 16 array, the column headers, and the periphery (input register, control, decoder, sense amplifiers, column I/O, tap ladder, sleep control and wordline detector). Every leaf and the macro pass DRC in KLayout and Magic and LVS in netgen, and every macro bench simulates the extracted leaves with the top level's wire loads taken from the extraction of the whole macro.
 
 The datasheet, with the pins, timing, electrical figures at each corner, the assist and trim, the model, the March C- test and the drawn core, is `doc/datasheet.rst`.
 
@@ -89,7 +89,7 @@ The write margins before and after trim are the same at the slow corner, because
 
 ## 3. Running
 
-Two commands do all the set-up and the work on a fresh machine. `make run` draws the core, then writes and reads the far row and column at the typical corner and prints the bit errors and the access time. `make test` runs the unit tests of the measurement code and then `signoff run` over every configuration in `signoff/`, with the wall and CPU time of each.
+Two commands do all the set-up and the work on a fresh machine. `make run` draws every leaf and assembles the macro, then writes and reads the far row and column at the typical corner and prints the bit errors and the access time. `make test` runs the unit tests of the measurement code and then `signoff run` over every configuration in `signoff/`, with the wall and CPU time of each.
 
 ```
 make run
@@ -106,11 +106,11 @@ Other targets, each outside CI:
 - `make margins` runs the failure model's block runs at every code, seven supplies from 0.8 to 1.98 V and 8 fixed-seed samples, at ss and 100 C, and writes `model/margins_ss_100c.csv`, from which the March C- bench draws its failure maps (about 90 CPU-minutes).
 - `make vmin-check` runs the far-column slice at 1.4 V, ss and 100 C, with its mismatch samples at codes 01 and 11, to check the failure model on the transistors.
 - `make cosim` runs the March C- sequencer in ngspice through `d_cosim` against the transistor slice at tt, for the background and the first read element.
-- `make rule-checks` runs the kit's density deck and Magic's antenna check on the drawn cells; `make test` runs it too.
+- `make rule-checks` runs the kit's density deck and Magic's antenna check on the drawn core cells; `make test` runs it too. The periphery leaves and the assembled macro are not run through the antenna check.
 - `make crossings` runs each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`).
 - `make low-supply` runs the far column at ss and 100 C from 1.62 V down (`doc/low_supply_sensing.rst`).
 - `make slice-mismatch` runs the slice's mismatch rows with 20 samples a corner.
-- `make tables`, `make vddc-table` and `make generated` regenerate the committed device, gate and assist tables, the array and slice netlists and the bench stimulus.
+- `make tables`, `make vddc-table` and `make generated` regenerate the committed device, gate and assist tables, the array and slice netlists, the bench stimulus, the top level's wire loads (from `signoff extract` of every leaf, the core and the macro) and the macro's LEF.
 
 ## 4. Blocks
 
@@ -178,33 +178,25 @@ The array row holds the array, the column headers, the precharge devices and the
 
 In sleep (`sleep` high, raised only while `clk` is low and at least 0.1 ns before the next `clk` rise) the always-on `slp_n` blocks the clock ahead of `ctrl` and `inreg`, the wordlines, `wen`, `sae_i` and `dout` are held low, the periphery's switch turns off and its supply is pulled to ground, and the clamps take each column's supply to the trimmed code's write level before the ladder turns off about 20 ns later. Each column's retention diode, two 0.42/3.95 PMOS in series from `vdd` switched on by the late sleep net, then lifts `vddc` towards its long-sleep level, 849 mV (fs_hot) to 1252 mV (tt), where it supplies what the cells leak; a tenfold change of leakage moves that level by tens of millivolts, so it holds through a sleep of any length. The hold SNM at the lower of the level after entry and the long-sleep level is 229 mV or more at every corner (`retention_snm`). `dout` stays low through wake until the first read drives it, a read may start 20 ns after `sleep` falls, and the first read's data come 22.5 to 22.9 ns after it. An assisted write must wait up to 1.59 us for the tap to settle from `vdd` (code 00, fs_hot, bench `unit_assist_ref`). One column draws 10.0 nA in sleep at fs_hot, over its 6.25 nA share of the array's budget, because the cell's pull-ups leak that much at any level that keeps the data; that row stands in `signoff/pending`, and the whole macro's sleep current holds its 0.5 uA limit at every corner. The datasheet, section 13, has the rules and the figures at every corner.
 
-## 9. Drawn core
+## 9. Drawn macro
 
-`layout/core.py` draws the bitcell, the 16 x 16 array of mirrored cells, the column header at the column pitch and the core (`core16x16`, the array over the row of 16 headers) under the kit's ordinary logic rules, with no router and no generator library. `make layout` writes the GDS into `build/gds/`; no GDS is committed. The plots are `doc/layout_bitcell.png`, `doc/layout_array.png`, `doc/layout_colhead.png` and `doc/layout_core.png`.
+Every leaf is drawn with a short gdstk script of its own in `layout/` under the kit's ordinary logic rules, with no router, no generator library and no schematic writer, and `layout/macro.py` assembles the macro. `make layout` writes the GDS into `build/gds/` and the LEF into `build/lef/`; no GDS is committed, and the committed LEF `lef/sram16x16.lef` is checked against the one just built. The plots are `doc/layout_macro.png`, `doc/layout_bitcell.png`, `doc/layout_array.png`, `doc/layout_colhead.png` and `doc/layout_core.png`.
 
-The bitcell is a thin cell, 4.92 x 2.30 um: an n-well strip along the column in the middle holds the two pull-ups, with an NMOS strip on each side. Its two halves are alike, the right half being the left one turned by 180 degrees, because a mirror would cross the two cross-couple wires on one layer. The wordline is a met2 strap through the row, contacted to each access gate, and runs out to the far edge, where `wlsense` takes the far ends. The bitlines and `vddc` are met1 along the column. Every cell carries its own n-tap on `vddc` and p-tap on `vss`, so the leaf is clean on its own and no strap row is needed, at the cost of area. Each column's n-well is one strip on its `vddc`, 3.06 um from its neighbours'. The header is 4.92 x 10.33 um, with its own `vdd` well for the header, the keeper and the two retention diode fingers, the column's `vddc` well for the clamp, and the diode's NMOS sleep switch.
+The bitcell is a thin cell, 4.92 x 2.30 um: an n-well strip along the column in the middle holds the two pull-ups, with an NMOS strip on each side. Its two halves are alike, the right half being the left one turned by 180 degrees, because a mirror would cross the two cross-couple wires on one layer. The wordline is a met2 strap through the row, contacted to each access gate, and runs out to the far edge, where `wlsense` takes the far ends. The bitlines and `vddc` are met1 along the column. Every cell carries its own n-tap on `vddc` and p-tap on `vss`. The header is 4.92 x 10.33 um. `colio` and `sense` are drawn at the column pitch and mirrored in odd columns as the cells are; the sense amplifier's input pair and its NMOS latch pair are each a cross quad with shorted dummies at both ends of every row, symmetric about the column's centre line. The row decoder's row part and `wlsense` are drawn at the row pitch. The tap ladder's 18 resistor bars stand side by side with a shorted dummy bar at each end.
 
-Each drawn block has a configuration of kind `analog`, which passes the kit's KLayout deck and Magic's full rules with zero errors and an LVS match in netgen, with one short row on the block alone.
+The macro is placed as the floorplan of the architecture shows: the control column (`ctrl`, `sleepctl` and the row decoder beside the array) on the west, the 16 columns (`sense`, `colio` and the core) over the input register in the middle, and the wordline detector and the tap ladder on the east. The top level's own wires run on met3 north to south and met4 east to west over the leaves, which use met2 and below. Every signal pin is on met3 at the bottom edge, on the routing tracks (0.34 um plus a multiple of 0.68 um): `din[j]` and `dout[j]` under column j, the control pins together on the south-west. `vdd` and `vss` are 2 um met3 straps along the west edge that reach the bottom edge; an integrator joins them from met4. `doc/macro_assembly.rst` records the assembly and what it changed.
 
-| Configuration | Cells | Row |
-|---|---|---|
-| `signoff/bitcell.toml` | bitcell | read current of the extracted cell, at least 15 uA |
-| `signoff/colhead.toml` | colhead | collapse settling of one column, at most 1.1 ns |
-| `signoff/array16x16.toml` | array16x16, bitcell | read current of the far corner cell, at least 15 uA; area |
-| `signoff/core16x16.toml` | core16x16 and its children | collapse settling of column 15 with all 16 columns collapsing, at most 1.1 ns |
+.. LEAF TABLE ..
+
+Each drawn block has a configuration of kind `analog`, which passes the kit's KLayout deck and Magic's full rules with zero errors and an LVS match in netgen, with one short row on the block alone; `signoff/macro.toml` holds the whole macro's DRC, LVS and LEF.
+
+.. CONFIG TABLE ..
 
 The area per bit is compared below with the foundry's SRAM cell and two published SKY130 macros, whose sizes come from their LEF views. No kit cell is copied or used.
 
-| Design | Size | Area per bit |
-|---|---|---|
-| obelus-sram bitcell (logic rules, tapped) | 4.92 x 2.30 um | 11.3 um2 |
-| obelus-sram array, 16 x 16 | 78.72 x 36.80 um | 11.3 um2 |
-| obelus-sram core, array and header row | 78.72 x 47.13 um | 14.5 um2 |
-| foundry SRAM cell (special rules) | 1.31 x 1.58 um | 2.07 um2 |
-| OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8 (8192 bits, dual port) | 479.78 x 397.50 um | 23.3 um2 |
-| SRAM22 macro sram22_64x32m4w8 (2048 bits) | 274.79 x 205.29 um | 27.5 um2 |
+.. AREA TABLE ..
 
-The cell is 5.5 times the foundry cell, the price of logic rules and a tap in every cell. The two macros include their periphery, which this table leaves out for obelus-sram.
+The cell is 5.5 times the foundry cell, the price of logic rules and a tap in every cell. At 256 bits the periphery takes most of the macro: the array is 10% of its area.
 
 ## 10. Far-column slice
 

@@ -793,3 +793,50 @@ leaves, gave an access of 3.883 and 3.974 ns, an interlock slack of -0.585
 and -0.648 ns and a ``sae`` lag of 0.953 and 1.026 ns, in the same CPU time.
 The extracted loads are used: they include the coupling and are the more
 pessimistic.
+
+58. A read path that fell behind sae
+====================================
+
+On the extracted leaves the read wordline came 0.7 ns later at ss_cold and
+``wl_ok`` 0.58 ns behind the external ``sae`` (note 51). Four changes
+brought it back, each measured with ``slice_far`` at ss_cold on the
+extracted leaves. The detector's output PMOS, the address complements, the
+``wlen`` gate and chain stages 13 and 14 were widened for their drawn
+loads, which moved the far wordline about 0.2 ns earlier. The timing chain
+lost six stages ahead of ``tap_set``, because the redrawn register settles
+0.48 ns after ``clk`` at ss_cold where the chain was sized for a slower
+one; ``unit_ctrl`` keeps the address, window and write-enable margins
+positive at ss_cold, tt and ff_hot (0.017 ns at ff_hot for ``tap_wl``
+after ``wr_n``, the smallest). ``sae_i`` no longer waits behind a NAND4 of
+``sae``, ``wl_ok``, ``win`` and ``we_qn``: the three slow terms form
+``okd`` ahead of ``sae``, and ``sae`` passes three NAND2 in parallel and a
+larger last stage. The slack was then 0.32 ns at ss_cold, but the lag of
+``sae_i`` behind ``sae`` stayed 0.31 ns there against 0.25 ns, because
+``okd`` follows ``wl_ok`` by about 0.5 ns on the long, slow ``wl_ok`` edge.
+``sae`` now rises 2.6 ns after ``clk`` in place of 2.0 ns, which the
+specification leaves to the design; ``slice_far`` then gives a slack of
+0.42 ns and a lag of 0.19 ns at ss_cold, and 0.58 ns and 0.14 ns at ss
+and 100 C. The access at ss_cold is 3.67 ns, over the 3.5 ns stretch and
+inside the 5 ns limit.
+
+59. Power over its limit on the drawn macro
+===========================================
+
+With every leaf drawn, ``power`` at tt gave 0.714 mW against the 0.5 mW
+limit, where the design with a schematic periphery and estimated wire
+loads drew 0.460 mW. A run of the same deck with the periphery's supply
+split by block (a scratch copy of the top level, extracted leaves) put
+0.218 mW in the core, 0.226 mW in the input register, 0.128 mW in the
+control block, 0.089 mW in the sense amplifiers, 0.021 mW in the decoder,
+0.015 mW in the detector and 0.013 mW in the sleep control. Three attempts
+on the extracted netlist, each a copy of that run with devices resized,
+moved it little: the register's row clock stages and clock NAND at half
+width gave 0.694 mW, and with the last stages of ``wen``, ``pch_n`` and
+``sae_i`` also at two thirds 0.690 mW, and with the sense amplifiers'
+output buffers also at half 0.689 mW. The power is in the drawn wiring
+and the gates that every cycle switches, not in oversized drivers. The row
+stands in ``signoff/pending`` with its best figure of the committed design.
+Meeting it needs a change of architecture: a read wordline that ends once
+the amplifiers have resolved, so that a read swings its bitlines by a few
+hundred millivolts, and a clock to the sixteen data flip-flops in writes
+only.

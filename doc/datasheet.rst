@@ -42,9 +42,9 @@ run is called "extracted" below. Figures kept from runs before the
 periphery was drawn say "extracted core, schematic periphery".
 
 Unless another run is named, every figure comes from one run of
-``.ci/run`` on a clean clone of commit 93441e4 with an empty HOME on
-2026-12-26, called "the CI run" below, which ended SIGNOFF OPEN with one
-item in ``signoff/pending`` (section 11). The margins table of section 8
+``.ci/run`` on a clean clone of commit 570ffb8 with an empty HOME on
+2026-12-26, called "the CI run" below, which ended SIGNOFF OPEN with two
+items in ``signoff/pending`` (section 11). The margins table of section 8
 and the failure maps of section 10 still come from ``make margins`` on the
 design before the standby cut and the sleep mode, and say so. Figures of
 the model say so.
@@ -101,39 +101,37 @@ gives a 10 ns high phase and a 10 ns precharge. ``sae`` must rise 2.6 ns
 after ``clk`` and fall with it. ``dout`` changes only after a read and
 holds its value through writes and idle cycles.
 
-The setup and hold times of the input register are given below from
-``signoff sim`` of bench ``unit_inreg`` at each corner (schematic, run on
-2026-12-26 after the first clock stage became a NAND with ``slp_n``),
-for inputs changed 0.3 ns before and after the edge, with the searched
-times. A negative setup time means that the input may change after the
-edge.
+The clock-to-output, setup and hold times of the drawn input register are
+given below from the extracted leaf (``benches/unit/inreg_clk_q.sp`` for
+the clock to ``addr_q0``, and ``benches/unit/inreg.sp`` for the searched
+setup and hold, on a scratch configuration that lists the leaf with its
+layout, runs of 2026-12-26), for inputs changed 0.3 ns before and after
+the edge. A negative time means that the input may change after the edge.
+sf_hot and fs_hot were not run on the drawn register.
 
 =========  ==========  ======  ======
 Corner     Clock to q  Setup   Hold
            ns          ps      ps
 =========  ==========  ======  ======
-tt         0.304       45      59
-ss_cold    0.451       115     83
-ff_hot     0.234       16      48
-sf_hot     0.367       55      80
-fs_hot     0.386       34      48
+tt         0.306       76      -22
+ss_cold    0.455       203     -64
+ff_hot     0.233       30      -8
 =========  ==========  ======  ======
 
-Setup and hold of 0.3 ns therefore hold at every corner. The
+Setup and hold of 0.3 ns therefore hold at the three corners run. The
 read access time, from the ``clk`` rise to ``dout`` at 50% into its load,
-for the far row and column, is given below from the CI run (extracted core,
-schematic periphery).
+for the far row and column, is given below from the CI run (extracted).
 
 =================  ======  =====
 Corner             Access  Limit
                    ns      ns
 =================  ======  =====
-tt                 2.56    5.0
-ss_cold            2.85    5.0
-ff_hot             2.44    5.0
-sf_hot             2.70    5.0
-fs_hot             2.74    5.0
-ss, 1.62 V, 100 C  2.85    5.0
+tt                 3.29    5.0
+ss_cold            3.68    5.0
+ff_hot             3.11    5.0
+sf_hot             3.45    5.0
+fs_hot             3.50    5.0
+ss, 1.62 V, 100 C  3.64    5.0
 =================  ======  =====
 
 The reads of rows 14 and 15 in column 15 at ss_cold (bench
@@ -141,44 +139,46 @@ The reads of rows 14 and 15 in column 15 at ss_cold (bench
 
 .. image:: far_corner_read.png
 
-Every corner is also inside the stretch limit of 3.5 ns. Inside the range
-the external ``sae`` sets the sensing time, and the far wordline
-detector's ``wl_ok`` comes 0.25 ns (ss_cold) to 1.14 ns (ff_hot) ahead of
-it. ``sae_i`` follows ``sae`` by 0.11 to 0.18 ns.
+ss_cold and ss at 100 C are over the stretch limit of 3.5 ns, and fs_hot
+is at it; the drawn periphery and the later ``sae`` added 0.7 to 0.8 ns
+(``doc/macro_assembly.rst``). Inside the range the external ``sae`` sets
+the sensing time, and the far wordline detector's ``wl_ok`` comes 0.54 ns
+(ss_cold) to 1.60 ns (ff_hot) ahead of it. ``sae_i`` follows ``sae`` by
+0.08 to 0.18 ns.
 
 
 5. Electrical figures
 =====================
 
-The figures below are at each sign-off corner, from the CI run (extracted
-core, schematic periphery). The read SNM is the mean minus 3 sigma of 40
-fixed-seed mismatch samples of the drawn cell, the write trip margin is at
-code 01 and the hold SNM at code 11 with the column collapsed, both without
-mismatch.
+The figures below are at each sign-off corner, from the CI run
+(extracted). The write trip margin is at code 01 and the hold SNM at code
+11 with the column collapsed, both without mismatch.
 
 =======================================  ====  =======  ======  ======  ======  ===========
 Figure                                   tt    ss_cold  ff_hot  sf_hot  fs_hot  Limit
 =======================================  ====  =======  ======  ======  ======  ===========
-Read SNM, mean - 3 sigma (mV)            333   342      289     225     335     50 or more
-Read SNM, bitlines at vdd + 120 mV (mV)  330   339      285     221     332     50 or more
 Write trip margin, code 01 (mV)          990   670      1200    1040    800     250 or more
-Hold SNM, code 11 (mV)                   426   467      375     335     264     150 or more
-Bitline differential at sae_i (mV)       1841  1625     1988    1638    1661    63 or more
-vddc at its level by the wordline (mV)   29.9  24.8     27.3    29.2    34.7    50 or less
+Hold SNM, code 11 (mV)                   426   467      376     335     264     150 or more
+Bitline differential at sae_i (mV)       1798  1621     1964    1614    1634    63 or more
+vddc at its level by the wordline (mV)   18.8  16.6     19.0    19.1    22.2    50 or less
 =======================================  ====  =======  ======  ======  ======  ===========
 
-Over mismatch, the write trip margin at code 01 is 524 mV at mean minus 3
-sigma of 20 samples at ss_cold, and the hold SNM at code 11 is 228 mV at
-fs_hot. The sense amplifier's offset has a sigma of 10.44 mV over 40
-samples at ss_cold, so the differential at ``sae_i`` is 156 sigma. The
+The read SNM, the mean minus 3 sigma of 40 fixed-seed mismatch samples of
+the drawn cell, is 215 mV at sf_hot, the worst corner (limit 50 mV), and
+211 mV with the bitlines 120 mV above ``vdd``. Over mismatch, the write
+trip margin at code 01 is 490 mV at mean minus 3 sigma of 20 samples at
+ss_cold, and the hold SNM at code 11 is 220 mV at fs_hot. The sense
+amplifier's offset, on the extracted amplifier, has a sigma of 11.1 mV over
+40 samples at ss_cold, so the differential at ``sae_i`` is 146 sigma. The
 array's standby leakage, with its headers and precharge, is 0.64 nA a bit
 at ff_hot (limit 10 nA), run at that corner alone. The whole macro with
-the clock stopped low draws 5.53 uA at ff_hot in the worse register state
-(project limit 7.7 uA, held at every corner), 2.68 uA of it in the ladder,
-2.62 uA in the periphery and 0.23 uA in the core (section 13). The power
+the clock stopped low draws 5.46 uA at ff_hot in the worse register state
+(project limit 7.7 uA, held at every corner), 2.69 uA of it in the ladder,
+2.61 uA in the periphery and 0.17 uA in the core (section 13). The power
 at 50 MHz, with reads and writes alternating so that every written cell
-flips and every output toggles, is 0.460 mW at tt (limit 0.5 mW), run at
-that corner alone.
+flips and every output toggles, is 0.714 mW at tt, over its limit of 0.5
+mW, run at that corner alone: 0.49 mW in the drawn periphery and 0.22 mW
+in the core (design note 59). It stands in ``signoff/pending``.
 
 The read butterflies of the 40 mismatch samples at sf_hot, the corner of
 the smallest read SNM (bench ``read_snm``, the CI run), are drawn below.
@@ -251,7 +251,7 @@ ss_cold (258 ns, bench ``unit_assist_ref``), after which the tap is within
 0.6 mV of its code at every corner (row ``tap_settled_after_code_step``,
 the CI run). The first code of a trim waits 100 cycles (2.0 us), because
 after reset, power-up or wake the tap starts at ``vdd`` and needs up to
-1.59 us (fs_hot) to come within 2 mV of code 00. One code costs up to 113
+1.63 us (fs_hot) to come within 2 mV of code 00. One code costs up to 113
 cycles, and the first 35 more.
 
 The bench ``trim`` runs step 2 on the far-column slice from its second
@@ -349,21 +349,21 @@ runs the far-column slice, and compares the differential of both reads of
 cell (15, 15) at ``sae_i``.
 
 The agreement at each corner, from the CI run (bench ``model_bitline``,
-extracted core, schematic periphery), is given below for the read of cell
-(15, 15) that agrees worst.
+extracted), is given below for the read of cell (15, 15) that agrees
+worst, with the time the bench prints as ``sense_ns``.
 
-=======  =====  =====  =====  ===============
-Corner   Model  Slice  Error  sae_i after clk
+=======  =====  =====  =====  ==========
+Corner   Model  Slice  Error  sense_ns
          mV     mV     %      ns
-=======  =====  =====  =====  ===============
-tt       1874   1838   2.0    2.14
-ss_cold  1672   1615   3.5    2.20
-ff_hot   2071   1984   4.4    2.11
-sf_hot   1689   1642   2.9    2.17
-fs_hot   1690   1655   2.1    2.16
-=======  =====  =====  =====  ===============
+=======  =====  =====  =====  ==========
+tt       1875   1811   3.5    2.09
+ss_cold  1674   1622   3.3    2.52
+ff_hot   2070   1962   5.5    2.07
+sf_hot   1688   1624   3.9    2.11
+fs_hot   1665   1635   1.8    2.11
+=======  =====  =====  =====  ==========
 
-The model is within 4.4% of the transistors at every corner, against a
+The model is within 5.5% of the transistors at every corner, against a
 limit of 15%, and reads high at every corner. The curves at each corner
 are below.
 
@@ -534,35 +534,38 @@ failure was made through ``d_cosim``.
 
 The macro is signed off by ``signoff run`` over the configurations in
 ``signoff/``, which ``make test`` runs after the unit tests. Only its last
-line ``SIGNOFF PASS`` is a sign-off. In the CI run the four drawn-cell
-configurations ended ``SIGNOFF PASS`` and ``sram16x16`` ended ``SIGNOFF
-OPEN``: every row of the specification and of the project was met but
-``column_sleep_current`` (10.0 nA at fs_hot against 6.25 nA, section 13),
-which stands in ``signoff/pending``.
+line ``SIGNOFF PASS`` is a sign-off. In the CI run the configurations of the
+thirteen drawn blocks and of the assembled macro ended ``SIGNOFF PASS`` and
+``sram16x16`` ended ``SIGNOFF OPEN``: every row of the specification and of
+the project was met but ``column_sleep_current`` (10.0 nA at fs_hot against
+6.25 nA, section 13) and ``power_50mhz`` (0.714 mW at tt against 0.5 mW,
+section 5), which stand in ``signoff/pending`` with three attempts each in
+the design notes.
 
 The planted faults are patches applied to a copy, and each turns a passing
-row into a failing one. They are listed below, each caught in the CI run,
-with the figure of the failing row in its run.
+check into a failing one. They are listed below, each caught in the CI run.
 
-=============================  ===============================================  ==================================================
-Fault                          Slip                                             Caught by
-=============================  ===============================================  ==================================================
-``wlsense_input_slip``         row 14's detector input on row 15's far end      ``checkerboard_far_deep``, 1 bit error
-``array_layout_slip``          a via left out of the wordline strap             LVS of ``array16x16``
-``rowdec_driver_slip``         row 15's driver PMOS 1.8 um long, not 0.18 um    ``wordline_driver_budget``, 1.49 ns at ss_cold
-``march_trim_no_step``         the trim keeps its first passing code            ``march_bench_failures``, 31 differences
-``colhead_diode_gate_on_vdd``  the retention diode's gate contacted to ``vdd``  ``retention_snm``, 1.1 to 36.5 mV at every corner
-=============================  ===============================================  ==================================================
+================================  ===============================================  ======================================
+Fault                             Slip                                             Caught by
+================================  ===============================================  ======================================
+``sense_inputs_crossed``          the sense amplifier's bitline pins swapped       LVS of ``sense``
+``wlsense_input_slip``            row 14's detector input on row 15's far end,     LVS of ``wlsense``
+                                  in the schematic
+``rowdec_driver_slip``            row 15's driver PMOS 1.8 um long in the          LVS of ``rowdec``
+                                  schematic, not 0.18 um
+``array_layout_slip``             a via left out of the wordline strap             LVS of ``array16x16``
+``march_trim_no_step``            the trim keeps its first passing code            ``march_bench_failures``
+``colhead_diode_gate_on_vdd``     the retention diode's gate contacted to ``vdd``  ``retention_snm``
+================================  ===============================================  ======================================
 
-The driver slip also moves the bitline model: on the patched copy the
-model's differential at ``sae_i`` at ss_cold falls from 1671 to 706 mV and
-``sae_i`` moves from 2.18 to 4.05 ns after ``clk``, because the model takes
-its wordline from row 15 (``model_bitline``, ss_cold, run on 2026-12-25,
-the design before the standby cut).
+With every leaf drawn, a slip in a schematic alone no longer reaches a
+simulation; it makes the schematic disagree with the drawn block, which
+LVS finds (design note 53).
 
-In the CI run the sign-off took 1411 s on this machine's 8 cores and 155.7
-CPU-minutes, and the whole of ``.ci/run`` 1437 s, inside the budget of
-25 minutes and 170 CPU-minutes. The largest single run held 2.48 GB.
+In the CI run the sign-off took 1804 s on this machine's 8 cores and 207.8
+CPU-minutes, and the whole of ``.ci/run`` 1835 s, over the budget of 30
+minutes and 200 CPU-minutes by 4 s and 7.8 CPU-minutes. The largest single
+run held 3.08 GB.
 
 12. Drawn macro
 ===============
@@ -656,7 +659,7 @@ On wake the switch turns the periphery back on within about 2 ns and the
 headers restore ``vddc``. ``dout`` stays low until the first read drives
 it, and the first clock edge after wake captures the inputs again. A read
 may start 20 ns after ``sleep`` falls. An assisted write must wait until
-the tap has settled from ``vdd`` to its code, at most 1.59 us (code 00,
+the tap has settled from ``vdd`` to its code, at most 1.63 us (code 00,
 fs_hot, bench ``unit_assist_ref``), and ``trim`` or ``assist_dis`` may be
 used to write earlier without the assist. The March C- sequencer waits
 100 cycles (2.0 us at 50 MHz) before the first code of a trim.
@@ -665,35 +668,35 @@ The figures of the sleep mode come from the CI run. The currents are the
 whole macro's, averaged from each part's strap: standby over 10 ns with
 the clock stopped low in the worse register state, and sleep over the
 last 5 us of a 20 us sleep entered with every input high, from a second
-transient of ``far_corner`` (extracted core, schematic periphery). The
+transient of ``far_corner`` (extracted). The level after entry, the
 long-sleep level, the retention SNM and the column's sleep current come
-from ``retention_snm`` (extracted header, schematic ladder and sleep
-control), and the level after entry, the wake times and the reads from
+from ``retention_snm`` (extracted header, ladder and sleep control), and
+the slice's long-sleep level, the wake times and the reads from
 ``slice_sleep`` at code 11.
 
 The figures of the sleep mode at each corner are in the table below. The
 wake time of the tap comes from ``unit_assist_ref`` in the CI run
-(schematic ladder).
+(extracted ladder).
 
 ==================================================  ======  =======  ======  ======  ======  =====
 Figure                                              tt      ss_cold  ff_hot  sf_hot  fs_hot  Limit
 ==================================================  ======  =======  ======  ======  ======  =====
-Standby, whole macro, worse state (uA)              2.27    1.88     5.53    2.04    3.07    7.7
-Sleep, whole macro, settled (uA)                    0.0030  0.0018   0.097   0.019   0.162   0.5
+Standby, whole macro, worse state (uA)              2.27    1.87     5.46    2.04    3.08    7.7
+Sleep, whole macro, settled (uA)                    0.0034  0.0020   0.097   0.020   0.163   0.5
 One column in sleep, long-sleep level (nA)          0.008   0.0001   5.71    1.04    10.0    6.25
-vddc after entry, code 11 (mV)                      944     1058     815     841     724     
+vddc after entry, code 11 (mV)                      923     1045     797     821     701     
 Long-sleep level, retention bench (mV)              1252    1048     1235    960     849     
 Long-sleep level, slice (mV)                        1164    853      1234    955     849     
-Retention SNM, lower level (mV)                     407     450      332     317     229     100
-vddc fall through 100 ns of short sleep (mV)        0       0.41     0       0       0       10
-vddc rise through 100 ns of short sleep (mV)        1.4     0.5      64.2    1.5     13.2    
+Retention SNM, lower level (mV)                     398     449      323     308     215     100
+vddc fall through 100 ns of short sleep (mV)        0       0        0       0       0       10
+vddc rise through 100 ns of short sleep (mV)        1.7     0.6      70.1    2.9     16.8    
 Long-sleep level held, slice (mV)                   0.0001  0.0000   0.0002  0.0000  0.0017  10
-Highest wordline in sleep (mV)                      0.38    0.27     0.44    0.32    0.29    100
-Sleep fall to vddp within 50 mV (ns)                1.42    2.04     1.12    1.74    1.66    
-Sleep fall to vddc within 50 mV (ns)                2.10    3.28     1.70    2.58    2.54    
-Highest dout from wake to the first read (mV)       19      25       18      19      22      
-Sleep fall to the first read's data (ns)            22.6    22.9     22.5    22.7    22.8    25
-Wake to tap within 2 mV, code 00 (us)               1.48    1.52     1.43    1.46    1.59    
+Highest wordline in sleep (mV)                      0.29    0.22     0.36    0.21    0.31    100
+Sleep fall to vddp within 50 mV (ns)                2.85    4.53     2.15    3.57    3.31    
+Sleep fall to vddc within 50 mV (ns)                3.55    5.83     2.69    4.43    4.11    
+Highest dout from wake to the first read (mV)       17      10       18      8       17      
+Sleep fall to the first read's data (ns)            23.3    23.7     23.1    23.4    23.5    25
+Wake to tap within 2 mV, code 00 (us)               1.52    1.56     1.46    1.50    1.63    
 ==================================================  ======  =======  ======  ======  ======  =====
 
 The sleep current holds the array with its headers and precharge, the
@@ -702,7 +705,7 @@ always-on ``wa`` stage and the output clamps. The retention SNM is the hold
 margin of a cell, bitlines at ``vdd``, at the lower of the level after the
 entry window and the long-sleep level. Over 20 fixed-seed samples at
 fs_hot, the corner of the smallest margin, its mean minus 3 sigma is
-171 mV (limit 100 mV). The 5 fixed-seed samples of ``slice_sleep`` at
+152 mV (limit 100 mV). The 5 fixed-seed samples of ``slice_sleep`` at
 fs_hot kept every cell, read back right after every wake and held the
 long-sleep level to within 0.003 mV.
 

@@ -22,26 +22,26 @@ The datasheet, with the pins, timing, electrical figures at each corner, the ass
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 93441e4 with an empty HOME on 2026-12-26 (`signoff run signoff/sram16x16.toml`, verdict SIGNOFF OPEN, with one row in `signoff/pending`: the share of one column in the array's sleep budget at fs_hot), called the CI run below, unless another run is named. The bitcell and the column header are the drawn cells, extracted with capacitance only, with the drawn wire resistance and well junction added; the periphery is schematic with estimated wire loads. `signoff` calls such a run "on the schematic", because the periphery has no layout. The corners are `tt` (1.8 V, 25 C), `ss_cold` (1.62 V, -40 C, high R and C), `ff_hot` (1.98 V, 100 C, low R and C), `sf_hot` and `fs_hot` (1.62 V, 100 C). In this kit's models `sf` has the faster NMOS and `fs` the faster PMOS.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 570ffb8 with an empty HOME on 2026-12-26 (`signoff run signoff/sram16x16.toml`, verdict SIGNOFF OPEN, with two rows in `signoff/pending`: the share of one column in the array's sleep budget at fs_hot, and the power at 50 MHz), called the CI run below, unless another run is named. Every leaf is drawn and every macro run simulates the extracted leaves, with capacitance only, with the drawn wordline and bitline resistance and well junctions added and the top level's wire loads and supply straps taken from the drawn macro; `signoff` marks these rows "met" on the extracted netlists. The corners are `tt` (1.8 V, 25 C), `ss_cold` (1.62 V, -40 C, high R and C), `ff_hot` (1.98 V, 100 C, low R and C), `sf_hot` and `fs_hot` (1.62 V, 100 C). In this kit's models `sf` has the faster NMOS and `fs` the faster PMOS. The same figures before the periphery was drawn, and the cause of each change, are in `doc/macro_assembly.rst`.
 
 The binding and stretch rows of the specification are in the table below.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Read access, far row and column (ns) | at most 5 (stretch 3.5) | 2.56 | 2.85 | 2.44 | 2.70 | 2.74 |
-| Read access at ss and 100 C (ns) | at most 5 | | 2.85 | | | |
+| Read access, far row and column (ns) | at most 5 (stretch 3.5) | 3.29 | 3.68 (stretch missed) | 3.11 | 3.45 | 3.50 |
+| Read access at ss and 100 C (ns) | at most 5 | | 3.64 | | | |
 | Checkerboard far row and column, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Checkerboard whole array, bit errors | 0 | 0 | | | | |
-| Read SNM, mean minus 3 sigma of 40 samples (mV) | at least 50 | 333 | 342 | 289 | 225 | 335 |
+| Read SNM, mean minus 3 sigma of 40 samples (mV) | at least 50 | | | | 215 (worst) | |
 | Write trip margin, code 01 (mV) | at least 250 | 990 | 670 | 1200 | 1040 | 800 |
-| Hold SNM, code 11, at the lowest `vddc` of a write (mV) | at least 150 | 426 | 467 | 375 | 335 | 264 |
+| Hold SNM, code 11, at the lowest `vddc` of a write (mV) | at least 150 | 426 | 467 | 376 | 335 | 264 |
 | Standby leakage per bit, array with headers and precharge (nA) | at most 10 | | | 0.64 | | |
-| Power at 50 MHz, alternating read and write (mW) | at most 0.5 | 0.460 | | | | |
-| Bitline differential at `sae_i` (mV) | stretch, no limit | | 1625 | | | |
-| Sense offset, one sigma of 40 samples (mV) | stretch, no limit | | 10.4 | | | |
-| Bitline differential over offset sigma | at least 6 | | 156 | | | |
-| Model against the slice, differential at `sae_i` (%) | at most 15 | 2.0 | 3.5 | 4.4 | 2.9 | 2.1 |
-| Lowest supply of the failure model at code 01, ss and 100 C (V) | stretch, at most 1.4 | | 0.95 | | | |
+| Power at 50 MHz, alternating read and write (mW) | at most 0.5 | 0.714, missed (`signoff/pending`) | | | | |
+| Bitline differential at `sae_i` (mV) | stretch, no limit | | 1621 | | | |
+| Sense offset, one sigma of 40 samples (mV) | stretch, no limit | | 11.1 | | | |
+| Bitline differential over offset sigma | at least 6 | | 146 | | | |
+| Model against the slice, differential at `sae_i` (%) | at most 15 | 3.5 | 3.3 | 5.5 | 3.9 | 1.8 |
+| Lowest supply of the failure model at code 01, ss and 100 C (V) | stretch, at most 1.4 | | 0.97 | | | |
 | Trim code at ss and 1.62 V, -40 C and 100 C | stretch, no limit | | 01 and 01 | | | |
 | Write trip margin at the trimmed code, -40 C and 100 C (mV) | stretch, no limit | | 670 and 810 | | | |
 | March C- bench, differences from the model | 0 | 0 | | | | |
@@ -53,37 +53,37 @@ The project's own rows hold the edge order, the assist rules, the sense interloc
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| `vddc` within its level at the far wordline's 50% point | at most 50 mV | 34.7 mV | fs_hot |
+| `vddc` within its level at the far wordline's 50% point | at most 50 mV | 22.2 mV | fs_hot |
 | `vddc` back at `vdd` before the next access | at most 50 mV | 0.02 mV | fs_hot |
-| `wen` fall ahead of the `pch_n` fall | at least 0 ns | 0.17 ns | ff_hot |
-| `wl_ok` ahead of the external `sae` rise | at least 0 ns | 0.251 ns | ss_cold |
+| `wen` fall ahead of the `pch_n` fall | at least 0 ns | 0.20 ns | ff_hot |
+| `wl_ok` ahead of the external `sae` rise | at least 0 ns | 0.54 ns | ss_cold |
 | `sae_i` rise after the external `sae` rise | at most 0.25 ns | 0.18 ns | ss_cold |
-| Bitline differential at `sae_i` | at least 63 mV | 1625 mV | ss_cold |
+| Bitline differential at `sae_i` | at least 63 mV | 1614 mV | sf_hot |
 | Cells that lost their data in the far_corner run, code 01 | 0 | 0 | every corner |
 | Checkerboard far row and column, code 11, slice | 0 | 0 | every corner |
 | Far-column cells that lost their data, code 11, slice | 0 | 0 | every corner |
 | Slice checkerboard, 5 samples, code 01 | 0 in every sample | 0 | ss_cold, sf_hot, fs_hot |
 | Slice checkerboard, 5 samples, code 11 | 0 in every sample | 0 | fs_hot |
-| Write trip margin, code 01, mean minus 3 sigma of 20 samples | at least 250 mV | 524 mV | ss_cold |
-| Hold SNM, code 11, mean minus 3 sigma of 20 samples | at least 150 mV | 228 mV | fs_hot |
-| Read SNM with the bitlines at `vdd` + 120 mV, mean minus 3 sigma of 40 samples | at least 50 mV | 221 mV | sf_hot |
-| `wlen` rise to the selected row's NOR output, decoder budget | at most 0.5 ns | 0.138 ns | ss_cold |
-| Row NOR output to the far wordline's 50% point, driver budget | at most 0.6 ns | 0.179 ns | ss_cold |
-| Tap within its level five time constants (1.3 us) after a code step | at most 2 mV | 0.60 mV | fs_hot |
-| Whole macro from `vdd`, clock stopped low, worse register state | at most 7.7 uA | 5.53 uA (21.6 nA a bit) | ff_hot |
-| Whole macro from `vdd` in the settled sleep | at most 0.5 uA | 0.162 uA (0.63 nA a bit) | fs_hot |
+| Write trip margin, code 01, mean minus 3 sigma of 20 samples | at least 250 mV | 490 mV | ss_cold |
+| Hold SNM, code 11, mean minus 3 sigma of 20 samples | at least 150 mV | 220 mV | fs_hot |
+| Read SNM with the bitlines at `vdd` + 120 mV, mean minus 3 sigma of 40 samples | at least 50 mV | 211 mV | sf_hot |
+| `wlen` rise to the selected row's NOR output, decoder budget | at most 0.5 ns | 0.203 ns | ss_cold |
+| Row NOR output to the far wordline's 50% point, driver budget | at most 0.6 ns | 0.222 ns | ss_cold |
+| Tap within its level five time constants (1.3 us) after a code step | at most 2 mV | 0.66 mV | fs_hot |
+| Whole macro from `vdd`, clock stopped low, worse register state | at most 7.7 uA | 5.46 uA (21.3 nA a bit) | ff_hot |
+| Whole macro from `vdd` in the settled sleep | at most 0.5 uA | 0.163 uA (0.64 nA a bit) | fs_hot |
 | Far column read back after a long sleep and two entries with a blocked write, code 11, slice | 0 | 0 | every corner |
 | Same, cells of the far column changed | 0 | 0 | every corner |
 | Same, 5 samples | 0 in every sample | 0 | fs_hot |
 | `vddc` within 10 mV of its long-sleep level through the long sleep, slice (with 5 samples at fs_hot) | at most 10 mV | 0.002 mV | fs_hot |
-| `vddc` fall below its level at the start of a 100 ns short sleep, slice (with 5 samples at fs_hot) | at most 10 mV | 0.41 mV | ss_cold |
-| Highest wordline while `sleep` is high, `clk` rises 0.5 and 0.1 ns after it included | at most 100 mV | 0.44 mV | ff_hot |
-| Sleep fall to the data of the first read after wake | at most 25 ns | 22.9 ns | ss_cold |
-| Hold SNM at the lower of the level after entry and the long-sleep level, code 11 | at least 100 mV | 229 mV | fs_hot |
-| Same, mean minus 3 sigma of 20 samples | at least 100 mV | 171 mV | fs_hot |
+| `vddc` fall below its level at the start of a 100 ns short sleep, slice (with 5 samples at fs_hot) | at most 10 mV | 0 mV | every corner |
+| Highest wordline while `sleep` is high, `clk` rises 0.5 and 0.1 ns after it included | at most 100 mV | 0.36 mV | ff_hot |
+| Sleep fall to the data of the first read after wake | at most 25 ns | 23.7 ns | ss_cold |
+| Hold SNM at the lower of the level after entry and the long-sleep level, code 11 | at least 100 mV | 215 mV | fs_hot |
+| Same, mean minus 3 sigma of 20 samples | at least 100 mV | 152 mV | fs_hot |
 | One column's sleep current | at most 6.25 nA | 10.0 nA, missed (`signoff/pending`) | fs_hot |
 
-The analog configurations of the drawn blocks all end SIGNOFF PASS in the same run, with zero DRC errors in KLayout and Magic and an LVS match, and their rows are in section 9. The five planted faults are all caught: a copy slip in `wlsense` (`tests/faults/wlsense_input_slip.patch`) fails `checkerboard_far_deep` with one bit error, a via left out of the bitcell's wordline strap (`tests/faults/array_layout_slip.patch`) fails the array's LVS, a decimal slip in the length of row 15's wordline driver (`tests/faults/rowdec_driver_slip.patch`), which also moves the bitline model (its differential at ss_cold fell from 1671 to 706 mV in a run of `model_bitline` on the patched copy of an earlier release), fails `wordline_driver_budget` at 1.49 ns, a trim that keeps its first passing code without a guard band (`tests/faults/march_trim_no_step.patch`) gives 31 differences in `march_bench`, and the retention diode's gate contacted to `vdd` instead of its drain (`tests/faults/colhead_diode_gate_on_vdd.patch`) leaves the long-sleep level at 1 to 418 mV and fails `retention_snm` at every corner, with 1.1 to 36.5 mV of margin. Each fault's figure comes from its run in the CI run.
+The analog configurations of the drawn blocks and of the assembled macro all end SIGNOFF PASS in the same run, with zero DRC errors in KLayout and Magic and an LVS match, and their rows are in section 9; the macro's LEF passes the sign-off's check, its area is 29,903 um2 against its 30,000 um2 budget and its `clk` pin takes 29 fF. The six planted faults are all caught: the sense amplifier's bitline pins labelled the wrong way round in its layout (`tests/faults/sense_inputs_crossed.patch`) fails the LVS of `sense`; a copy slip in the schematic of `wlsense` (`tests/faults/wlsense_input_slip.patch`) and a decimal slip in the length of row 15's wordline driver in the schematic of `rowdec` (`tests/faults/rowdec_driver_slip.patch`) each fail their leaf's LVS against the drawn block (design note 53); a via left out of the bitcell's wordline strap (`tests/faults/array_layout_slip.patch`) fails the array's LVS; a trim that keeps its first passing code without a guard band (`tests/faults/march_trim_no_step.patch`) gives differences in `march_bench`; and the retention diode's gate contacted to `vdd` instead of its drain (`tests/faults/colhead_diode_gate_on_vdd.patch`) fails `retention_snm`.
 
 The write margins before and after trim are the same at the slow corner, because the trim keeps the default code 01 there: 670 mV at -40 C and 810 mV at 100 C (benches `write_trip` and `trim`). The failure model's margins at every code and supply are in the datasheet, section 8. The assist levels per code come from `make vddc-table` (bench `vddc_table`, transient to a settled level, schematic, first cut) and are in `tables/vddc.csv`. They were not rerun on the drawn header.
 
@@ -149,7 +149,7 @@ The macro subcircuit `sram16x16` has the ports below, in this order. Buses are l
 | dout15 ... dout0 | out | read data, held from one read to the next |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-Setup and hold of `we`, `addr` and `din` are 0.3 ns or less at every corner, so a register-launched driver may change them just after the `clk` rise. `sae` is gated inside with the captured read enable and with `wl_ok`, so a write never disturbs `dout` and a late wordline makes a read slower, never wrong.
+Setup and hold of `we`, `addr` and `din` are 0.3 ns or less on the drawn register at tt, ss_cold and ff_hot (203 ps setup at ss_cold at most, datasheet section 4), so a register-launched driver may change them just after the `clk` rise. `sae` is gated inside with the captured read enable and with `wl_ok`, so a write never disturbs `dout` and a late wordline makes a read slower, never wrong.
 
 ## 6. Write assist
 
@@ -163,20 +163,20 @@ The external `sae` sets the sensing time inside the range, one fixed delay of 2.
 
 ## 8. Standby and sleep
 
-Each part of the macro has its own supply strap from the `vdd` pin. `far_corner` ends with the clock stopped low in both register states (every flip-flop holding 0 with 1 at its input, then the reverse), and the current of each strap is averaged over 10 ns, 75 ns after the clock fall, with Gear integration, which damps the ringing that the trapezoidal rule leaves in the straps. The same deck then runs a second transient from its operating point into a sleep entered with every input high, 20 us long, and averages each strap over its last 5 us. The whole macro's figures at each corner in the CI run are below (extracted core, schematic periphery); standby is the worse register state.
+Each part of the macro has its own supply strap from the `vdd` pin. `far_corner` ends with the clock stopped low in both register states (every flip-flop holding 0 with 1 at its input, then the reverse), and the current of each strap is averaged over 10 ns, 75 ns after the clock fall, with Gear integration, which damps the ringing that the trapezoidal rule leaves in the straps. The same deck then runs a second transient from its operating point into a sleep entered with every input high, 20 us long, and averages each strap over its last 5 us. The whole macro's figures at each corner in the CI run are below (extracted leaves); standby is the worse register state.
 
 | Corner | Standby (uA) | of it: array and headers, ladder, periphery (uA) | Sleep (uA) | of it: array and headers, ladder, periphery (uA) |
 |---|---|---|---|---|
-| tt | 2.27 | 0.007 / 2.24 / 0.028 | 0.0030 | 0.0029 / 0.00002 / 0.00002 |
-| ss_cold | 1.88 | 0.004 / 1.86 / 0.011 | 0.0018 | 0.0016 / 0.00007 / 0.00008 |
-| ff_hot | 5.53 | 0.230 / 2.68 / 2.62 | 0.097 | 0.095 / 0.0003 / 0.0014 |
-| sf_hot | 2.04 | 0.025 / 1.92 / 0.097 | 0.019 | 0.018 / 0.0004 / 0.0007 |
-| fs_hot | 3.07 | 0.283 / 1.92 / 0.869 | 0.162 | 0.162 / 0.0001 / 0.0007 |
-| ss, 1.62 V, 100 C | 1.84 | 0.003 / 1.74 / 0.089 | 0.0096 | 0.0094 / 0.00003 / 0.0002 |
+| tt | 2.27 | 0.007 / 2.24 / 0.025 | 0.0034 | 0.0033 / 0.000004 / 0.0001 |
+| ss_cold | 1.87 | 0.005 / 1.86 / 0.007 | 0.0020 | 0.0017 / 0.00007 / 0.0002 |
+| ff_hot | 5.46 | 0.166 / 2.69 / 2.61 | 0.097 | 0.095 / 0.0003 / 0.0012 |
+| sf_hot | 2.04 | 0.026 / 1.92 / 0.096 | 0.020 | 0.019 / 0.0004 / 0.0006 |
+| fs_hot | 3.08 | 0.242 / 1.92 / 0.915 | 0.163 | 0.162 / 0.0001 / 0.0008 |
+| ss, 1.62 V, 100 C | 1.83 | 0.008 / 1.74 / 0.076 | 0.010 | 0.010 / 0.00001 / 0.0002 |
 
 The array row holds the array, the column headers, the precharge devices and the write drivers; the ladder row the tap ladder with its selector; the periphery row everything behind the periphery's switch together with the switch, the sleep control, the always-on `wa` stage and the output clamps. The specification's standby row names the array alone, 0.64 nA a bit at ff_hot (bench `leakage`).
 
-In sleep (`sleep` high, raised only while `clk` is low and at least 0.1 ns before the next `clk` rise) the always-on `slp_n` blocks the clock ahead of `ctrl` and `inreg`, the wordlines, `wen`, `sae_i` and `dout` are held low, the periphery's switch turns off and its supply is pulled to ground, and the clamps take each column's supply to the trimmed code's write level before the ladder turns off about 20 ns later. Each column's retention diode, two 0.42/3.95 PMOS in series from `vdd` switched on by the late sleep net, then lifts `vddc` towards its long-sleep level, 849 mV (fs_hot) to 1252 mV (tt), where it supplies what the cells leak; a tenfold change of leakage moves that level by tens of millivolts, so it holds through a sleep of any length. The hold SNM at the lower of the level after entry and the long-sleep level is 229 mV or more at every corner (`retention_snm`). `dout` stays low through wake until the first read drives it, a read may start 20 ns after `sleep` falls, and the first read's data come 22.5 to 22.9 ns after it. An assisted write must wait up to 1.59 us for the tap to settle from `vdd` (code 00, fs_hot, bench `unit_assist_ref`). One column draws 10.0 nA in sleep at fs_hot, over its 6.25 nA share of the array's budget, because the cell's pull-ups leak that much at any level that keeps the data; that row stands in `signoff/pending`, and the whole macro's sleep current holds its 0.5 uA limit at every corner. The datasheet, section 13, has the rules and the figures at every corner.
+In sleep (`sleep` high, raised only while `clk` is low and at least 0.1 ns before the next `clk` rise) the always-on `slp_n` blocks the clock ahead of `ctrl` and `inreg`, the wordlines, `wen`, `sae_i` and `dout` are held low, the periphery's switch turns off and its supply is pulled to ground, and the clamps take each column's supply to the trimmed code's write level before the ladder turns off about 20 ns later. Each column's retention diode, two 0.42/3.95 PMOS in series from `vdd` switched on by the late sleep net, then lifts `vddc` towards its long-sleep level, 849 mV (fs_hot) to 1252 mV (tt), where it supplies what the cells leak; a tenfold change of leakage moves that level by tens of millivolts, so it holds through a sleep of any length. The hold SNM at the lower of the level after entry and the long-sleep level is 215 mV or more at every corner (`retention_snm`). `dout` stays low through wake until the first read drives it, a read may start 20 ns after `sleep` falls, and the first read's data come 23.1 to 23.7 ns after it. An assisted write must wait up to 1.63 us for the tap to settle from `vdd` (code 00, fs_hot, bench `unit_assist_ref`). One column draws 10.0 nA in sleep at fs_hot, over its 6.25 nA share of the array's budget, because the cell's pull-ups leak that much at any level that keeps the data; that row stands in `signoff/pending`, and the whole macro's sleep current holds its 0.5 uA limit at every corner. The datasheet, section 13, has the rules and the figures at every corner.
 
 ## 9. Drawn macro
 
@@ -221,45 +221,53 @@ The cell is 5.5 times the foundry cell, the price of logic rules and a tap in ev
 
 ## 10. Far-column slice
 
-The mismatch runs of the whole function use a slice of the macro (`netlist/slice15.spice`): column 15 with every block that acts on it, the other 15 column headers as real instances on their columns' supply, and the other columns' loads on the shared lines. It matches the whole macro within 1.6% on access and 0.9% on the bitline differential at `sae_i`, and within 2 mV on the collapse depth and 5 mV on the lowest `vtap`, at ss_cold, sf_hot and fs_hot (`doc/slice_check.rst`, the design before the sleep mode). Two benches run on it: `slice_far`, the 10 far-row cycles of `far_corner`, and `slice_sleep`, which starts in a long sleep from its operating point, wakes and reads the far column, then enters sleep twice with a `clk` rise 0.5 ns and 0.1 ns after the `sleep` rise and a write of the inverse data on the inputs, and reads back after each wake. One `slice_far` run cost about 0.7 CPU-minutes and one `slice_sleep` run about 0.6 in the CI run, against about 6 for a whole-macro `far_corner` run.
+The mismatch runs of the whole function use a slice of the macro (`netlist/slice15.spice`): column 15 with every block that acts on it, the other 15 column headers as real instances on their columns' supply, and the other columns' loads on the shared lines. It matches the whole macro within 1.6% on access and 0.9% on the bitline differential at `sae_i`, and within 2 mV on the collapse depth and 5 mV on the lowest `vtap`, at ss_cold, sf_hot and fs_hot (`doc/slice_check.rst`, the design before the sleep mode). Two benches run on it: `slice_far`, the 10 far-row cycles of `far_corner`, and `slice_sleep`, which starts in a long sleep from its operating point, wakes and reads the far column, then enters sleep twice with a `clk` rise 0.5 ns and 0.1 ns after the `sleep` rise and a write of the inverse data on the inputs, and reads back after each wake. One `slice_far` run cost about 1.2 CPU-minutes and one `slice_sleep` run about 1.0 in the CI run, against about 9 for a whole-macro `far_corner` run.
 
-The slice's mismatch rows run 5 fixed-seed samples a corner in CI. The larger set, `make slice-mismatch` (20 samples at each of ss_cold, sf_hot and fs_hot at code 01, and 20 at fs_hot at code 11, extracted cells, schematic periphery), was run once on 2026-12-25, on the design before the retention diode and the clock block. All 80 samples read and wrote with zero bit errors and left every cell of the column intact. Over them the worst access was 2.88 ns (ss_cold), the worst `vddc` settling 36.7 mV (fs_hot), the smallest lead of `wl_ok` over `sae` 0.089 ns (ss_cold) and the smallest differential at `sae_i` 1425 mV (ss_cold). It was not rerun for this release.
+The slice's mismatch rows run 5 fixed-seed samples a corner in CI. The larger set, `make slice-mismatch` (20 samples at each of ss_cold, sf_hot and fs_hot at code 01, and 20 at fs_hot at code 11, extracted cells, schematic periphery), was run once on 2026-12-25, on the design before the retention diode, the clock block and the drawn periphery. All 80 samples read and wrote with zero bit errors and left every cell of the column intact. Over them the worst access was 2.88 ns (ss_cold), the worst `vddc` settling 36.7 mV (fs_hot), the smallest lead of `wl_ok` over `sae` 0.089 ns (ss_cold) and the smallest differential at `sae_i` 1425 mV (ss_cold). It was not rerun for this release.
 
 ## 11. Sign-off cost
 
-The whole `.ci/run` of the results above took 1437 s on this machine's 8 cores with eight runs at once, and the sign-off 1411 s and 155.7 CPU-minutes, inside the 25 minutes and 170 CPU-minutes of the budget. The largest single run, a whole-macro `far_corner`, held 2.48 GB, and `make test` reserves 2.72 GB a run. The configurations took the times below.
+The whole `.ci/run` of the results above took 1835 s on this machine's 8 cores, and the sign-off 1804 s and 207.8 CPU-minutes. That is over the budget of 30 minutes and 200 CPU-minutes that the drawn macro was given, by 4 s and 7.8 CPU-minutes, and over the 25 minutes and 170 CPU-minutes aimed at. The block configurations run side by side first, one run each, then the macro's models configuration takes every core. The largest single run held 3.08 GB (the AC run of the flat extracted macro in `signoff/macro.toml`, which runs beside the small block configurations), the largest of `sram16x16` 2.95 GB, and `make test` still reserves 2.72 GB a run for the eight runs of `sram16x16`. The configurations took the times below.
 
 | Configuration | Wall (s) | CPU-minutes |
 |---|---|---|
-| array16x16 | 18 | 0.8 |
-| bitcell | 3 | 0.1 |
-| colhead | 11 | 0.6 |
-| core16x16 | 34 | 1.6 |
-| sram16x16 | 1345 | 152.7 |
+| array16x16 | 50 | 0.8 |
+| assist_ref | 16 | 0.2 |
+| bitcell | 6 | 0.1 |
+| colhead | 35 | 0.6 |
+| colio | 19 | 0.3 |
+| core16x16 | 90 | 1.5 |
+| ctrl | 65 | 1.1 |
+| inreg | 41 | 0.7 |
+| macro | 188 | 3.2 |
+| rowdec | 92 | 1.5 |
+| sense | 15 | 0.2 |
+| sleepctl | 7 | 0.1 |
+| wlsense | 8 | 0.1 |
+| sram16x16 | 1610 | 197.3 |
 
-The runs of `sram16x16` that cost most are below, each the sum over its runs of their time from start to last file in the run folders of the CI run, which for these single-threaded runs is close to their CPU time (the checkerboard's two halves and the failure model's two workers run side by side, so they cost about twice what is listed).
+The runs of `sram16x16` that cost most are below, each the sum over its runs of their time from start to last file in the run folders of the CI run, which for these single-threaded runs is close to their CPU time; the figures of the CI run of 93441e4, with the schematic periphery, are beside them.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| `far_corner` | 6 | 42.9 |
-| `slice_far` | 25 | 18.4 |
-| `model_vmin` | 1 | 11.8 |
-| `march_flow` | 1 | 8.3 |
-| `write_trip` | 25 | 8.2 |
-| `trim` | 2 | 7.4 |
-| `checkerboard` | 1 | 7.2 |
-| `slice_sleep` | 10 | 6.9 |
-| `model_bitline` | 5 | 6.4 |
-| the remaining 10 benches | 503 | 27.0 |
+| Bench | Runs | Minutes | Before |
+|---|---|---|---|
+| `far_corner` | 6 | 54.2 | 42.9 |
+| `slice_far` | 25 | 29.4 | 18.4 |
+| `slice_sleep` | 10 | 9.8 | 6.9 |
+| `read_snm` | 200 | 8.8 | |
+| `write_trip` | 25 | 8.7 | 8.2 |
+| `read_snm_lifted` | 200 | 8.0 | |
+| `hold_snm` | 25 | 5.7 | |
+| `power` | 1 | 4.7 | |
 
-The release before took 210 and 278 CPU-minutes in two clean-clone runs. Most of the saving comes from the KLU solver, which takes a whole-macro transient in about half the CPU time of the default solver with the same figures; the rest from a `far_corner` tail of standby windows and a settled sleep run in place of two sleeps after entry, from moving the sleep out of the 25 `slice_far` runs into 10 short `slice_sleep` runs, and from a trim sequence of 64 cycles in place of 80 (design note 50). On a 2-core machine the sign-off is estimated at about 80 minutes, inside the 120 minutes that CI allows.
+The extracted leaves made the whole-macro runs about 26% and the slice runs about 60% slower, mostly the register, whose extraction holds 2,062 capacitors, the row decoder (774) and the control block (493). A cheaper run would lump the extracted coupling to ground, or keep only the register's flip-flops that the slice uses; neither was done in this release.
 
 ## 12. Limits of this release
 
-`signoff/pending` holds one item: one column's share of the array's sleep budget, 10.0 nA at fs_hot against 6.25 nA, which the bitcell's pull-ups set (three attempts in the design notes, note 38); the whole macro's sleep current holds its limit at every corner. The limits below are of the models and views.
-- The periphery is schematic, with estimated wire loads, and only the bitcell and the column header are drawn and extracted.
-- The extraction is capacitance only, at the kit's one nominal set of capacitances at every corner, because the kit has no parameter that scales interconnect capacitance. The wordline and bitline resistance and the column well junction are computed from the drawn shapes. The resistance follows the metal sheet resistance of the res corners, but not the metal's temperature coefficient, and the resistance from the strap to each access gate (about 0.3 kohm through its contacts) is left out.
-- The 90 fF of the other sense amplifiers and the 20 fF bitlines of the other columns in the slice are estimates.
+`signoff/pending` holds two items, each with three recorded attempts in the design notes and its best figure: one column's share of the array's sleep budget, 10.0 nA at fs_hot against 6.25 nA, which the bitcell's pull-ups set (note 38; the whole macro's sleep current holds its limit at every corner), and the power at 50 MHz, which the drawn periphery's wiring takes over its 0.5 mW limit (note 59). The limits below are of the models and views.
+- The extraction is capacitance only, at the kit's one nominal set of capacitances at every corner, because the kit has no parameter that scales interconnect capacitance. The wordline and bitline resistance and the column well junction are computed from the drawn shapes, and so are the supply straps of the top level, each as one resistor on the main path from the `vdd` pin. The resistance follows the metal sheet resistance of the res corners, but not the metal's temperature coefficient, and the resistance from the strap to each access gate (about 0.3 kohm through its contacts) is left out.
+- The top level's wire loads are lumped to ground: each net carries its extracted capacitance, coupling to its neighbours included, as one capacitor.
+- The 90 fF of the other sense amplifiers and the 20 fF bitlines of the other columns in the slice are estimates of devices that the slice leaves out.
+- The antenna check runs on the core's cells only, not on the periphery leaves or the top level's long met3 and met4 lines.
 - Both bitlines step 54 to 91 mV above `vdd` when the precharge devices turn off, and stay there for about 2 ns. It costs at most 4.1 mV of read SNM, and the row `read_snm_lifted_bitlines` holds the read SNM with the bitlines 120 mV above `vdd` (`doc/bitline_overshoot.rst`).
 - Density is a chip rule judged after fill, so the core's metal density is given for the integrator (`doc/datasheet.rst`, section 12).
 
@@ -268,8 +276,8 @@ The release before took 210 and 278 CPU-minutes in two clean-clone runs. Most of
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells, one hand-written SPICE subcircuit a file |
-| `layout/` | the gdstk script of the drawn core, its plot script and the antenna and density checks |
-| `netlist/` | generated array, slice array and LVS netlists, their generator, the hand-written top level and slice |
+| `layout/` | one gdstk script a drawn block, the macro's assembly with its LEF and load generator, the shared drawing module, the plot script and the antenna and density checks |
+| `netlist/` | generated array, slice array and LVS netlists, their generator, the top level and slice with their generated strap and wire-load sections |
 | `benches/` | ngspice testbenches of the sign-off rows and the command benches of the model, the trim and the sequencer; `benches/model/` holds the model's block decks, `benches/march/` the sequencer's testbench and cosimulation, `benches/unit/` single blocks, `benches/crossings/` the crossing corners |
 | `measure/` | measurement code (SNM, write trip, waveforms, deck runs) and the bench sequences |
 | `model/` | the bitline and cell failure model, the failure maps and the committed margins table |
@@ -278,4 +286,5 @@ The release before took 210 and 278 CPU-minutes in two clean-clone runs. Most of
 | `tables/` | device, gate and assist level tables with their decks and generator |
 | `tests/` | unit tests; `tests/cases/` holds the generated bench inputs, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `lef/` | the macro's LEF view, generated by `layout/macro.py` and checked against the layout in the sign-off |
 | `doc/` | the datasheet, design review, design notes, records and plots |

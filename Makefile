@@ -45,7 +45,7 @@ rule-checks: layout
 # stopped in each register state and a settled sleep.
 run: deps layout
 	@echo "run: far_corner at tt, 1.8 V, 25 C and at tt, 100 C: the far row and column written"
-	@echo "run: and read, the standby current in both register states, then a 20 us sleep;"
+	@echo "run: and read, the standby current in both register states, then a 40 us sleep;"
 	@echo "run: two whole-macro decks at once, about 6 minutes each on one core, which print"
 	@echo "run: nothing until they end"
 	$(SIGNOFF) sim $(CONFIG) far_corner --corner tt --out build/run -j 2

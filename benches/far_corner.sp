@@ -31,6 +31,16 @@ far_corner  far row and column write and read of sram16x16
 + @r.xsram.rstrap_core[i] @r.xsram.rstrap_ref[i] @r.xsram.rstrap_per[i]
 
 .control
+* Operating point by a transient (ngspice's optran: no direct Newton, no gmin
+* or source stepping; 10 ns steps for 3 us with every source at its t = 0
+* value). Direct Newton fails on the whole macro's 20,000 equations, and
+* dynamic gmin stepping took 2 to 3 minutes of each run. The transient takes
+* about 20 s and reaches the same DC point (the assist reference at tt within
+* 0.1 uV), with the latches at rails where gmin stepping left some at
+* mid-levels. In far_corner the cells kept their .ic states at every corner
+* with 10 ns steps; 100 ns steps lost half of them at ff_hot (design notes,
+* note 60).
+optran 0 0 0 10n 3u 0
 tran 20p 397n 0 250p
 * supply current of each part, from its strap
 let i_core = @r.xsram.rstrap_core[i]
@@ -45,6 +55,11 @@ wrdata far_corner_waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) 
 * sleep with every input high (the state that once fed the gated well),
 * long enough for the tap decoupling, the periphery and the column supplies
 * to settle. Nothing switches after the entry, so the steps grow to 1 us.
+* Its operating point is found by the same transient as above. Over 15 to
+* 20 us the core at ss and 100 C still fell by 0.4 nA a microsecond and the
+* ladder read -16 pA from that point (+9 pA from gmin stepping's); over 30
+* to 40 us both starts agree within 1.3% in the core and both read +43 to
+* +50 pA in the ladder (design notes, note 60), so the run is 40 us.
 let high = vdd
 alter @vin_sleep[pwl] = [ 0 0 1n 0 1.1n $&high 1 $&high ]
 alter @vin_sleep[dc] = 0
@@ -56,7 +71,7 @@ foreach pin clk sae
   alter @vin_$pin[pwl] = [ 0 0 1 0 ]
   alter @vin_$pin[dc] = 0
 end
-tran 1n 20u 0 1u
+tran 1n 40u 0 1u
 let i_core = @r.xsram.rstrap_core[i]
 let i_ref  = @r.xsram.rstrap_ref[i]
 let i_per  = @r.xsram.rstrap_per[i]

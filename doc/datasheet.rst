@@ -667,7 +667,7 @@ used to write earlier without the assist. The March C- sequencer waits
 The figures of the sleep mode come from the CI run. The currents are the
 whole macro's, averaged from each part's strap: standby over 10 ns with
 the clock stopped low in the worse register state, and sleep over the
-last 5 us of a 20 us sleep entered with every input high, from a second
+last 10 us of a 40 us sleep entered with every input high, from a second
 transient of ``far_corner`` (extracted). The level after entry, the
 long-sleep level, the retention SNM and the column's sleep current come
 from ``retention_snm`` (extracted header, ladder and sleep control), and

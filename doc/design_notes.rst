@@ -840,3 +840,52 @@ Meeting it needs a change of architecture: a read wordline that ends once
 the amplifiers have resolved, so that a read swings its bitlines by a few
 hundred millivolts, and a clock to the sixteen data flip-flops in writes
 only.
+
+60. Operating points that took half of each whole-macro run
+===========================================================
+
+The sign-off of the drawn macro took 207.8 CPU-minutes against 200, and
+``far_corner`` alone 54 of them. ngspice's own accounting of one
+``far_corner`` run at tt (a scratch copy of the CI run's deck, one
+thread) gave 594 s, of which about 140 s went to the operating point of
+the first transient and about 170 s to that of the sleep transient: direct
+Newton fails on the 20,671 equations of the macro with its extracted
+leaves, and dynamic gmin stepping then refactors the matrix at every step.
+The slice's operating point takes 1 to 5 s, so only the whole-macro decks
+pay it. Two other causes were ruled out first: lumping the extracted
+coupling capacitors to ground left a ``slice_far`` run at 69 s against
+74 s, and the netlist's expansion takes 3 s under the kit's compatibility
+mode, which the sign-off's start-up file sets.
+
+The fix is ngspice's operating point by transient (``optran``), with
+direct Newton, gmin and source stepping off: a transient from the
+``.ic`` states with every source at its starting value. With 10 ns steps
+for 3 us it took about 20 s. Its point matched gmin stepping's where the
+circuit has one DC state (the assist reference at tt within 0.1 uV); where
+it has several, it left the flip-flops and the output latches at rails,
+where gmin stepping had left some at mid-levels and the column supplies
+at 1.607 V under cells held at 1.5 V. With 100 ns steps for 10 us half of
+the 224 unwritten cells lost their state at ff_hot (``disturbed_bits`` =
+115), so the steps are 10 ns; with 10 ns and with 20 ns steps every cell
+kept its ``.ic`` state at all six corners (scratch runs of the CI decks).
+
+From the new start, the sleep current at ss and 100 C read -16 pA in the
+ladder's strap over 15 to 20 us: the tap decoupling was still
+discharging, and the core current still falling 0.4 nA a microsecond from
+either start. Over 30 to 40 us both starts agree (core 8.92 against
+8.81 nA, ladder +43 against +50 pA), so the sleep transient now runs 40 us
+and averages its last 10 us. The macro's pin capacitance bench keeps gmin
+stepping: its flat netlist runs on the Sparse solver, where the
+transient was slower than gmin stepping.
+
+A copy of the CI run's ``far_corner`` deck at tt and at ss_cold with the
+new operating point gave the same access time (3.28825 and 3.6825 ns),
+interlock slack and bitline differential, a column supply at the wordline
+8 and 3 mV lower, a tap low point 12 and 5 mV lower and a standby current
+1.1 and 0.3% lower; the write figures move because the first write now
+starts with the column supplies at ``vdd`` rather than at 1.607 V.
+``power`` at tt gave 0.7151 against 0.7143 mW, and ``checkerboard`` at tt
+the same access time (3.2937 ns) and no disturbed cell. The six
+``far_corner`` runs of the committed deck (``signoff sim``, six at once)
+took 355 to 380 s each and met every row; the CI run's had taken 54.2
+minutes in all, eight runs at once.

@@ -498,7 +498,8 @@ gives the fix and the run that covers it. "The CI run" is the run of
      - The standby windows run with Gear integration, which damps the
        trapezoidal ringing that the windows had averaged, and end before
        the next clock edge; the sleep current comes from a second
-       transient of ``far_corner`` that sleeps for 20 us; a part that reads
+       transient of ``far_corner`` that sleeps for 40 us (20 us before design
+       note 60); a part that reads
        negative fails the post (design notes 43 and 44).
      - ``standby_current``, ``sleep_current`` and ``column_sleep_current``
        at every corner; tests of the post.

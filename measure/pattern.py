@@ -144,8 +144,8 @@ WAKE = 20 * NS
 # The settled sleep is a second transient of far_corner, from its operating
 # point into a sleep raised at 1 ns, whose current is averaged over the
 # last quarter of the run.
-SLEEP_RUN = 20e-6
-SLEEP_WINDOW = (15e-6, 20e-6)
+SLEEP_RUN = 40e-6
+SLEEP_WINDOW = (30e-6, 40e-6)
 
 
 def standby_tail(cycles):

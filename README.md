@@ -163,7 +163,7 @@ The external `sae` sets the sensing time inside the range, one fixed delay of 2.
 
 ## 8. Standby and sleep
 
-Each part of the macro has its own supply strap from the `vdd` pin. `far_corner` ends with the clock stopped low in both register states (every flip-flop holding 0 with 1 at its input, then the reverse), and the current of each strap is averaged over 10 ns, 75 ns after the clock fall, with Gear integration, which damps the ringing that the trapezoidal rule leaves in the straps. The same deck then runs a second transient from its operating point into a sleep entered with every input high, 20 us long, and averages each strap over its last 5 us. The whole macro's figures at each corner in the CI run are below (extracted leaves); standby is the worse register state.
+Each part of the macro has its own supply strap from the `vdd` pin. `far_corner` ends with the clock stopped low in both register states (every flip-flop holding 0 with 1 at its input, then the reverse), and the current of each strap is averaged over 10 ns, 75 ns after the clock fall, with Gear integration, which damps the ringing that the trapezoidal rule leaves in the straps. The same deck then runs a second transient from its operating point into a sleep entered with every input high, 40 us long, and averages each strap over its last 10 us. Both operating points of `far_corner`, and those of `checkerboard` and `power`, come from a 3 us transient with every source at its starting value (ngspice's `optran`), which reaches the DC point that gmin stepping found in about a sixth of its time (design notes, note 60). The whole macro's figures at each corner in the CI run are below (extracted leaves); standby is the worse register state.
 
 | Corner | Standby (uA) | of it: array and headers, ladder, periphery (uA) | Sleep (uA) | of it: array and headers, ladder, periphery (uA) |
 |---|---|---|---|---|

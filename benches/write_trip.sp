@@ -163,13 +163,18 @@ echo "* level_v held_v q_v qb_v" > write_trip.txt
 * has not settled by then counts as not written. held is the smallest
 * q - qb before the wordline starts to rise at 1.5 ns, so a cell that lost
 * its initial state, or that the collapse alone flipped, is seen.
+* Each trial steps at most 50 ps (without the fourth argument ngspice held
+* every step to 10 ps). At ss_cold, ff_hot, fs_hot and one ss_cold sample
+* every trial came out the same and held moved by at most 59 mV, against a
+* threshold of a quarter of the supply; a run took 9 s in place of 22 s
+* (design notes, note 60).
 
 * ends of the search, 0 V and vdd; the grid's top step lies at or below vdd
 let low  = 0
 let high = floor(supply / step)
 let level = 0
 alter vbl dc = $&level
-tran 10p 16n
+tran 10p 16n 0 50p
 let qend  = v(xc0.q)[length(v(xc0.q)) - 1]
 let qbend = v(xc0.qb)[length(v(xc0.qb)) - 1]
 let held  = vecmin(v(xc0.q) - v(xc0.qb) + 10 * (time gt 1.45e-9))
@@ -183,7 +188,7 @@ if qbend - qend <= split
   let low  = -floor(supply / (3 * step))
   let level = low * step
   alter vbl dc = $&level
-  tran 10p 16n
+  tran 10p 16n 0 50p
   let qend  = v(xc0.q)[length(v(xc0.q)) - 1]
   let qbend = v(xc0.qb)[length(v(xc0.qb)) - 1]
   let held  = vecmin(v(xc0.q) - v(xc0.qb) + 10 * (time gt 1.45e-9))
@@ -194,7 +199,7 @@ if qbend - qend <= split
 else
   let level = supply
   alter vbl dc = $&level
-  tran 10p 16n
+  tran 10p 16n 0 50p
   let qend  = v(xc0.q)[length(v(xc0.q)) - 1]
   let qbend = v(xc0.qb)[length(v(xc0.qb)) - 1]
   let held  = vecmin(v(xc0.q) - v(xc0.qb) + 10 * (time gt 1.45e-9))
@@ -207,7 +212,7 @@ while high - low > 1
   let middle = floor((low + high) / 2)
   let level = middle * step
   alter vbl dc = $&level
-  tran 10p 16n
+  tran 10p 16n 0 50p
   let qend  = v(xc0.q)[length(v(xc0.q)) - 1]
   let qbend = v(xc0.qb)[length(v(xc0.qb)) - 1]
   let held  = vecmin(v(xc0.q) - v(xc0.qb) + 10 * (time gt 1.45e-9))

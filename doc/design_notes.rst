@@ -889,3 +889,13 @@ the same access time (3.2937 ns) and no disturbed cell. The six
 ``far_corner`` runs of the committed deck (``signoff sim``, six at once)
 took 355 to 380 s each and met every row; the CI run's had taken 54.2
 minutes in all, eight runs at once.
+
+The write trip search had a cost of its own: without a fourth argument,
+ngspice held every step of its 16 ns trials to the 10 ps output step. At
+most 50 ps a step, each trial of copies of four CI decks (ss_cold, ff_hot,
+fs_hot, one ss_cold sample) came out the same, and ``held``, the smallest
+``q - qb`` before the wordline, moved by at most 59 mV against its
+threshold of a quarter of the supply. ``signoff sim`` of ``write_trip``
+then gave all 25 margins of the CI run unchanged in 158 s of runs against
+511 s, and of ``model_vmin`` the same ``margins.csv`` for its 32 samples
+in 12.2 against 25.1 CPU-minutes.

@@ -65,7 +65,7 @@ Pin                       Direction  Function
 ``sae``                   in         sense enable, 2.6 ns after the ``clk`` rise
 ``trim1``, ``trim0``      in         static assist code, default 01
 ``assist_dis``            in         static, 1 keeps every header on during writes
-``sleep``                 in         static, 1 holds the data at the lowest current; rises at least 0.1 ns before a ``clk`` rise (section 13)
+``sleep``                 in         static, 1 holds the data at the lowest current; rises at least 0.1 ns before a ``clk`` rise, falls only while ``clk`` is low, and ``clk`` stays low for 20 ns after the fall (section 13)
 ``dout15`` ... ``dout0``  out        read data, held from one read to the next
 ``vdd``, ``vss``          supply     1.62 to 1.98 V
 ========================  =========  ====================================================
@@ -99,7 +99,9 @@ A cycle starts at the rising edge of ``clk``, which captures ``we``,
 and the bitlines are precharged while it is low, so the specified 50 MHz
 gives a 10 ns high phase and a 10 ns precharge. ``sae`` must rise 2.6 ns
 after ``clk`` and fall with it. ``dout`` changes only after a read and
-holds its value through writes and idle cycles.
+holds its value through writes and idle cycles. The figures of this
+section come from ``clk`` and ``sae`` sources of 1 kohm with 100 ps edges.
+A slower ``clk`` edge lengthens the hold and delays the wordline.
 
 The clock-to-output, setup and hold times of the drawn input register are
 given below from the extracted leaf (``benches/unit/inreg_clk_q.sp`` for
@@ -141,10 +143,13 @@ The reads of rows 14 and 15 in column 15 at ss_cold (bench
 
 ss_cold and ss at 100 C are over the stretch limit of 3.5 ns, and fs_hot
 is at it; the drawn periphery and the later ``sae`` added 0.7 to 0.8 ns
-(``doc/macro_assembly.rst``). Inside the range the external ``sae`` sets
-the sensing time, and the far wordline detector's ``wl_ok`` comes 0.54 ns
-(ss_cold) to 1.60 ns (ff_hot) ahead of it. ``sae_i`` follows ``sae`` by
-0.08 to 0.18 ns.
+(``doc/macro_assembly.rst``). With that clock, the external ``sae`` sets
+the sensing time inside the range, and the far wordline detector's
+``wl_ok`` comes 0.54 ns (ss_cold) to 1.60 ns (ff_hot) ahead of it.
+``sae_i`` follows ``sae`` by 0.08 to 0.18 ns. With ``clk`` from a kit clock
+buffer (``clkbuf_2`` or ``clkbuf_1``) at ss_cold, the detector's path
+reaches the ``sae_i`` gate after ``sae``, so the detector fires the
+amplifiers and the row ``sense_enable_lag`` is missed.
 
 
 5. Electrical figures
@@ -657,8 +662,10 @@ held low for the whole of the sleep.
 
 On wake the switch turns the periphery back on within about 2 ns and the
 headers restore ``vddc``. ``dout`` stays low until the first read drives
-it, and the first clock edge after wake captures the inputs again. A read
-may start 20 ns after ``sleep`` falls. An assisted write must wait until
+it. ``clk`` must be low when ``sleep`` falls and stay low until the first
+access, which may start 20 ns after the fall. A ``clk`` that is high at
+the fall, or rises sooner after it, can write ``din`` into the addressed
+row whatever the level of ``we``. An assisted write must wait until
 the tap has settled from ``vdd`` to its code, at most 1.63 us (code 00,
 fs_hot, bench ``unit_assist_ref``), and ``trim`` or ``assist_dis`` may be
 used to write earlier without the assist. The March C- sequencer waits

@@ -535,3 +535,16 @@ gives the fix and the run that covers it. "The CI run" is the run of
        settling from ``vdd`` after wake or power-up (up to 1.59 us).
      - The first code of a trim waits 100 cycles, 2.0 us (design note 42).
      - ``march_bench``, case ``failmap_trim_after_reset``.
+   * - 8.9
+     - serious
+     - ``clk`` high at the ``sleep`` fall, or rising soon after it,
+       wrote ``din`` into the addressed row with ``we`` low.
+     - Documented: ``clk`` stays low until the first access.
+     - No bench: sleep benches hold ``clk`` low.
+   * - 8.10
+     - moderate
+     - With ``clk`` from ``clkbuf_2`` or ``clkbuf_1`` at ss_cold, ``sae_i``
+       came more than 0.25 ns after ``sae``; the detector fired the
+       amplifiers.
+     - Documented: timing figures hold for 1 kohm, 100 ps sources.
+     - No bench: benches use those sources.

@@ -49,7 +49,7 @@ The binding and stretch rows of the specification are in the table below.
 | Routed sequencer, DRC and antenna violations | 0 | 0 | | | | |
 | Routed sequencer, worst setup and hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 11.24 and 0.147 | | | | |
 
-The project's own rows hold the edge order, the assist rules, the sense interlock, the rest and sleep currents and the mismatch runs. They are listed below.
+The project's own rows hold the edge order, the assist rules, the sense interlock, the rest and sleep currents and the mismatch runs. They are listed below; the rows of `wl_ok` and `sae_i` against `sae` are taken with `clk` and `sae` from 1 kohm sources with 100 ps edges.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -149,7 +149,7 @@ The macro subcircuit `sram16x16` has the ports below, in this order. Buses are l
 | dout15 ... dout0 | out | read data, held from one read to the next |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-Setup and hold of `we`, `addr` and `din` are 0.3 ns or less on the drawn register at tt, ss_cold and ff_hot (203 ps setup at ss_cold at most, datasheet section 4), so a register-launched driver may change them just after the `clk` rise. `sae` is gated inside with the captured read enable and with `wl_ok`, so a write never disturbs `dout` and a late wordline makes a read slower, never wrong.
+Setup and hold of `we`, `addr` and `din` are 0.3 ns or less on the drawn register at tt, ss_cold and ff_hot (203 ps setup at ss_cold at most, datasheet section 4), so a driver may change them 0.3 ns after the `clk` rise. `sae` is gated inside with the captured read enable and with `wl_ok`, so a write never disturbs `dout` and a late wordline makes a read slower, never wrong.
 
 ## 6. Write assist
 
@@ -159,7 +159,7 @@ The assist adds write margin; it does not make the write possible. On the drawn 
 
 ## 7. Sense interlock
 
-The external `sae` sets the sensing time inside the range, one fixed delay of 2.6 ns after the `clk` rise (2.0 ns before the periphery was drawn, design note 58). A detector at the far edge of the array (`wlsense`) discharges one of two precharged NOR8 nodes when the far end of any wordline rises, and its output `wl_ok` is an input of the `sae_i` gate in `ctrl`. A late wordline at low supply therefore delays `sae_i` instead of letting the amplifier resolve an empty bitline pair. No bitline development delay is added. The project rows `interlock_ahead_of_sense_enable` and `sense_enable_lag` hold `wl_ok` ahead of `sae` and `sae_i` within 0.25 ns of `sae` at every corner, and `sense_margin` holds the differential at `sae_i` at six sigma of the sense offset or more. Below the range the interlock takes over (`doc/low_supply_sensing.rst`).
+With `clk` and `sae` from 1 kohm sources with 100 ps edges, the external `sae` sets the sensing time inside the range, one fixed delay of 2.6 ns after the `clk` rise (2.0 ns before the periphery was drawn, design note 58). A detector at the far edge of the array (`wlsense`) discharges one of two precharged NOR8 nodes when the far end of any wordline rises, and its output `wl_ok` is an input of the `sae_i` gate in `ctrl`. A late wordline at low supply therefore delays `sae_i` instead of letting the amplifier resolve an empty bitline pair. No bitline development delay is added. The project rows `interlock_ahead_of_sense_enable` and `sense_enable_lag` hold `wl_ok` ahead of `sae` and `sae_i` within 0.25 ns of `sae` at every corner with that clock, and `sense_margin` holds the differential at `sae_i` at six sigma of the sense offset or more. With `clk` from a kit `clkbuf_2` or `clkbuf_1`, `sense_enable_lag` is missed at ss_cold, where the detector fires the amplifiers. Below the range the interlock takes over (`doc/low_supply_sensing.rst`).
 
 ## 8. Standby and sleep
 
@@ -176,7 +176,7 @@ Each part of the macro has its own supply strap from the `vdd` pin. `far_corner`
 
 The array row holds the array, the column headers, the precharge devices and the write drivers; the ladder row the tap ladder with its selector; the periphery row everything behind the periphery's switch together with the switch, the sleep control, the always-on `wa` stage and the output clamps. The specification's standby row names the array alone, 0.64 nA a bit at ff_hot (bench `leakage`).
 
-In sleep (`sleep` high, raised only while `clk` is low and at least 0.1 ns before the next `clk` rise) the always-on `slp_n` blocks the clock ahead of `ctrl` and `inreg`, the wordlines, `wen`, `sae_i` and `dout` are held low, the periphery's switch turns off and its supply is pulled to ground, and the clamps take each column's supply to the trimmed code's write level before the ladder turns off about 20 ns later. Each column's retention diode, two 0.42/3.95 PMOS in series from `vdd` switched on by the late sleep net, then lifts `vddc` towards its long-sleep level, 849 mV (fs_hot) to 1252 mV (tt), where it supplies what the cells leak; a tenfold change of leakage moves that level by tens of millivolts, so it holds through a sleep of any length. The hold SNM at the lower of the level after entry and the long-sleep level is 215 mV or more at every corner (`retention_snm`). `dout` stays low through wake until the first read drives it, a read may start 20 ns after `sleep` falls, and the first read's data come 23.1 to 23.7 ns after it. An assisted write must wait up to 1.63 us for the tap to settle from `vdd` (code 00, fs_hot, bench `unit_assist_ref`). One column draws 10.0 nA in sleep at fs_hot, over its 6.25 nA share of the array's budget, because the cell's pull-ups leak that much at any level that keeps the data; that row stands in `signoff/pending`, and the whole macro's sleep current holds its 0.5 uA limit at every corner. The datasheet, section 13, has the rules and the figures at every corner.
+In sleep (`sleep` high, raised only while `clk` is low and at least 0.1 ns before the next `clk` rise) the always-on `slp_n` blocks the clock ahead of `ctrl` and `inreg`, the wordlines, `wen`, `sae_i` and `dout` are held low, the periphery's switch turns off and its supply is pulled to ground, and the clamps take each column's supply to the trimmed code's write level before the ladder turns off about 20 ns later. Each column's retention diode, two 0.42/3.95 PMOS in series from `vdd` switched on by the late sleep net, then lifts `vddc` towards its long-sleep level, 849 mV (fs_hot) to 1252 mV (tt), where it supplies what the cells leak; a tenfold change of leakage moves that level by tens of millivolts, so it holds through a sleep of any length. The hold SNM at the lower of the level after entry and the long-sleep level is 215 mV or more at every corner (`retention_snm`). `dout` stays low through wake until the first read drives it. `clk` must be low when `sleep` falls and stay low until the first access, 20 ns or more later, or the addressed row can be overwritten; the data of a first read 20 ns after the fall come 23.1 to 23.7 ns after it. An assisted write must wait up to 1.63 us for the tap to settle from `vdd` (code 00, fs_hot, bench `unit_assist_ref`). One column draws 10.0 nA in sleep at fs_hot, over its 6.25 nA share of the array's budget, because the cell's pull-ups leak that much at any level that keeps the data; that row stands in `signoff/pending`, and the whole macro's sleep current holds its 0.5 uA limit at every corner. The datasheet, section 13, has the rules and the figures at every corner.
 
 ## 9. Drawn macro
 

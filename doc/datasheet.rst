@@ -587,9 +587,12 @@ bitlines and ``vddc`` are met1 along the column. Every cell carries its own
 n-tap on ``vddc`` and p-tap on ``vss``. The column blocks are drawn at the
 column pitch and mirrored in odd columns as the cells are; the sense
 amplifier's input pair and NMOS latch pair are each a cross quad with
-shorted dummies at the ends of every row. The row decoder's rows and the
-wordline detector are drawn at the row pitch, and the tap ladder's bars
-stand side by side with a shorted dummy bar at each end.
+shorted dummies at the ends of every row. The latch rows' dummies run
+their diffusion onto the sense amplifier's sides, so their nsdm reaches
+0.125 um past both sides, and the cell's boundary box gives its pitch. The
+row decoder's rows and the wordline detector are drawn at the row pitch,
+and the tap ladder's bars stand side by side with a shorted dummy bar at
+each end.
 
 The macro's outline and pins are given below. Every signal pin is a met3
 rectangle 0.30 x 0.50 um at the bottom edge, centred on a met3 routing
@@ -624,7 +627,11 @@ Every leaf and the macro pass the kit's KLayout deck and Magic's full rules
 with zero errors and an LVS match in netgen, and the LEF passes the
 sign-off's check against the layout, in the sign-off of section 11. The
 kit's density deck and Magic's antenna check (``make rule-checks``) are
-run on the core's cells only. The metal density of the core over its own
+run on the core's cells only. The kit's KLayout deck installed here has no
+check of the implant's 0.125 um past diffusion and tap (nsd.5a and
+psd.5a), and Magic's rules derive the implants, so ``make rule-checks``
+also checks it on every leaf and the macro, and ``make test`` fails on any
+shortfall. The metal density of the core over its own
 outline is 0.15 (li1), 0.24 (met1), 0.38 (met2) and 0.06 (met3). Density
 is a chip rule judged after fill over the die, so these figures are for
 the integrator. Each wordline's met2 has an antenna ratio of about 28 on

@@ -32,6 +32,7 @@ NSDM  = (93, 44)
 PSDM  = (94, 20)
 NPC   = (95, 20)
 HVTP  = (78, 44)
+BOUNDARY = (235, 4)   # prBoundary: a leaf's abutment box, where shapes reach past it
 
 PIN   = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}

@@ -11,8 +11,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (GDS_DIR, LABEL, LI, MET1, MET2, MET3, PIN, ROOT, VIA, VIA2,  # noqa: E402
-                  rect, snap)
+from draw import (BOUNDARY, GDS_DIR, LABEL, LI, MET1, MET2, MET3, PIN, ROOT, VIA,  # noqa: E402
+                  VIA2, rect, snap)
 
 VIA3 = (70, 44)
 MET4 = (71, 20)
@@ -38,7 +38,12 @@ class Leaf:
             raise SystemExit(f"{path} has no cell {name}")
         self.name = name
         self.cell = cells[name]
-        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        # a leaf whose implant reaches past its sides (the sense amplifier)
+        # is placed by its boundary box, other leaves by their extent
+        outline = [p for p in self.cell.polygons if (p.layer, p.datatype) == BOUNDARY]
+        if len(outline) > 1:
+            raise SystemExit(f"{path} has {len(outline)} boundary shapes in {name}")
+        (x0, y0), (x1, y1) = (outline[0] if outline else self.cell).bounding_box()
         self.box = (x0, y0, x1, y1)
         self.pins = {}
         shapes = {}
@@ -945,7 +950,7 @@ class Macro:
             raise SystemExit(f"macro shapes below its origin at ({x0}, {y0})")
         self.width = snap(math.ceil((x1 + 0.3) / 0.46) * 0.46)
         self.height = snap(math.ceil((y1 + 0.29) / 0.34) * 0.34)
-        rect(self.top.cell, (235, 4), 0.0, 0.0, self.width, self.height)
+        rect(self.top.cell, BOUNDARY, 0.0, 0.0, self.width, self.height)
         return self.top.cell
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# rule_checks.py  antenna and density checks of the drawn cells
+# rule_checks.py  antenna, density and implant checks of the drawn cells
 # ============================================================================
 
 import argparse
@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS_DIR = ROOT / "build" / "gds"
 OUT_DIR = ROOT / "build" / "rule_checks"
 CELLS = ("bitcell", "colhead", "array16x16", "core16x16")
+LEAVES = ("rowdec", "wlsense", "colio", "sense", "ctrl", "inreg", "sleepctl", "assist_ref")
+IMPLANT_CELLS = CELLS + LEAVES + ("sram16x16",)
 
 BOUNDARY = (235, 4)
 DENSITY_LAYERS = ("li1", "m1", "m2", "m3", "m4", "m5")
@@ -167,6 +169,58 @@ def parse_antenna_log(path):
     return violations
 
 
+# ---------------------------------------------------------------- implant enclosure
+# The kit's rules nsd.5a and psd.5a: nsdm (psdm) reaches 0.125 um past every
+# edge of an n+ (p+) diffusion or tap, except an edge that butts diffusion or
+# tap of the other type. The kit's KLayout deck installed here has no such
+# rule, and Magic's rules derive the implants from the device types, so
+# neither sees a drawn implant that stops short.
+ENCLOSURE = 0.125
+IMPLANT_LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+
+
+def implant(gds, cell):
+    """Places where a diffusion or tap edge has less than ENCLOSURE of its own
+    implant beyond it, as (rule, x, y) in um at the middle of the shortfall."""
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise CheckError("the klayout Python module is not installed") from None
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"{gds} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CheckError(f"{gds} cannot be read: {error}") from None
+    if not layout.has_cell(cell):
+        raise CheckError(f"{gds} has no cell {cell}")
+    top = layout.cell(cell)
+
+    def region(name):
+        index = layout.find_layer(db.LayerInfo(*IMPLANT_LAYERS[name]))
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    active = (region("diff") + region("tap")).merged()
+    nsdm, psdm = region("nsdm"), region("psdm")
+    if (active & (nsdm + psdm)).is_empty():
+        raise CheckError(f"{cell} has no diffusion or tap under an implant")
+
+    step = round(ENCLOSURE / layout.dbu)
+    places = []
+    for rule, own, other in (("nsd.5a", nsdm, psdm), ("psd.5a", psdm, nsdm)):
+        doped = (active & own).merged()
+        butting = (active & other).merged().edges()
+        short = (doped.edges() - butting).extended_out(step) - own
+        for polygon in short.merged().each():
+            centre = polygon.bbox().to_dtype(layout.dbu).center()
+            places.append((rule, round(centre.x, 4), round(centre.y, 4)))
+    return sorted(places)
+
+
 # ---------------------------------------------------------------- runs
 def run(command, log, cwd=None):
     with open(log, "w") as handle:
@@ -250,8 +304,10 @@ def antenna(gds, cell, out_dir):
 
 # ---------------------------------------------------------------- report
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Kit antenna and density checks on the drawn cells.")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser = argparse.ArgumentParser(
+        description="Kit antenna and density checks on the drawn core cells, and the implant "
+                    "enclosure on every drawn cell and the macro.")
+    parser.add_argument("cells", nargs="*", default=list(IMPLANT_CELLS))
     args = parser.parse_args(argv)
 
     failed = False
@@ -259,11 +315,15 @@ def main(argv=None):
     print(f"{'deck':<9}{'cell':<12}{'violations':>10}  detail")
     for cell in args.cells:
         gds = GDS_DIR / f"{cell}.gds"
-        for deck in ("density", "antenna"):
+        decks = ("density", "antenna", "implant") if cell in CELLS else ("implant",)
+        for deck in decks:
             try:
                 if not gds.is_file():
-                    raise CheckError(f"{gds} is missing, run layout/core.py first")
-                if deck == "density":
+                    raise CheckError(f"{gds} is missing, run make layout first")
+                if deck == "implant":
+                    violations = places = [f"{rule} at ({x:g}, {y:g})" for rule, x, y in implant(gds, cell)]
+                    detail = f"{ENCLOSURE} um of nsdm and psdm past every diffusion and tap edge"
+                elif deck == "density":
                     violations, clear = density(gds, cell, OUT_DIR / "density")
                     detail = "metal density " + " ".join(
                         f"{layer} {1 - clear[layer]:.3f}" for layer in DENSITY_LAYERS)

@@ -22,7 +22,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
-from draw import DIFF, LI, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM  # noqa: E402
+from draw import BOUNDARY, DIFF, LI, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM  # noqa: E402
 
 WIDTH = 4.92
 CENTRE = WIDTH / 2
@@ -510,6 +510,11 @@ via(WIDTH - VSS_X, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
 # The rows' own implant boxes leave slivers between them, so the NMOS
 # regions get one box each and the sae and I1 pads one npc.
 box(NSDM, 0.0, L1_BOT - 0.125, WIDTH, TAIL_TOP + 0.125)
+# The latch rows' edge dummies run their diffusion onto the cell's sides, so
+# the implant reaches 0.125 um past both sides (nsd.5a). In a row it lies on
+# the mirrored neighbour's own implant; at a row's ends it encloses the last
+# diffusion. The boundary box below keeps the cell's pitch at WIDTH.
+box(NSDM, -0.125, L1_BOT - 0.125, WIDTH + 0.125, L2_TOP + 0.125)
 box(NSDM, 0.0, VSS_LOW[1] + 0.09, 3.585, ET + 0.125)
 box(NSDM, 0.0, VSS_LOW[1] + 0.09, WIDTH, PT - 2.52 - 0.125)
 box(NPC, pad_x - 0.185, I1_HOP - 0.185, sum(left_gate) / 2 + 0.185, SAE_Y + 0.185)
@@ -521,6 +526,10 @@ box(PSDM, BX - 0.125, PT - 2.52 - 0.125, WIDTH, PT)
 # ================================================================ wells
 box(NWELL, 0.0, PT - 0.84 - 0.18, WIDTH, PL_TOP + 0.18)
 box(NWELL, BX - 0.18, PT - 2.52 - 0.18, WIDTH, PT - 0.84)
+
+
+# ================================================================ boundary
+box(BOUNDARY, 0.0, BOTTOM, WIDTH, TOP)
 
 
 def finish():

@@ -28,6 +28,9 @@ HALF = {
 # layers that may run onto an edge, where they meet their own mirror image
 # (the sense amplifier's vss dummies are diffusion)
 SHARED = {draw.NWELL, draw.NSDM, draw.PSDM, draw.DIFF}
+# implants may reach their enclosure of diffusion past an edge, onto the
+# mirror image's own implant (the sense amplifier's latch rows do)
+PAST = {draw.NSDM: 0.125, draw.PSDM: 0.125}
 
 
 def load(name):
@@ -43,7 +46,11 @@ def boxes(cell, layer):
 
 
 def extent(cell):
-    (x0, y0), (x1, y1) = cell.bounding_box()
+    """The cell's boundary box where it draws one, else its shapes' extent."""
+    outline = [polygon for polygon in cell.polygons
+               if (polygon.layer, polygon.datatype) == draw.BOUNDARY]
+    assert len(outline) <= 1
+    (x0, y0), (x1, y1) = (outline[0] if outline else cell).bounding_box()
     return x0, y0, x1, y1
 
 
@@ -92,6 +99,9 @@ def test_column_cells_keep_clear_of_their_mirrored_edges(column_cell):
     for layer, half in HALF.items():
         for shape in merged(cell, layer):
             (left, _), (right, _) = shape.bounding_box()
+            reach = PAST.get(layer, 0.0)
+            assert left >= -reach - 1e-6 and right <= PITCH + reach + 1e-6, \
+                f"{name}: {layer} at x {left:.3f}..{right:.3f} runs past an edge"
             if left < 1e-6 or right > PITCH - 1e-6:
                 rail = right - left > PITCH - 1e-6
                 assert layer in SHARED or (layer == draw.MET1 and rail), \

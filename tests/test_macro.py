@@ -126,6 +126,18 @@ def test_outputs_and_data_pins_sit_under_their_columns(macro, built):
             assert left - 2.5 <= pins[net] <= left + macro.PITCH + 2.5, net
 
 
+def test_sense_amplifiers_sit_by_their_boundary_under_the_bitlines(macro, built):
+    # the sense amplifier's implant reaches past its sides, so it is placed
+    # by its boundary box and its bitline pins stay under the column's stubs
+    assembly, cell = built
+    assert assembly.leaf["sense"].width == pytest.approx(macro.PITCH)
+    for column, placed in enumerate(assembly.sense):
+        for name, (a, b) in (("bl", (0.755, 1.015)), ("blb", (3.905, 4.165))):
+            _, (x0, _, x1, _) = placed.pin(name, macro.MET2)
+            stub = sorted((macro.column_x(assembly.x0, column, a), macro.column_x(assembly.x0, column, b)))
+            assert (x0, x1) == pytest.approx(tuple(stub), abs=1e-6), (name, column)
+
+
 def test_lef_gives_the_size_and_every_pin(macro, built, tmp_path):
     assembly, cell = built
     path = tmp_path / "sram16x16.lef"

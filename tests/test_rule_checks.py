@@ -1,8 +1,11 @@
 # ============================================================================
-# test_rule_checks.py  antenna and density report parsing and runs
+# test_rule_checks.py  antenna, density and implant checks and their runs
 # ============================================================================
 
 import importlib.util
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
@@ -230,3 +233,79 @@ def test_magic_flags_long_li1_on_a_bare_gate(checks, tmp_path):
 def test_magic_passes_short_li1_on_a_bare_gate(checks, tmp_path):
     gds = antenna_cell(tmp_path / "short.gds", 2.0)
     assert checks.antenna(gds, "antbad", tmp_path / "out") == []
+
+
+# ---------------------------------------------------------------- implant enclosure
+def implant_cell(path, shapes):
+    library = gdstk.Library()
+    cell = library.new_cell("imp")
+    for layer, corners in shapes:
+        cell.add(gdstk.rectangle(*corners, layer=layer[0], datatype=layer[1]))
+    library.write_gds(str(path))
+    return path
+
+
+DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
+
+
+def test_enclosed_diffusion_passes(checks, tmp_path):
+    gds = implant_cell(tmp_path / "ok.gds", [
+        (DIFF, ((0.0, 0.0), (1.0, 0.5))), (NSDM, ((-0.125, -0.125), (1.125, 0.625))),
+        (DIFF, ((3.0, 0.0), (4.0, 0.5))), (PSDM, ((2.875, -0.125), (4.125, 0.625)))])
+    assert checks.implant(gds, "imp") == []
+
+
+def test_short_implant_is_placed_on_its_own_side(checks, tmp_path):
+    # nsdm 0.124 um past the n+ diffusion's left edge, psdm 0.06 um, under
+    # half the rule, past the p+ diffusion's right edge
+    gds = implant_cell(tmp_path / "short.gds", [
+        (DIFF, ((0.0, 0.0), (1.0, 0.5))), (NSDM, ((-0.124, -0.125), (1.125, 0.625))),
+        (DIFF, ((3.0, 0.0), (4.0, 0.5))), (PSDM, ((2.875, -0.125), (4.06, 0.625)))])
+    assert checks.implant(gds, "imp") == [("nsd.5a", -0.1245, 0.25), ("psd.5a", 4.0925, 0.25)]
+
+
+def test_butting_edge_needs_no_enclosure(checks, tmp_path):
+    # n+ diffusion butting a p+ tap: each implant stops at the shared edge
+    butted = [(DIFF, ((0.0, 0.0), (1.0, 0.5))), (TAP, ((1.0, 0.0), (1.5, 0.5))),
+              (NSDM, ((-0.125, -0.125), (1.0, 0.625))), (PSDM, ((1.0, -0.125), (1.625, 0.625)))]
+    assert checks.implant(implant_cell(tmp_path / "butted.gds", butted), "imp") == []
+    # with the tap gone the same edge is bare
+    bare = [shape for shape in butted if shape[0] != TAP]
+    assert checks.implant(implant_cell(tmp_path / "bare.gds", bare), "imp") == [("nsd.5a", 1.0625, 0.25)]
+
+
+def test_implant_check_without_diffusion_fails(checks, tmp_path):
+    gds = implant_cell(tmp_path / "empty.gds", [(NSDM, ((0.0, 0.0), (1.0, 1.0)))])
+    with pytest.raises(checks.CheckError, match="no diffusion"):
+        checks.implant(gds, "imp")
+
+
+def test_implant_check_of_missing_or_garbled_layout_fails(checks, tmp_path):
+    with pytest.raises(checks.CheckError, match="missing"):
+        checks.implant(tmp_path / "absent.gds", "imp")
+    with pytest.raises(checks.CheckError, match="cannot be read"):
+        checks.implant(write(tmp_path / "garbled.gds", "not a layout\n"), "imp")
+    gds = implant_cell(tmp_path / "ok.gds", [(DIFF, ((0.0, 0.0), (1.0, 0.5))),
+                                             (NSDM, ((-0.125, -0.125), (1.125, 0.625)))])
+    with pytest.raises(checks.CheckError, match="no cell"):
+        checks.implant(gds, "other")
+
+
+def drawn_sense(tmp_path, patch=None):
+    """The sense amplifier drawn from a copy of layout/, with a patch applied."""
+    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / "tests" / "faults" / patch)],
+                       cwd=tmp_path, check=True)
+    subprocess.run([sys.executable, "layout/sense.py"], cwd=tmp_path, check=True)
+    return tmp_path / "build" / "gds" / "sense.gds"
+
+
+def test_drawn_sense_implant_encloses_its_edge_dummies(checks, tmp_path):
+    assert checks.implant(drawn_sense(tmp_path), "sense") == []
+
+
+def test_planted_short_sense_implant_is_caught(checks, tmp_path):
+    places = checks.implant(drawn_sense(tmp_path, "sense_implant_short.patch"), "sense")
+    assert [rule for rule, _, _ in places] == ["nsd.5a"] * 4
+    assert sorted({x for _, x, _ in places}) == [-0.0625, 4.9825]

@@ -99,14 +99,14 @@ make test
 The project needs these tools, as installed on this machine:
 - `signoff`, the sign-off command. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45, Magic, netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT` (sky130A).
-- Python 3.11 with numpy, pytest and gdstk, which `make` installs from `requirements.txt`, and GNU `time`, which `.ci/run` installs.
+- Python 3.11 with numpy, pytest, gdstk and the klayout module, which `make` installs from `requirements.txt`, and GNU `time`, which `.ci/run` installs.
 
 Other targets, each outside CI:
 - `make plots` draws the datasheet curves in `doc/` from the run folders of the last `make test`, from `tables/vddc.csv` and from `model/margins_ss_100c.csv`: the read butterflies of the 40 samples at sf_hot (`doc/read_butterfly.png`), the far-column reads at ss_cold (`doc/far_corner_read.png`), the collapse of `vddc` at codes 01 and 11 at ss_cold (`doc/assist_collapse.png`), the bitline differential of the model against the slice at each corner (`doc/model_bitline.png`), `vddc` against code at each corner (`doc/vddc_codes.png`) and the array failure against supply and code (`doc/failure_supply.png`). Those drawn from run folders come from the CI run of section 2, and the other two from the committed tables.
 - `make margins` runs the failure model's block runs at every code, seven supplies from 0.8 to 1.98 V and 8 fixed-seed samples, at ss and 100 C, and writes `model/margins_ss_100c.csv`, from which the March C- bench draws its failure maps (about 90 CPU-minutes).
 - `make vmin-check` runs the far-column slice at 1.4 V, ss and 100 C, with its mismatch samples at codes 01 and 11, to check the failure model on the transistors.
 - `make cosim` runs the March C- sequencer in ngspice through `d_cosim` against the transistor slice at tt, for the background and the first read element.
-- `make rule-checks` runs the kit's density deck and Magic's antenna check on the drawn core cells; `make test` runs it too. The periphery leaves and the assembled macro are not run through the antenna check.
+- `make rule-checks` runs the kit's density deck and Magic's antenna check on the drawn core cells, and an implant check on every drawn leaf and the assembled macro; `make test` runs it too. The periphery leaves and the assembled macro are not run through the antenna check. The implant check holds the kit's rules nsd.5a and psd.5a, nsdm or psdm 0.125 um past every edge of its diffusion or tap except one that butts the other type, which the kit's KLayout deck installed here does not check and Magic's rules, which derive the implants, do not see; it fails on any shortfall and gives its place. `tests/test_rule_checks.py` applies a planted patch that stops the sense amplifier's latch-row implant at the cell's sides (`tests/faults/sense_implant_short.patch`) to a copy of the layout scripts and expects four places.
 - `make crossings` runs each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`).
 - `make low-supply` runs the far column at ss and 100 C from 1.62 V down (`doc/low_supply_sensing.rst`).
 - `make slice-mismatch` runs the slice's mismatch rows with 20 samples a corner.
@@ -182,7 +182,7 @@ In sleep (`sleep` high, raised only while `clk` is low and at least 0.1 ns befor
 
 Every leaf is drawn with a short gdstk script of its own in `layout/` under the kit's ordinary logic rules, with no router, no generator library and no schematic writer, and `layout/macro.py` assembles the macro. `make layout` writes the GDS into `build/gds/` and the LEF into `build/lef/`; no GDS is committed, and the committed LEF `lef/sram16x16.lef` is checked against the one just built. The plots are `doc/layout_macro.png`, `doc/layout_bitcell.png`, `doc/layout_array.png`, `doc/layout_colhead.png` and `doc/layout_core.png`.
 
-The bitcell is a thin cell, 4.92 x 2.30 um: an n-well strip along the column in the middle holds the two pull-ups, with an NMOS strip on each side. Its two halves are alike, the right half being the left one turned by 180 degrees, because a mirror would cross the two cross-couple wires on one layer. The wordline is a met2 strap through the row, contacted to each access gate, and runs out to the far edge, where `wlsense` takes the far ends. The bitlines and `vddc` are met1 along the column. Every cell carries its own n-tap on `vddc` and p-tap on `vss`. The header is 4.92 x 10.33 um. `colio` and `sense` are drawn at the column pitch and mirrored in odd columns as the cells are; the sense amplifier's input pair and its NMOS latch pair are each a cross quad with shorted dummies at both ends of every row, symmetric about the column's centre line. The row decoder's row part and `wlsense` are drawn at the row pitch. The tap ladder's 18 resistor bars stand side by side with a shorted dummy bar at each end.
+The bitcell is a thin cell, 4.92 x 2.30 um: an n-well strip along the column in the middle holds the two pull-ups, with an NMOS strip on each side. Its two halves are alike, the right half being the left one turned by 180 degrees, because a mirror would cross the two cross-couple wires on one layer. The wordline is a met2 strap through the row, contacted to each access gate, and runs out to the far edge, where `wlsense` takes the far ends. The bitlines and `vddc` are met1 along the column. Every cell carries its own n-tap on `vddc` and p-tap on `vss`. The header is 4.92 x 10.33 um. `colio` and `sense` are drawn at the column pitch and mirrored in odd columns as the cells are; the sense amplifier's input pair and its NMOS latch pair are each a cross quad with shorted dummies at both ends of every row, symmetric about the column's centre line. The latch rows' dummies run their diffusion onto the sense amplifier's sides, where it meets the mirrored neighbour's, so their nsdm reaches 0.125 um past both sides; the cell's boundary box on the kit's prBoundary layer gives its pitch, and `layout/macro.py` places it by that box. The row decoder's row part and `wlsense` are drawn at the row pitch. The tap ladder's 18 resistor bars stand side by side with a shorted dummy bar at each end.
 
 The macro is placed as the floorplan of the architecture shows: the control column (`ctrl`, `sleepctl` and the row decoder beside the array) on the west, the 16 columns (`sense`, `colio` and the core) over the input register in the middle, and the wordline detector and the tap ladder on the east. The top level's own wires run on met3 north to south and met4 east to west over the leaves, which use met2 and below. Every signal pin is on met3 at the bottom edge, on the routing tracks (0.34 um plus a multiple of 0.68 um): `din[j]` and `dout[j]` under column j, the control pins together on the south-west. `vdd` and `vss` are 2 um met3 straps along the west edge that reach the bottom edge; an integrator joins them from met4. `doc/macro_assembly.rst` records the assembly and what it changed.
 

@@ -899,3 +899,24 @@ threshold of a quarter of the supply. ``signoff sim`` of ``write_trip``
 then gave all 25 margins of the CI run unchanged in 158 s of runs against
 511 s, and of ``model_vmin`` the same ``margins.csv`` for its 32 samples
 in 12.2 against 25.1 CPU-minutes.
+
+61. Implant that stopped at the sense amplifier's sides
+=======================================================
+
+The latch rows of the sense amplifier end in shorted dummies whose
+diffusion runs onto the cell's sides to meet the mirrored neighbour's. The
+nsdm over them stopped at the sides, so the kit's rule nsd.5a (nsdm
+0.125 um past n+ diffusion) failed on both sides of both rows: four
+places in the leaf and four at the two ends of the macro's row of 16. The
+sign-off's DRC passed, because the kit's KLayout deck installed here has
+no nsd.5a and Magic derives the implants from the device types.
+
+The fix is one nsdm box over the latch rows from 0.125 um left of the cell
+to 0.125 um right of it. The cell draws its 4.92 um pitch on prBoundary
+(235/4), and ``layout/macro.py`` places a leaf by that box where it has
+one. An XOR of the layouts before and after the fix, run here, held only
+the new nsdm strips, and the sense netlist extracted by ``signoff extract``
+was the same before and after, so no bench was rerun. ``make
+rule-checks`` now checks nsd.5a and psd.5a on every leaf and the macro;
+on the layouts before the fix it found the eight places, and in the
+clean-clone CI run of commit ee9d1ec it found none.

@@ -548,3 +548,30 @@ gives the fix and the run that covers it. "The CI run" is the run of
        amplifiers.
      - Documented: timing figures hold for 1 kohm, 100 ps sources.
      - No bench: benches use those sources.
+
+9. Review of the drawn implants
+===============================
+
+A run of the kit's implant enclosure rule on the drawn layouts, outside
+the sign-off, found the fault below; the kit's KLayout deck installed here
+has no such rule. "Covered by" names the run of ``.ci/run`` on a clean
+clone of commit ee9d1ec.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 9.1
+     - moderate
+     - nsdm stopped at the sense amplifier's sides, where the latch rows'
+       dummy diffusion ends: nsd.5a failed at four places in ``sense``
+       and four at the ends of the macro's amplifier row.
+     - nsdm 0.125 um past both sides; the cell's pitch is its boundary
+       box (design note 61).
+     - The implant deck of ``make rule-checks``, zero places in every
+       leaf and the macro; a planted patch in ``tests/test_rule_checks.py``.

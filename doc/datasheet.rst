@@ -503,7 +503,8 @@ sequence of writes, and the bench counts every difference. A reset test
 counts the output bits that are unknown after reset. A watchdog ends a run
 after 5000 cycles.
 
-The results from the CI run are below.
+The results are below: the first two from the CI run, the last three
+from a run of the flow outside CI on 2026-12-27.
 
 ===================================================  ========  =========
 Figure                                               Result    Limit
@@ -511,13 +512,15 @@ Figure                                               Result    Limit
 Differences between the sequencer and the reference  0         0
 Unknown output bits after reset                      0         0
 Route DRC and antenna violations                     0         0
-Worst setup slack, slow and fast corners, 5% derate  11.24 ns  0 or more
-Worst hold slack, slow and fast corners, 5% derate   0.147 ns  0 or more
+Worst setup slack, slow and fast corners, 5% derate  11.23 ns  0 or more
+Worst hold slack, slow and fast corners, 5% derate   0.144 ns  0 or more
 ===================================================  ========  =========
 
 The sequencer is routed by the kit's stock OpenROAD flow on sky130hd
-(``flow/march_flow.sh``), at a 20 ns clock, into a 96.5 x 96.5 um die with
-561 cells (a run of the flow on 2026-12-26 outside CI). It is timed at the slow corner
+(``flow/march_flow.sh``), at a 20 ns clock, into a 101.9 x 101.9 um die with
+561 cells and a 3 um margin between core and die (the same run of the flow
+outside CI). The margin keeps the via stack of the last met4 power strap
+clear of the met3 pins at the die's edge. It is timed at the slow corner
 (ss, -40 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) with nominal
 parasitics. The worst setup path runs from ``start_march`` and the worst
 hold path from ``dout`` into the read data register.

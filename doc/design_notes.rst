@@ -920,3 +920,28 @@ was the same before and after, so no bench was rerun. ``make
 rule-checks`` now checks nsd.5a and psd.5a on every leaf and the macro;
 on the layouts before the fix it found the eight places, and in the
 clean-clone CI run of commit ee9d1ec it found none.
+
+62. Power strap at the sequencer's pin edge
+===========================================
+
+The sequencer's flow ran with the platform's 1 um margin between core and
+die. The last met4 power strap lies 95 um from the core's left edge, ends
+0.57 um past the core's right edge, and so came within 0.8 um of the
+die's edge. Its via stack down to met1 has met3 pads there, and the met3
+pins on the right edge run 1 um in from it. The detailed router met four
+met3 spacing errors between those pads and the pins ``dout[1]``,
+``dout[3]``, ``fail_bit[1]`` and ``trim_no_guard``, and took 31 passes and
+354 s of its 430 s of wall time to clear them, on an idle machine, with
+its 2 threads. The bench's time-out is 10 minutes. The project's CI run of
+commit 7be904b, with the sign-off's other runs beside the flow, ended
+SIGNOFF FAIL on the spec check of ``sram16x16``; the part of its log on
+record names no ``march_flow`` among the commands whose figures were
+taken, where the clean-clone run of commit ee9d1ec did.
+
+The fix is a 3 um margin (``CORE_MARGIN`` in ``flow/march/config.mk``):
+the strap now ends 2.9 um from the die's edge. In a run of the flow
+outside CI on 2026-12-27 the die grew from 97.9 to 101.9 um a side with
+the same 561 cells, the router reached zero errors at its third pass, and
+the flow took 152 s of wall time and 204 CPU-seconds, against 430 s and
+763 CPU-seconds before. The worst setup and hold slacks came out 11.23 and
+0.144 ns, against 11.24 and 0.147 ns.

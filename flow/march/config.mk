@@ -19,6 +19,12 @@ export FAST_LIB_FILES     = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ---------------------------------------------------------------- floorplan
 export CORE_UTILIZATION   = 40
+# The platform's last met4 strap lies 95 um from the core's left edge and
+# ends past its right edge. At a 1 um margin its via stack came within
+# 0.8 um of the die's edge, where the met3 pins end 1 um in, and the
+# detailed router took 31 passes to clear four met3 spacing errors there.
+# At 3 um it is 2.9 um from the edge.
+export CORE_MARGIN        = 3
 export PLACE_DENSITY      = 0.60
 
 # ---------------------------------------------------------------- repair

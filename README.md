@@ -47,7 +47,9 @@ The binding and stretch rows of the specification are in the table below.
 | March C- bench, differences from the model | 0 | 0 | | | | |
 | March C- sequencer, unknown outputs after reset | 0 | 0 | | | | |
 | Routed sequencer, DRC and antenna violations | 0 | 0 | | | | |
-| Routed sequencer, worst setup and hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 11.24 and 0.147 | | | | |
+| Routed sequencer, worst setup and hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 11.23 and 0.144 | | | | |
+
+The two rows of the routed sequencer come from a run of `flow/march_flow.sh` outside CI on 2026-12-27, with the 3 um core margin of its present configuration.
 
 The project's own rows hold the edge order, the assist rules, the sense interlock, the rest and sleep currents and the mismatch runs. They are listed below; the rows of `wl_ok` and `sae_i` against `sae` are taken with `clk` and `sae` from 1 kohm sources with 100 ps edges.
 
